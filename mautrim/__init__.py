@@ -1,0 +1,1 @@
+"""mautrim: sizing tables, measurement and trim search of the trimmed gain-of-10 amplifier."""
