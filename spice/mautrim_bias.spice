@@ -2,7 +2,7 @@
 
 .subckt mautrim_bias iref nb vdd vss
 * reference diode, one 10 uA unit of the nb line
-* nfet_01v8 at L = 2 um and gm/ID 13: Vdsat near 0.15 V leaves the tail its headroom at 1.62 V
+* nfet_01v8 at L = 2 um and gm/ID 13 (1.36 uA/um): Vdsat near 0.14 V leaves the tail its headroom at 1.62 V
 xm0 iref iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
 
 * nb line filter

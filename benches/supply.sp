@@ -1,0 +1,32 @@
+* mautrim supply current and power-up
+
+.include ../spice/mautrim_core.spice
+.include ../spice/mautrim.spice
+
+* supply, reference and IREF ramp up together in 10 us
+vdd vdd 0 pwl(0 0 10u {vdd})
+vrefsrc vrefsrc 0 pwl(0 0 10u {vref})
+rvref vrefsrc vref 10
+iref vdd iref pwl(0 0 10u 10u)
+riref vdd iref 10meg
+
+* inputs shorted through the source impedance
+rsig vref inp 1k
+
+* trim at code 0
+.include trim_code0.spice
+
+xdut vdd 0 inp vref out iref trim0 trim1 trim2 trim3 trim4 trim5 mautrim
+cload out 0 2p
+
+.control
+set num_threads=1
+tran 20n 200u
+meas tran idd_avg avg i(vdd) from=150u to=200u
+meas tran out_end avg v(out) from=180u to=200u
+meas tran vref_end avg v(vref) from=180u to=200u
+let idd_ua = -idd_avg*1e6
+let out_error_mv = abs(out_end - vref_end)*1e3
+print idd_ua
+print out_error_mv
+.endc

@@ -1,0 +1,35 @@
+* mautrim distortion and closed-loop gain, 1.0 Vpp output at 10 kHz
+
+.include ../spice/mautrim_core.spice
+.include ../spice/mautrim.spice
+
+* supply, reference and IREF ramp up together in 10 us
+vdd vdd 0 pwl(0 0 10u {vdd})
+vrefsrc vrefsrc 0 pwl(0 0 10u {vref})
+rvref vrefsrc vref 10
+iref vdd iref pwl(0 0 10u 10u)
+riref vdd iref 10meg
+
+* sensor, 0.1 Vpp at 10 kHz on the reference through 1 kOhm
+vsig sigsrc vref sin(0 0.05 10k)
+rsig sigsrc inp 1k
+
+* trim at code 0
+.include trim_code0.spice
+
+xdut vdd 0 inp vref out iref trim0 trim1 trim2 trim3 trim4 trim5 mautrim
+cload out 0 2p
+
+* Tolerances sit 20 dB under the harmonics of a -85 dB part (about 30 uV), and the step is
+* held to a 4000th of a period so that the post script's resampling adds no floor of its own.
+.options reltol=1e-6 vntol=1e-9 abstol=1e-14
+.save v(inp) v(out)
+
+.control
+set num_threads=1
+tran 25n 500u 90u 25n
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata thd_wave.txt v(inp) v(out)
+.endc
