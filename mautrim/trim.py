@@ -1,0 +1,234 @@
+"""Production trim search"""
+
+import argparse
+import math
+import os
+import sys
+from dataclasses import dataclass
+
+from mautrim.measure import DIVIDER_GAIN, MeasurementError, offset_uv
+from mautrim.ngspice import Ngspice, SimulationError
+
+BITS = 6
+CODE_MIN = -(1 << (BITS - 1))
+CODE_MAX = (1 << (BITS - 1)) - 1
+STEP_OUT = DIVIDER_GAIN * 250e-6
+THRESHOLD_OUT = -DIVIDER_GAIN * 125e-6
+
+CORE_LEVEL = "spice/mautrim_core.spice"
+TOP_LEVEL = "spice/mautrim.spice"
+
+
+class TrimError(Exception):
+    """The search or its bench cannot give a result."""
+
+
+@dataclass(frozen=True)
+class Trial:
+    code: int
+    difference: float
+    kept: bool
+
+
+@dataclass(frozen=True)
+class TrimResult:
+    code: int
+    residual: float
+    out_of_range: bool
+    trials: tuple
+
+
+def trim_pins(code):
+    """Levels of TRIM0 to TRIM5 (0 or 1) for a two's complement code."""
+    if not CODE_MIN <= code <= CODE_MAX:
+        raise TrimError(f"code {code} is outside {CODE_MIN} to {CODE_MAX}")
+    return tuple((code >> bit) & 1 for bit in range(BITS))
+
+
+def sar_search(compare):
+    """Successive approximation on the offset-binary code, top bit first.
+
+    compare(code) sets the trim code and returns V(OUT) - V(VREF) in volts. A bit is kept while the
+    difference stays above half a step below zero, which makes the search end on the nearest code.
+    """
+    differences = {}
+
+    def ask(code):
+        if code not in differences:
+            difference = compare(code)
+            if not isinstance(difference, (int, float)) or not math.isfinite(difference):
+                raise TrimError(f"comparator gave {difference!r} at code {code}")
+            differences[code] = difference
+        return differences[code]
+
+    # decide each bit from the top
+    offset_binary = 0
+    trials = []
+    for bit in reversed(range(BITS)):
+        candidate = offset_binary | (1 << bit)
+        code = candidate + CODE_MIN
+        difference = ask(code)
+        kept = difference > THRESHOLD_OUT
+        if kept:
+            offset_binary = candidate
+        trials.append(Trial(code, difference, kept))
+
+    # judge the residual at the final code
+    code = offset_binary + CODE_MIN
+    residual = ask(code)
+    out_of_range = code in (CODE_MIN, CODE_MAX) and abs(residual) > STEP_OUT
+    return TrimResult(code, residual, out_of_range, tuple(trials))
+
+
+def covers(difference_at_min, difference_at_max):
+    """True when the trim range brackets the offset: V(OUT) above V(VREF) at the lowest code, below it at the highest."""
+    return difference_at_min > 0 and difference_at_max < 0
+
+
+def bench_deck(title, header, netlist, core, top):
+    """The trim bench around the top cell with shorted inputs. Every trim pin starts low (code 0)."""
+    lines = [
+        f"* {title}",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{core}"',
+        f'.include "{top}"',
+        "",
+        "* supplies and reference",
+        "vvdd vdd 0 dc {vdd}",
+        "vvss vss 0 dc 0",
+        "vvref vref_source 0 dc {vref}",
+        "rvref vref_source vref 10",
+        "",
+        "* inputs shorted through the source impedance",
+        "rinp inp vref 1k",
+        "",
+        "* reference current",
+        "iiref vdd iref dc 10u",
+        "riref vdd iref 10meg",
+        "",
+        "* trim pins",
+    ]
+    for bit in range(BITS):
+        lines += [f"vtrim{bit} trim{bit}_source 0 dc 0", f"rtrim{bit} trim{bit}_source trim{bit} 1k"]
+    lines += [
+        "",
+        "* ADC sampling capacitor",
+        "cload out 0 2p",
+        "",
+        "xdut vdd vss inp vref out iref " + " ".join(f"trim{bit}" for bit in range(BITS)) + " mautrim",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+class TrimBench:
+    """One mismatch draw in one ngspice instance, stepped through the trim codes by alter and op."""
+
+    def __init__(self, spice, report=print):
+        self.spice = spice
+        self.report = report
+        self.points = {}
+        self.supply = None
+
+    def set_code(self, code):
+        for bit, level in enumerate(trim_pins(code)):
+            self.spice.command(f"alter vtrim{bit} dc = {level * self.supply!r}")
+
+    def run(self, code):
+        """V(OUT) and V(VREF) at a code, simulated once."""
+        if code not in self.points:
+            if self.supply is None:
+                if code != 0:
+                    raise TrimError("the first operating point must be at code 0, where every pin is low")
+            else:
+                self.set_code(code)
+            voltages = self.spice.operating_point("out", "vref", "vdd")
+            if self.supply is None:
+                self.supply = voltages["vdd"]
+            self.points[code] = (voltages["out"], voltages["vref"])
+            pins = "".join(str(level) for level in reversed(trim_pins(code)))
+            difference_mv = (voltages["out"] - voltages["vref"]) * 1e3
+            self.report(f"code {code:+3d} (TRIM5..0 {pins}): V(OUT) - V(VREF) {difference_mv:+.4f} mV")
+        return self.points[code]
+
+    def difference(self, code):
+        out, vref = self.run(code)
+        return out - vref
+
+
+def _required(name):
+    value = os.environ.get(name)
+    if not value:
+        raise TrimError(f"${name} is not set")
+    return value
+
+
+def _readable(path, what):
+    try:
+        with open(path) as spice_file:
+            spice_file.read(1)
+    except OSError as error:
+        raise TrimError(f"cannot read {what} {path}: {error.strerror}") from None
+    return os.path.abspath(path)
+
+
+def run_bench(core, top):
+    header = _readable(_required("SIGNOFF_HEADER"), "header")
+    netlist = _readable(_required("SIGNOFF_NETLIST"), "netlist")
+    core = _readable(core, "core level")
+    top = _readable(top, "top level")
+    folder = _required("SIGNOFF_DIR")
+    os.makedirs(folder, exist_ok=True)
+
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    seed = os.environ.get("SIGNOFF_SEED") or "none"
+    supply = os.environ.get("SIGNOFF_VDD", "?")
+    reference = os.environ.get("SIGNOFF_VREF", "?")
+    print(f"trim search at corner {corner}, seed {seed}, VDD {supply} V, VREF {reference} V")
+
+    # write and load the deck
+    deck = os.path.join(folder, "trim.sp")
+    with open(deck, "w") as deck_file:
+        deck_file.write(bench_deck("mautrim trim search, inputs shorted", header, netlist, core, top))
+    spice = Ngspice(os.path.join(folder, "trim_ngspice.log"))
+    try:
+        spice.source(deck)
+        bench = TrimBench(spice)
+
+        # search from code 0
+        untrimmed = offset_uv(*bench.run(0))
+        result = sar_search(bench.difference)
+        trimmed = offset_uv(*bench.run(result.code))
+
+        # check the range at both ends
+        covered = covers(bench.difference(CODE_MIN), bench.difference(CODE_MAX))
+        if spice.fallbacks:
+            print(f"note: {spice.fallbacks} operating points converged only through the transient fallback")
+    finally:
+        spice.close()
+
+    if result.out_of_range:
+        print(f"search ended at code {result.code} with {result.residual * 1e3:+.3f} mV left at the output, out of range")
+    print(f"vos_untrimmed_uv = {untrimmed:.3f}")
+    print(f"vos_trimmed_uv = {abs(trimmed):.3f}")
+    print(f"covers = {int(covered)}")
+    print(f"code = {result.code}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m mautrim.trim",
+                                     description="SAR trim search on one mismatch sample, run by the sign-off's trim bench")
+    parser.add_argument("--core", default=CORE_LEVEL, help=f"core level file (default {CORE_LEVEL})")
+    parser.add_argument("--top", default=TOP_LEVEL, help=f"top level file (default {TOP_LEVEL})")
+    arguments = parser.parse_args(argv)
+    try:
+        run_bench(arguments.core, arguments.top)
+    except (TrimError, SimulationError, MeasurementError) as error:
+        print(f"Error: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

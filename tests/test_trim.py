@@ -1,0 +1,281 @@
+"""Trim search and trim bench tests"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from mautrim.trim import (CODE_MAX, CODE_MIN, STEP_OUT, THRESHOLD_OUT, TrimError, bench_deck, covers, sar_search,
+                          trim_pins)
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+STEP_UV = 250.0
+
+
+def linear_dac(offset_uv, step_uv=STEP_UV, asked=None):
+    """V(OUT) - V(VREF) of an ideal gain-of-10 stage whose trim subtracts step_uv a code."""
+
+    def compare(code):
+        if asked is not None:
+            asked.append(code)
+        return 10 * (offset_uv - code * step_uv) * 1e-6
+
+    return compare
+
+
+def weighted_dac(offset_uv, weights):
+    """As linear_dac, with a weight in steps for each of TRIM0 to TRIM5, TRIM5 counting negative."""
+
+    def level(code):
+        pins = trim_pins(code)
+        return STEP_UV * (sum(weight * pin for weight, pin in zip(weights[:5], pins[:5])) - weights[5] * pins[5])
+
+    return (lambda code: 10 * (offset_uv - level(code)) * 1e-6), level
+
+
+def residual_uv(result):
+    return result.residual / 10 * 1e6
+
+
+# pins
+
+def test_pins_carry_twos_complement():
+    assert trim_pins(0) == (0, 0, 0, 0, 0, 0)
+    assert trim_pins(-1) == (1, 1, 1, 1, 1, 1)
+    assert trim_pins(CODE_MIN) == (0, 0, 0, 0, 0, 1)
+    assert trim_pins(CODE_MAX) == (1, 1, 1, 1, 1, 0)
+    assert trim_pins(5) == (1, 0, 1, 0, 0, 0)
+    for code in range(CODE_MIN, CODE_MAX + 1):
+        offset_binary = code + 32
+        assert trim_pins(code)[5] == 1 - (offset_binary >> 5)
+        assert trim_pins(code)[:5] == tuple((offset_binary >> bit) & 1 for bit in range(5))
+
+
+@pytest.mark.parametrize("code", [CODE_MIN - 1, CODE_MAX + 1])
+def test_pins_refuse_codes_outside_range(code):
+    with pytest.raises(TrimError):
+        trim_pins(code)
+
+
+# search on ideal DACs
+
+def test_threshold_is_half_a_step_below_zero():
+    assert STEP_OUT == pytest.approx(2.5e-3)
+    assert THRESHOLD_OUT == pytest.approx(-1.25e-3)
+
+
+def test_first_trial_is_code_zero():
+    asked = []
+    sar_search(linear_dac(1370.0, asked=asked))
+    print(f"trial codes: {asked}")
+    assert asked[0] == 0
+    assert asked == [0, 16, 8, 4, 6, 5]
+
+
+@pytest.mark.parametrize("offset_uv, code", [(1370.0, 5), (-2110.0, -8), (3020.0, 12), (-640.0, -3)])
+def test_linear_dac_both_signs(offset_uv, code):
+    result = sar_search(linear_dac(offset_uv))
+    print(f"offset {offset_uv:+.0f} uV: code {result.code}, residual {residual_uv(result):+.1f} uV")
+    assert result.code == code
+    assert abs(residual_uv(result)) < STEP_UV / 2
+    assert not result.out_of_range
+
+
+@pytest.mark.parametrize("offset_uv, code", [(-250.0, -1), (-260.0, -1), (-240.0, -1), (0.0, 0), (80.0, 0), (-90.0, 0)])
+def test_exact_codes_near_zero(offset_uv, code):
+    result = sar_search(linear_dac(offset_uv))
+    print(f"offset {offset_uv:+.0f} uV: code {result.code}, residual {residual_uv(result):+.1f} uV")
+    assert result.code == code
+    assert abs(residual_uv(result)) <= STEP_UV / 2
+
+
+@pytest.mark.parametrize("fractions", [(0.4, 0.6), (0.6, 0.4), (-0.4, -0.6), (-0.6, -0.4), (6.4, 6.6), (-11.6, -11.4)])
+def test_fractions_of_a_step_pick_the_nearest_side(fractions):
+    codes = []
+    for fraction in fractions:
+        result = sar_search(linear_dac(fraction * STEP_UV))
+        print(f"offset {fraction:+.1f} steps: code {result.code}, residual {residual_uv(result):+.1f} uV")
+        assert result.code == round(fraction)
+        assert abs(residual_uv(result)) < STEP_UV / 2
+        codes.append(result.code)
+    assert codes[0] != codes[1]
+
+
+@pytest.mark.parametrize("step_uv", [230.0, 270.0])
+def test_step_off_nominal_still_ends_near(step_uv):
+    for offset_uv in (2900.0, -4100.0):
+        result = sar_search(linear_dac(offset_uv, step_uv))
+        expected = math.floor((offset_uv + STEP_UV / 2) / step_uv)
+        print(f"step {step_uv:.0f} uV, offset {offset_uv:+.0f} uV: code {result.code}")
+        assert result.code == expected
+        assert -STEP_UV / 2 < residual_uv(result) <= step_uv - STEP_UV / 2
+
+
+# ends of the range
+
+@pytest.mark.parametrize("offset_uv, code, flagged", [
+    (31 * STEP_UV + 200.0, CODE_MAX, False),
+    (31 * STEP_UV + 300.0, CODE_MAX, True),
+    (9000.0, CODE_MAX, True),
+    (-32 * STEP_UV - 200.0, CODE_MIN, False),
+    (-32 * STEP_UV - 300.0, CODE_MIN, True),
+    (-9500.0, CODE_MIN, True),
+])
+def test_out_of_range_at_both_ends(offset_uv, code, flagged):
+    result = sar_search(linear_dac(offset_uv))
+    print(f"offset {offset_uv:+.0f} uV: code {result.code}, residual {residual_uv(result):+.1f} uV, "
+          f"out of range {result.out_of_range}")
+    assert result.code == code
+    assert result.out_of_range == flagged
+
+
+def test_large_residual_inside_range_is_not_flagged():
+    result = sar_search(lambda code: 5e-3 if code < 3 else -5e-3)
+    assert result.code == 2
+    assert not result.out_of_range
+
+
+# a DAC with DNL
+
+DNL_WEIGHTS = (1.03, 1.96, 4.05, 7.92, 16.08, 31.9)
+
+
+@pytest.mark.parametrize("offset_uv", [-7130.0, -2470.0, -260.0, 130.0, 1990.0, 4020.0, 7710.0])
+def test_dac_with_dnl(offset_uv):
+    compare, level = weighted_dac(offset_uv, DNL_WEIGHTS)
+    result = sar_search(compare)
+    levels = [level(code) for code in range(CODE_MIN, CODE_MAX + 1)]
+    assert all(later > earlier for earlier, later in zip(levels, levels[1:])), "weights must stay monotonic"
+    expected = max(code for code in range(CODE_MIN, CODE_MAX + 1) if offset_uv - level(code) > -STEP_UV / 2)
+    print(f"offset {offset_uv:+.0f} uV: code {result.code}, residual {residual_uv(result):+.1f} uV")
+    assert result.code == expected
+    assert abs(residual_uv(result)) < STEP_UV * 0.6
+
+
+# comparator faults
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf, None])
+def test_comparator_without_a_number_raises(bad):
+    with pytest.raises(TrimError):
+        sar_search(lambda code: bad if code == 8 else 1e-3 - code * 2.5e-3)
+
+
+# range cover
+
+@pytest.mark.parametrize("at_min, at_max, expected", [
+    (0.081, -0.062, True),
+    (0.062, -0.081, True),
+    (-0.081, 0.062, False),
+    (0.081, 0.062, False),
+    (-0.062, -0.081, False),
+    (0.0, -0.081, False),
+])
+def test_covers(at_min, at_max, expected):
+    assert covers(at_min, at_max) == expected
+
+
+# bench deck
+
+def test_deck_takes_supplies_from_parameters():
+    deck = bench_deck("trim bench", "/h.spice", "/n.spice", "/c.spice", "/t.spice")
+    lines = deck.split("\n")
+    assert lines[0].startswith("* ")
+    assert [line for line in lines if line.startswith(".include")] == [
+        '.include "/h.spice"', '.include "/n.spice"', '.include "/c.spice"', '.include "/t.spice"']
+    assert "vvdd vdd 0 dc {vdd}" in lines
+    assert "vvref vref_source 0 dc {vref}" in lines
+    assert "xdut vdd vss inp vref out iref trim0 trim1 trim2 trim3 trim4 trim5 mautrim" in lines
+    assert not re.search(r"\b1\.8\b|\b0\.9\b", deck)
+
+
+# end to end on the stub macro
+
+STUB_HEADER = """* stub header
+.option seed={seed}
+.temp 27
+.param vdd={vdd}
+.param vref=0.9
+.param stub_vos={vos} stub_step={step} stub_gain=1e6
+"""
+
+
+def run_bench(folder, vos_uv, step_uv=243.0, vdd=1.8, netlist=None, environment=None):
+    header = folder / "header.spice"
+    header.write_text(STUB_HEADER.format(seed=7, vdd=vdd, vos=f"{vos_uv}u", step=f"{step_uv}u"))
+    told = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist or CASES / "trim_stub_leaves.spice"),
+                SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(vdd), SIGNOFF_VREF="0.9", SIGNOFF_SEED="7", SIGNOFF_CORNER="tt")
+    told.update(environment or {})
+    done = subprocess.run([sys.executable, "-m", "mautrim.trim", "--core", str(CASES / "trim_stub_core.spice"),
+                           "--top", str(CASES / "trim_stub_top.spice")],
+                          cwd=ROOT, env=told, capture_output=True, text=True, timeout=300)
+    print(done.stdout.strip())
+    return done
+
+
+def figures(stdout):
+    found = re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*(\S*)", stdout)
+    return {name: float(value) for name, value in found}
+
+
+def expected_code(vos_uv, step_uv):
+    return max(CODE_MIN, min(CODE_MAX, math.floor((vos_uv + STEP_UV / 2) / step_uv)))
+
+
+@pytest.mark.parametrize("vos_uv, vdd", [(1370.0, 1.8), (-2110.0, 1.8), (-2110.0, 1.62)])
+def test_bench_on_stub(tmp_path, vos_uv, vdd):
+    done = run_bench(tmp_path, vos_uv, vdd=vdd)
+    assert done.returncode == 0, done.stdout + done.stderr
+    values = figures(done.stdout)
+    assert sorted(values) == ["code", "covers", "vos_trimmed_uv", "vos_untrimmed_uv"]
+    code = expected_code(vos_uv, 243.0)
+    assert values["code"] == code
+    assert values["vos_untrimmed_uv"] == pytest.approx(vos_uv, abs=0.5)
+    assert values["vos_trimmed_uv"] == pytest.approx(abs(vos_uv - code * 243.0), abs=0.5)
+    assert values["vos_trimmed_uv"] < STEP_UV / 2
+    assert values["covers"] == 1
+    assert (tmp_path / "trim.sp").read_text().startswith("* ")
+    assert (tmp_path / "trim_ngspice.log").stat().st_size > 0
+
+
+@pytest.mark.parametrize("vos_uv, code", [(9500.0, CODE_MAX), (-9000.0, CODE_MIN)])
+def test_bench_out_of_range(tmp_path, vos_uv, code):
+    done = run_bench(tmp_path, vos_uv)
+    assert done.returncode == 0, done.stdout + done.stderr
+    values = figures(done.stdout)
+    assert values["code"] == code
+    assert values["covers"] == 0
+    assert values["vos_trimmed_uv"] == pytest.approx(abs(vos_uv - code * 243.0), abs=0.5)
+    assert "out of range" in done.stdout
+
+
+def _assert_failed(done):
+    assert done.returncode != 0
+    assert re.search(r"(?m)^Error: ", done.stdout)
+    assert not figures(done.stdout)
+
+
+def test_bench_fails_on_netlist_error(tmp_path):
+    broken = tmp_path / "broken_leaves.spice"
+    text = (CASES / "trim_stub_leaves.spice").read_text()
+    broken.write_text(text.replace("rg inn vref 10k", "xrg inn vref no_such_resistor"))
+    _assert_failed(run_bench(tmp_path, 1370.0, netlist=broken))
+
+
+def test_bench_fails_on_missing_netlist(tmp_path):
+    _assert_failed(run_bench(tmp_path, 1370.0, netlist=tmp_path / "absent.spice"))
+
+
+def test_bench_fails_without_header_variable(tmp_path):
+    _assert_failed(run_bench(tmp_path, 1370.0, environment={"SIGNOFF_HEADER": ""}))
+
+
+def test_bench_fails_on_unknown_parameter(tmp_path):
+    broken = tmp_path / "broken_leaves.spice"
+    text = (CASES / "trim_stub_leaves.spice").read_text()
+    broken.write_text(text.replace("rf out inn 90k", "rf out inn {no_such_parameter}"))
+    _assert_failed(run_bench(tmp_path, 1370.0, netlist=broken))
