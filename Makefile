@@ -1,0 +1,39 @@
+# mautrim
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := loop thd noise supply trim
+
+.PHONY: all test trim tables generated oppoint
+
+# whole amplifier at typical, with the 50 trim samples
+all:
+	$(SIGNOFF) sim signoff/mautrim.toml $(BENCHES) --corner tt
+
+# unit tests, then every sign-off configuration and the list of what is still open
+test:
+	$(PYTHON) -m pytest -v tests
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# production trim search, one run per mismatch sample
+trim:
+	$(SIGNOFF) sim signoff/mautrim.toml trim --corner tt
+
+# gm/ID sizing tables
+tables:
+	$(PYTHON) -m mautrim.gmid
+
+# every generated source: gm/ID tables, trim DAC netlist, op deck
+generated: tables
+	$(PYTHON) spice/mautrim_trimdac.py
+	$(PYTHON) -m mautrim.oppoint deck
+
+# operating point of every device, written to doc/operating-point.md
+oppoint:
+	$(PYTHON) -m mautrim.oppoint table

@@ -1,0 +1,88 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by readers who had only the specification and
+the plan. Each finding below is a failing case that was worked through by hand, the fix that the
+plan took, and the test or run that now covers it. Later findings on the plan are added at the end
+of the table in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - INP on the diode side of the mirror makes INP the inverting input, so the divider closes a
+       positive loop and OUT latches at a rail.
+     - Blocks every row
+     - INN drives M1 at X and INP drives M2 at A.
+     - ``thd`` bench, rows ``gain_tt`` and ``gain`` (9.8 to 10.2 V/V) at every corner, all from a
+       supply ramp; row ``powerup_settle`` of the ``supply`` bench (V(OUT) within 50 mV of VREF
+       after the ramp) at every corner.
+   * - R2
+     - NB stayed inside the core, so the trim DAC's sinks had a floating gate line and every code
+       gave the same output. The compensation cell had no terminal for the resistor body.
+     - Blocks trim rows and LVS
+     - NB is a port of ``mautrim_core``, and VSS a port of ``mautrim_comp``.
+     - ``trim`` bench, row ``trim_covers`` on all 50 samples; LVS once the core is drawn.
+   * - R3
+     - The untrimmed offset is near 2 mV sigma, not 1 mV, so a range of 5 mV left an uncovered
+       sample in a 50-sample run with a probability of 25 % to 90 %.
+     - Risks ``trim_covers`` and ``offset_trimmed``
+     - Pair of 120 um^2 or more a side, range of 8 mV or more, step near 250 uV.
+     - ``trim`` bench, 50 samples (rows ``trim_covers`` and ``offset_untrimmed``), and the table of
+       untrimmed offset in the README.
+   * - R4
+     - A search that treats TRIM5 as a magnitude bit tries code -32 first and stays among the
+       negative codes, so a part that needs +5 ends at -1.
+     - Blocks ``offset_trimmed``
+     - Search on the offset-binary code, TRIM5 is its top bit inverted, first trial is code 0.
+     - Search tests on a synthetic DAC: offsets of both signs, one landing on exactly -1 and one
+       on exactly 0. The RTL testbench repeats them once the logic is built.
+   * - R5
+     - A search that keeps a bit on the sign alone leaves up to a whole step of residual.
+     - Risks ``offset_trimmed``
+     - Keep a bit while V(OUT) - V(VREF) is above half a step referred to the output below zero,
+       so the search ends on the nearest code.
+     - Search tests with offsets at 0.4 and 0.6 of a step, which land on different codes with
+       residuals under half a step.
+   * - R6
+     - With M6 at the mirror's current density, the second pole reaches only about 3.3 times the
+       bandwidth at the fast corners.
+     - Risks ``phase_margin``
+     - I6 of 100 uA, p2 budgeted with the C1 term, Rz derived from gm6.
+     - ``loop`` bench at ``ff_cold`` and ``ff_hot``.
+   * - R7
+     - The THD estimate took the loop gain at 10 kHz as the suppression and was 12 to 20 dB
+       pessimistic, and the bench's numerical floor was not set.
+     - Risks ``model_thd_agreement``
+     - The bench holds its floor 20 dB under the figure (reltol 1e-6, step of a 4000th of a
+       period, coherent resampling).
+     - The ``thd`` deck and FFT run on a linear RC copy must read below -110 dB, and a measurement
+       test reads a known -90 dB harmonic.
+   * - R8
+     - Equal VSG forces the mirror near M6's gm/ID, so gm3/gm1 is about 0.75 and the mirror's
+       flicker share is larger than first assumed.
+     - Minor, noise
+     - The noise budget carries gm3/gm1 of 0.75.
+     - ``noise`` bench at every corner.
+   * - R9
+     - A 100 kOhm divider falls to about 80 kOhm with low resistors and holds stage 2 near 35 dB
+       at ``ff_hot``.
+     - Minor, DC gain
+     - Rf + Rg between 150 kOhm and 250 kOhm, at least 130 kOhm at any corner.
+     - ``loop`` bench at ``ff_hot``, with the divider as load.
+   * - S1
+     - The plan names start, busy, done and trim of ``mautrim_trim_sar`` but not whether start is a
+       level or an edge, nor how long done and the code stay. A tester that holds start high until
+       done can see an RTL restart the search on the next clock and store trial code 0.
+     - Blocks production trim
+     - A search begins only on a rising edge of start. done and the final code hold until the next
+       rising edge of start or reset. cmp high means V(OUT) - V(VREF) above the threshold. The rule
+       is part of the trim logic's description in the trim search guide.
+     - The RTL testbench, with start held high through and after done. The logic is not built
+       yet, so the case stands in the pending list.

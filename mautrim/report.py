@@ -1,0 +1,92 @@
+"""Results tables for the README"""
+
+import argparse
+import csv
+import pathlib
+import re
+import statistics
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+ROWS = (
+    ("dc_gain", "Open-loop DC gain", "dB", "at least 62", "{:.1f}"),
+    ("ugb", "Unity-gain bandwidth, 2 pF", "MHz", "at least 7", "{:.2f}"),
+    ("phase_margin", "Phase margin, unity gain, 2 pF", "deg", "at least 55", "{:.1f}"),
+    ("thd", "THD, 1.0 Vpp at 10 kHz", "dB", "at most -60", "{:.1f}"),
+    ("gain", "Closed-loop gain at 10 kHz", "V/V", "9.8 to 10.2", "{:.4f}"),
+    ("noise", "Input noise, 10 Hz to 100 kHz", "uVrms", "at most 40", "{:.2f}"),
+    ("supply_current", "Supply current", "uA", "at most 200", "{:.1f}"),
+    ("powerup_settle", "V(OUT) - V(VREF) after power-up", "mV", "at most 50", "{:.2f}"),
+)
+
+
+class ReportError(Exception):
+    pass
+
+
+def read_values(folder):
+    path = folder / "spec" / "values.csv"
+    if not path.is_file():
+        raise ReportError(f"no {path}: run signoff first")
+    values = {}
+    for record in csv.DictReader(path.open()):
+        values.setdefault(record["row"], {})[record["where"]] = float(record["value"])
+    return values
+
+
+def corner_table(values):
+    lines = ["| row | limit | unit | " + " | ".join(CORNERS) + " |", "|---|---|---|" + "---|" * len(CORNERS)]
+    for name, about, unit, limit, form in ROWS:
+        if name not in values:
+            raise ReportError(f"the run has no figure for the row {name}")
+        cells = [form.format(values[name][corner]) if corner in values[name] else "" for corner in CORNERS]
+        lines.append(f"| {about} | {limit} | {unit} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def sample_table(folder, values):
+    samples = []
+    for where, untrimmed in values.get("offset_untrimmed", {}).items():
+        number = int(re.fullmatch(r"tt sample (\d+)", where)[1])
+        log = folder / "spec" / "trim" / f"tt_sample_{number}" / "command.log"
+        code = re.search(r"(?m)^code = (-?\d+)$", log.read_text()) if log.is_file() else None
+        if not code:
+            raise ReportError(f"no final code in {log}")
+        samples.append((number, untrimmed, int(code[1]), values["offset_trimmed"][where], values["trim_covers"][where]))
+    if not samples:
+        raise ReportError("the run has no trim samples")
+    samples.sort()
+    untrimmed = [sample[1] for sample in samples]
+    lines = [
+        f"{len(samples)} samples: untrimmed offset mean {statistics.fmean(untrimmed):.0f} uV, sigma "
+        f"{statistics.stdev(untrimmed):.0f} uV, from {min(untrimmed):.0f} to {max(untrimmed):.0f} uV; trimmed offset at most "
+        f"{max(sample[3] for sample in samples):.1f} uV; covered in {sum(sample[4] == 1 for sample in samples)} of {len(samples)}.",
+        "",
+        "| sample | untrimmed (uV) | code | trimmed (uV) | sample | untrimmed (uV) | code | trimmed (uV) |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    half = (len(samples) + 1) // 2
+    for left, right in zip(samples[:half], samples[half:] + [None] * (2 * half - len(samples))):
+        cells = [f"{left[0]} | {left[1]:.0f} | {left[2]:+d} | {left[3]:.1f}"]
+        cells.append(f"{right[0]} | {right[1]:.0f} | {right[2]:+d} | {right[3]:.1f}" if right else " | | | ")
+        lines.append("| " + " | ".join(cells) + " |")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m mautrim.report")
+    parser.add_argument("--run", default="build/signoff/mautrim", help="folder of a signoff run")
+    arguments = parser.parse_args(argv)
+    folder = ROOT / arguments.run
+    try:
+        values = read_values(folder)
+        print("\n".join(corner_table(values) + [""] + sample_table(folder, values)))
+    except ReportError as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
