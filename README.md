@@ -110,7 +110,8 @@ only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed 
 search on 50 samples), `make tables` (the gm/ID tables), `make generated` (every generated source) and
 `make oppoint` (the operating point of every device).
 
-A whole CI run (`.ci/run` in a clean clone, with an empty HOME) took CI_MINUTES on this 8-core machine.
+A whole CI run (`.ci/run` in a clean clone, with an empty HOME) took 2 minutes 6 seconds on this 8-core
+machine, measured once on 2026-12-25. The trim samples and corners run side by side.
 
 ## Operating point
 
@@ -154,6 +155,10 @@ read at. The main choices:
 | compensation | Cc about 2 pF (32 um x 32 um MIM), Rz about 2 kOhm of res_high_po |
 | divider | ten units of about 20 kOhm res_high_po (1.41 um x 85 um), a dummy at each end |
 | trim DAC | 63 unit sinks of about 24 nA, each a stack of six nfet_01v8 on NB, steered by nfet_01v8_lvt switches |
+
+The first-stage lengths were raised for DC gain (see `doc/failures/`), so the mirror pole sits near
+3 times the unity-gain bandwidth rather than 5 times. The `loop` bench still shows at least 61.7
+degrees of phase margin.
 
 The noise figure includes the 1 kOhm source. The divider's share, 4kT(Rf || Rg) at 18 kOhm, is about
 17 nV/rtHz of the 27 nV/rtHz white floor seen at 100 kHz in the `noise` run at tt, so the poly
