@@ -19,6 +19,13 @@ xdiv out tap vref 0 mautrim_divider
 .include trim_code0.spice
 cload out 0 2p
 
+* wire loads between the blocks, as in the top level
+cwx x 0 20f
+cwa a 0 20f
+cwnb nb 0 20f
+cwout out 0 24f
+cwinn inn 0 16f
+
 * loop break: closed at DC through lbreak, driven at INN for AC
 lbreak out inn 1g
 cbreak inn drive 1

@@ -86,3 +86,33 @@ of the table in the same form.
        is part of the trim logic's description in the trim search guide.
      - The RTL testbench, with start held high through and after done. The logic is not built
        yet, so the case stands in the pending list.
+   * - P1
+     - The project's own ngspice runs (gm/ID tables, the trim DAC's code sweep) ran with no
+       compatibility mode, while the sign-off runs with the kit's ``ngbehavior=hsa``. An op run of
+       the amplifier at tt gave a DAC unit of 24.6 nA in the one mode and 26.4 nA in the other, so the
+       DAC was sized on another circuit than the one signed off.
+     - Risks ``offset_trimmed`` and the model's fits
+     - Every project run takes the kit's start-up file. The tables were made again, and the DAC's
+       current devices lengthened from 17.5 um to 19.5 um.
+     - ``tests/test_ngspice_mode.py`` (the project's runs select the kit's mode); the ``trim`` bench.
+   * - P2
+     - With a step near 280 uV and the threshold at half of 250 uV, the search ended one code away
+       from the nearest on 4 of 50 samples, with residuals up to 155.6 uV.
+     - Minor, ``offset_trimmed``
+     - The step is brought back to the plan by the DAC's sizing (P1), not by moving the threshold,
+       which belongs to the comparator.
+     - ``trim`` bench on 50 samples; search tests at 0.4 and 0.6 of a step.
+   * - P3
+     - The ``loop`` bench builds the amplifier from the core, DAC and divider, and so left out the
+       top level's wire loads between them (20 fF on X, A and NB, 24 fF on OUT). Adding them moved
+       the phase margin at ``ff_hot`` from 61.7 to 61.2 degrees.
+     - Minor, ``phase_margin``
+     - The ``loop`` bench carries the same wire loads as the top level.
+     - ``loop`` bench at ``ff_hot``.
+   * - P4
+     - At the crossing ff, 85 C, 1.62 V with low resistors and capacitors, THD was -69.5 dB against
+       the plan's worst-corner budget of -70 dB (the row is -60 dB).
+     - Low, budget only
+     - None yet. The figure is recorded, and the crossings are run once outside CI before the
+       corners are closed.
+     - The ``thd`` bench at that crossing, listed as ``crossings`` in the pending list.

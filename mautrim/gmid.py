@@ -12,6 +12,8 @@ import sys
 import time
 from typing import NamedTuple
 
+from mautrim.ngspice import SimulationError, kit_environment
+
 # swept lengths by device
 LENGTHS_UM = {
     "nfet_01v8_lvt": (0.5, 1, 2, 2.5, 3),
@@ -172,7 +174,7 @@ def simulate(device, corner, pdk_root):
 
     # run in the build folder, because ngspice drops its BSIM parameter warnings
     # (bsim4v5.out) into the working directory
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    environment = kit_environment(RUN_DIR)
     start = time.monotonic()
     with open(log, "w") as output:
         result = subprocess.run(
@@ -344,7 +346,7 @@ def _record(row):
 def main():
     try:
         generate()
-    except (RuntimeError, OSError) as error:
+    except (RuntimeError, OSError, SimulationError) as error:
         print(f"gmid: FAILED: {error}", file=sys.stderr, flush=True)
         return 1
     return 0

@@ -23,6 +23,26 @@ class SimulationError(Exception):
     """ngspice could not load or simulate the circuit."""
 
 
+def kit_environment(folder):
+    """Environment for a batch ngspice run with the kit's start-up settings, as the sign-off runs it.
+
+    The kit's spinit selects ngbehavior=hsa, which changes how W and nf are read, so a run without
+    it simulates another circuit than the sign-off does.
+    """
+    spinit = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.tech", "ngspice", "spinit")
+    try:
+        with open(spinit) as kit_file:
+            lines = [line.strip() for line in kit_file if line.strip() and not line.lstrip().startswith("*")]
+    except OSError as error:
+        raise SimulationError(f"cannot read the kit's ngspice start-up file {spinit}: {error.strerror}") from None
+    if "set ngbehavior=hsa" not in lines:
+        raise SimulationError(f"{spinit} no longer selects ngbehavior=hsa")
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, ".spiceinit"), "w") as init:
+        init.write("\n".join(lines + ["set num_threads=1"]) + "\n")
+    return dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+
+
 class _VectorInfo(ctypes.Structure):
     _fields_ = [
         ("v_name", ctypes.c_char_p),

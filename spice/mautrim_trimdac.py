@@ -7,7 +7,7 @@ BITS = 6
 
 # unit stack: narrow top device on the bit line, then the devices that set the current
 TOP = (0.42, 2)
-LOW = (1.0, 17.5)
+LOW = (1.0, 19.5)
 LOW_COUNT = 5
 
 
@@ -52,7 +52,7 @@ def netlist():
         "",
         "* unit sinks",
         "* A unit is a stack of six nfet_01v8 with every gate on NB. The kit's models stop at L = 20 um,",
-        "* where the narrowest single device already sinks about 58 nA. The five wide devices set the current",
+        "* where the narrowest single device already sinks about 60 nA. The five wide devices set the current",
         "* and its matching. The top device is narrow because its drain reaches X or A through the switch,",
         "* and a 0.7 um drain there adds about 0.6 fF a unit.",
     ]
@@ -64,7 +64,7 @@ def netlist():
             for index in range(LOW_COUNT + 1):
                 width, length = TOP if index == 0 else LOW
                 note = ("narrow drain for X and A, L of least mismatch" if index == 0
-                        else "sets 24 nA at NB, 17.5 um2 for matching")
+                        else "sets 24 nA at NB, 19.5 um2 for matching")
                 lines.append(mos(f"xu{bit}_{unit}_{index}", nodes[index], "nb", nodes[index + 1], "vss", "nfet_01v8",
                                  width, length, note))
     lines += ["", ".ends"]

@@ -11,6 +11,8 @@ from pathlib import Path
 
 import pytest
 
+from mautrim.ngspice import kit_environment
+
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "trimdac_codes.sp"
 CELLS = [ROOT / "spice" / "mautrim_bias.spice", ROOT / "spice" / "mautrim_trimdac.spice"]
@@ -143,6 +145,7 @@ def run_sweep(corner, temp, vdd, vx):
         result = subprocess.run(
             [ngspice, "-b", str(deck)],
             cwd=RUN_DIR,
+            env=kit_environment(RUN_DIR),
             capture_output=True,
             text=True,
             timeout=NGSPICE_GUARD_S,

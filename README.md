@@ -32,13 +32,13 @@ rows of the model and the trim logic, which are not built yet, stand in `signoff
 | row | limit | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | Open-loop DC gain | at least 62 | dB | 70.5 | 70.4 | 70.2 | 71.1 | 68.5 |
-| Unity-gain bandwidth, 2 pF | at least 7 | MHz | 13.48 | 14.61 | 11.00 | 17.45 | 13.27 |
-| Phase margin, unity gain, 2 pF | at least 55 | deg | 70.2 | 80.4 | 75.0 | 65.8 | 61.7 |
-| THD, 1.0 Vpp at 10 kHz | at most -60 | dB | -88.5 | -76.3 | -71.6 | -91.8 | -82.7 |
-| Closed-loop gain at 10 kHz | 9.8 to 10.2 | V/V | 9.9610 | 9.9606 | 9.9590 | 9.9615 | 9.9522 |
-| Input noise, 10 Hz to 100 kHz | at most 40 | uVrms | 9.73 | 8.55 | 11.27 | 8.01 | 10.61 |
-| Supply current | at most 200 | uA | 133.9 |  |  |  |  |
-| V(OUT) - V(VREF) after power-up | at most 50 | mV | 0.58 | 0.82 | 1.76 | 0.76 | 0.04 |
+| Unity-gain bandwidth, 2 pF | at least 7 | MHz | 13.44 | 14.58 | 10.97 | 17.38 | 13.21 |
+| Phase margin, unity gain, 2 pF | at least 55 | deg | 69.7 | 79.9 | 74.5 | 65.2 | 61.2 |
+| THD, 1.0 Vpp at 10 kHz | at most -60 | dB | -88.5 | -76.3 | -71.6 | -91.8 | -82.8 |
+| Closed-loop gain at 10 kHz | 9.8 to 10.2 | V/V | 9.9611 | 9.9607 | 9.9591 | 9.9616 | 9.9524 |
+| Input noise, 10 Hz to 100 kHz | at most 40 | uVrms | 9.71 | 8.54 | 11.26 | 8.00 | 10.59 |
+| Supply current | at most 200 | uA | 133.8 |  |  |  |  |
+| V(OUT) - V(VREF) after power-up | at most 50 | mV | 0.54 | 0.79 | 1.71 | 0.81 | 0.07 |
 
 The corners are those of the sign-off: tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 C and 85 C,
 high resistors and capacitors), ff_cold and ff_hot (1.98 V, -40 C and 85 C, low resistors and
@@ -49,41 +49,42 @@ capacitors). The supply current includes the 10 uA of IREF, which the bench feed
 The trim rows run 50 fixed-seed mismatch samples at tt, one ngspice instance a sample. The
 untrimmed offset is the offset at code 0.
 
-50 samples: untrimmed offset mean -438 uV, sigma 1143 uV, from -2839 to 1868 uV; trimmed offset at
-most 155.6 uV (limit 250 uV); the range covered the offset in 50 of 50.
+Over the 50 samples the untrimmed offset had a mean of -432 uV and a sigma of 1138 uV, from -2824 uV
+to 1867 uV. The trimmed offset was at most 128.2 uV (limit 250 uV), and the range covered the offset
+in every sample.
 
 | sample | untrimmed (uV) | code | trimmed (uV) | sample | untrimmed (uV) | code | trimmed (uV) |
 |---|---|---|---|---|---|---|---|
-| 1 | -691 | -3 | 155.6 | 26 | -1456 | -5 | 39.6 |
-| 2 | -888 | -3 | 81.9 | 27 | -1959 | -7 | 19.4 |
-| 3 | -2119 | -8 | 144.3 | 28 | -132 | -1 | 140.8 |
-| 4 | -605 | -2 | 52.0 | 29 | -113 | +0 | 113.3 |
-| 5 | -285 | -1 | 23.8 | 30 | 78 | +0 | 78.3 |
-| 6 | -1844 | -7 | 127.7 | 31 | 27 | +0 | 26.8 |
-| 7 | -368 | -1 | 102.1 | 32 | 1344 | +5 | 53.7 |
-| 8 | 1408 | +5 | 41.3 | 33 | 1203 | +4 | 79.9 |
-| 9 | -780 | -3 | 60.2 | 34 | -402 | -1 | 122.9 |
-| 10 | -170 | -1 | 96.1 | 35 | -2135 | -8 | 80.0 |
-| 11 | 63 | +0 | 63.2 | 36 | 586 | +2 | 28.0 |
-| 12 | 162 | +1 | 117.1 | 37 | -1147 | -4 | 74.8 |
-| 13 | 1441 | +5 | 32.5 | 38 | -1376 | -5 | 61.3 |
-| 14 | -1730 | -6 | 108.3 | 39 | 922 | +3 | 90.6 |
-| 15 | -989 | -4 | 120.6 | 40 | -872 | -3 | 21.8 |
-| 16 | -2453 | -9 | 38.0 | 41 | -840 | -3 | 47.4 |
-| 17 | -881 | -3 | 58.4 | 42 | 1868 | +7 | 77.8 |
-| 18 | -1535 | -6 | 130.1 | 43 | -1918 | -7 | 1.1 |
-| 19 | -810 | -3 | 2.6 | 44 | -932 | -3 | 79.6 |
-| 20 | -2839 | -10 | 85.5 | 45 | 926 | +3 | 92.2 |
-| 21 | 479 | +2 | 83.8 | 46 | 970 | +3 | 144.0 |
-| 22 | 237 | +1 | 45.8 | 47 | -271 | -1 | 3.1 |
-| 23 | 453 | +2 | 108.3 | 48 | 1311 | +5 | 97.0 |
-| 24 | 155 | +1 | 124.4 | 49 | -63 | +0 | 62.9 |
-| 25 | -2170 | -8 | 72.8 | 50 | -786 | -3 | 22.2 |
+| 1 | -683 | -3 | 83.2 | 26 | -1445 | -6 | 81.9 |
+| 2 | -878 | -4 | 105.0 | 27 | -1954 | -8 | 59.8 |
+| 3 | -2099 | -8 | 53.6 | 28 | -120 | +0 | 119.8 |
+| 4 | -594 | -2 | 94.1 | 29 | -104 | +0 | 103.9 |
+| 5 | -275 | -1 | 37.4 | 30 | 82 | +0 | 82.2 |
+| 6 | -1831 | -7 | 48.1 | 31 | 29 | +0 | 29.1 |
+| 7 | -365 | -1 | 123.2 | 32 | 1346 | +5 | 82.6 |
+| 8 | 1405 | +6 | 79.5 | 33 | 1204 | +5 | 69.0 |
+| 9 | -772 | -3 | 11.8 | 34 | -401 | -2 | 102.8 |
+| 10 | -165 | -1 | 78.3 | 35 | -2122 | -8 | 118.6 |
+| 11 | 65 | +0 | 65.4 | 36 | 587 | +2 | 83.0 |
+| 12 | 166 | +1 | 86.7 | 37 | -1141 | -5 | 77.0 |
+| 13 | 1443 | +6 | 79.7 | 38 | -1358 | -5 | 62.0 |
+| 14 | -1725 | -7 | 1.7 | 39 | 920 | +4 | 82.5 |
+| 15 | -984 | -4 | 20.3 | 40 | -863 | -3 | 95.2 |
+| 16 | -2436 | -10 | 66.4 | 41 | -832 | -3 | 112.1 |
+| 17 | -871 | -4 | 128.2 | 42 | 1867 | +8 | 120.3 |
+| 18 | -1531 | -6 | 24.3 | 43 | -1908 | -8 | 77.5 |
+| 19 | -801 | -3 | 68.5 | 44 | -925 | -4 | 95.0 |
+| 20 | -2824 | -11 | 74.1 | 45 | 916 | +4 | 84.4 |
+| 21 | 478 | +2 | 31.4 | 46 | 968 | +4 | 36.2 |
+| 22 | 242 | +1 | 13.8 | 47 | -261 | -1 | 11.5 |
+| 23 | 455 | +2 | 52.5 | 48 | 1311 | +5 | 38.0 |
+| 24 | 157 | +1 | 95.4 | 49 | -58 | +0 | 57.8 |
+| 25 | -2159 | -9 | 116.6 | 50 | -780 | -3 | 46.6 |
 
 The untrimmed sigma of 1.14 mV is below the 2 mV that the trim range was set for, so the range of
-about +-8 mV covers more than 6 sigma. The mean of -438 uV holds the half step that code 0 leaves
-(about -140 uV). The step on the schematic is about 280 uV, above the planned 250 uV, so the fixed
-comparator threshold of half a planned step leaves residuals of up to 156 uV.
+about +-8 mV covers more than 6 sigma. The mean of -432 uV holds the half step that code 0 leaves
+(about -126 uV). Over the 50 samples the step was 248 uV to 256 uV input-referred (the full range
+divided by 63), so the comparator's threshold of half a 250 uV step sits close to half the real step.
 
 ## Use
 
@@ -104,7 +105,7 @@ make          # the whole amplifier at typical: loop, thd, noise, supply and the
 make test     # unit tests, signoff run on each configuration, then signoff/pending
 ```
 
-`make test` ends with the sign-off's own verdict. The last line of `signoff run` is the verdict, and
+`make test` ends with the sign-off's own verdict and the open list. The last line of `signoff run` is the verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, which `make test` prints. Other targets are `make trim` (the production trim
 search on 50 samples), `make tables` (the gm/ID tables), `make generated` (every generated source) and
@@ -124,15 +125,15 @@ the least margin at each corner, are in `doc/operating-point.md`.
 | device | model | ID (uA) | gm/ID (1/V) | VDS (V) | Vdsat (V) | VDS - Vdsat (V) |
 |---|---|---|---|---|---|---|
 | bias M0 | nfet_01v8 | 10.11 | 13.2 | 0.696 | 0.135 | +0.560 |
-| ota M1 | nfet_01v8_lvt | 9.81 | 19.2 | 0.905 | 0.079 | +0.827 |
+| ota M1 | nfet_01v8_lvt | 9.81 | 19.2 | 0.906 | 0.079 | +0.827 |
 | ota M2 | nfet_01v8_lvt | 9.83 | 19.2 | 0.911 | 0.079 | +0.832 |
-| ota M3 | pfet_01v8_lvt | 10.66 | 13.7 | 0.540 | 0.112 | +0.428 |
-| ota M4 | pfet_01v8_lvt | 10.65 | 13.7 | 0.535 | 0.112 | +0.423 |
+| ota M3 | pfet_01v8_lvt | 10.58 | 13.8 | 0.539 | 0.112 | +0.428 |
+| ota M4 | pfet_01v8_lvt | 10.57 | 13.8 | 0.535 | 0.112 | +0.423 |
 | ota M5a, M5b | nfet_01v8 | 9.82 each | 13.2 | 0.354 | 0.135 | +0.219 |
 | cs M6 | pfet_01v8_lvt | 102.5 | 13.3 | 0.900 | 0.108 | +0.793 |
 | cs M7a to M7j | nfet_01v8 | 10.25 each | 13.1 | 0.899 | 0.135 | +0.764 |
 
-M3 and M4 carry about 0.8 uA more than M1 and M2, which is the trim DAC's share at code 0.
+M3 and M4 carry about 0.75 uA more than M1 and M2, which is the trim DAC's share at code 0.
 
 | corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -158,7 +159,7 @@ read at. The main choices:
 
 The first-stage lengths were raised for DC gain (see `doc/failures/`), so the mirror pole sits near
 3 times the unity-gain bandwidth rather than 5 times. The `loop` bench still shows at least 61.7
-degrees of phase margin.
+degrees of phase margin, with the top level's wire loads on every net between blocks.
 
 The noise figure includes the 1 kOhm source. The divider's share, 4kT(Rf || Rg) at 18 kOhm, is about
 17 nV/rtHz of the 27 nV/rtHz white floor seen at 100 kHz in the `noise` run at tt, so the poly
