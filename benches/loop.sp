@@ -1,13 +1,9 @@
 * mautrim loop gain, unity-gain feedback broken at INN
 
 .include ../spice/mautrim_core.spice
+.include ../spice/mautrim.spice
 
-* supplies and reference
-vdd vdd 0 {vdd}
-vrefsrc vrefsrc 0 {vref}
-rvref vrefsrc vref 10
-iref vdd iref 10u
-riref vdd iref 10meg
+.include supplies_dc.spice
 
 * input tied to the reference through the source impedance
 rinp vref inp 1k
@@ -20,11 +16,7 @@ xdiv out tap vref 0 mautrim_divider
 cload out 0 2p
 
 * wire loads between the blocks, as in the top level
-cwx x 0 20f
-cwa a 0 20f
-cwnb nb 0 20f
-cwout out 0 24f
-cwinn inn 0 16f
+xwires x a nb out inn vref trim0 trim1 trim2 trim3 trim4 trim5 0 mautrim_wires
 
 * loop break: closed at DC through lbreak, driven at INN for AC
 lbreak out inn 1g

@@ -3,12 +3,7 @@
 .include ../spice/mautrim_core.spice
 .include ../spice/mautrim.spice
 
-* supplies and reference
-vdd vdd 0 {vdd}
-vrefsrc vrefsrc 0 {vref}
-rvref vrefsrc vref 10
-iref vdd iref 10u
-riref vdd iref 10meg
+.include supplies_dc.spice
 
 * sensor through its 1 kOhm, whose own noise is counted
 vsig sigsrc vref dc 0 ac 1

@@ -3,12 +3,7 @@
 .include ../spice/mautrim_core.spice
 .include ../spice/mautrim.spice
 
-* supply, reference and IREF ramp up together in 10 us
-vdd vdd 0 pwl(0 0 10u {vdd})
-vrefsrc vrefsrc 0 pwl(0 0 10u {vref})
-rvref vrefsrc vref 10
-iref vdd iref pwl(0 0 10u 10u)
-riref vdd iref 10meg
+.include supplies_ramp.spice
 
 * inputs shorted through the source impedance
 rsig vref inp 1k

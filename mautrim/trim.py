@@ -17,6 +17,7 @@ THRESHOLD_OUT = -DIVIDER_GAIN * 125e-6
 
 CORE_LEVEL = "spice/mautrim_core.spice"
 TOP_LEVEL = "spice/mautrim.spice"
+SUPPLIES = "benches/supplies_dc.spice"
 
 
 class TrimError(Exception):
@@ -85,27 +86,22 @@ def covers(difference_at_min, difference_at_max):
     return difference_at_min > 0 and difference_at_max < 0
 
 
-def bench_deck(title, header, netlist, core, top):
-    """The trim bench around the top cell with shorted inputs. Every trim pin starts low (code 0)."""
+def bench_deck(title, header, netlist, core, top, supplies):
+    """The trim bench around the top cell with shorted inputs. Every trim pin starts low (code 0).
+
+    The supplies, reference and IREF come from the fixture that the plain benches include.
+    """
     lines = [
         f"* {title}",
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{core}"',
         f'.include "{top}"',
-        "",
-        "* supplies and reference",
-        "vvdd vdd 0 dc {vdd}",
+        f'.include "{supplies}"',
         "vvss vss 0 dc 0",
-        "vvref vref_source 0 dc {vref}",
-        "rvref vref_source vref 10",
         "",
         "* inputs shorted through the source impedance",
         "rinp inp vref 1k",
-        "",
-        "* reference current",
-        "iiref vdd iref dc 10u",
-        "riref vdd iref 10meg",
         "",
         "* trim pins",
     ]
@@ -173,11 +169,12 @@ def _readable(path, what):
     return os.path.abspath(path)
 
 
-def run_bench(core, top):
+def run_bench(core, top, supplies=SUPPLIES):
     header = _readable(_required("SIGNOFF_HEADER"), "header")
     netlist = _readable(_required("SIGNOFF_NETLIST"), "netlist")
     core = _readable(core, "core level")
     top = _readable(top, "top level")
+    supplies = _readable(supplies, "supplies fixture")
     folder = _required("SIGNOFF_DIR")
     os.makedirs(folder, exist_ok=True)
 
@@ -190,7 +187,7 @@ def run_bench(core, top):
     # write and load the deck
     deck = os.path.join(folder, "trim.sp")
     with open(deck, "w") as deck_file:
-        deck_file.write(bench_deck("mautrim trim search, inputs shorted", header, netlist, core, top))
+        deck_file.write(bench_deck("mautrim trim search, inputs shorted", header, netlist, core, top, supplies))
     spice = Ngspice(os.path.join(folder, "trim_ngspice.log"))
     try:
         spice.source(deck)

@@ -4,8 +4,12 @@
 xcore inp inn out x a nb iref vdd vss mautrim_core
 xtrim x a nb trim0 trim1 trim2 trim3 trim4 trim5 vdd vss mautrim_trimdac
 xdiv out inn vref vss mautrim_divider
+xwires x a nb out inn vref trim0 trim1 trim2 trim3 trim4 trim5 vss mautrim_wires
+.ends
 
-* wire loads between blocks, 2 fF per 10 um of planned run
+* wire loads between the blocks of the top level, 2 fF per 10 um of planned run
+* The loop bench loads its nets with the same subcircuit.
+.subckt mautrim_wires x a nb out inn vref trim0 trim1 trim2 trim3 trim4 trim5 vss
 * x and a: core to trim DAC, 100 um each
 cwx x vss 20f
 cwa a vss 20f

@@ -17,7 +17,7 @@ xr9 n8 inn vss sky130_fd_pr__res_high_po w=1.41 l=85
 * Rg, one unit from INN to VREF
 xr10 inn vref vss sky130_fd_pr__res_high_po w=1.41 l=85
 
-* end dummies
+* end dummies, so that the outer units of the string see the same neighbours as the inner ones
 xrd1 vss vss vss sky130_fd_pr__res_high_po w=1.41 l=85
 xrd2 vss vss vss sky130_fd_pr__res_high_po w=1.41 l=85
 .ends

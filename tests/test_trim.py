@@ -182,15 +182,20 @@ def test_covers(at_min, at_max, expected):
 # bench deck
 
 def test_deck_takes_supplies_from_parameters():
-    deck = bench_deck("trim bench", "/h.spice", "/n.spice", "/c.spice", "/t.spice")
+    deck = bench_deck("trim bench", "/h.spice", "/n.spice", "/c.spice", "/t.spice", "/s.spice")
     lines = deck.split("\n")
     assert lines[0].startswith("* ")
     assert [line for line in lines if line.startswith(".include")] == [
-        '.include "/h.spice"', '.include "/n.spice"', '.include "/c.spice"', '.include "/t.spice"']
-    assert "vvdd vdd 0 dc {vdd}" in lines
-    assert "vvref vref_source 0 dc {vref}" in lines
+        '.include "/h.spice"', '.include "/n.spice"', '.include "/c.spice"', '.include "/t.spice"', '.include "/s.spice"']
     assert "xdut vdd vss inp vref out iref trim0 trim1 trim2 trim3 trim4 trim5 mautrim" in lines
     assert not re.search(r"\b1\.8\b|\b0\.9\b", deck)
+
+
+def test_supplies_fixture_takes_its_levels_from_parameters():
+    text = (Path(__file__).resolve().parents[1] / "benches" / "supplies_dc.spice").read_text()
+    assert "vdd vdd 0 {vdd}" in text
+    assert "vrefsrc vrefsrc 0 {vref}" in text
+    assert not re.search(r"\b1\.8\b|\b0\.9\b", text)
 
 
 # end to end on the stub macro

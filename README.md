@@ -162,7 +162,8 @@ The first-stage lengths were raised for DC gain (see `doc/failures/`), so the mi
 degrees of phase margin, with the top level's wire loads on every net between blocks.
 
 The noise figure includes the 1 kOhm source. The divider's share, 4kT(Rf || Rg) at 18 kOhm, is about
-17 nV/rtHz of the 27 nV/rtHz white floor seen at 100 kHz in the `noise` run at tt, so the poly
+17 nV/rtHz of the 27 nV/rtHz white floor at 100 kHz in the tt run of the `noise` bench of that
+sign-off run, so the poly
 resistors make noise in `.noise`.
 
 The design follows the topology of the articles "Single-ended two-stage op amp, 5T-OTA plus
@@ -175,7 +176,7 @@ pair and mirror), both in Chinese.
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a block, the levels `mautrim_core` and `mautrim`, and the trim DAC's netlist writer |
-| `benches/` | ngspice decks `loop`, `thd`, `noise`, `supply` and the generated `op` |
+| `benches/` | ngspice decks `loop`, `thd`, `noise`, `supply` and the generated `op`, with the fixtures they share (supplies, trim pins) |
 | `mautrim/` | gm/ID tables, THD and offset measurement, the trim search, the operating-point and results reports |
 | `signoff/` | the configuration, the locked copy of the limits, and `pending` |
 | `tests/` | unit tests, own inputs in `cases/`, deliberate-bug patches in `faults/` |
