@@ -111,7 +111,7 @@ only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed 
 search on 50 samples), `make tables` (the gm/ID tables), `make generated` (every generated source) and
 `make oppoint` (the operating point of every device).
 
-A whole CI run (`.ci/run` in a clean clone, with an empty HOME) took 2 minutes 16 seconds on this 8-core
+A whole CI run (`.ci/run` in a clean clone, with an empty HOME) took 1 minute 58 seconds on this 8-core
 machine, measured once on 2026-12-25. The trim samples and corners run side by side.
 
 ## Operating point
