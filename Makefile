@@ -5,14 +5,18 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := loop thd noise supply trim
 
-.PHONY: all test trim tables generated oppoint
+.PHONY: all test trim tables generated oppoint gds
 
 # whole amplifier at typical, with the 50 trim samples
 all:
 	$(SIGNOFF) sim signoff/mautrim.toml $(BENCHES) --corner tt
 
+# drawn core, written to build/gds
+gds:
+	$(PYTHON) layout/mautrim_core.py
+
 # unit tests, then every sign-off configuration and the list of what is still open
-test:
+test: gds
 	$(PYTHON) -m pytest -v tests
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
