@@ -8,14 +8,15 @@ import re
 LIBRARY = "/usr/local/lib/libngspice.so"
 
 # Lines that void a run. ngspice only warns of the last group and then goes on with clipped
-# model parameters, a missing initial condition or a floating node that its transient fallback
-# fills in, so they are treated as errors too.
+# model parameters, a missing initial condition, a floating node that its transient fallback
+# fills in or the first of two subcircuits of one name, so they are treated as errors too.
 ERROR = re.compile(
     r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|interrupted due to error|"
     r"Timestep too small|no such command|is not a valid .* line, ignored|Undefined parameter|"
     r"Unable to open input file|could not find a valid modelname|unknown subckt|"
     r"Too (few|many) parameters for subcircuit|circuit not parsed|no circuit loaded|"
-    r"Warning from checkvalid|Warning: (upper|lower) limit|IC on non-existent node|singular matrix",
+    r"Warning from checkvalid|Warning: (upper|lower) limit|IC on non-existent node|singular matrix|"
+    r"redefinition of \.subckt",
     re.I)
 
 

@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from dataclasses import dataclass
 
@@ -86,7 +87,26 @@ def covers(difference_at_min, difference_at_max):
     return difference_at_min > 0 and difference_at_max < 0
 
 
-def bench_deck(title, header, netlist, core, top, supplies):
+SUBCIRCUIT = re.compile(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n?")
+INCLUDE = re.compile(r"(?im)^\.include\b.*\n?")
+
+
+def defined_subcircuits(text):
+    """Lower-case names of the subcircuits that a netlist defines."""
+    return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+
+
+def level_text(text, netlist_cells):
+    """A level file without its .include lines and without the subcircuits that the netlist already holds.
+
+    The levels include their children by file, and the sign-off's netlist holds those children, or
+    the drawn core's extraction in place of its schematic, so only the levels above them are kept.
+    """
+    kept = SUBCIRCUIT.sub(lambda match: "" if match[1].lower() in netlist_cells else match[0], text)
+    return INCLUDE.sub("", kept)
+
+
+def bench_deck(title, header, netlist, levels, supplies):
     """The trim bench around the top cell with shorted inputs. Every trim pin starts low (code 0).
 
     The supplies, reference and IREF come from the fixture that the plain benches include.
@@ -95,8 +115,7 @@ def bench_deck(title, header, netlist, core, top, supplies):
         f"* {title}",
         f'.include "{header}"',
         f'.include "{netlist}"',
-        f'.include "{core}"',
-        f'.include "{top}"',
+        f'.include "{levels}"',
         f'.include "{supplies}"',
         "vvss vss 0 dc 0",
         "",
@@ -184,10 +203,22 @@ def run_bench(core, top, supplies=SUPPLIES):
     reference = os.environ.get("SIGNOFF_VREF", "?")
     print(f"trim search at corner {corner}, seed {seed}, VDD {supply} V, VREF {reference} V")
 
+    # keep the levels that the netlist lacks
+    with open(netlist) as netlist_file:
+        netlist_cells = defined_subcircuits(netlist_file.read())
+    levels = os.path.join(folder, "levels.spice")
+    with open(levels, "w") as levels_file:
+        levels_file.write("* levels above the sign-off's cells\n")
+        for path in (core, top):
+            with open(path) as level_file:
+                levels_file.write(level_text(level_file.read(), netlist_cells))
+    if "mautrim_core" in netlist_cells:
+        print("core: the sign-off's netlist (drawn and extracted, or its schematic when listed)")
+
     # write and load the deck
     deck = os.path.join(folder, "trim.sp")
     with open(deck, "w") as deck_file:
-        deck_file.write(bench_deck("mautrim trim search, inputs shorted", header, netlist, core, top, supplies))
+        deck_file.write(bench_deck("mautrim trim search, inputs shorted", header, netlist, levels, supplies))
     spice = Ngspice(os.path.join(folder, "trim_ngspice.log"))
     try:
         spice.source(deck)

@@ -9,8 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from mautrim.trim import (CODE_MAX, CODE_MIN, STEP_OUT, THRESHOLD_OUT, TrimError, bench_deck, covers, sar_search,
-                          trim_pins)
+from mautrim.trim import (CODE_MAX, CODE_MIN, STEP_OUT, THRESHOLD_OUT, TrimError, bench_deck, covers,
+                          defined_subcircuits, level_text, sar_search, trim_pins)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -182,13 +182,42 @@ def test_covers(at_min, at_max, expected):
 # bench deck
 
 def test_deck_takes_supplies_from_parameters():
-    deck = bench_deck("trim bench", "/h.spice", "/n.spice", "/c.spice", "/t.spice", "/s.spice")
+    deck = bench_deck("trim bench", "/h.spice", "/n.spice", "/l.spice", "/s.spice")
     lines = deck.split("\n")
     assert lines[0].startswith("* ")
     assert [line for line in lines if line.startswith(".include")] == [
-        '.include "/h.spice"', '.include "/n.spice"', '.include "/c.spice"', '.include "/t.spice"', '.include "/s.spice"']
+        '.include "/h.spice"', '.include "/n.spice"', '.include "/l.spice"', '.include "/s.spice"']
     assert "xdut vdd vss inp vref out iref trim0 trim1 trim2 trim3 trim4 trim5 mautrim" in lines
     assert not re.search(r"\b1\.8\b|\b0\.9\b", deck)
+
+
+LEVEL = """* core
+.include mautrim_bias.spice
+.INCLUDE "mautrim_ota.spice"
+
+.subckt mautrim_core inp out vss
+xbias inp out vss mautrim_bias
+.ends
+
+.subckt mautrim_core_wires out vss
+cw out vss 10f
+.ends
+"""
+
+
+def test_levels_drop_their_includes():
+    kept = level_text(LEVEL, {"mautrim_bias", "mautrim_ota"})
+    print(kept)
+    assert ".include" not in kept.lower()
+    assert defined_subcircuits(kept) == {"mautrim_core", "mautrim_core_wires"}
+
+
+def test_levels_leave_out_a_drawn_core():
+    kept = level_text(LEVEL, {"mautrim_core", "mautrim_trimdac"})
+    print(kept)
+    assert defined_subcircuits(kept) == {"mautrim_core_wires"}
+    assert "xbias" not in kept
+    assert "cw out vss 10f" in kept
 
 
 def test_supplies_fixture_takes_its_levels_from_parameters():
@@ -209,13 +238,13 @@ STUB_HEADER = """* stub header
 """
 
 
-def run_bench(folder, vos_uv, step_uv=243.0, vdd=1.8, netlist=None, environment=None):
+def run_bench(folder, vos_uv, step_uv=243.0, vdd=1.8, netlist=None, environment=None, core=None):
     header = folder / "header.spice"
     header.write_text(STUB_HEADER.format(seed=7, vdd=vdd, vos=f"{vos_uv}u", step=f"{step_uv}u"))
     told = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist or CASES / "trim_stub_leaves.spice"),
                 SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(vdd), SIGNOFF_VREF="0.9", SIGNOFF_SEED="7", SIGNOFF_CORNER="tt")
     told.update(environment or {})
-    done = subprocess.run([sys.executable, "-m", "mautrim.trim", "--core", str(CASES / "trim_stub_core.spice"),
+    done = subprocess.run([sys.executable, "-m", "mautrim.trim", "--core", str(core or CASES / "trim_stub_core.spice"),
                            "--top", str(CASES / "trim_stub_top.spice")],
                           cwd=ROOT, env=told, capture_output=True, text=True, timeout=300)
     print(done.stdout.strip())
@@ -262,6 +291,20 @@ def _assert_failed(done):
     assert done.returncode != 0
     assert re.search(r"(?m)^Error: ", done.stdout)
     assert not figures(done.stdout)
+
+
+def test_bench_takes_a_drawn_core_from_the_netlist(tmp_path):
+    # A netlist that holds the core itself, as the sign-off's does once the core is drawn. The core
+    # level file given on the command line would short the output, so the bench only passes if it
+    # leaves that level out.
+    drawn = tmp_path / "drawn_leaves.spice"
+    drawn.write_text((CASES / "trim_stub_leaves.spice").read_text() + (CASES / "trim_stub_core.spice").read_text())
+    shorted = tmp_path / "shorted_core.spice"
+    shorted.write_text((CASES / "trim_stub_core.spice").read_text().replace(".ends", "rshort out vss 1\n.ends"))
+    done = run_bench(tmp_path, 1370.0, netlist=drawn, core=shorted)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert figures(done.stdout)["code"] == expected_code(1370.0, 243.0)
+    assert "rshort" not in (tmp_path / "levels.spice").read_text()
 
 
 def test_bench_fails_on_netlist_error(tmp_path):
