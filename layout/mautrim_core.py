@@ -1,0 +1,442 @@
+# mautrim core layout
+
+import pathlib
+
+import gdstk
+
+# M6 size, an even finger count
+# Past about 20 fingers, keep the finger at 24 um or less, because the middle of the row is
+# then more than 15 um from every side of the n-tap ring (Magic's LU.3).
+M6_FINGERS = 16
+M6_FINGER_WIDTH = 22.0
+
+GRID = 0.005
+STRIP = 0.29
+TRACK = 0.4
+RING = 0.41
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "polyres": (66, 13), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "rpm": (86, 20), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "lvtn": (125, 44),
+}
+
+# cut, its size, and the square pads on the metals below and above it
+CUTS = {
+    "mcon": (0.17, "li", 0.33, "met1", 0.32),
+    "via1": (0.15, "met1", 0.32, "met2", 0.4),
+    "via2": (0.2, "met2", 0.4, "met3", 0.5),
+    "via3": (0.2, "met3", 0.5, "met4", 0.5),
+}
+METALS = ["li", "met1", "met2", "met3", "met4"]
+
+library = gdstk.Library("mautrim", unit=1e-6, precision=1e-9)
+cell = library.new_cell("mautrim_core")
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def box(layer, x0, y0, x1, y1):
+    number, datatype = LAYERS[layer]
+    corner0 = (snap(min(x0, x1)), snap(min(y0, y1)))
+    corner1 = (snap(max(x0, x1)), snap(max(y0, y1)))
+    cell.add(gdstk.rectangle(corner0, corner1, layer=number, datatype=datatype))
+
+
+def square(layer, x, y, size):
+    x, y = snap(x), snap(y)
+    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def wire(layer, x0, y0, x1, y1, width):
+    x0, y0, x1, y1 = snap(x0), snap(y0), snap(x1), snap(y1)
+    half = width / 2
+    box(layer, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+
+
+def label(text, layer, x, y):
+    number, _ = LAYERS[layer]
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=5))
+
+
+def cuts(layer, x0, y0, x1, y1, size, space):
+    pitch = size + space
+    count_x = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
+    count_y = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
+    start_x = snap(x0 + (x1 - x0 - (count_x - 1) * pitch - size) / 2)
+    start_y = snap(y0 + (y1 - y0 - (count_y - 1) * pitch - size) / 2)
+    for i in range(count_x):
+        for j in range(count_y):
+            x = start_x + i * pitch
+            y = start_y + j * pitch
+            box(layer, x, y, x + size, y + size)
+
+
+def stack(x, y, low, high):
+    for cut, (size, below, pad_below, above, pad_above) in CUTS.items():
+        if METALS.index(below) >= METALS.index(low) and METALS.index(above) <= METALS.index(high):
+            square(cut, x, y, size)
+            square(below, x, y, pad_below)
+            square(above, x, y, pad_above)
+
+
+def channel(edge, sign, count):
+    return [snap(edge + sign * (0.95 + 0.6 * k)) for k in range(count)]
+
+
+def finger_row(x, y, length, width, gates, strips, kind, lvt=False,
+               gate_tracks=None, strip_tracks=None, offset=0.0):
+    """One row of gates on a diffusion from (x, y), with a met1 strip on every source and drain.
+
+    gate_tracks gives, for the "top" or "bottom" side, the met2 track of each net there: a gate
+    is contacted on that side and taken to its net's track, and so is a strip whose net has one.
+    A gate whose net has no track is a dummy, tied to the strip on its outer side.
+    """
+    gate_tracks = gate_tracks or {}
+    strip_tracks = strip_tracks or {}
+    pitch = length + STRIP
+    right = x + len(gates) * length + len(strips) * STRIP
+    top = y + width
+
+    # draw diffusion and implants
+    box("diff", x, y, right, top)
+    box("nsdm" if kind == "n" else "psdm", x - 0.125, y - 0.125, right + 0.125, top + 0.125)
+    if lvt:
+        box("lvtn", x - 0.18, y - 0.18, right + 0.18, top + 0.18)
+
+    # contact the sources and drains
+    strip_x = [x + i * pitch + STRIP / 2 for i in range(len(strips))]
+    for center, net in zip(strip_x, strips):
+        cuts("licon", center - 0.085, y + 0.1, center + 0.085, top - 0.1, 0.17, 0.17)
+        box("li", center - 0.085, y + 0.02, center + 0.085, top - 0.02)
+        cuts("mcon", center - 0.085, y + 0.02, center + 0.085, top - 0.02, 0.17, 0.19)
+        box("met1", center - 0.13, y - 0.04, center + 0.13, top + 0.04)
+        if net in strip_tracks:
+            square("via1", center, strip_tracks[net], 0.15)
+
+    # draw the gates and their contacts
+    gate_x = [x + STRIP + j * pitch + length / 2 for j in range(len(gates))]
+    for j, (center, net) in enumerate(zip(gate_x, gates)):
+        ends = {"bottom": y - 0.13, "top": top + 0.13}
+        for side, tracks in gate_tracks.items():
+            sign = 1 if side == "top" else -1
+            edge = top if side == "top" else y
+            contact = edge + sign * 0.385
+            ends[side] = contact + sign * 0.165
+            pad_x = center + offset
+            square("licon", pad_x, contact, 0.17)
+            square("li", pad_x, contact, 0.33)
+            square("mcon", pad_x, contact, 0.17)
+            square("met1", pad_x, contact, 0.29)
+            if net in tracks:
+                box("met1", pad_x - 0.145, contact, pad_x + 0.145, tracks[net] + sign * 0.16)
+                square("via1", pad_x, tracks[net], 0.15)
+            else:
+                outer = strip_x[0] if j == 0 else strip_x[j + 1]
+                box("met1", min(outer - 0.13, pad_x - 0.145), contact - 0.145,
+                    max(outer + 0.13, pad_x + 0.145), contact + 0.145)
+                box("met1", outer - 0.13, edge, outer + 0.13, contact)
+        box("poly", center - length / 2, ends["bottom"], center + length / 2, ends["top"])
+
+    # add the contact implant and take strips to their tracks
+    for side, tracks in gate_tracks.items():
+        sign = 1 if side == "top" else -1
+        edge = top if side == "top" else y
+        contact = edge + sign * 0.385
+        box("npc", gate_x[0] + offset - 0.185, contact - 0.185, gate_x[-1] + offset + 0.185, contact + 0.185)
+        for center, net in zip(strip_x, strips):
+            if net in tracks:
+                box("met1", center - 0.13, edge, center + 0.13, tracks[net] + sign * 0.16)
+                square("via1", center, tracks[net], 0.15)
+
+    return {"left": x, "right": right, "bottom": y, "top": top, "strips": strip_x}
+
+
+def tap_ring(x0, y0, x1, y1, kind, shared_bottom=False):
+    # A ring that stands on another leaves out its own bottom side, because two sides that
+    # overlap with their own contact pitches break the licon and mcon spacing rules.
+    rows = ([] if shared_bottom else [(x0, y0, x1, y0 + RING)]) + [(x0, y1 - RING, x1, y1)]
+    columns = [(x0, y0, x0 + RING, y1), (x1 - RING, y0, x1, y1)]
+
+    # draw the sides
+    for sx0, sy0, sx1, sy1 in rows + columns:
+        box("tap", sx0, sy0, sx1, sy1)
+        box("li", sx0, sy0, sx1, sy1)
+        box("met1", sx0, sy0, sx1, sy1)
+        box("psdm" if kind == "p" else "nsdm", sx0 - 0.125, sy0 - 0.125, sx1 + 0.125, sy1 + 0.125)
+    if kind == "n":
+        box("nwell", x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
+
+    # contact the sides, columns clear of the corners
+    for layer, space in (("licon", 0.17), ("mcon", 0.19)):
+        for sx0, sy0, sx1, sy1 in rows:
+            cuts(layer, sx0 + 0.12, sy0 + 0.12, sx1 - 0.12, sy1 - 0.12, 0.17, space)
+        for sx0, sy0, sx1, sy1 in columns:
+            cuts(layer, sx0 + 0.12, sy0 + RING + 0.2, sx1 - 0.12, sy1 - RING - 0.2, 0.17, space)
+
+
+def resistor(x, y, width, length, shared_bottom=False):
+    """Vertical res_high_po, body on x from y to y + length, in its own p-tap ring."""
+    head = 2.08
+    half = width / 2
+    poly_bottom, poly_top = y - head, y + length + head
+
+    # draw the body and its markers
+    box("poly", x - half, poly_bottom, x + half, poly_top)
+    box("polyres", x - half, y, x + half, y + length)
+    box("npc", x - half - 0.095, poly_bottom - 0.095, x + half + 0.095, poly_top + 0.095)
+    rpm_half = max(half + 0.2, 0.635)
+    box("rpm", x - rpm_half, poly_bottom - 0.2, x + rpm_half, poly_top + 0.2)
+
+    # contact the heads with licon slots that abut the marker
+    slots = [0.0] if width < 1.0 else [-0.355, 0.355]
+    ends = []
+    for start, sign in ((y, -1), (y + length, 1)):
+        for slot in slots:
+            box("licon", x + slot - 0.095, start, x + slot + 0.095, start + sign * 2.0)
+        box("li", x - half, start - sign * 0.08, x + half, start + sign * head)
+        low, high = sorted((start + sign * 0.01, start + sign * 2.0))
+        cuts("mcon", x - half + 0.05, low, x + half - 0.05, high, 0.17, 0.19)
+        box("met1", x - half + 0.05, start - sign * 0.055, x + half - 0.05, start + sign * (head - 0.03))
+        ends.append(start + sign * 1.0)
+
+    # surround it with a ring 0.6 um from the poly
+    gap = 0.6 + RING
+    ring = (x - half - gap, poly_bottom - gap, x + half + gap, poly_top + gap)
+    tap_ring(*ring, "p", shared_bottom)
+    box("psdm", ring[0] - 0.125, ring[1] - 0.125, ring[2] + 0.125, ring[3] + 0.125)
+    return {"ends": ends, "ring": ring}
+
+
+def mim(x, y, size):
+    box("capm", x, y, x + size, y + size)
+    box("met3", x - 0.2, y - 0.2, x + size + 0.2, y + size + 0.2)
+    cuts("via3", x + 0.5, y + 0.5, x + size - 0.5, y + size - 0.5, 0.2, 1.8)
+    box("met4", x + 0.3, y + 0.3, x + size - 0.3, y + size - 0.3)
+
+
+# NB family: M7a-e, M5a, M0, M5b, M7f-j, one row of equal units with VSS dummies
+print("drawing the bias, tail and sink row")
+units = ["out"] * 5 + ["tail", "iref", "tail"] + ["out"] * 5
+nb_gates, nb_strips = ["vss"], ["vss", "vss"]
+for drain in units:
+    gate = "iref" if drain == "iref" else "nb"
+    nb_gates += [gate, gate]
+    nb_strips += [drain, "vss"]
+nb_gates.append("vss")
+nb_strips.append("vss")
+
+nb_y = 1.2
+nb_channel = channel(nb_y + 4.0, 1, 2)
+nb_tracks = {"vss": nb_y + 0.7, "out": nb_y + 2.0, "tail": nb_y + 3.3}
+nb = finger_row(1.2, nb_y, 2.0, 4.0, nb_gates, nb_strips, "n",
+                gate_tracks={"top": {"nb": nb_channel[0], "iref": nb_channel[1]}},
+                strip_tracks=nb_tracks)
+nb_ring = (0.0, 0.0, nb["right"] + 1.2, nb_channel[1] + 0.56 + RING)
+tap_ring(*nb_ring, "p")
+center = nb["strips"][len(nb_strips) // 2]
+
+# input pair: ABBA over BAAB, centred on M0
+# The dummies share the tail diffusion, so gate, source and drain all go to the tail and
+# netgen drops them as shorted devices.
+print("drawing the input pair")
+pair_length, pair_width = 3.0, 5.75
+upper_gates = ["tail", "inn", "inn", "inp", "inp", "inp", "inp", "inn", "inn", "tail"]
+lower_gates = ["tail", "inp", "inp", "inn", "inn", "inn", "inn", "inp", "inp", "tail"]
+
+
+def pair_strips(gates):
+    strips = ["tail", "tail"]
+    for k in range(1, len(gates) - 1, 2):
+        strips += ["x" if gates[k] == "inn" else "a", "tail"]
+    return strips + ["tail"]
+
+
+pair_x = center - (len(upper_gates) * pair_length + (len(upper_gates) + 1) * STRIP) / 2
+pair_bottom = nb_ring[3] - RING
+lower_y = pair_bottom + RING + 0.8
+upper_y = lower_y + pair_width + 2.5
+pair_channel = {"inp": lower_y + pair_width + 0.95, "inn": lower_y + pair_width + 1.55}
+lower_tracks = {"x": lower_y + 1.2, "a": lower_y + pair_width / 2, "tail": lower_y + pair_width - 1.2}
+upper_tracks = {"tail": upper_y + 1.2, "x": upper_y + pair_width / 2, "a": upper_y + pair_width - 1.2}
+
+# Gate contacts sit off centre, to opposite sides in the two rows, so that the stubs of
+# facing gates pass each other on the way to the shared INP and INN tracks.
+lower = finger_row(pair_x, lower_y, pair_length, pair_width, lower_gates, pair_strips(lower_gates), "n",
+                   lvt=True, gate_tracks={"top": pair_channel}, strip_tracks=lower_tracks, offset=0.7)
+upper = finger_row(pair_x, upper_y, pair_length, pair_width, upper_gates, pair_strips(upper_gates), "n",
+                   lvt=True, gate_tracks={"bottom": pair_channel}, strip_tracks=upper_tracks, offset=-0.7)
+pair_ring = (pair_x - 1.0 - RING, pair_bottom, upper["right"] + 1.0 + RING, upper["top"] + 0.8 + RING)
+tap_ring(*pair_ring, "p", shared_bottom=True)
+x_line = pair_ring[0] - 1.0
+a_line = pair_ring[2] + 1.0
+
+# mirror: M3 M4 M4 M3 with VDD dummies, in its own well
+print("drawing the mirror")
+mirror_length, mirror_width = 1.5, 15.25
+mirror_gates = ["vdd"] + ["x"] * 8 + ["vdd"]
+mirror_strips = ["vdd", "vdd", "x", "vdd", "a", "vdd", "a", "vdd", "x", "vdd", "vdd"]
+mirror_x = center - (len(mirror_gates) * mirror_length + len(mirror_strips) * STRIP) / 2
+mirror_bottom = pair_ring[3] + 1.5
+mirror_y = mirror_bottom + RING + 2.8
+mirror_channel = channel(mirror_y, -1, 2)
+mirror_vdd = mirror_y + mirror_width / 2
+mirror = finger_row(mirror_x, mirror_y, mirror_length, mirror_width, mirror_gates, mirror_strips, "p",
+                    lvt=True, gate_tracks={"bottom": {"x": mirror_channel[0], "a": mirror_channel[1]}},
+                    strip_tracks={"vdd": mirror_vdd})
+mirror_ring = (mirror_x - 1.0 - RING, mirror_bottom, mirror["right"] + 1.0 + RING, mirror["top"] + 0.8 + RING)
+tap_ring(*mirror_ring, "n")
+top_edge = mirror_ring[3]
+
+# Rz and Cc right of the first stage
+print("drawing Rz and Cc")
+rz_x = a_line + 2.3
+rz_length = 7.4
+cc_size = 32.0
+cc_x = rz_x + 3.8
+cc_y = nb_ring[3] + 1.5
+rz = resistor(rz_x, cc_y + cc_size - rz_length - 3.5, 1.41, rz_length)
+mim(cc_x, cc_y, cc_size)
+
+# M6 right of Cc, gate contacted above and below the row
+print(f"drawing M6 with {M6_FINGERS} fingers of {M6_FINGER_WIDTH} um")
+m6_gates = ["vdd"] + ["a"] * M6_FINGERS + ["vdd"]
+m6_strips = ["vdd", "vdd"] + ["out", "vdd"] * (M6_FINGERS // 2) + ["vdd"]
+m6_x = cc_x + cc_size + 5.5
+m6_y = top_edge - RING - 2.51 - M6_FINGER_WIDTH
+m6_top_channel = channel(m6_y + M6_FINGER_WIDTH, 1, 1)[0]
+m6_bottom_channel = channel(m6_y, -1, 1)[0]
+m6_out = m6_y + M6_FINGER_WIDTH / 3
+m6_vdd = m6_y + 2 * M6_FINGER_WIDTH / 3
+m6 = finger_row(m6_x, m6_y, 1.0, M6_FINGER_WIDTH, m6_gates, m6_strips, "p", lvt=True,
+                gate_tracks={"top": {"a": m6_top_channel}, "bottom": {"a": m6_bottom_channel}},
+                strip_tracks={"out": m6_out, "vdd": m6_vdd})
+m6_ring = (m6_x - 1.0 - RING, m6_bottom_channel - 0.96 - RING, m6["right"] + 1.0 + RING, top_edge)
+tap_ring(*m6_ring, "n")
+
+# xr0 left of the pair, standing on the NB row's ring
+print("drawing the bias filter resistor")
+r0_x = 1.6
+r0_bottom = nb_ring[3] - RING
+r0 = resistor(r0_x, r0_bottom + 0.6 + RING + 2.08, 0.69, 20.0, shared_bottom=True)
+
+print("wiring")
+
+# tie the NB row's sources to its ring
+wire("met2", nb_ring[0] + RING / 2, nb_tracks["vss"], nb_ring[2] - RING / 2, nb_tracks["vss"], TRACK)
+for x in (nb_ring[0] + RING / 2, nb_ring[2] - RING / 2):
+    square("via1", x, nb_tracks["vss"], 0.15)
+
+# run the NB row's tracks, NB and IREF out to the left edge
+out_line = nb_ring[2] + 1.0
+wire("met2", nb["left"], nb_tracks["out"], out_line, nb_tracks["out"], TRACK)
+tail_drains = [nb["strips"][2 + 2 * k] for k, drain in enumerate(units) if drain == "tail"]
+wire("met2", tail_drains[0], nb_tracks["tail"], tail_drains[-1], nb_tracks["tail"], TRACK)
+wire("met2", 0.0, nb_channel[0], nb["right"], nb_channel[0], TRACK)
+wire("met2", 0.0, nb_channel[1], center + 3.0, nb_channel[1], TRACK)
+
+# take the sink drains up into the Cc bottom plate
+stack(out_line, nb_tracks["out"], "met2", "met3")
+wire("met3", out_line, nb_tracks["out"], out_line, cc_y + 1.0, 0.5)
+
+# join the pair's tail tracks to M5a and M5b
+tail_x = center + (pair_length + STRIP) / 2
+for y in (nb_tracks["tail"], lower_tracks["tail"], upper_tracks["tail"]):
+    stack(tail_x, y, "met2", "met3")
+wire("met3", tail_x, nb_tracks["tail"], tail_x, upper_tracks["tail"], 0.5)
+
+# run X out to the left and A out to the right, alike
+for tracks in (lower_tracks, upper_tracks):
+    wire("met2", pair_x, tracks["tail"], upper["right"], tracks["tail"], TRACK)
+    wire("met2", x_line, tracks["x"], upper["right"], tracks["x"], TRACK)
+    wire("met2", pair_x, tracks["a"], a_line, tracks["a"], TRACK)
+    stack(x_line, tracks["x"], "met2", "met3")
+    stack(a_line, tracks["a"], "met2", "met3")
+wire("met2", x_line, mirror_channel[0], mirror["right"], mirror_channel[0], TRACK)
+wire("met2", mirror["left"], mirror_channel[1], a_line, mirror_channel[1], TRACK)
+stack(x_line, mirror_channel[0], "met2", "met3")
+stack(a_line, mirror_channel[1], "met2", "met3")
+wire("met3", x_line, lower_tracks["x"], x_line, top_edge, 0.5)
+wire("met3", a_line, lower_tracks["a"], a_line, top_edge, 0.5)
+
+# run INP and INN out to the left edge
+for y in pair_channel.values():
+    wire("met2", 0.0, y, upper["right"], y, TRACK)
+
+# tie the mirror's sources to its ring
+wire("met2", mirror_ring[0] + RING / 2, mirror_vdd, mirror_ring[2] - RING / 2, mirror_vdd, TRACK)
+for x in (mirror_ring[0] + RING / 2, mirror_ring[2] - RING / 2):
+    square("via1", x, mirror_vdd, 0.15)
+
+# carry A over Cc to M6 and into Rz
+a_route = max(cc_y + cc_size + 1.5, m6_top_channel)
+a_left = m6_ring[0] - 1.0
+a_right = m6_ring[2] + 1.0
+wire("met2", a_line, a_route, a_left, a_route, TRACK)
+stack(a_line, a_route, "met2", "met3")
+stack(rz_x, rz["ends"][1], "met1", "met2")
+wire("met2", rz_x, rz["ends"][1], rz_x, a_route, TRACK)
+
+# feed M6's gate tracks from both ends
+for y in {m6_top_channel, m6_bottom_channel, a_route}:
+    stack(a_left, y, "met2", "met3")
+for y in (m6_top_channel, m6_bottom_channel):
+    wire("met2", a_left, y, a_right, y, TRACK)
+    stack(a_right, y, "met2", "met3")
+wire("met3", a_left, m6_bottom_channel, a_left, max(m6_top_channel, a_route), 0.5)
+wire("met3", a_right, m6_bottom_channel, a_right, m6_top_channel, 0.5)
+
+# take M6's drains to a tab on the Cc plate and out to the right edge
+tab_x = cc_x + cc_size + 1.2
+right_edge = a_right + 1.5
+box("met3", cc_x + cc_size, m6_out - 0.5, tab_x + 0.3, m6_out + 0.5)
+wire("met2", tab_x, m6_out, right_edge, m6_out, TRACK)
+stack(tab_x, m6_out, "met2", "met3")
+
+# tie M6's sources to its ring
+wire("met2", m6_ring[0] + RING / 2, m6_vdd, m6_ring[2] - RING / 2, m6_vdd, TRACK)
+for x in (m6_ring[0] + RING / 2, m6_ring[2] - RING / 2):
+    square("via1", x, m6_vdd, 0.15)
+
+# join Rz to the Cc top plate
+stack(rz_x, rz["ends"][0], "met1", "met4")
+wire("met4", rz_x, rz["ends"][0], cc_x + 1.0, rz["ends"][0], 0.5)
+
+# join xr0 to IREF below and NB above
+stack(r0_x, nb_channel[1], "met2", "met3")
+stack(r0_x, r0["ends"][0], "met1", "met3")
+wire("met3", r0_x, nb_channel[1], r0_x, r0["ends"][0], 0.5)
+nb_line = r0["ring"][2] + 0.8
+stack(r0_x, r0["ends"][1], "met1", "met2")
+wire("met2", r0_x, r0["ends"][1], nb_line, r0["ends"][1], TRACK)
+stack(nb_line, r0["ends"][1], "met2", "met3")
+stack(nb_line, nb_channel[0], "met2", "met3")
+wire("met3", nb_line, nb_channel[0], nb_line, r0["ends"][1], 0.5)
+
+# run the VDD rail over both well rings, and tie Rz's ring to the NB row's
+rail = top_edge - RING / 2
+wire("met2", mirror_ring[0], rail, m6_ring[2], rail, TRACK)
+for x0, x1 in ((mirror_ring[0], mirror_ring[2]), (m6_ring[0], m6_ring[2])):
+    cuts("via1", x0 + 0.3, rail - 0.1, x1 - 0.3, rail + 0.1, 0.15, 0.5)
+box("met1", rz["ring"][0], nb_ring[3] - RING, rz["ring"][0] + RING, rz["ring"][1] + RING)
+
+# label the ports on the edges
+label("VSS", "met1", nb_ring[0] + 2.0, RING / 2)
+label("VDD", "met2", mirror_ring[0] + 1.0, rail)
+label("INP", "met2", 0.2, pair_channel["inp"])
+label("INN", "met2", 0.2, pair_channel["inn"])
+label("NB", "met2", 0.2, nb_channel[0])
+label("IREF", "met2", 0.2, nb_channel[1])
+label("X", "met3", x_line, top_edge - 0.3)
+label("A", "met3", a_line, top_edge - 0.3)
+label("OUT", "met2", right_edge - 0.2, m6_out)
+
+path = pathlib.Path(__file__).resolve().parent.parent / "build" / "gds" / "mautrim_core.gds"
+path.parent.mkdir(parents=True, exist_ok=True)
+library.write_gds(path)
+print(f"wrote {path}")
