@@ -17,7 +17,6 @@ cload out 0 2p
 
 * wire loads between the blocks, as in the top level
 xwires x a nb out inn vref trim0 trim1 trim2 trim3 trim4 trim5 0 mautrim_wires
-xcorewires inp inn out x a nb iref 0 mautrim_core_wires
 
 * loop break: closed at DC through lbreak, driven at INN for AC
 lbreak out inn 1g

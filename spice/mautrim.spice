@@ -5,7 +5,6 @@ xcore inp inn out x a nb iref vdd vss mautrim_core
 xtrim x a nb trim0 trim1 trim2 trim3 trim4 trim5 vdd vss mautrim_trimdac
 xdiv out inn vref vss mautrim_divider
 xwires x a nb out inn vref trim0 trim1 trim2 trim3 trim4 trim5 vss mautrim_wires
-xcorewires inp inn out x a nb iref vss mautrim_core_wires
 .ends
 
 * wire loads between the blocks of the top level, 2 fF per 10 um of planned run
@@ -29,21 +28,4 @@ cwt2 trim2 vss 10f
 cwt3 trim3 vss 10f
 cwt4 trim4 vss 10f
 cwt5 trim5 vss 10f
-.ends
-
-* wire loads inside the core, 2 fF per 10 um of planned run
-* They stand in for the core's own wiring until the drawn core's extraction replaces them.
-.subckt mautrim_core_wires inp inn out x a nb iref vss
-* a: ota to cs and comp, 60 um
-cwa a vss 12f
-* nb: bias to ota and cs, 80 um
-cwnb nb vss 16f
-* out: cs to comp, 50 um
-cwout out vss 10f
-* x: mirror gates, 40 um
-cwx x vss 10f
-* inp, inn and iref: pins to their devices, 10 fF floor
-cwinp inp vss 10f
-cwinn inn vss 10f
-cwiref iref vss 10f
 .ends
