@@ -41,3 +41,8 @@ generated: tables
 # operating point of every device, written to doc/operating-point.md
 oppoint:
 	$(PYTHON) -m mautrim.oppoint table
+
+# each block's shortest bench at the four crossings, written to doc/crossings-run.md
+.PHONY: crossings
+crossings:
+	$(PYTHON) -m mautrim.crossings

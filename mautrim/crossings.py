@@ -1,0 +1,447 @@
+"""Crossing runs outside the corners"""
+
+import argparse
+import concurrent.futures
+import csv
+import math
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass, field
+
+from mautrim import oppoint
+from mautrim.ngspice import ERROR
+from tests.test_trimdac import CASE, SweepError, check_sweep, parse_sweep
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CONFIG = "signoff/mautrim.toml"
+RUN_DIR = ROOT / "build" / "crossings"
+REPORT = ROOT / "doc" / "crossings-run.md"
+PARALLEL_RUNS = 3
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE_LINE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})\s*$", re.M)
+FAILED_MEASURE = re.compile(r"(?im)^.*\bmeas\w*\b.*failed")
+
+
+@dataclass(frozen=True)
+class Crossing:
+    label: str
+    name: str
+    about: str
+    corner: str
+    vdd: float | None = None
+    passives: str | None = None
+
+
+# The supply crossings are locked corners at the other supply. signoff cannot set res and cap, so
+# the passive crossings rerun a locked corner's deck with the res and cap lines of its header swapped.
+CROSSINGS = (
+    Crossing("a", "ss_hot_low_rc", "ss, 85 C, 1.62 V, low R and C", "ss_hot", passives="low"),
+    Crossing("b", "ff_cold_high_rc", "ff, -40 C, 1.98 V, high R and C", "ff_cold", passives="high"),
+    Crossing("c", "ff_hot_1v62", "ff, 85 C, 1.62 V, low R and C", "ff_hot", vdd=1.62),
+    Crossing("d", "ss_cold_1v98", "ss, -40 C, 1.98 V, high R and C", "ss_cold", vdd=1.98),
+)
+
+# Figures that each deck bench must print. The op bench always runs on the schematic, because its
+# device probes do not exist in an extracted netlist and the extraction holds capacitance only.
+# The other benches run on whatever the configuration lists.
+BENCHES = {
+    "op": (),
+    "loop": ("dc_gain_db", "ugb_mhz", "pm_deg"),
+    "thd": ("thd_db", "gain_vv"),
+    "supply": ("idd_ua", "out_error_mv"),
+    "noise": ("in_uvrms",),
+}
+
+# Budgets of the plan that no row holds
+PLAN = {
+    "op.margin_rest": ("min", 0),
+    "op.margin_low": ("min", 0),
+    "op.margin_high": ("min", 0),
+    "op.rz_gm6": ("min", 1.5),
+    "thd.thd_db": ("max", -70),
+}
+
+# Figures of the report, in order: key, words, unit, format
+SHOWN = (
+    ("op.margin_rest", "Least VDS - Vdsat at rest", "V", "{:+.3f}"),
+    ("op.margin_low", "Least VDS - Vdsat, OUT = 0.4 V", "V", "{:+.3f}"),
+    ("op.margin_high", "Least VDS - Vdsat, OUT = 1.4 V", "V", "{:+.3f}"),
+    ("op.rz_gm6", "Rz gm6", "", "{:.2f}"),
+    ("trimdac.unit_na", "Trim DAC unit current", "nA", "{:.2f}"),
+    ("trimdac.sweep", "Trim DAC code sweep", "", "{}"),
+    ("loop.dc_gain_db", "Open-loop DC gain", "dB", "{:.1f}"),
+    ("loop.ugb_mhz", "Unity-gain bandwidth", "MHz", "{:.2f}"),
+    ("loop.pm_deg", "Phase margin", "deg", "{:.1f}"),
+    ("thd.thd_db", "THD, 1.0 Vpp at 10 kHz", "dB", "{:.1f}"),
+    ("thd.gain_vv", "Closed-loop gain (divider)", "V/V", "{:.4f}"),
+    ("noise.in_uvrms", "Input noise, 10 Hz to 100 kHz", "uVrms", "{:.2f}"),
+    ("supply.idd_ua", "Supply current", "uA", "{:.1f}"),
+    ("supply.out_error_mv", "V(OUT) - V(VREF) after power-up", "mV", "{:.2f}"),
+)
+
+
+class CrossingError(Exception):
+    pass
+
+
+@dataclass
+class Run:
+    figures: dict = field(default_factory=dict)
+    commands: list = field(default_factory=list)
+    netlist: str = ""
+    folder: pathlib.Path | None = None
+    error: str = ""
+
+
+def log(message):
+    print(f"crossings: {message}", flush=True)
+
+
+def configuration():
+    """Rows that hold at every corner, the benches, and each locked corner's supply and temperature."""
+    config = tomllib.loads((ROOT / CONFIG).read_text())
+    limits = tomllib.loads((ROOT / config["include"]).read_text())
+    rows = {}
+    for row in limits.get("spec", []) + config.get("spec", []):
+        if "corners" not in row and not row.get("stretch"):
+            rows.setdefault(row["figure"], []).append(row)
+    benches = {bench["name"]: bench for bench in config.get("bench", [])}
+    corners = {corner["name"]: corner for corner in limits["corner"]}
+    missing = [name for name in BENCHES if name not in benches]
+    missing += [crossing.corner for crossing in CROSSINGS if crossing.corner not in corners]
+    if missing:
+        raise CrossingError(f"{CONFIG} has no bench or corner {missing[0]}")
+    return rows, benches, corners
+
+
+def run_signoff(crossing, bench):
+    """Run one bench at the crossing's locked corner and supply, and return its run folder."""
+    if shutil.which("signoff") is None:
+        raise CrossingError("signoff is not on PATH")
+    out = RUN_DIR / crossing.name / bench
+    command = ["signoff", "sim", CONFIG, bench, "--corner", crossing.corner, "-j", "1", "--out",
+               str(out.relative_to(ROOT))]
+    if crossing.vdd is not None:
+        command += ["--at", f"vdd={crossing.vdd:g}"]
+    if bench == "op":
+        command.append("--schematic")
+    log(f"({crossing.label}) {' '.join(command)}")
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "signoff.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise CrossingError(f"{' '.join(command)} failed: {(done.stdout + done.stderr).strip()[-600:]}")
+    folders = [path for path in (out / "spec" / bench).glob("*") if path.is_dir()]
+    if len(folders) != 1:
+        raise CrossingError(f"expected one run folder under {out / 'spec' / bench}, found {len(folders)}")
+    return folders[0], " ".join(command), "schematic" if bench == "op" else netlist_kind(out)
+
+
+def netlist_kind(out):
+    """schematic or extracted, as signoff recorded it for the run's rows."""
+    values = out / "spec" / "values.csv"
+    kinds = {record["netlist"] for record in csv.DictReader(values.open())} if values.is_file() else set()
+    if len(kinds) != 1:
+        raise CrossingError(f"cannot tell from {values} whether the run was schematic or extracted")
+    return kinds.pop()
+
+
+def swap_passives(text, level):
+    """A run deck with the res and cap model lines of its header moved to the other level.
+
+    The corner's level is set twice in the header: the continuous parameter files hold the sheet
+    resistance of res_high_po and the MIM capacitance, and the rescap files hold the rest. Both
+    must move, or the poly resistors and Cc stay where they were.
+    """
+    old = {"low": "high", "high": "low"}[level]
+    swaps = (
+        (f"continuous/parameters_res_{old}.spice", f"continuous/parameters_res_{level}.spice"),
+        (f"continuous/parameters_cap_{old}.spice", f"continuous/parameters_cap_{level}.spice"),
+        (f"rescap/res_{old}__cap_{old}.spice", f"rescap/res_{level}__cap_{level}.spice"),
+        (f"rescap/res_{old}__cap_{old}__lin.spice", f"rescap/res_{level}__cap_{level}__lin.spice"),
+    )
+    lines = text.split("\n")
+    for old_name, new_name in swaps:
+        found = [index for index, line in enumerate(lines) if line.startswith(".include") and line.endswith(old_name)]
+        if len(found) != 1:
+            raise CrossingError(f"the header has {len(found)} lines ending in {old_name}, expected one")
+        lines[found[0]] = lines[found[0]].replace(old_name, new_name)
+    if not re.fullmatch(r"\* .*res \w+, cap \w+", lines[0]):
+        raise CrossingError(f"unexpected title line {lines[0]!r}")
+    lines[0] = re.sub(r"res \w+, cap \w+$", f"res {level}, cap {level}", lines[0])
+    return "\n".join(lines)
+
+
+def spice_environment(run_folder):
+    """The start-up file that signoff wrote for the run, so that ngspice runs in the same mode."""
+    folder = run_folder.parents[2] / "spice"
+    if not (folder / ".spiceinit").is_file():
+        raise CrossingError(f"no start-up file in {folder}")
+    return dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
+
+
+def rerun_with_passives(folder, level, settings):
+    """Run a copy of a run folder's deck with the passives swapped, then the bench's post script."""
+    target = folder.parent / f"{folder.name}_{level}_rc"
+    if target.exists():
+        shutil.rmtree(target)
+    target.mkdir()
+
+    # copy only the deck and cells, so that no output of the first run is left to read
+    (target / "run.sp").write_text(swap_passives((folder / "run.sp").read_text(), level))
+    shutil.copy(folder / "cells.spice", target / "cells.spice")
+    environment = spice_environment(folder)
+
+    # run ngspice as signoff does
+    log(f"ngspice -b run.sp in {target.relative_to(ROOT)}")
+    with open(target / "run.log", "w") as output:
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=target, env=environment,
+                              stdout=output, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise CrossingError(f"ngspice exited with {done.returncode} in {target}")
+    command = f"ngspice -b run.sp on a copy of {folder.relative_to(ROOT)} with res and cap {level}"
+
+    # run the post script on the new output
+    if "post" in settings:
+        with open(target / "post.log", "w") as output:
+            done = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", settings["post"]], cwd=ROOT,
+                                  env=dict(environment, SIGNOFF_DIR=str(target)), stdout=output, stderr=subprocess.STDOUT)
+        if done.returncode != 0:
+            raise CrossingError(f"the post script of bench {settings['name']} failed in {target}")
+        command += f", then {settings['post']}"
+    return target, command
+
+
+def read_figures(folder, names, temperature):
+    """The figures that a run printed, each exactly once, from a log with no error at the right temperature."""
+    text = (folder / "run.log").read_text(errors="replace")
+    errors = [line.strip() for line in text.splitlines() if ERROR.search(line)]
+    if errors:
+        raise CrossingError(f"{folder}/run.log: {errors[0]}")
+    if FAILED_MEASURE.search(text):
+        raise CrossingError(f"{folder}/run.log: a measure failed")
+    temperatures = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
+    if not temperatures or any(abs(value - temperature) > 0.01 for value in temperatures):
+        raise CrossingError(f"{folder}/run.log: ran at {sorted(temperatures)} C, not {temperature} C")
+    if (folder / "post.log").is_file():
+        text += "\n" + (folder / "post.log").read_text(errors="replace")
+    figures = {}
+    for name in names:
+        found = [float(value) for key, value in FIGURE_LINE.findall(text) if key.lower() == name]
+        if len(found) != 1:
+            raise CrossingError(f"{folder}: {name} printed {len(found)} times, expected once")
+        figures[name] = found[0]
+    return figures
+
+
+def op_figures(folder):
+    """Least margins at rest and at both peaks, Rz gm6, and the mirror's VSD for the trim DAC."""
+    points, product = oppoint.read_log(folder / "run.log")
+    least = oppoint.least_margins(points)
+    figures = {"rz_gm6": product}
+    for side, key in ((0, "rest"), (-1, "low"), (1, "high")):
+        figures[f"margin_{key}"], figures[f"device_{key}"] = least[side]
+    mirror = [row for row in points[0][1] if row[0] == "xdut.xcore.xota.xm3"]
+    if len(mirror) != 1:
+        raise CrossingError(f"{folder}: no mirror device xm3 in the op log")
+    figures["vsd3"] = mirror[0][4]
+    return figures
+
+
+def trimdac_sweep(crossing, op_run, supply):
+    """The trim DAC's code sweep under the op run's header, with X and A at the mirror's level."""
+    header = (op_run.folder / "run.sp").read_text().split("\n.include cells.spice", 1)
+    if len(header) != 2:
+        raise CrossingError(f"no cells line in {op_run.folder / 'run.sp'}")
+    level = supply - op_run.figures["vsd3"]
+    folder = RUN_DIR / crossing.name / "trimdac"
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    cells = [ROOT / "spice" / "mautrim_bias.spice", ROOT / "spice" / "mautrim_trimdac.spice"]
+    deck = [header[0], f".param vx={level:.4f}", *(f".include {path}" for path in [*cells, CASE]), ".end", ""]
+    (folder / "codes.sp").write_text("\n".join(deck))
+
+    log(f"({crossing.label}) trim DAC code sweep, X and A at {level:.3f} V")
+    done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "codes.sp"], cwd=folder,
+                          env=spice_environment(op_run.folder), capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    (folder / "codes.log").write_text(output)
+    if done.returncode != 0:
+        raise CrossingError(f"ngspice exited with {done.returncode} in {folder}")
+    try:
+        rows = parse_sweep(output)
+    except SweepError as error:
+        raise CrossingError(f"{folder}/codes.log: {error}") from None
+
+    # judge the sweep as the unit test does, and keep the reason of a miss
+    command = (f"tests/cases/trimdac_codes.sp under the header of {op_run.folder.relative_to(ROOT)}/run.sp, "
+               f"vx = {level:.3f} V")
+    span = (rows[-1][1] - rows[-1][2]) - (rows[0][1] - rows[0][2])
+    figures = {"unit_na": span / (2 * (len(rows) - 1)) * 1e9, "sweep": "passes"}
+    try:
+        check_sweep(rows)
+    except AssertionError as failure:
+        figures["sweep"] = f"missed: {failure}"
+    return figures, [command]
+
+
+def run_bench(crossing, bench, settings, temperature):
+    run = Run()
+    try:
+        folder, command, run.netlist = run_signoff(crossing, bench)
+        run.commands.append(command)
+        base = folder
+        if crossing.passives:
+            folder, command = rerun_with_passives(folder, crossing.passives, settings)
+            run.commands.append(command)
+        run.folder = folder
+        if bench == "op":
+            run.figures = op_figures(folder)
+            # check that the swap reached the resistors
+            if crossing.passives and op_figures(base)["rz_gm6"] == run.figures["rz_gm6"]:
+                raise CrossingError("Rz gm6 did not move when res and cap were swapped")
+        else:
+            run.figures = read_figures(folder, BENCHES[bench], temperature)
+    except (CrossingError, oppoint.OpError, OSError) as error:
+        run.error = str(error)
+        log(f"({crossing.label}) {bench} could not run: {error}")
+        return run
+    shown = ", ".join(f"{key} {value:.4g}" if isinstance(value, float) else f"{key} {value}" for key, value in run.figures.items())
+    log(f"({crossing.label}) {bench}: {shown}")
+    return run
+
+
+def run_crossing(crossing, benches, corners):
+    corner = corners[crossing.corner]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+        futures = {bench: pool.submit(run_bench, crossing, bench, benches[bench], corner["temp"]) for bench in BENCHES}
+        runs = {bench: future.result() for bench, future in futures.items()}
+
+    # sweep the trim DAC under the op run's header
+    runs["trimdac"] = Run(netlist="schematic")
+    if runs["op"].error:
+        runs["trimdac"].error = "the op run failed, so there is no header or mirror level"
+    else:
+        try:
+            runs["trimdac"].figures, runs["trimdac"].commands = trimdac_sweep(crossing, runs["op"], crossing.vdd or corner["vdd"])
+        except CrossingError as error:
+            runs["trimdac"].error = str(error)
+    trimdac = runs["trimdac"]
+    log(f"({crossing.label}) trimdac: " + (trimdac.error or f"unit {trimdac.figures['unit_na']:.2f} nA, sweep {trimdac.figures['sweep']}"))
+    return runs
+
+
+def limit_text(key, rows):
+    """The figure's rows and the plan's budget, in words."""
+    limits = []
+    for row in rows.get(key, []):
+        words = [f"at least {row['min']:g}"] if "min" in row else []
+        words += [f"at most {row['max']:g}"] if "max" in row else []
+        limits.append(f"{', '.join(words)} (row {row['name']})")
+    if key in PLAN:
+        kind, bound = PLAN[key]
+        limits.append(f"{'at least' if kind == 'min' else 'at most'} {bound:g} (plan)")
+    return "; ".join(limits)
+
+
+def meets(key, value, rows):
+    bounds = [(row.get("min", -math.inf), row.get("max", math.inf)) for row in rows.get(key, [])]
+    if key in PLAN:
+        kind, bound = PLAN[key]
+        bounds.append((bound, math.inf) if kind == "min" else (-math.inf, bound))
+    return all(low <= value <= high for low, high in bounds)
+
+
+def write_report(results, rows, revision):
+    """Write the report and return the list of misses and runs that failed."""
+    problems = []
+    lines = [
+        "# Crossing runs",
+        "",
+        f"Generated by mautrim/crossings.py (`make crossings`) on revision {revision}. Do not edit.",
+        "",
+        "## Figures",
+        "",
+        "A figure marked (missed) misses its row or the plan's budget. The netlist of each bench is in the "
+        "table of commands.",
+        "",
+        "| figure | unit | limit | " + " | ".join(f"({crossing.label}) {crossing.name}" for crossing in CROSSINGS) + " |",
+        "|---|---|---|" + "---|" * len(CROSSINGS),
+    ]
+    for key, words, unit, form in SHOWN:
+        bench, name = key.split(".")
+        limit, cells = limit_text(key, rows), []
+        for crossing in CROSSINGS:
+            run = results[crossing.name][bench]
+            if run.error:
+                cells.append("could not run")
+                continue
+            value = run.figures[name]
+            cell = form.format(value)
+            if name.startswith("margin_"):
+                cell += f" ({run.figures['device_' + name.split('_')[1]]})"
+            if isinstance(value, float):
+                if not meets(key, value, rows):
+                    cell += " (missed)"
+                    problems.append(f"({crossing.label}) {words}: {form.format(value)} {unit}, {limit}")
+            elif value != "passes":
+                problems.append(f"({crossing.label}) {words}: {value}")
+            cells.append(cell)
+        lines.append(f"| {words} | {unit} | {limit} | " + " | ".join(cells) + " |")
+
+    lines += ["", "## Commands", ""]
+    for crossing in CROSSINGS:
+        lines += [f"### ({crossing.label}) {crossing.about}", "", "| bench | netlist | run |", "|---|---|---|"]
+        for bench, run in results[crossing.name].items():
+            if run.error:
+                problems.append(f"({crossing.label}) {bench} could not run: {run.error}")
+                lines.append(f"| {bench} | | could not run: {run.error} |")
+            else:
+                lines.append(f"| {bench} | {run.netlist} | " + "; ".join(f"`{command}`" for command in run.commands) + " |")
+        lines.append("")
+    REPORT.write_text("\n".join(lines))
+    log(f"wrote {REPORT.relative_to(ROOT)}")
+    return problems
+
+
+def revision():
+    done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise CrossingError(f"git describe failed: {done.stderr.strip()}")
+    return done.stdout.strip()
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m mautrim.crossings")
+    parser.add_argument("--only", help="run only these crossings, by letter (for example ac)")
+    arguments = parser.parse_args(argv)
+    try:
+        rows, benches, corners = configuration()
+        chosen = [crossing for crossing in CROSSINGS if not arguments.only or crossing.label in arguments.only]
+        name = revision()
+        results = {}
+        for crossing in chosen:
+            log(f"({crossing.label}) {crossing.about}")
+            results[crossing.name] = run_crossing(crossing, benches, corners)
+        if len(chosen) != len(CROSSINGS):
+            log("a partial run writes no report")
+            return 0 if all(not run.error for runs in results.values() for run in runs.values()) else 1
+        problems = write_report(results, rows, name)
+    except CrossingError as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    for problem in problems:
+        log(f"MISSED {problem}")
+    log("every crossing met its rows and budgets" if not problems else f"{len(problems)} misses or failed runs")
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
