@@ -1,0 +1,82 @@
+# Crossings
+
+The locked corners pair slow transistors with 1.62 V and high resistors and capacitors, and fast
+transistors with 1.98 V and low ones. The specification's ranges allow four more combinations that
+no corner reaches, and each block's shortest bench is run once at each of them, outside CI.
+
+| case | process | temperature | supply | resistors and capacitors | made from |
+|---|---|---|---|---|---|
+| (a) `ss_hot_low_rc` | ss | 85 C | 1.62 V | low | `ss_hot` with the passives swapped |
+| (b) `ff_cold_high_rc` | ff | -40 C | 1.98 V | high | `ff_cold` with the passives swapped |
+| (c) `ff_hot_1v62` | ff | 85 C | 1.62 V | low | `ff_hot` with `--at vdd=1.62` |
+| (d) `ss_cold_1v98` | ss | -40 C | 1.98 V | high | `ss_cold` with `--at vdd=1.98` |
+
+## Benches
+
+| block | bench | figures |
+|---|---|---|
+| bias, first stage, second stage, compensation | `op`, always on the schematic | least VDS - Vdsat at rest, at OUT = 0.4 V and at OUT = 1.4 V, with the device that sets it, and Rz gm6 |
+| trim DAC | `tests/cases/trimdac_codes.sp` under the same run header, X and A held at the mirror's level from the op run | unit current, and the checks of the code sweep test (steps rise, sum constant, code 0 half a step up) |
+| divider | `thd` | closed-loop gain at 10 kHz |
+| power-up | `supply` | V(OUT) - V(VREF) after the supply ramp, supply current |
+| whole amplifier | `loop`, `thd`, `noise` | DC gain, bandwidth, phase margin, THD, input noise |
+
+The op bench stays on the schematic because its device probes need the schematic's names, and the
+extraction adds capacitance only, which leaves the operating point alone. The trim DAC and the
+divider are schematic in every configuration. The other benches simulate whatever
+`signoff/mautrim.toml` lists, so once the core has its layout key they run on the extracted core
+(build the GDS with `make gds` first). The report records the netlist of every run.
+
+## Running
+
+```
+make crossings
+```
+
+This runs `python3 -m mautrim.crossings`, which takes about 6 minutes with three simulations at once,
+and writes `doc/crossings-run.md` with every figure against its row and every command. The rows shown
+are those that hold at every corner. The plan's budgets are shown beside them: THD at most -70 dB,
+Rz gm6 at least 1.5, and every signal device saturated. The script exits non-zero when a figure misses
+or a run cannot be read, and `--only ac` runs some cases without writing the report.
+
+## Passive crossings
+
+`signoff sim` cannot set the resistor and capacitor corners, so the script runs the bench at the locked
+corner and then reruns a copy of its deck and cells with the header moved to the other level. Note
+that the header sets that level in two places. `continuous/parameters_res_*.spice` and
+`continuous/parameters_cap_*.spice` hold the sheet resistance of res_high_po and the capacitance of
+cap_mim_m3_1, and `rescap/res_*__cap_*.spice` with its `__lin` companion holds the rest. All four lines
+are swapped, and the run fails unless each is found exactly once and Rz gm6 of the op bench moves. The
+copy runs with the start-up file that signoff wrote for the first run, and the bench's post script
+then runs on the new output. A copy holds only the deck and cells, so no figure of the first run can
+be read in its place.
+
+## Results on the schematic
+
+The table compares the first cut with the present design. Both columns come from `make crossings`
+on the schematic: the first cut's from the same script run on a copy of revision 4950b5f's circuit,
+the present one's from revision ebb69f7. The full run is in `doc/crossings-run.md`.
+
+| figure | limit | (a) | (b) | (c) | (d) |
+|---|---|---|---|---|---|
+| THD (dB) | at most -60 (plan -70) | -71.7 / -76.0 | -90.8 / -87.5 | -69.5 / -73.4 | -90.5 / -87.4 |
+| phase margin (deg) | at least 55 | 62.6 / 63.1 | 78.3 / 80.7 | 61.0 / 60.9 | 80.0 / 83.1 |
+| DC gain (dB) | at least 62 | 70.2 / 72.7 | 71.1 / 73.4 | 68.2 / 70.3 | 71.0 / 73.3 |
+| bandwidth (MHz) | at least 7 | 13.23 / 10.55 | 14.59 / 12.17 | 13.19 / 10.51 | 14.55 / 12.11 |
+| least margin at OUT = 1.4 V (V) | above 0 | 0.091 / 0.100 (M6) | 0.273 / 0.273 (M5a) | 0.080 / 0.089 (M6) | 0.237 / 0.237 (M5a) |
+| Rz gm6 | at least 1.5 | 2.11 / 2.70 | 3.58 / 4.50 | 2.06 / 2.63 | 3.70 / 4.66 |
+
+Every block works at every crossing and meets every row there. Noise (8.4 to 10.8 uVrms), the
+closed-loop gain (9.957 to 9.971), the power-up error (at most 2.1 mV) and the supply current
+(133 to 134 uA) stay where they were. The trim DAC's code sweep passes at all four, with a unit of
+20.8 nA at (a), where the hot slow transistors sink least, up to 28.2 nA at (b).
+
+## What was mended
+
+With the first cut, case (c) read -69.5 dB, above the plan's -70 dB, with M6 only 0.080 V above Vdsat
+at OUT = 1.4 V. M6 now has the mirror's length of 1.5 um and is 704 um wide in 32 fingers of 22 um, so
+its output conductance stays low with only 0.22 V across it. Cc went to 36 um x 36 um and Rz to 9 um
+to hold the phase margin, at the cost of about 20 % of the bandwidth. Case (c) now reads -73.4 dB and
+is still the worst THD of the corners and crossings. The design notes "Wider M6 at L = 1 um bought
+little THD" and "Phase margin taken back by Rz alone left a shelf in the loop gain" give the sizes
+that were tried first.
