@@ -15,6 +15,11 @@ all:
 gds:
 	$(PYTHON) layout/mautrim_core.py
 
+# picture of the drawn core for the README
+.PHONY: layout-png
+layout-png: gds
+	$(PYTHON) doc/layout_png.py
+
 # unit tests, then every sign-off configuration and the list of what is still open
 test: gds
 	$(PYTHON) -m pytest -v tests

@@ -28,7 +28,8 @@ of the table in the same form.
        gave the same output. The compensation cell had no terminal for the resistor body.
      - Blocks trim rows and LVS
      - NB is a port of ``mautrim_core``, and VSS a port of ``mautrim_comp``.
-     - ``trim`` bench, row ``trim_covers`` on all 50 samples; LVS once the core is drawn.
+     - ``trim`` bench, row ``trim_covers`` on all 50 samples; LVS of the drawn core in
+       ``signoff/mautrim_core.toml``.
    * - R3
      - The untrimmed offset is near 2 mV sigma, not 1 mV, so a range of 5 mV left an uncovered
        sample in a 50-sample run with a probability of 25 % to 90 %.
@@ -113,6 +114,33 @@ of the table in the same form.
      - At the crossing ff, 85 C, 1.62 V with low resistors and capacitors, THD was -69.5 dB against
        the plan's worst-corner budget of -70 dB (the row is -60 dB).
      - Low, budget only
-     - None yet. The figure is recorded, and the crossings are run once outside CI before the
-       corners are closed.
-     - The ``thd`` bench at that crossing, listed as ``crossings`` in the pending list.
+     - Mended with V2.
+     - Own row ``thd_ff_hot_1v62`` (at most -70 dB at ``ff_hot`` with VDD at 1.62 V) on the
+       extracted core; ``make crossings`` once outside CI, recorded in the crossings guide.
+   * - V1
+     - The plan's drift estimate takes the trim correction as proportional to absolute temperature,
+       about four times the drift that the transistors show, and a model fitted at 27 C alone has no
+       temperature coefficient to report.
+     - Minor, stretch row
+     - The model fits the unit current over gm1 and the untrimmed offset from runs at -40, 27 and
+       85 C on the typical process.
+     - Waits for the model, which is not built yet (``model`` in the pending list).
+   * - V2
+     - At OUT = 1.4 V and 1.62 V only 0.22 V is left across M6, and that soft limit set the worst
+       THD: -71.6 dB at ``ss_hot`` and -69.5 dB at the crossing ff, 85 C, 1.62 V, against the plan's
+       budget of -70 dB.
+     - Risks the THD budget
+     - M6 at the mirror's length of 1.5 um (704 um in 32 fingers), which lowers gds6 near the top of
+       the swing, with Cc of 2.6 pF and Rz of 9 um to hold the phase margin. A wider M6 at 1 um was
+       tried first and bought too little. The cost is bandwidth: 8.48 MHz at ``ss_hot`` on the
+       extracted core, against the plan's 10 MHz budget and the row's 7 MHz.
+     - ``thd`` bench at every corner and own row ``thd_ff_hot_1v62``, on the extracted core;
+       ``loop`` bench and own row ``phase_margin_ff_hot_1v62``; ``make crossings``.
+   * - V3
+     - The least saturation margin given in the README was the one at rest. At the peaks of the
+       1.0 Vpp swing it is smaller (M6 at OUT = 1.4 V, the tail at OUT = 0.4 V).
+     - Minor, documentation
+     - The operating-point report gives the least margin at rest and at OUT = 0.4 V and 1.4 V, at
+       every corner.
+     - ``make oppoint`` on the schematic, written to the operating-point report and the README;
+       ``tests/test_oppoint.py``.

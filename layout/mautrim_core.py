@@ -7,8 +7,9 @@ import gdstk
 # M6 size, an even finger count
 # Past about 20 fingers, keep the finger at 24 um or less, because the middle of the row is
 # then more than 15 um from every side of the n-tap ring (Magic's LU.3).
-M6_FINGERS = 16
+M6_FINGERS = 32
 M6_FINGER_WIDTH = 22.0
+M6_LENGTH = 1.5
 
 GRID = 0.005
 STRIP = 0.29
@@ -289,17 +290,19 @@ mirror_vdd = mirror_y + mirror_width / 2
 mirror = finger_row(mirror_x, mirror_y, mirror_length, mirror_width, mirror_gates, mirror_strips, "p",
                     lvt=True, gate_tracks={"bottom": {"x": mirror_channel[0], "a": mirror_channel[1]}},
                     strip_tracks={"vdd": mirror_vdd})
-mirror_ring = (mirror_x - 1.0 - RING, mirror_bottom, mirror["right"] + 1.0 + RING, mirror["top"] + 0.8 + RING)
+# The mirror's ring reaches up to the top edge, which must clear Cc by room for the A route
+# and the VDD rail above it.
+cc_size = 36.0
+cc_y = nb_ring[3] + 1.5
+top_edge = max(mirror["top"] + 0.8 + RING, cc_y + cc_size + 3.7)
+mirror_ring = (mirror_x - 1.0 - RING, mirror_bottom, mirror["right"] + 1.0 + RING, top_edge)
 tap_ring(*mirror_ring, "n")
-top_edge = mirror_ring[3]
 
 # Rz and Cc right of the first stage
 print("drawing Rz and Cc")
 rz_x = a_line + 2.3
-rz_length = 7.4
-cc_size = 32.0
+rz_length = 9.0
 cc_x = rz_x + 3.8
-cc_y = nb_ring[3] + 1.5
 rz = resistor(rz_x, cc_y + cc_size - rz_length - 3.5, 1.41, rz_length)
 mim(cc_x, cc_y, cc_size)
 
@@ -313,7 +316,7 @@ m6_top_channel = channel(m6_y + M6_FINGER_WIDTH, 1, 1)[0]
 m6_bottom_channel = channel(m6_y, -1, 1)[0]
 m6_out = m6_y + M6_FINGER_WIDTH / 3
 m6_vdd = m6_y + 2 * M6_FINGER_WIDTH / 3
-m6 = finger_row(m6_x, m6_y, 1.0, M6_FINGER_WIDTH, m6_gates, m6_strips, "p", lvt=True,
+m6 = finger_row(m6_x, m6_y, M6_LENGTH, M6_FINGER_WIDTH, m6_gates, m6_strips, "p", lvt=True,
                 gate_tracks={"top": {"a": m6_top_channel}, "bottom": {"a": m6_bottom_channel}},
                 strip_tracks={"out": m6_out, "vdd": m6_vdd})
 m6_ring = (m6_x - 1.0 - RING, m6_bottom_channel - 0.96 - RING, m6["right"] + 1.0 + RING, top_edge)

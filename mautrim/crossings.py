@@ -15,7 +15,7 @@ from dataclasses import dataclass, field
 
 from mautrim import oppoint
 from mautrim.ngspice import ERROR
-from tests.test_trimdac import CASE, SweepError, check_sweep, parse_sweep
+from mautrim.trimdac import CASE, SweepError, check_sweep, parse_sweep
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "signoff/mautrim.toml"
@@ -137,19 +137,27 @@ def run_signoff(crossing, bench):
     (out / "signoff.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise CrossingError(f"{' '.join(command)} failed: {(done.stdout + done.stderr).strip()[-600:]}")
-    folders = [path for path in (out / "spec" / bench).glob("*") if path.is_dir()]
-    if len(folders) != 1:
-        raise CrossingError(f"expected one run folder under {out / 'spec' / bench}, found {len(folders)}")
-    return folders[0], " ".join(command), "schematic" if bench == "op" else netlist_kind(out)
+    # A row with its own supply adds runs at that supply to every corner, so take the run by name.
+    name = crossing.corner + (f"_vdd_{crossing.vdd:g}" if crossing.vdd is not None else "")
+    folder = out / "spec" / bench / name
+    if not folder.is_dir():
+        raise CrossingError(f"no run folder {folder}")
+    return folder, " ".join(command), "schematic" if bench == "op" else netlist_kind(folder)
 
 
-def netlist_kind(out):
-    """schematic or extracted, as signoff recorded it for the run's rows."""
-    values = out / "spec" / "values.csv"
-    kinds = {record["netlist"] for record in csv.DictReader(values.open())} if values.is_file() else set()
-    if len(kinds) != 1:
-        raise CrossingError(f"cannot tell from {values} whether the run was schematic or extracted")
-    return kinds.pop()
+def netlist_kind(folder):
+    """extracted core or schematic, from the cells that signoff wrote for the run.
+
+    The trim DAC and the divider are schematic in every run, so the sign-off's own table calls a
+    run with the drawn core schematic too.
+    """
+    cells = folder / "cells.spice"
+    if not cells.is_file():
+        raise CrossingError(f"no {cells}: cannot tell whether the run was schematic or extracted")
+    text = cells.read_text()
+    if not re.search(r"(?im)^\.subckt\s+mautrim_core\b", text):
+        raise CrossingError(f"{cells} holds no mautrim_core")
+    return "extracted core" if re.search(r"(?m)^\* mautrim_core, extracted\b", text) else "schematic"
 
 
 def swap_passives(text, level):
@@ -280,14 +288,14 @@ def trimdac_sweep(crossing, op_run, supply):
     except SweepError as error:
         raise CrossingError(f"{folder}/codes.log: {error}") from None
 
-    # judge the sweep as the unit test does, and keep the reason of a miss
+    # judge the sweep as the code-sweep test does, and keep the reason of a miss
     command = (f"tests/cases/trimdac_codes.sp under the header of {op_run.folder.relative_to(ROOT)}/run.sp, "
                f"vx = {level:.3f} V")
     span = (rows[-1][1] - rows[-1][2]) - (rows[0][1] - rows[0][2])
     figures = {"unit_na": span / (2 * (len(rows) - 1)) * 1e9, "sweep": "passes"}
     try:
         check_sweep(rows)
-    except AssertionError as failure:
+    except SweepError as failure:
         figures["sweep"] = f"missed: {failure}"
     return figures, [command]
 

@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import json
 import pathlib
 import re
 import statistics
@@ -19,6 +20,13 @@ ROWS = (
     ("supply_current", "Supply current", "uA", "at most 200", "{:.1f}"),
     ("powerup_settle", "V(OUT) - V(VREF) after power-up", "mV", "at most 50", "{:.2f}"),
 )
+
+
+CROSSING_ROWS = (
+    ("thd_ff_hot_1v62", "THD, 1.0 Vpp at 10 kHz", "dB", "at most -70 (plan)", "{:.1f}"),
+    ("phase_margin_ff_hot_1v62", "Phase margin, unity gain, 2 pF", "deg", "at least 55", "{:.1f}"),
+)
+CROSSING = "ff_hot vdd=1.62"
 
 
 class ReportError(Exception):
@@ -42,6 +50,34 @@ def corner_table(values):
             raise ReportError(f"the run has no figure for the row {name}")
         cells = [form.format(values[name][corner]) if corner in values[name] else "" for corner in CORNERS]
         lines.append(f"| {about} | {limit} | {unit} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def crossing_table(values):
+    lines = ["| row | limit | unit | ff, 85 C, 1.62 V |", "|---|---|---|---|"]
+    for name, about, unit, limit, form in CROSSING_ROWS:
+        if CROSSING not in values.get(name, {}):
+            raise ReportError(f"the run has no figure for the row {name} at {CROSSING}")
+        lines.append(f"| {about} | {limit} | {unit} | {form.format(values[name][CROSSING])} |")
+    return lines
+
+
+def core_table(folder):
+    """Phase margin of the drawn core alone at every corner, and its area and wiring from the sign-off's figures."""
+    values = read_values(folder)
+    report = folder / "report.json"
+    if not report.is_file():
+        raise ReportError(f"no {report}: run signoff first")
+    figures = json.loads(report.read_text()).get("figures", {})
+    missing = [name for name in ("mautrim_core.area_um2", "mautrim_core.wiring_fF") if name not in figures]
+    if missing or "core_phase_margin" not in values:
+        raise ReportError(f"{folder} lacks {', '.join(missing) or 'the row core_phase_margin'}")
+    margins = values["core_phase_margin"]
+    lines = ["| row | limit | unit | " + " | ".join(CORNERS) + " |", "|---|---|---|" + "---|" * len(CORNERS)]
+    lines.append("| Phase margin of the core alone, unity gain, divider and 2 pF | at least 55 | deg | "
+                 + " | ".join(f"{margins[corner]:.1f}" if corner in margins else "" for corner in CORNERS) + " |")
+    lines += ["", f"Core area {figures['mautrim_core.area_um2']:.1f} um^2, wiring capacitance "
+                  f"{figures['mautrim_core.wiring_fF']:.1f} fF."]
     return lines
 
 
@@ -77,11 +113,13 @@ def sample_table(folder, values):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mautrim.report")
     parser.add_argument("--run", default="build/signoff/mautrim", help="folder of a signoff run")
+    parser.add_argument("--core", default="build/signoff/mautrim_core", help="folder of the core's signoff run")
     arguments = parser.parse_args(argv)
     folder = ROOT / arguments.run
     try:
         values = read_values(folder)
-        print("\n".join(corner_table(values) + [""] + sample_table(folder, values)))
+        tables = [corner_table(values), crossing_table(values), sample_table(folder, values), core_table(ROOT / arguments.core)]
+        print("\n\n".join("\n".join(table) for table in tables))
     except ReportError as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1

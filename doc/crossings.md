@@ -51,18 +51,20 @@ copy runs with the start-up file that signoff wrote for the first run, and the b
 then runs on the new output. A copy holds only the deck and cells, so no figure of the first run can
 be read in its place.
 
-## Results on the schematic
+## Results
 
-The table compares the first cut with the present design. Both columns come from `make crossings`
-on the schematic: the first cut's from the same script run on a copy of revision 4950b5f's circuit,
-the present one's from revision ebb69f7. The full run is in `doc/crossings-run.md`.
+The table compares the first cut with the present design. The first cut's figures come from
+`make crossings` on the schematic, run on a copy of revision 4950b5f's circuit. The present ones come
+from `make crossings` with the drawn core, so the `loop`, `thd`, `noise` and `supply` benches ran on
+the extracted core with the trim DAC and the divider on their schematic, and the op bench on the
+schematic. The full run, with its revision and every command, is in the generated report "Crossing runs".
 
 | figure | limit | (a) | (b) | (c) | (d) |
 |---|---|---|---|---|---|
-| THD (dB) | at most -60 (plan -70) | -71.7 / -76.0 | -90.8 / -87.5 | -69.5 / -73.4 | -90.5 / -87.4 |
-| phase margin (deg) | at least 55 | 62.6 / 63.1 | 78.3 / 80.7 | 61.0 / 60.9 | 80.0 / 83.1 |
-| DC gain (dB) | at least 62 | 70.2 / 72.7 | 71.1 / 73.4 | 68.2 / 70.3 | 71.0 / 73.3 |
-| bandwidth (MHz) | at least 7 | 13.23 / 10.55 | 14.59 / 12.17 | 13.19 / 10.51 | 14.55 / 12.11 |
+| THD (dB) | at most -60 (plan -70) | -71.7 / -75.9 | -90.8 / -87.2 | -69.5 / -73.3 | -90.5 / -87.1 |
+| phase margin (deg) | at least 55 | 62.6 / 63.6 | 78.3 / 80.3 | 61.0 / 61.5 | 80.0 / 82.6 |
+| DC gain (dB) | at least 62 | 70.2 / 72.7 | 71.1 / 73.5 | 68.2 / 70.2 | 71.0 / 73.3 |
+| bandwidth (MHz) | at least 7 | 13.23 / 9.90 | 14.59 / 11.50 | 13.19 / 9.87 | 14.55 / 11.44 |
 | least margin at OUT = 1.4 V (V) | above 0 | 0.091 / 0.100 (M6) | 0.273 / 0.273 (M5a) | 0.080 / 0.089 (M6) | 0.237 / 0.237 (M5a) |
 | Rz gm6 | at least 1.5 | 2.11 / 2.70 | 3.58 / 4.50 | 2.06 / 2.63 | 3.70 / 4.66 |
 
@@ -70,6 +72,12 @@ Every block works at every crossing and meets every row there. Noise (8.4 to 10.
 closed-loop gain (9.957 to 9.971), the power-up error (at most 2.1 mV) and the supply current
 (133 to 134 uA) stay where they were. The trim DAC's code sweep passes at all four, with a unit of
 20.8 nA at (a), where the hot slow transistors sink least, up to 28.2 nA at (b).
+
+Case (c) is kept as two rows of the project's own in `signoff/mautrim.toml`: `thd_ff_hot_1v62`, which
+holds THD to the plan's -70 dB at `ff_hot` with VDD at 1.62 V, and `phase_margin_ff_hot_1v62`, which
+holds the phase margin there to 55 degrees. Case (d) is kept by no row, because it met every row and
+budget with room. Cases (a) and (b) cannot be rows, because the sign-off's rows cannot move the
+resistor and capacitor corners. They are run only here.
 
 ## What was mended
 
