@@ -2,7 +2,6 @@
 
 import argparse
 import concurrent.futures
-import csv
 import math
 import os
 import pathlib
@@ -13,7 +12,7 @@ import sys
 import tomllib
 from dataclasses import dataclass, field
 
-from mautrim import oppoint
+from mautrim import oppoint, report
 from mautrim.ngspice import ERROR
 from mautrim.trimdac import CASE, SweepError, check_sweep, parse_sweep
 
@@ -142,22 +141,11 @@ def run_signoff(crossing, bench):
     folder = out / "spec" / bench / name
     if not folder.is_dir():
         raise CrossingError(f"no run folder {folder}")
-    return folder, " ".join(command), "schematic" if bench == "op" else netlist_kind(folder)
-
-
-def netlist_kind(folder):
-    """extracted core or schematic, from the cells that signoff wrote for the run.
-
-    The trim DAC and the divider are schematic in every run, so the sign-off's own table calls a
-    run with the drawn core schematic too.
-    """
-    cells = folder / "cells.spice"
-    if not cells.is_file():
-        raise CrossingError(f"no {cells}: cannot tell whether the run was schematic or extracted")
-    text = cells.read_text()
-    if not re.search(r"(?im)^\.subckt\s+mautrim_core\b", text):
-        raise CrossingError(f"{cells} holds no mautrim_core")
-    return "extracted core" if re.search(r"(?m)^\* mautrim_core, extracted\b", text) else "schematic"
+    try:
+        netlist = "schematic" if bench == "op" else report.netlist_kind(folder)
+    except report.ReportError as error:
+        raise CrossingError(str(error)) from None
+    return folder, " ".join(command), netlist
 
 
 def swap_passives(text, level):

@@ -29,8 +29,38 @@ CROSSING_ROWS = (
 CROSSING = "ff_hot vdd=1.62"
 
 
+BENCH_OF_ROW = {"dc_gain": "loop", "ugb": "loop", "phase_margin": "loop", "thd": "thd", "gain": "thd", "noise": "noise",
+                "supply_current": "supply", "powerup_settle": "supply", "thd_ff_hot_1v62": "thd",
+                "phase_margin_ff_hot_1v62": "loop"}
+EXTRACTED_CORE = re.compile(r"(?m)^\* mautrim_core, extracted\b")
+
+
 class ReportError(Exception):
     pass
+
+
+def netlist_kind(run_folder):
+    """"extracted core" or "schematic", from the cells that signoff wrote for one run.
+
+    The trim DAC and the divider stay schematic, so the sign-off's own table calls a run with the
+    drawn core schematic too.
+    """
+    cells = run_folder / "cells.spice"
+    if not cells.is_file():
+        raise ReportError(f"no {cells}: cannot tell whether the run was schematic or extracted")
+    text = cells.read_text()
+    if not re.search(r"(?im)^\.subckt\s+mautrim_core\b", text):
+        raise ReportError(f"{cells} holds no mautrim_core")
+    return "extracted core" if EXTRACTED_CORE.search(text) else "schematic"
+
+
+def row_netlist(folder, name, wheres):
+    """The netlist of a row's runs, which must be the same at every corner."""
+    bench = BENCH_OF_ROW[name]
+    kinds = {netlist_kind(folder / "spec" / bench / where.replace(" vdd=", "_vdd_")) for where in wheres}
+    if len(kinds) != 1:
+        raise ReportError(f"the row {name} ran on {' and '.join(sorted(kinds))}")
+    return kinds.pop()
 
 
 def read_values(folder):
@@ -43,22 +73,24 @@ def read_values(folder):
     return values
 
 
-def corner_table(values):
-    lines = ["| row | limit | unit | " + " | ".join(CORNERS) + " |", "|---|---|---|" + "---|" * len(CORNERS)]
+def corner_table(folder, values):
+    lines = ["| row | limit | unit | netlist | " + " | ".join(CORNERS) + " |", "|---|---|---|---|" + "---|" * len(CORNERS)]
     for name, about, unit, limit, form in ROWS:
         if name not in values:
             raise ReportError(f"the run has no figure for the row {name}")
         cells = [form.format(values[name][corner]) if corner in values[name] else "" for corner in CORNERS]
-        lines.append(f"| {about} | {limit} | {unit} | " + " | ".join(cells) + " |")
+        netlist = row_netlist(folder, name, values[name])
+        lines.append(f"| {about} | {limit} | {unit} | {netlist} | " + " | ".join(cells) + " |")
     return lines
 
 
-def crossing_table(values):
-    lines = ["| row | limit | unit | ff, 85 C, 1.62 V |", "|---|---|---|---|"]
+def crossing_table(folder, values):
+    lines = ["| row | limit | unit | netlist | ff, 85 C, 1.62 V |", "|---|---|---|---|---|"]
     for name, about, unit, limit, form in CROSSING_ROWS:
         if CROSSING not in values.get(name, {}):
             raise ReportError(f"the run has no figure for the row {name} at {CROSSING}")
-        lines.append(f"| {about} | {limit} | {unit} | {form.format(values[name][CROSSING])} |")
+        netlist = row_netlist(folder, name, [CROSSING])
+        lines.append(f"| {about} | {limit} | {unit} | {netlist} | {form.format(values[name][CROSSING])} |")
     return lines
 
 
@@ -93,9 +125,12 @@ def sample_table(folder, values):
     if not samples:
         raise ReportError("the run has no trim samples")
     samples.sort()
+    kinds = {netlist_kind(folder / "spec" / "trim" / f"tt_sample_{sample[0]}") for sample in samples}
+    if len(kinds) != 1:
+        raise ReportError(f"the trim samples ran on {' and '.join(sorted(kinds))}")
     untrimmed = [sample[1] for sample in samples]
     lines = [
-        f"{len(samples)} samples: untrimmed offset mean {statistics.fmean(untrimmed):.0f} uV, sigma "
+        f"{len(samples)} samples on the {kinds.pop()}: untrimmed offset mean {statistics.fmean(untrimmed):.0f} uV, sigma "
         f"{statistics.stdev(untrimmed):.0f} uV, from {min(untrimmed):.0f} to {max(untrimmed):.0f} uV; trimmed offset at most "
         f"{max(sample[3] for sample in samples):.1f} uV; covered in {sum(sample[4] == 1 for sample in samples)} of {len(samples)}.",
         "",
@@ -118,7 +153,8 @@ def main(argv=None):
     folder = ROOT / arguments.run
     try:
         values = read_values(folder)
-        tables = [corner_table(values), crossing_table(values), sample_table(folder, values), core_table(ROOT / arguments.core)]
+        tables = [corner_table(folder, values), crossing_table(folder, values), sample_table(folder, values),
+                  core_table(ROOT / arguments.core)]
         print("\n\n".join("\n".join(table) for table in tables))
     except ReportError as error:
         print(f"Error: {error}", file=sys.stderr)

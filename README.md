@@ -23,123 +23,197 @@ res_high_po units (nine in Rf, one in Rg) sets the gain and returns to VREF.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from the run
-`signoff run signoff/mautrim.toml` of 2026-12-25 on this design, as written to
-`build/signoff/mautrim/spec/values.csv` and printed by `python3 -m mautrim.report`. Each row is the
-specification's. The verdict of that run was SIGNOFF OPEN: every row that has a bench is met, and the
-rows of the model and the trim logic, which are not built yet, stand in `signoff/pending`.
+Every figure below is from the run `signoff run signoff/mautrim.toml` of 2026-12-25 on this design,
+as written to `build/signoff/mautrim/spec/values.csv` and printed by `python3 -m mautrim.report`. The
+core (bias, both stages, Cc and Rz) is the drawn layout, extracted by Magic with its wiring
+capacitance, and the trim DAC and the divider are their schematic with the top level's estimated
+wire loads. The sign-off's own table calls these rows "met on the schematic", because part of each
+netlist is schematic. Each row is the specification's. The verdict of that run was SIGNOFF OPEN:
+every row that has a bench is met, and the rows of the model and the trim logic, which are not built
+yet, stand in `signoff/pending`.
 
-| row | limit | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|---|
-| Open-loop DC gain | at least 62 | dB | 70.5 | 70.4 | 70.2 | 71.1 | 68.5 |
-| Unity-gain bandwidth, 2 pF | at least 7 | MHz | 13.44 | 14.58 | 10.97 | 17.38 | 13.21 |
-| Phase margin, unity gain, 2 pF | at least 55 | deg | 69.7 | 79.9 | 74.5 | 65.2 | 61.2 |
-| THD, 1.0 Vpp at 10 kHz | at most -60 | dB | -88.5 | -76.3 | -71.6 | -91.8 | -82.8 |
-| Closed-loop gain at 10 kHz | 9.8 to 10.2 | V/V | 9.9611 | 9.9607 | 9.9591 | 9.9616 | 9.9524 |
-| Input noise, 10 Hz to 100 kHz | at most 40 | uVrms | 9.71 | 8.54 | 11.26 | 8.00 | 10.59 |
-| Supply current | at most 200 | uA | 133.8 |  |  |  |  |
-| V(OUT) - V(VREF) after power-up | at most 50 | mV | 0.54 | 0.79 | 1.71 | 0.81 | 0.07 |
+| row | limit | unit | netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|---|
+| Open-loop DC gain | at least 62 | dB | extracted core | 73.0 | 72.9 | 72.8 | 73.5 | 70.5 |
+| Unity-gain bandwidth, 2 pF | at least 7 | MHz | extracted core | 10.27 | 11.47 | 8.48 | 13.12 | 9.89 |
+| Phase margin, unity gain, 2 pF | at least 55 | deg | extracted core | 71.0 | 82.4 | 76.2 | 66.4 | 61.7 |
+| THD, 1.0 Vpp at 10 kHz | at most -60 | dB | extracted core | -87.8 | -81.2 | -75.7 | -87.7 | -81.4 |
+| Closed-loop gain at 10 kHz | 9.8 to 10.2 | V/V | extracted core | 9.9684 | 9.9685 | 9.9677 | 9.9682 | 9.9599 |
+| Input noise, 10 Hz to 100 kHz | at most 40 | uVrms | extracted core | 9.71 | 8.54 | 11.26 | 7.99 | 10.59 |
+| Supply current | at most 200 | uA | extracted core | 133.8 |  |  |  |  |
+| V(OUT) - V(VREF) after power-up | at most 50 | mV | extracted core | 1.23 | 0.45 | 1.17 | 1.15 | 2.71 |
 
 The corners are those of the sign-off: tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 C and 85 C,
 high resistors and capacitors), ff_cold and ff_hot (1.98 V, -40 C and 85 C, low resistors and
-capacitors). The supply current includes the 10 uA of IREF, which the bench feeds from VDD.
+capacitors). The supply current includes the 10 uA of IREF, which the bench feeds from VDD. The input
+noise comes from `.noise` on the same netlist.
+
+Two rows of the project's own hold the crossing of fast transistors, 85 C and 1.62 V, which gave the
+worst THD and the least phase margin of the corners and crossings (see Crossings below). Its THD is
+held to the plan's budget of -70 dB rather than the specification's -60 dB.
+
+| row | limit | unit | netlist | ff, 85 C, 1.62 V |
+|---|---|---|---|---|
+| THD, 1.0 Vpp at 10 kHz | at most -70 (plan) | dB | extracted core | -73.3 |
+| Phase margin, unity gain, 2 pF | at least 55 | deg | extracted core | 61.5 |
+
+The drawn core has its own configuration, `signoff/mautrim_core.toml`, whose run on the same day
+ended in SIGNOFF PASS: zero errors in Magic's full rules and the kit's KLayout deck, an LVS match in
+netgen, and the row below on the extracted core alone (the core in unity-gain feedback, loaded by
+the divider's schematic and 2 pF, with no trim DAC).
+
+| row | limit | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| Phase margin of the core alone, unity gain, divider and 2 pF | at least 55 | deg | 70.8 | 82.0 | 75.8 | 66.4 | 61.6 |
+
+The core's area is 8156.8 um^2 (165.5 um x 49.3 um) and its extracted wiring capacitance 732.2 fF,
+both from that run's figures `mautrim_core.area_um2` and `mautrim_core.wiring_fF`.
 
 ### Trim
 
-The trim rows run 50 fixed-seed mismatch samples at tt, one ngspice instance a sample. The
-untrimmed offset is the offset at code 0.
+The trim rows run 50 fixed-seed mismatch samples at tt on the extracted core, one ngspice instance a
+sample. The untrimmed offset is the offset at code 0. Magic writes each finger of a device as its own
+transistor, so every finger takes its own mismatch draw, and the samples are not the same draws as
+the schematic's of the same seeds. Their sigma agrees with the schematic's 1.13 mV.
 
-Over the 50 samples the untrimmed offset had a mean of -432 uV and a sigma of 1138 uV, from -2824 uV
-to 1867 uV. The trimmed offset was at most 128.2 uV (limit 250 uV), and the range covered the offset
+Over the 50 samples the untrimmed offset had a mean of 315 uV and a sigma of 1122 uV, from -1834 uV
+to 2656 uV. The trimmed offset was at most 121.1 uV (limit 250 uV), and the range covered the offset
 in every sample.
 
 | sample | untrimmed (uV) | code | trimmed (uV) | sample | untrimmed (uV) | code | trimmed (uV) |
 |---|---|---|---|---|---|---|---|
-| 1 | -683 | -3 | 83.2 | 26 | -1445 | -6 | 81.9 |
-| 2 | -878 | -4 | 105.0 | 27 | -1954 | -8 | 59.8 |
-| 3 | -2099 | -8 | 53.6 | 28 | -120 | +0 | 119.8 |
-| 4 | -594 | -2 | 94.1 | 29 | -104 | +0 | 103.9 |
-| 5 | -275 | -1 | 37.4 | 30 | 82 | +0 | 82.2 |
-| 6 | -1831 | -7 | 48.1 | 31 | 29 | +0 | 29.1 |
-| 7 | -365 | -1 | 123.2 | 32 | 1346 | +5 | 82.6 |
-| 8 | 1405 | +6 | 79.5 | 33 | 1204 | +5 | 69.0 |
-| 9 | -772 | -3 | 11.8 | 34 | -401 | -2 | 102.8 |
-| 10 | -165 | -1 | 78.3 | 35 | -2122 | -8 | 118.6 |
-| 11 | 65 | +0 | 65.4 | 36 | 587 | +2 | 83.0 |
-| 12 | 166 | +1 | 86.7 | 37 | -1141 | -5 | 77.0 |
-| 13 | 1443 | +6 | 79.7 | 38 | -1358 | -5 | 62.0 |
-| 14 | -1725 | -7 | 1.7 | 39 | 920 | +4 | 82.5 |
-| 15 | -984 | -4 | 20.3 | 40 | -863 | -3 | 95.2 |
-| 16 | -2436 | -10 | 66.4 | 41 | -832 | -3 | 112.1 |
-| 17 | -871 | -4 | 128.2 | 42 | 1867 | +8 | 120.3 |
-| 18 | -1531 | -6 | 24.3 | 43 | -1908 | -8 | 77.5 |
-| 19 | -801 | -3 | 68.5 | 44 | -925 | -4 | 95.0 |
-| 20 | -2824 | -11 | 74.1 | 45 | 916 | +4 | 84.4 |
-| 21 | 478 | +2 | 31.4 | 46 | 968 | +4 | 36.2 |
-| 22 | 242 | +1 | 13.8 | 47 | -261 | -1 | 11.5 |
-| 23 | 455 | +2 | 52.5 | 48 | 1311 | +5 | 38.0 |
-| 24 | 157 | +1 | 95.4 | 49 | -58 | +0 | 57.8 |
-| 25 | -2159 | -9 | 116.6 | 50 | -780 | -3 | 46.6 |
+| 1 | -580 | -2 | 80.0 | 26 | 1337 | +5 | 85.2 |
+| 2 | 2656 | +10 | 92.1 | 27 | -337 | -1 | 94.7 |
+| 3 | 284 | +1 | 36.3 | 28 | -252 | -1 | 25.1 |
+| 4 | 1935 | +8 | 81.7 | 29 | 927 | +4 | 81.2 |
+| 5 | 72 | +0 | 71.6 | 30 | -1834 | -7 | 86.3 |
+| 6 | -1031 | -4 | 15.7 | 31 | -139 | -1 | 96.4 |
+| 7 | 60 | +0 | 59.5 | 32 | 691 | +3 | 70.0 |
+| 8 | -734 | -3 | 10.4 | 33 | -1145 | -5 | 108.7 |
+| 9 | 1098 | +4 | 90.7 | 34 | -378 | -2 | 105.0 |
+| 10 | 1649 | +6 | 101.3 | 35 | -604 | -3 | 115.8 |
+| 11 | 361 | +1 | 108.3 | 36 | 96 | +0 | 96.2 |
+| 12 | 1096 | +4 | 85.3 | 37 | 867 | +3 | 105.6 |
+| 13 | -503 | -2 | 3.1 | 38 | 1169 | +5 | 121.1 |
+| 14 | -108 | +0 | 108.1 | 39 | 573 | +2 | 65.8 |
+| 15 | 1420 | +6 | 111.7 | 40 | -435 | -2 | 57.1 |
+| 16 | -157 | -1 | 87.0 | 41 | 2054 | +8 | 34.0 |
+| 17 | 621 | +2 | 117.2 | 42 | 458 | +2 | 42.0 |
+| 18 | 274 | +1 | 16.7 | 43 | 1573 | +6 | 44.7 |
+| 19 | -411 | -2 | 53.8 | 44 | 2509 | +10 | 29.9 |
+| 20 | -393 | -2 | 86.8 | 45 | -1697 | -7 | 52.9 |
+| 21 | -317 | -1 | 83.3 | 46 | -1134 | -5 | 104.1 |
+| 22 | 2618 | +10 | 73.8 | 47 | -1308 | -5 | 39.5 |
+| 23 | -82 | +0 | 82.1 | 48 | 1014 | +4 | 13.2 |
+| 24 | 2573 | +10 | 47.0 | 49 | -410 | -2 | 80.3 |
+| 25 | 388 | +2 | 113.9 | 50 | -612 | -3 | 121.1 |
 
-The untrimmed sigma of 1.14 mV is below the 2 mV that the trim range was set for, so the range of
-about +-8 mV covers more than 6 sigma. The mean of -432 uV holds the half step that code 0 leaves
-(about -126 uV). Over the 50 samples the step was 248 uV to 256 uV input-referred (the full range
-divided by 63), so the comparator's threshold of half a 250 uV step sits close to half the real step.
+The untrimmed sigma of 1.12 mV is below the 2 mV that the trim range was set for, so the range of
+about +-8 mV covers more than 6 sigma. Code 0 leaves about half a step (near -126 uV), and the second
+stage adds a systematic offset near +0.18 mV at tt (on the schematic, from `make oppoint`), because
+M6 runs 16 % below the mirror's current density.
+
+## Layout
+
+![The drawn core](doc/layout.png)
+
+`layout/mautrim_core.py` draws the core with gdstk into one cell, written to
+`build/gds/mautrim_core.gds` by `make gds`. The picture is made from that GDS by
+`doc/layout_png.py` (`make layout-png`) and shows the drawing layers only.
+
+| block | placement |
+|---|---|
+| bias, tail and sink | one row of 13 equal nfet_01v8 units (M7a to M7e, M5a, M0, M5b, M7f to M7j) with a dummy at each end, along the bottom, so that 1 : 2 : 10 is set by count |
+| bias filter resistor | xr0, standing on the left end of that row |
+| input pair | two rows, ABBA over BAAB, 8 fingers a device at L = 3 um, a dummy at each row end, centred on M0 in a substrate ring |
+| mirror | M3 M4 M4 M3 with dummies, in its own n-well and n-tap ring, centred over the pair; X and A leave on mirror-image tracks |
+| Rz and Cc | Rz beside the 36 um x 36 um MIM, whose met3 bottom plate is OUT and whose top plate is reached from Rz on met4 |
+| M6 | 32 fingers of 22 um in its own n-well and n-tap ring, at the far corner from the pair, its gate fed from A above and below the row |
+
+Every port is labelled on metal at an edge: INP, INN, NB and IREF on met2 at the left, X and A on met3
+at the top, VDD on the met2 rail along the top, OUT on met2 at the right and VSS on met1 along the
+bottom.
+
+## Crossings
+
+Each block's shortest bench, and the `loop` and `thd` benches, were run once outside CI at the four
+crossings of the specification's ranges that no corner reaches: ss at 85 C with low resistors and
+capacitors, ff at -40 C with high ones, ff at 85 C and 1.62 V, and ss at -40 C and 1.98 V. The
+crossings guide (`doc/crossings.md`) gives the method and the figures, and `make crossings` runs them
+again in about 10 minutes. With the drawn core every crossing met every row and the plan's budgets.
+The worst THD was -73.3 dB and the least phase margin 61.5 degrees, both at ff, 85 C and 1.62 V,
+where the first cut had read -69.5 dB. The change to M6 under Design mended it.
 
 ## Use
 
 You need the tools below on PATH. `.ci/run` installs the rest (make, patch and a Python virtual
-environment with the packages of `requirements.txt`).
+environment with the packages of `requirements.txt`, gdstk for the layout and KLayout's module for
+its picture among them).
 
 | tool | use |
 |---|---|
 | `signoff` | the project's sign-off command; only its verdict SIGNOFF PASS is signed off |
 | ngspice 45 with libngspice | every simulation; the trim bench drives the library through ctypes |
 | sky130A under `$PDK_ROOT` | device models, from `libs.tech/combined` |
-| Python 3.11 | gm/ID tables, measurement, trim search, reports |
+| Python 3.11 | gm/ID tables, measurement, trim search, layout script, reports |
 
 Two commands cover normal work:
 
 ```
 make          # the whole amplifier at typical: loop, thd, noise, supply and the 50 trim samples
-make test     # unit tests, signoff run on each configuration, then signoff/pending
+make test     # the core's GDS, unit tests, signoff run on each configuration, then signoff/pending
 ```
 
-`make test` ends with the sign-off's own verdict and the open list. The last line of `signoff run` is the verdict, and
-only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending`, which `make test` prints. Other targets are `make trim` (the production trim
-search on 50 samples), `make tables` (the gm/ID tables), `make generated` (every generated source) and
-`make oppoint` (the operating point of every device).
+`make test` ends with the sign-off's own verdict and the open list. The last line of `signoff run` is
+the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+listed in `signoff/pending`, which `make test` prints. Other targets are `make gds` (the drawn core,
+into `build/gds/`), `make trim` (the production trim search on 50 samples), `make tables` (the gm/ID
+tables), `make generated` (every generated source), `make oppoint` (the operating point of every
+device), `make crossings` (the crossing runs, outside CI) and `make layout-png` (the picture of the
+core).
 
-A whole CI run (`.ci/run` in a clean clone, with an empty HOME) took 1 minute 58 seconds on this 8-core
-machine, measured once on 2026-12-25. The trim samples and corners run side by side.
+Two planted faults are patches that the sign-off applies to a copy of the project, each with the check
+that must catch it. `no_nulling_resistor` (in `signoff/mautrim.toml`) leaves Rz out of the schematic
+and the drawn core alike and must fail the phase-margin row, and `pair_drain_on_a` (in
+`signoff/mautrim_core.toml`) takes one drain strip of M1 to A's track in the drawing and must fail LVS.
+Both were caught in the runs above, at 47.6 degrees at ff_hot and by the LVS mismatch of M1 and M2.
+
+CI_TIME_PLACEHOLDER
 
 ## Operating point
 
-Every device that carries signal current is in saturation at every corner, with at least 0.19 V of
-VDS - Vdsat (the tail, at ss_cold). The trim DAC's switches, its inverters and the lower devices of
-each unit stack sit in triode or off by design. The table holds the core's devices at tt from `make oppoint`, which runs
-`signoff sim signoff/mautrim.toml op --schematic` at every corner. The trim DAC's 402 devices, and
-the least margin at each corner, are in `doc/operating-point.md`.
+Every device that carries signal current is in saturation at every corner, at rest and at both peaks
+of the 1.0 Vpp swing. The least margin is 0.100 V of VDS - Vdsat, in M6 at OUT = 1.4 V at ss_hot. The
+trim DAC's switches, its inverters and the lower devices of each unit stack sit in triode or off by
+design. The figures come from `make oppoint`, which runs `signoff sim signoff/mautrim.toml op
+--schematic` at every corner, so they are from the schematic. The extraction adds capacitance only,
+so it leaves the operating point as it is. For the peaks, a DC step on INP steers OUT to 0.4 V and
+1.4 V within 2 mV.
+
+| corner | at rest (V) | device | OUT = 0.4 V (V) | device | OUT = 1.4 V (V) | device | Rz gm6 |
+|---|---|---|---|---|---|---|---|
+| tt | +0.219 | xcore.xota.xm5a | +0.177 | xcore.xota.xm5a | +0.262 | xcore.xota.xm5a | 3.42 |
+| ss_cold | +0.193 | xcore.xota.xm5a | +0.150 | xcore.xota.xm5a | +0.135 | xcore.xcs.xm6 | 4.69 |
+| ss_hot | +0.204 | xcore.xota.xm5a | +0.162 | xcore.xota.xm5a | +0.100 | xcore.xcs.xm6 | 3.60 |
+| ff_cold | +0.230 | xcore.xota.xm5a | +0.188 | xcore.xota.xm5a | +0.273 | xcore.xota.xm5a | 3.38 |
+| ff_hot | +0.201 | xcore.xota.xm4 | +0.192 | xcore.xota.xm4 | +0.210 | xcore.xota.xm4 | 2.62 |
+
+The device table holds the core at tt, at rest. Every device, the trim DAC's 402 among them, is in
+the operating-point report (`doc/operating-point.md`).
 
 | device | model | ID (uA) | gm/ID (1/V) | VDS (V) | Vdsat (V) | VDS - Vdsat (V) |
 |---|---|---|---|---|---|---|
 | bias M0 | nfet_01v8 | 10.11 | 13.2 | 0.696 | 0.135 | +0.560 |
-| ota M1 | nfet_01v8_lvt | 9.81 | 19.2 | 0.906 | 0.079 | +0.827 |
-| ota M2 | nfet_01v8_lvt | 9.83 | 19.2 | 0.911 | 0.079 | +0.832 |
-| ota M3 | pfet_01v8_lvt | 10.58 | 13.8 | 0.539 | 0.112 | +0.428 |
-| ota M4 | pfet_01v8_lvt | 10.57 | 13.8 | 0.535 | 0.112 | +0.423 |
-| ota M5a, M5b | nfet_01v8 | 9.82 each | 13.2 | 0.354 | 0.135 | +0.219 |
-| cs M6 | pfet_01v8_lvt | 102.5 | 13.3 | 0.900 | 0.108 | +0.793 |
-| cs M7a to M7j | nfet_01v8 | 10.25 each | 13.1 | 0.899 | 0.135 | +0.764 |
+| ota M1 | nfet_01v8_lvt | 9.823 | 19.2 | 0.906 | 0.079 | +0.827 |
+| ota M2 | nfet_01v8_lvt | 9.82 | 19.2 | 0.922 | 0.079 | +0.843 |
+| ota M3 | pfet_01v8_lvt | 10.59 | 13.8 | 0.539 | 0.112 | +0.428 |
+| ota M4 | pfet_01v8_lvt | 10.56 | 13.8 | 0.523 | 0.112 | +0.411 |
+| ota M5a, M5b | nfet_01v8 | 9.821 each | 13.2 | 0.354 | 0.135 | +0.219 |
+| cs M6 | pfet_01v8_lvt | 102.5 | 14.2 | 0.899 | 0.102 | +0.796 |
+| cs M7a to M7j | nfet_01v8 | 10.25 each | 13.1 | 0.901 | 0.135 | +0.766 |
 
-M3 and M4 carry about 0.75 uA more than M1 and M2, which is the trim DAC's share at code 0.
-
-| corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| Rz gm6 | 2.70 | 3.72 | 2.81 | 2.70 | 2.06 |
-
-Rz gm6 stays above 1.5 at every corner, so the nulling zero stays in the left half-plane.
+M3 and M4 carry about 0.75 uA more than M1 and M2, which is the trim DAC's share at code 0. Rz gm6
+stays above 1.5 at every corner, so the nulling zero stays in the left half-plane.
 
 ## Design
 
@@ -152,19 +226,26 @@ read at. The main choices:
 | input pair | nfet_01v8_lvt, W/L = 46/3, gm/ID 19, 138 um^2 a side |
 | mirror | pfet_01v8_lvt, W/L = 61/1.5, gm/ID 14 |
 | tail, sink, bias | nfet_01v8 units of W/L = 8/2 on the NB line: 10 uA bias, 20 uA tail, 100 uA sink |
-| second stage | pfet_01v8_lvt, W/L = 352/1, gm/ID 13.3, gm6 about 1.35 mS |
-| compensation | Cc about 2 pF (32 um x 32 um MIM), Rz about 2 kOhm of res_high_po |
+| second stage | pfet_01v8_lvt, W/L = 704/1.5 in 32 fingers, gm/ID 14.2, gm6 about 1.45 mS |
+| compensation | Cc about 2.6 pF (36 um x 36 um MIM), Rz about 2.35 kOhm of res_high_po (1.41 um x 9 um) |
 | divider | ten units of about 20 kOhm res_high_po (1.41 um x 85 um), a dummy at each end |
 | trim DAC | 63 unit sinks of about 24 nA, each a stack of six nfet_01v8 on NB, steered by nfet_01v8_lvt switches |
 
-The first-stage lengths were raised for DC gain (see `doc/failures/`), so the mirror pole sits near
-3 times the unity-gain bandwidth rather than 5 times. The `loop` bench still shows at least 61.7
-degrees of phase margin, with the top level's wire loads on every net between blocks.
+The first-stage lengths were raised for DC gain (design note "Open-loop gain 4 dB short with short
+channels"), so the mirror pole sits near 3 times the unity-gain bandwidth rather than 5 times.
+
+M6 has the mirror's length of 1.5 um. At the top of the swing, with 1.62 V, only 0.22 V is left across
+it, and its output conductance there set the worst THD of the first cut (-69.5 dB at ff, 85 C and
+1.62 V). At 1.5 um its gm/gds is about 90 against about 60 at 1 um. The wider gate on A is paid for
+with Cc of 2.6 pF and Rz of 9 um, which hold the phase margin at 61.7 degrees or more and cost about
+20 % of the bandwidth, so ss_hot gives 8.48 MHz against the plan's budget of 10 MHz (the row is
+7 MHz). M6 runs 16 % below the mirror's current density, so its VSG is close to M4's and tracks it
+over temperature. The design notes "Wider M6 at L = 1 um bought little THD" and "Phase margin taken
+back by Rz alone left a shelf in the loop gain" give the sizes that were tried first.
 
 The noise figure includes the 1 kOhm source. The divider's share, 4kT(Rf || Rg) at 18 kOhm, is about
-17 nV/rtHz of the 27 nV/rtHz white floor at 100 kHz in the tt run of the `noise` bench of that
-sign-off run, so the poly
-resistors make noise in `.noise`.
+17 nV/rtHz of the 27.2 nV/rtHz white floor at 100 kHz, read from a copy of the tt `noise` deck of
+that sign-off run that also printed the density, so the poly resistors make noise in `.noise`.
 
 The design follows the topology of the articles "Single-ended two-stage op amp, 5T-OTA plus
 common-source stage: from hand calculation to layout" (section 3, the nulling resistor) and "Basic
@@ -176,11 +257,12 @@ pair and mirror), both in Chinese.
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a block, the levels `mautrim_core` and `mautrim`, and the trim DAC's netlist writer |
-| `benches/` | ngspice decks `loop`, `thd`, `noise`, `supply` and the generated `op`, with the fixtures they share (supplies, trim pins) |
-| `mautrim/` | gm/ID tables, THD and offset measurement, the trim search, the operating-point and results reports |
-| `signoff/` | the configuration, the locked copy of the limits, and `pending` |
+| `layout/` | the gdstk script of the drawn core |
+| `benches/` | ngspice decks `loop`, `core_loop`, `thd`, `noise`, `supply` and the generated `op`, with the fixtures they share (supplies, trim pins) |
+| `mautrim/` | gm/ID tables, THD and offset measurement, the trim search, the trim DAC's code sweep, the crossing runs, the operating-point and results reports |
+| `signoff/` | the configurations of the amplifier and of the drawn core, the locked copies of their limits, and `pending` |
 | `tests/` | unit tests, own inputs in `cases/`, deliberate-bug patches in `faults/` |
-| `doc/` | design review, trim search, operating point and design-failure notes |
+| `doc/` | design review, trim search, operating point, crossings, design-failure notes, and the core's picture with its script |
 
-The locked limits in `signoff/mautrim.limits.toml` are an exact copy of the project's lock and are
-never edited. `signoff run` compares them.
+The locked limits in `signoff/mautrim.limits.toml` and `signoff/mautrim_core.limits.toml` are exact
+copies of the project's lock and are never edited. `signoff run` compares them.
