@@ -18,17 +18,4 @@ lbreak out inn 1g
 cbreak inn drive 1
 vdrive drive 0 dc 0 ac 1
 
-.control
-set num_threads=1
-ac dec 40 1 1g
-let loopgain = -v(out)/v(inn)
-let gain_db = db(loopgain)
-let phase_deg = 180/pi*cph(loopgain)
-meas ac dc_gain_db find gain_db at=1
-meas ac ugb_hz when gain_db=0 fall=1
-meas ac phase_at_ugb find phase_deg when gain_db=0 fall=1
-let ugb_mhz = ugb_hz/1e6
-let pm_deg = 180 + phase_at_ugb
-print ugb_mhz
-print pm_deg
-.endc
+.include loop_measure.spice

@@ -34,16 +34,20 @@ class Crossing:
     about: str
     corner: str
     vdd: float | None = None
-    passives: str | None = None
+    passives: tuple | None = None
 
 
 # The supply crossings are locked corners at the other supply. signoff cannot set res and cap, so
 # the passive crossings rerun a locked corner's deck with the res and cap lines of its header swapped.
+# The last two split the resistors from the capacitors, which the kit's rescap files allow: low R
+# with high C gives the least bandwidth, and high R with low C the least gain margin.
 CROSSINGS = (
-    Crossing("a", "ss_hot_low_rc", "ss, 85 C, 1.62 V, low R and C", "ss_hot", passives="low"),
-    Crossing("b", "ff_cold_high_rc", "ff, -40 C, 1.98 V, high R and C", "ff_cold", passives="high"),
+    Crossing("a", "ss_hot_low_rc", "ss, 85 C, 1.62 V, low R and C", "ss_hot", passives=("low", "low")),
+    Crossing("b", "ff_cold_high_rc", "ff, -40 C, 1.98 V, high R and C", "ff_cold", passives=("high", "high")),
     Crossing("c", "ff_hot_1v62", "ff, 85 C, 1.62 V, low R and C", "ff_hot", vdd=1.62),
     Crossing("d", "ss_cold_1v98", "ss, -40 C, 1.98 V, high R and C", "ss_cold", vdd=1.98),
+    Crossing("e", "ss_hot_low_r_high_c", "ss, 85 C, 1.62 V, low R, high C", "ss_hot", passives=("low", "high")),
+    Crossing("f", "ff_cold_high_r_low_c", "ff, -40 C, 1.98 V, high R, low C", "ff_cold", passives=("high", "low")),
 )
 
 # Figures that each deck bench must print. The op bench always runs on the schematic, because its
@@ -51,7 +55,7 @@ CROSSINGS = (
 # The other benches run on whatever the configuration lists.
 BENCHES = {
     "op": (),
-    "loop": ("dc_gain_db", "ugb_mhz", "pm_deg"),
+    "loop": ("dc_gain_db", "ugb_mhz", "pm_deg", "gm_db"),
     "thd": ("thd_db", "gain_vv"),
     "supply": ("idd_ua", "out_error_mv"),
     "noise": ("in_uvrms",),
@@ -77,6 +81,7 @@ SHOWN = (
     ("loop.dc_gain_db", "Open-loop DC gain", "dB", "{:.1f}"),
     ("loop.ugb_mhz", "Unity-gain bandwidth", "MHz", "{:.2f}"),
     ("loop.pm_deg", "Phase margin", "deg", "{:.1f}"),
+    ("loop.gm_db", "Gain margin", "dB", "{:.1f}"),
     ("thd.thd_db", "THD, 1.0 Vpp at 10 kHz", "dB", "{:.1f}"),
     ("thd.gain_vv", "Closed-loop gain (divider)", "V/V", "{:.4f}"),
     ("noise.in_uvrms", "Input noise, 10 Hz to 100 kHz", "uVrms", "{:.2f}"),
@@ -148,29 +153,38 @@ def run_signoff(crossing, bench):
     return folder, " ".join(command), netlist
 
 
-def swap_passives(text, level):
-    """A run deck with the res and cap model lines of its header moved to the other level.
+def swap_passives(text, res, cap):
+    """A run deck with the res and cap model lines of its header moved to the levels given.
 
-    The corner's level is set twice in the header: the continuous parameter files hold the sheet
+    The corner's levels are set twice in the header: the continuous parameter files hold the sheet
     resistance of res_high_po and the MIM capacitance, and the rescap files hold the rest. Both
     must move, or the poly resistors and Cc stay where they were.
     """
-    old = {"low": "high", "high": "low"}[level]
-    swaps = (
-        (f"continuous/parameters_res_{old}.spice", f"continuous/parameters_res_{level}.spice"),
-        (f"continuous/parameters_cap_{old}.spice", f"continuous/parameters_cap_{level}.spice"),
-        (f"rescap/res_{old}__cap_{old}.spice", f"rescap/res_{level}__cap_{level}.spice"),
-        (f"rescap/res_{old}__cap_{old}__lin.spice", f"rescap/res_{level}__cap_{level}__lin.spice"),
-    )
     lines = text.split("\n")
-    for old_name, new_name in swaps:
-        found = [index for index, line in enumerate(lines) if line.startswith(".include") and line.endswith(old_name)]
-        if len(found) != 1:
-            raise CrossingError(f"the header has {len(found)} lines ending in {old_name}, expected one")
-        lines[found[0]] = lines[found[0]].replace(old_name, new_name)
+    found = {}
+    for kind in ("res", "cap"):
+        found[kind] = [(index, match[1]) for index, line in enumerate(lines) if line.startswith(".include")
+                       for match in [re.search(rf"continuous/parameters_{kind}_(high|low)\.spice$", line)] if match]
+    rescap = [(index, match[1], match[2], match[3] or "") for index, line in enumerate(lines) if line.startswith(".include")
+              for match in [re.search(r"rescap/res_(high|low)__cap_(high|low)(__lin)?\.spice$", line)] if match]
+    if len(found["res"]) != 1 or len(found["cap"]) != 1 or sorted(entry[3] for entry in rescap) != ["", "__lin"]:
+        raise CrossingError("the header must include one res and one cap parameter file and both rescap files of one corner")
+    old_res, old_cap = found["res"][0][1], found["cap"][0][1]
+    if any((entry[1], entry[2]) != (old_res, old_cap) for entry in rescap):
+        raise CrossingError("the header's rescap files and parameter files name different corners")
+    if (old_res, old_cap) == (res, cap):
+        raise CrossingError(f"the header already has res {res} and cap {cap}")
+
+    # move every line
+    for kind, level in (("res", res), ("cap", cap)):
+        index, old = found[kind][0]
+        lines[index] = lines[index].replace(f"parameters_{kind}_{old}.spice", f"parameters_{kind}_{level}.spice")
+    for index, _, _, suffix in rescap:
+        lines[index] = re.sub(r"rescap/res_\w+?__cap_\w+?(__lin)?\.spice$", f"rescap/res_{res}__cap_{cap}{suffix}.spice",
+                              lines[index])
     if not re.fullmatch(r"\* .*res \w+, cap \w+", lines[0]):
         raise CrossingError(f"unexpected title line {lines[0]!r}")
-    lines[0] = re.sub(r"res \w+, cap \w+$", f"res {level}, cap {level}", lines[0])
+    lines[0] = re.sub(r"res \w+, cap \w+$", f"res {res}, cap {cap}", lines[0])
     return "\n".join(lines)
 
 
@@ -182,15 +196,16 @@ def spice_environment(run_folder):
     return dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
 
 
-def rerun_with_passives(folder, level, settings):
+def rerun_with_passives(folder, passives, settings):
     """Run a copy of a run folder's deck with the passives swapped, then the bench's post script."""
-    target = folder.parent / f"{folder.name}_{level}_rc"
+    res, cap = passives
+    target = folder.parent / f"{folder.name}_res_{res}_cap_{cap}"
     if target.exists():
         shutil.rmtree(target)
     target.mkdir()
 
     # copy only the deck and cells, so that no output of the first run is left to read
-    (target / "run.sp").write_text(swap_passives((folder / "run.sp").read_text(), level))
+    (target / "run.sp").write_text(swap_passives((folder / "run.sp").read_text(), res, cap))
     shutil.copy(folder / "cells.spice", target / "cells.spice")
     environment = spice_environment(folder)
 
@@ -201,7 +216,7 @@ def rerun_with_passives(folder, level, settings):
                               stdout=output, stderr=subprocess.STDOUT)
     if done.returncode != 0:
         raise CrossingError(f"ngspice exited with {done.returncode} in {target}")
-    command = f"ngspice -b run.sp on a copy of {folder.relative_to(ROOT)} with res and cap {level}"
+    command = f"ngspice -b run.sp on a copy of {folder.relative_to(ROOT)} with res {res} and cap {cap}"
 
     # run the post script on the new output
     if "post" in settings:

@@ -30,6 +30,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 DEVICE_LINE = re.compile(rf"device (-?\d+) (\S+) (\S+) ({NUMBER}) ({NUMBER}) ({NUMBER}) ({NUMBER})")
 POINT_LINE = re.compile(rf"point (-?\d+) plot (\S+) out ({NUMBER}) target ({NUMBER})")
 PRODUCT_LINE = re.compile(rf"rz_gm6 = ({NUMBER})")
+OFFSET_LINE = re.compile(rf"offset plot (\S+) code0 ({NUMBER}) code_minus1 ({NUMBER})")
 
 
 class OpError(Exception):
@@ -135,6 +136,18 @@ def write_deck():
                   f"  let vdsat = abs({probe}[vdsat])", f"  echo device $side {path} {model} $&id $&gm $&vds $&vdsat"]
     lines += [
         "end",
+        "",
+        "* solve at rest at codes 0 and -1; their midpoint holds no half step of the DAC",
+        "alter vsig dc = 0",
+        "op",
+        "let offset_code0 = (v(out) - v(vref)) / 10",
+        'set offset_code0 = "$&offset_code0"',
+        "let supply = v(vdd)",
+        'set supply = "$&supply"',
+        "alter vtrim dc = $supply",
+        "op",
+        "let offset_minus1 = (v(out) - v(vref)) / 10",
+        "echo offset plot $curplot code0 $offset_code0 code_minus1 $&offset_minus1",
         ".endc",
     ]
     DECK.write_text("\n".join(lines) + "\n")
@@ -192,6 +205,26 @@ def parse_log(text, expected):
     return points, product
 
 
+def parse_offsets(text):
+    """Input-referred offsets in uV at codes 0 and -1, and their midpoint, from the op bench's log."""
+    found = [OFFSET_LINE.fullmatch(line.strip()) for line in text.splitlines() if line.strip().startswith("offset ")]
+    if len(found) != 1 or found[0] is None:
+        raise OpError(f"expected one offset line in the log, found {len(found)} or an unparsed one")
+    code0, minus1 = float(found[0][2]) * 1e6, float(found[0][3]) * 1e6
+    if not (math.isfinite(code0) and math.isfinite(minus1)) or minus1 <= code0:
+        raise OpError(f"offsets {code0:.1f} uV at code 0 and {minus1:.1f} uV at code -1: code -1 must read higher")
+    return code0, minus1, (code0 + minus1) / 2
+
+
+def read_offsets(path):
+    try:
+        return parse_offsets(pathlib.Path(path).read_text(errors="replace"))
+    except OSError as error:
+        raise OpError(f"cannot read {path}: {error.strerror}") from None
+    except OpError as error:
+        raise OpError(f"{path}: {error}") from None
+
+
 def read_log(path):
     path = pathlib.Path(path)
     if not path.is_file():
@@ -222,9 +255,10 @@ def write_table():
                           "--corner", ",".join(CORNERS)], cwd=ROOT, capture_output=True, text=True)
     if run.returncode != 0:
         raise OpError(f"signoff sim failed:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
-    results = {}
+    results, offsets = {}, {}
     for corner in CORNERS:
         results[corner] = read_log(out / "spec" / "op" / corner / "run.log")
+        offsets[corner] = read_offsets(out / "spec" / "op" / corner / "run.log")
         print(f"oppoint: read {corner}")
 
     lines = [
@@ -248,6 +282,18 @@ def write_table():
         least = least_margins(points)
         cells = " | ".join(f"{least[side][0]:+.3f} | {least[side][1]}" for side in SIDES)
         lines.append(f"| {corner} | {cells} | {product:.2f} |")
+    lines += [
+        "",
+        "## Offset without mismatch",
+        "",
+        "Input-referred offset with the inputs shorted, at trim code 0 and at code -1. Code 0 leaves half a "
+        "step of the DAC, so the midpoint of the two is the offset of the amplifier itself.",
+        "",
+        "| corner | code 0 (uV) | code -1 (uV) | midpoint (uV) |",
+        "|---|---|---|---|",
+    ]
+    for corner, (code0, minus1, middle) in offsets.items():
+        lines.append(f"| {corner} | {code0:+.0f} | {minus1:+.0f} | {middle:+.0f} |")
     lines += [
         "",
         "## Every device at tt, at rest",

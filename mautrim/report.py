@@ -14,6 +14,7 @@ ROWS = (
     ("dc_gain", "Open-loop DC gain", "dB", "at least 62", "{:.1f}"),
     ("ugb", "Unity-gain bandwidth, 2 pF", "MHz", "at least 7", "{:.2f}"),
     ("phase_margin", "Phase margin, unity gain, 2 pF", "deg", "at least 55", "{:.1f}"),
+    ("gain_margin", "Gain margin, unity gain, 2 pF (own row)", "dB", "at least 10", "{:.1f}"),
     ("thd", "THD, 1.0 Vpp at 10 kHz", "dB", "at most -60", "{:.1f}"),
     ("gain", "Closed-loop gain at 10 kHz", "V/V", "9.8 to 10.2", "{:.4f}"),
     ("noise", "Input noise, 10 Hz to 100 kHz", "uVrms", "at most 40", "{:.2f}"),
@@ -29,7 +30,7 @@ CROSSING_ROWS = (
 CROSSING = "ff_hot vdd=1.62"
 
 
-BENCH_OF_ROW = {"dc_gain": "loop", "ugb": "loop", "phase_margin": "loop", "thd": "thd", "gain": "thd", "noise": "noise",
+BENCH_OF_ROW = {"dc_gain": "loop", "ugb": "loop", "phase_margin": "loop", "gain_margin": "loop", "thd": "thd", "gain": "thd", "noise": "noise",
                 "supply_current": "supply", "powerup_settle": "supply", "thd_ff_hot_1v62": "thd",
                 "phase_margin_ff_hot_1v62": "loop"}
 EXTRACTED_CORE = re.compile(r"(?m)^\* mautrim_core, extracted\b")

@@ -21,27 +21,44 @@ HEADER = f"""* run at ss, 1.62 V, 85 C, res high, cap high
 
 def test_swap_moves_every_passive_line():
     print("swapping high res and cap to low")
-    swapped = swap_passives(HEADER, "low")
+    swapped = swap_passives(HEADER, "low", "low")
     assert "_high" not in swapped
     assert swapped.count("_low") == 6
     assert swapped.splitlines()[0] == "* run at ss, 1.62 V, 85 C, res low, cap low"
     assert "parameters_fet_ss.spice" in swapped
 
 
+def test_swap_splits_res_from_cap():
+    print("swapping high res and cap to low res and high cap")
+    swapped = swap_passives(HEADER, "low", "high")
+    assert "parameters_res_low.spice" in swapped
+    assert "parameters_cap_high.spice" in swapped
+    assert "rescap/res_low__cap_high.spice" in swapped
+    assert "rescap/res_low__cap_high__lin.spice" in swapped
+    assert swapped.splitlines()[0] == "* run at ss, 1.62 V, 85 C, res low, cap high"
+
+
 def test_swap_back_restores_the_header():
-    print("swapping high to low and back")
-    assert swap_passives(swap_passives(HEADER, "low"), "high") == HEADER
+    print("swapping high to low and back, and through a split corner")
+    assert swap_passives(swap_passives(HEADER, "low", "low"), "high", "high") == HEADER
+    assert swap_passives(swap_passives(HEADER, "high", "low"), "high", "high") == HEADER
 
 
 def test_swap_to_the_same_level_fails():
     with pytest.raises(CrossingError):
-        swap_passives(HEADER, "high")
+        swap_passives(HEADER, "high", "high")
 
 
 def test_swap_without_the_parameter_files_fails():
     header = "\n".join(line for line in HEADER.splitlines() if "parameters_cap" not in line)
     with pytest.raises(CrossingError):
-        swap_passives(header, "low")
+        swap_passives(header, "low", "low")
+
+
+def test_swap_without_the_lin_file_fails():
+    header = "\n".join(line for line in HEADER.splitlines() if "__lin" not in line)
+    with pytest.raises(CrossingError):
+        swap_passives(header, "low", "low")
 
 
 LOG = """Doing analysis at TEMP = 85.000000 and TNOM = 27.000000

@@ -2,7 +2,7 @@
 
 import pytest
 
-from mautrim.oppoint import OpError, least_margins, parse_log
+from mautrim.oppoint import OpError, least_margins, parse_log, parse_offsets
 
 DEVICES = [
     ("xdut.xcore.xcs.xm6", "pfet_01v8_lvt"),
@@ -98,3 +98,34 @@ def test_device_outside_its_point_fails():
     text = "\n".join([line for line in lines if line not in moved] + moved)
     with pytest.raises(OpError):
         parse_log(text, DEVICES)
+
+
+# offsets at codes 0 and -1
+
+def test_offsets_give_the_midpoint():
+    print("reading offsets of +123 uV at code 0 and +369 uV at code -1")
+    code0, minus1, middle = parse_offsets(log() + "offset plot op11 code0 1.23e-04 code_minus1 3.69e-04\n")
+    assert (code0, minus1) == (pytest.approx(123.0), pytest.approx(369.0))
+    assert middle == pytest.approx(246.0)
+
+
+def test_offsets_of_negative_sign():
+    code0, minus1, middle = parse_offsets("offset plot op11 code0 -4.1e-04 code_minus1 -1.6e-04\n")
+    assert middle == pytest.approx(-285.0)
+
+
+def test_missing_offsets_fail():
+    with pytest.raises(OpError):
+        parse_offsets(log())
+
+
+def test_garbled_offsets_fail():
+    with pytest.raises(OpError):
+        parse_offsets("offset plot op11 code0 1.2.3 code_minus1 3.69e-04\n")
+
+
+def test_offsets_in_the_wrong_order_fail():
+    # code -1 takes one unit from X to A, so it must read higher than code 0
+    with pytest.raises(OpError):
+        parse_offsets("offset plot op11 code0 3.69e-04 code_minus1 1.23e-04\n")
+

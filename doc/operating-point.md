@@ -14,6 +14,18 @@ The top cell is biased as in use: sensor through 1 kOhm, trim code 0, 2 pF on OU
 | ff_cold | +0.230 | xcore.xota.xm5a | +0.188 | xcore.xota.xm5a | +0.273 | xcore.xota.xm5a | 3.38 |
 | ff_hot | +0.201 | xcore.xota.xm4 | +0.192 | xcore.xota.xm4 | +0.210 | xcore.xota.xm4 | 2.62 |
 
+## Offset without mismatch
+
+Input-referred offset with the inputs shorted, at trim code 0 and at code -1. Code 0 leaves half a step of the DAC, so the midpoint of the two is the offset of the amplifier itself.
+
+| corner | code 0 (uV) | code -1 (uV) | midpoint (uV) |
+|---|---|---|---|
+| tt | +123 | +369 | +246 |
+| ss_cold | +45 | +253 | +149 |
+| ss_hot | +117 | +352 | +235 |
+| ff_cold | +115 | +367 | +241 |
+| ff_hot | +271 | +551 | +411 |
+
 ## Every device at tt, at rest
 
 | device | model | ID (uA) | gm/ID (1/V) | VDS (V) | Vdsat (V) | margin (V) |
