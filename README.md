@@ -37,6 +37,7 @@ yet, stand in `signoff/pending`.
 | Open-loop DC gain | at least 62 | dB | extracted core | 73.0 | 72.9 | 72.8 | 73.5 | 70.5 |
 | Unity-gain bandwidth, 2 pF | at least 7 | MHz | extracted core | 10.27 | 11.47 | 8.48 | 13.12 | 9.89 |
 | Phase margin, unity gain, 2 pF | at least 55 | deg | extracted core | 71.0 | 82.4 | 76.2 | 66.4 | 61.7 |
+| Gain margin, unity gain, 2 pF (own row) | at least 10 | dB | extracted core | 13.7 | 11.9 | 13.7 | 13.2 | 13.7 |
 | THD, 1.0 Vpp at 10 kHz | at most -60 | dB | extracted core | -87.8 | -81.2 | -75.7 | -87.7 | -81.4 |
 | Closed-loop gain at 10 kHz | 9.8 to 10.2 | V/V | extracted core | 9.9684 | 9.9685 | 9.9677 | 9.9682 | 9.9599 |
 | Input noise, 10 Hz to 100 kHz | at most 40 | uVrms | extracted core | 9.71 | 8.54 | 11.26 | 7.99 | 10.59 |
@@ -109,9 +110,11 @@ in every sample.
 | 25 | 388 | +2 | 113.9 | 50 | -612 | -3 | 121.1 |
 
 The untrimmed sigma of 1.12 mV is below the 2 mV that the trim range was set for, so the range of
-about +-8 mV covers more than 6 sigma. Code 0 leaves about half a step (near -126 uV), and the second
-stage adds a systematic offset near +0.18 mV at tt (on the schematic, from `make oppoint`), because
-M6 runs 16 % below the mirror's current density.
+about +-8 mV covers more than 6 sigma. The amplifier's own offset, with no mismatch and without the
+half step that code 0 leaves, is +0.25 mV at tt and +0.15 mV to +0.41 mV over the corners (the
+midpoint of codes 0 and -1 in `make oppoint`, on the schematic), because M6 runs 16 % below the
+mirror's current density. At code 0 the two give +123 uV at tt, and the samples' mean of +315 uV lies
+1.2 standard errors (159 uV) above it.
 
 ## Layout
 
@@ -137,12 +140,16 @@ bottom.
 ## Crossings
 
 Each block's shortest bench, and the `loop` and `thd` benches, were run once outside CI at the four
-crossings of the specification's ranges that no corner reaches: ss at 85 C with low resistors and
-capacitors, ff at -40 C with high ones, ff at 85 C and 1.62 V, and ss at -40 C and 1.98 V. The
-crossings guide (`doc/crossings.md`) gives the method and the figures, and `make crossings` runs them
-again in about 10 minutes. With the drawn core every crossing met every row and the plan's budgets.
-The worst THD was -73.3 dB and the least phase margin 61.5 degrees, both at ff, 85 C and 1.62 V,
-where the first cut had read -69.5 dB. The change to M6 under Design mended it.
+crossings of the specification's ranges that no corner reaches (ss at 85 C with low resistors and
+capacitors, ff at -40 C with high ones, ff at 85 C and 1.62 V, and ss at -40 C and 1.98 V) and at two
+more that split the resistors from the capacitors (ss at 85 C with low resistors and high
+capacitors, ff at -40 C with high resistors and low capacitors). The crossings guide
+(`doc/crossings.md`) gives the method and the figures, and `make crossings` runs them again in about
+20 minutes. With the drawn core every crossing met every row. The worst THD was -73.3 dB and the
+least phase margin 61.5 degrees, both at ff, 85 C and 1.62 V, where the first cut had read -69.5 dB
+(the change to M6 under Design mended it). The least gain margin was 11.4 dB (ff, -40 C, high
+resistors, low capacitors) and the least bandwidth 8.17 MHz (ss, 85 C, low resistors, high
+capacitors), below the plan's budget of 10 MHz.
 
 ## Use
 
@@ -234,14 +241,25 @@ read at. The main choices:
 | trim DAC | 63 unit sinks of about 24 nA, each a stack of six nfet_01v8 on NB, steered by nfet_01v8_lvt switches |
 
 The first-stage lengths were raised for DC gain (design note "Open-loop gain 4 dB short with short
-channels"), so the mirror pole sits near 3 times the unity-gain bandwidth rather than 5 times.
+channels"). The mirror pole, read from the impedance of X with the loop open (`signoff sim
+signoff/mautrim.toml mirror` on the extracted core), then sits at 3.95 to 5.9 times the unity-gain
+bandwidth:
+
+| corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| mirror pole (MHz) | 49.9 | 67.5 | 44.5 | 59.9 | 39.1 |
+| over the bandwidth | 4.86 | 5.88 | 5.24 | 4.56 | 3.95 |
+
+That is below the plan's 5 times at tt, ff_cold and ff_hot, and the phase margin, which the low
+ratio costs, holds its row at every corner.
 
 M6 has the mirror's length of 1.5 um. At the top of the swing, with 1.62 V, only 0.22 V is left across
 it, and its output conductance there set the worst THD of the first cut (-69.5 dB at ff, 85 C and
 1.62 V). At 1.5 um its gm/gds is about 90 against about 60 at 1 um. The wider gate on A is paid for
-with Cc of 2.6 pF and Rz of 9 um, which hold the phase margin at 61.7 degrees or more and cost about
-20 % of the bandwidth, so ss_hot gives 8.48 MHz against the plan's budget of 10 MHz (the row is
-7 MHz). M6 runs 16 % below the mirror's current density, so its VSG is close to M4's and tracks it
+with Cc of 2.6 pF and Rz of 9 um, which hold the phase margin at 61.5 degrees or more and the gain
+margin at 11.4 dB or more over the corners and crossings, and cost about 20 % of the bandwidth. ss_hot
+gives 8.48 MHz and the crossing with low resistors and high capacitors 8.17 MHz, against the plan's
+budget of 10 MHz (the row is 7 MHz). M6 runs 16 % below the mirror's current density, so its VSG is close to M4's and tracks it
 over temperature. The design notes "Wider M6 at L = 1 um bought little THD" and "Phase margin taken
 back by Rz alone left a shelf in the loop gain" give the sizes that were tried first.
 

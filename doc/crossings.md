@@ -2,14 +2,20 @@
 
 The locked corners pair slow transistors with 1.62 V and high resistors and capacitors, and fast
 transistors with 1.98 V and low ones. The specification's ranges allow four more combinations that
-no corner reaches, and each block's shortest bench is run once at each of them, outside CI.
+no corner reaches, and the kit also lets the resistors and the capacitors sit at opposite corners.
+Each block's shortest bench is run once at each of the six cases below, outside CI.
 
-| case | process | temperature | supply | resistors and capacitors | made from |
-|---|---|---|---|---|---|
-| (a) `ss_hot_low_rc` | ss | 85 C | 1.62 V | low | `ss_hot` with the passives swapped |
-| (b) `ff_cold_high_rc` | ff | -40 C | 1.98 V | high | `ff_cold` with the passives swapped |
-| (c) `ff_hot_1v62` | ff | 85 C | 1.62 V | low | `ff_hot` with `--at vdd=1.62` |
-| (d) `ss_cold_1v98` | ss | -40 C | 1.98 V | high | `ss_cold` with `--at vdd=1.98` |
+| case | process | temperature | supply | resistors | capacitors | made from |
+|---|---|---|---|---|---|---|
+| (a) `ss_hot_low_rc` | ss | 85 C | 1.62 V | low | low | `ss_hot` with the passives swapped |
+| (b) `ff_cold_high_rc` | ff | -40 C | 1.98 V | high | high | `ff_cold` with the passives swapped |
+| (c) `ff_hot_1v62` | ff | 85 C | 1.62 V | low | low | `ff_hot` with `--at vdd=1.62` |
+| (d) `ss_cold_1v98` | ss | -40 C | 1.98 V | high | high | `ss_cold` with `--at vdd=1.98` |
+| (e) `ss_hot_low_r_high_c` | ss | 85 C | 1.62 V | low | high | `ss_hot` with the resistors swapped |
+| (f) `ff_cold_high_r_low_c` | ff | -40 C | 1.98 V | high | low | `ff_cold` with the capacitors swapped |
+
+Case (e) gives the least bandwidth, because the divider and Rz are low while Cc is high, and case (f)
+the least gain margin.
 
 ## Benches
 
@@ -33,7 +39,7 @@ divider are schematic in every configuration. The other benches simulate whateve
 make crossings
 ```
 
-This runs `python3 -m mautrim.crossings`, which takes about 6 minutes with three simulations at once,
+This runs `python3 -m mautrim.crossings`, which takes about 13 minutes with three simulations at once,
 and writes `doc/crossings-run.md` with every figure against its row and every command. The rows shown
 are those that hold at every corner. The plan's budgets are shown beside them: THD at most -70 dB,
 Rz gm6 at least 1.5, and every signal device saturated. The script exits non-zero when a figure misses
@@ -42,11 +48,11 @@ or a run cannot be read, and `--only ac` runs some cases without writing the rep
 ## Passive crossings
 
 `signoff sim` cannot set the resistor and capacitor corners, so the script runs the bench at the locked
-corner and then reruns a copy of its deck and cells with the header moved to the other level. Note
-that the header sets that level in two places. `continuous/parameters_res_*.spice` and
+corner and then reruns a copy of its deck and cells with the header moved to the case's levels. Note
+that the header sets the levels in two places. `continuous/parameters_res_*.spice` and
 `continuous/parameters_cap_*.spice` hold the sheet resistance of res_high_po and the capacitance of
 cap_mim_m3_1, and `rescap/res_*__cap_*.spice` with its `__lin` companion holds the rest. All four lines
-are swapped, and the run fails unless each is found exactly once and Rz gm6 of the op bench moves. The
+are rewritten, and the run fails unless each is found exactly once and Rz gm6 of the op bench moves. The
 copy runs with the start-up file that signoff wrote for the first run, and the bench's post script
 then runs on the new output. A copy holds only the deck and cells, so no figure of the first run can
 be read in its place.
@@ -59,24 +65,31 @@ from `make crossings` with the drawn core, so the `loop`, `thd`, `noise` and `su
 the extracted core with the trim DAC and the divider on their schematic, and the op bench on the
 schematic. The full run, with its revision and every command, is in the generated report "Crossing runs".
 
-| figure | limit | (a) | (b) | (c) | (d) |
-|---|---|---|---|---|---|
-| THD (dB) | at most -60 (plan -70) | -71.7 / -75.9 | -90.8 / -87.2 | -69.5 / -73.3 | -90.5 / -87.1 |
-| phase margin (deg) | at least 55 | 62.6 / 63.6 | 78.3 / 80.3 | 61.0 / 61.5 | 80.0 / 82.6 |
-| DC gain (dB) | at least 62 | 70.2 / 72.7 | 71.1 / 73.5 | 68.2 / 70.2 | 71.0 / 73.3 |
-| bandwidth (MHz) | at least 7 | 13.23 / 9.90 | 14.59 / 11.50 | 13.19 / 9.87 | 14.55 / 11.44 |
-| least margin at OUT = 1.4 V (V) | above 0 | 0.091 / 0.100 (M6) | 0.273 / 0.273 (M5a) | 0.080 / 0.089 (M6) | 0.237 / 0.237 (M5a) |
-| Rz gm6 | at least 1.5 | 2.11 / 2.70 | 3.58 / 4.50 | 2.06 / 2.63 | 3.70 / 4.66 |
+| figure | limit | (a) | (b) | (c) | (d) | (e) | (f) |
+|---|---|---|---|---|---|---|---|
+| THD (dB) | at most -60 (plan -70) | -71.7 / -75.9 | -90.8 / -87.2 | -69.5 / -73.3 | -90.5 / -87.1 | - / -75.8 | - / -88.5 |
+| phase margin (deg) | at least 55 | 62.6 / 63.6 | 78.3 / 80.3 | 61.0 / 61.5 | 80.0 / 82.6 | - / 71.5 | - / 71.1 |
+| gain margin (dB) | at least 10 (own row) | - / 13.9 | - / 11.9 | - / 13.6 | - / 11.9 | - / 15.5 | - / 11.4 |
+| DC gain (dB) | at least 62 | 70.2 / 72.7 | 71.1 / 73.5 | 68.2 / 70.2 | 71.0 / 73.3 | - / 72.7 | - / 73.5 |
+| bandwidth (MHz) | at least 7 | 13.23 / 9.90 | 14.59 / 11.50 | 13.19 / 9.87 | 14.55 / 11.44 | - / 8.17 | - / 13.94 |
+| least margin at OUT = 1.4 V (V) | above 0 | 0.091 / 0.100 (M6) | 0.273 / 0.273 (M5a) | 0.080 / 0.089 (M6) | 0.237 / 0.237 (M5a) | - / 0.100 (M6) | - / 0.273 (M5a) |
+| Rz gm6 | at least 1.5 | 2.11 / 2.70 | 3.58 / 4.50 | 2.06 / 2.63 | 3.70 / 4.66 | - / 2.70 | - / 4.50 |
+
+The first cut was not run at the split cases (e) and (f), nor for its gain margin, so those cells
+hold a dash.
 
 Every block works at every crossing and meets every row there. Noise (8.4 to 10.8 uVrms), the
 closed-loop gain (9.957 to 9.971), the power-up error (at most 2.1 mV) and the supply current
-(133 to 134 uA) stay where they were. The trim DAC's code sweep passes at all four, with a unit of
+(133 to 134 uA) stay where they were. The trim DAC's code sweep passes at all six, with a unit of
 20.8 nA at (a), where the hot slow transistors sink least, up to 28.2 nA at (b).
+
+The least bandwidth, 8.17 MHz at (e), meets the row of 7 MHz but misses the plan's budget of 10 MHz
+at the slow corner by 18 %. That is the price of the compensation described below.
 
 Case (c) is kept as two rows of the project's own in `signoff/mautrim.toml`: `thd_ff_hot_1v62`, which
 holds THD to the plan's -70 dB at `ff_hot` with VDD at 1.62 V, and `phase_margin_ff_hot_1v62`, which
 holds the phase margin there to 55 degrees. Case (d) is kept by no row, because it met every row and
-budget with room. Cases (a) and (b) cannot be rows, because the sign-off's rows cannot move the
+budget with room. Cases (a), (b), (e) and (f) cannot be rows, because the sign-off's rows cannot move the
 resistor and capacitor corners. They are run only here.
 
 ## What was mended
@@ -84,7 +97,7 @@ resistor and capacitor corners. They are run only here.
 With the first cut, case (c) read -69.5 dB, above the plan's -70 dB, with M6 only 0.080 V above Vdsat
 at OUT = 1.4 V. M6 now has the mirror's length of 1.5 um and is 704 um wide in 32 fingers of 22 um, so
 its output conductance stays low with only 0.22 V across it. Cc went to 36 um x 36 um and Rz to 9 um
-to hold the phase margin, at the cost of about 20 % of the bandwidth. Case (c) now reads -73.4 dB and
+to hold the phase margin, at the cost of about 20 % of the bandwidth. Case (c) now reads -73.3 dB on the extracted core and
 is still the worst THD of the corners and crossings. The design notes "Wider M6 at L = 1 um bought
 little THD" and "Phase margin taken back by Rz alone left a shelf in the loop gain" give the sizes
 that were tried first.

@@ -28,6 +28,7 @@ difference shows as a systematic offset that moves with temperature.
 
 M6 went to the mirror's length of 1.5 um, where gm/gds is about 90. At 704 um (32 fingers of 22 um)
 it runs 16 % below the mirror's current density, so VSG6 stays close to VSG3 and tracks it. With the
-compensation of the next note, THD at ff_hot and 1.62 V is -73.4 dB and at ss_hot -75.7 dB, the DC
-gain at ff_hot is 70.5 dB, and the offset at tt moves by only +0.18 mV with a drift of +0.72 uV/C
-against -0.78 uV/C before. The cost is gate area on A, which the next note pays for.
+compensation of the next note, THD at ff_hot and 1.62 V is -73.4 dB and at ss_hot -75.7 dB on the
+schematic, the DC gain at ff_hot is 70.5 dB, and the offset at code 0 and tt moves by only +0.18 mV
+with a drift of +0.72 uV/C against -0.78 uV/C before. Without the DAC's half step (the midpoint of
+codes 0 and -1 in `make oppoint`) the amplifier's own offset is +0.25 mV at tt. The cost is gate area on A, which the next note pays for.

@@ -24,7 +24,10 @@ OUT, where the phase is gone.
 ## Fix
 
 Cc went from 32 um x 32 um to 36 um x 36 um (about 2.6 pF), which lowers the crossover and raises the
-second pole, and Rz only from 7.4 um to 9 um (about 2.35 kOhm). Over the five corners and the four
-crossings the phase margin is then at least 60.9 degrees (ff, 85 C, 1.62 V), the gain margin at least
-12.1 dB (ss_cold), the closed-loop peak at most 0.05 dB and the bandwidth at least 8.96 MHz (ss_hot),
-against 10.97 MHz before.
+second pole, and Rz only from 7.4 um to 9 um (about 2.35 kOhm). On the schematic, before the core was
+drawn and with no wire loads on its own nets, the phase margin over the five corners and the four
+crossings was then at least 60.9 degrees (ff, 85 C, 1.62 V), the gain margin at least 12.1 dB
+(ss_cold), the closed-loop peak at most 0.05 dB and the bandwidth at least 8.96 MHz (ss_hot), against
+10.97 MHz before. On the extracted core the sign-off run gives at least 61.7 degrees at the corners,
+11.9 dB of gain margin at ss_cold and 8.48 MHz at ss_hot, and the gain margin is now held by the own
+row `gain_margin` (at least 10 dB).
