@@ -185,7 +185,7 @@ and the drawn core alike and must fail the phase-margin row, and `pair_drain_on_
 `signoff/mautrim_core.toml`) takes one drain strip of M1 to A's track in the drawing and must fail LVS.
 Both were caught in the runs above, at 47.6 degrees at ff_hot and by the LVS mismatch of M1 and M2.
 
-A whole CI run (`.ci/run` in a clean clone, with an empty HOME) took 3 minutes 29 seconds on this
+A whole CI run (`.ci/run` in a clean clone, with an empty HOME) took 4 minutes 18 seconds on this
 8-core machine, measured once on 2026-12-25, with the drawn core built, checked and extracted. The
 trim samples and corners run side by side.
 
