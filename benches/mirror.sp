@@ -5,16 +5,7 @@
 
 .include supplies_dc.spice
 
-* input tied to the reference through the source impedance
-rinp vref inp 1k
-
-* amplifier as in the loop bench, trim at code 0
-xcore inp inn out x a nb iref vdd 0 mautrim_core
-xtrim x a nb trim0 trim1 trim2 trim3 trim4 trim5 vdd 0 mautrim_trimdac
-xdiv out tap vref 0 mautrim_divider
-.include trim_code0.spice
-cload out 0 2p
-xwires x a nb out inn vref trim0 trim1 trim2 trim3 trim4 trim5 0 mautrim_wires
+.include loop_amplifier.spice
 
 * loop held open for AC at INN, test current into X
 lbreak out inn 1g

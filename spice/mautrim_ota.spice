@@ -9,7 +9,8 @@ xm2 a inp tail vss sky130_fd_pr__nfet_01v8_lvt w=46 l=3 nf=8 ad=6.67 as=8.3375 p
 
 * mirror load
 * gm/ID 14 at L = 1.5 um (0.16 uA/um, gm/gds 93), near M6's, since VSG3 = VSG6
-* 92 um^2 a side puts the mirror's offset near 1.1 mV at the input and its pole near 3 x UGB
+* 92 um^2 a side puts the mirror's offset near 1.1 mV at the input and its pole at 3.95 to 5.9
+* times the unity-gain bandwidth over corners (mirror bench, extracted core)
 xm3 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=61 l=1.5 nf=4 ad=8.845 as=13.2675 pd=1.16 ps=32.24
 xm4 a x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=61 l=1.5 nf=4 ad=8.845 as=13.2675 pd=1.16 ps=32.24
 

@@ -235,7 +235,7 @@ read at. The main choices:
 | input pair | nfet_01v8_lvt, W/L = 46/3, gm/ID 19, 138 um^2 a side |
 | mirror | pfet_01v8_lvt, W/L = 61/1.5, gm/ID 14 |
 | tail, sink, bias | nfet_01v8 units of W/L = 8/2 on the NB line: 10 uA bias, 20 uA tail, 100 uA sink |
-| second stage | pfet_01v8_lvt, W/L = 704/1.5 in 32 fingers, gm/ID 14.2, gm6 about 1.45 mS |
+| second stage | pfet_01v8_lvt, W/L = 704/1.5 in 32 fingers, gm/ID 14.2 and gm6 about 1.45 mS at tt (`make oppoint`, schematic) |
 | compensation | Cc about 2.6 pF (36 um x 36 um MIM), Rz about 2.35 kOhm of res_high_po (1.41 um x 9 um) |
 | divider | ten units of about 20 kOhm res_high_po (1.41 um x 85 um), a dummy at each end |
 | trim DAC | 63 unit sinks of about 24 nA, each a stack of six nfet_01v8 on NB, steered by nfet_01v8_lvt switches |
@@ -255,12 +255,13 @@ ratio costs, holds its row at every corner.
 
 M6 has the mirror's length of 1.5 um. At the top of the swing, with 1.62 V, only 0.22 V is left across
 it, and its output conductance there set the worst THD of the first cut (-69.5 dB at ff, 85 C and
-1.62 V). At 1.5 um its gm/gds is about 90 against about 60 at 1 um. The wider gate on A is paid for
-with Cc of 2.6 pF and Rz of 9 um, which hold the phase margin at 61.5 degrees or more and the gain
-margin at 11.4 dB or more over the corners and crossings, and cost about 20 % of the bandwidth. ss_hot
-gives 8.48 MHz and the crossing with low resistors and high capacitors 8.17 MHz, against the plan's
-budget of 10 MHz (the row is 7 MHz). M6 runs 16 % below the mirror's current density, so its VSG is close to M4's and tracks it
-over temperature. The design notes "Wider M6 at L = 1 um bought little THD" and "Phase margin taken
+1.62 V). At 1.5 um its gm/gds is about 90 against about 60 at 1 um (the gm/ID tables at gm/ID 14).
+The wider gate on A is paid for with Cc of 2.6 pF and Rz of 9 um. On the extracted core, in the
+sign-off run and `make crossings`, they hold the phase margin at 61.5 degrees or more and the gain
+margin at 11.4 dB or more over the corners and crossings, and cost about 20 % of the bandwidth.
+ss_hot gives 8.48 MHz and the crossing with low resistors and high capacitors 8.17 MHz, against the
+plan's budget of 10 MHz (the row is 7 MHz). M6 runs 16 % below the mirror's current density, so its
+VSG is close to M4's and tracks it over temperature. The design notes "Wider M6 at L = 1 um bought little THD" and "Phase margin taken
 back by Rz alone left a shelf in the loop gain" give the sizes that were tried first.
 
 The noise figure includes the 1 kOhm source. The divider's share, 4kT(Rf || Rg) at 18 kOhm, is about
@@ -278,7 +279,7 @@ pair and mirror), both in Chinese.
 |---|---|
 | `spice/` | one subcircuit a block, the levels `mautrim_core` and `mautrim`, and the trim DAC's netlist writer |
 | `layout/` | the gdstk script of the drawn core |
-| `benches/` | ngspice decks `loop`, `core_loop`, `thd`, `noise`, `supply` and the generated `op`, with the fixtures they share (supplies, trim pins) |
+| `benches/` | ngspice decks `loop`, `core_loop`, `mirror`, `thd`, `noise`, `supply` and the generated `op`, with the fixtures they share (supplies, trim pins, the amplifier opened at INN, the loop measurement) |
 | `mautrim/` | gm/ID tables, THD and offset measurement, the trim search, the trim DAC's code sweep, the crossing runs, the operating-point and results reports |
 | `signoff/` | the configurations of the amplifier and of the drawn core, the locked copies of their limits, and `pending` |
 | `tests/` | unit tests, own inputs in `cases/`, deliberate-bug patches in `faults/` |
