@@ -38,10 +38,11 @@ trim:
 tables:
 	$(PYTHON) -m mautrim.gmid
 
-# every generated source: gm/ID tables, trim DAC netlist, op deck
+# every generated source: gm/ID tables, trim DAC netlist, op deck, trim SAR cases
 generated: tables
 	$(PYTHON) spice/mautrim_trimdac.py
 	$(PYTHON) -m mautrim.oppoint deck
+	$(PYTHON) tests/cases/trim_sar_cases.py
 
 # operating point of every device, written to doc/operating-point.md
 oppoint:

@@ -61,10 +61,16 @@ def worst_slacks(text):
             slack = float(lines[0])
         except ValueError:
             raise FlowError(f"cannot read worst slack {kind} {lines[0]!r}") from None
-        if not math.isfinite(slack):
+        # OpenSTA gives INF, or a slack near 1e30, when nothing is timed
+        if not math.isfinite(slack) or abs(slack) >= 1e29:
             raise FlowError(f"worst slack {kind} is {lines[0]}, so no path is timed")
         slacks.append(slack)
     return tuple(slacks)
+
+
+def corner_worst(text):
+    """Worst of setup and hold slack at one corner."""
+    return min(worst_slacks(text))
 
 
 def sta_script(liberty, results):
@@ -125,7 +131,7 @@ def corner_slack(folder, corner, liberty):
         raise FlowError(f"OpenSTA at the {corner} corner: {errors[0]}")
     setup, hold = worst_slacks(text)
     print(f"{corner}: worst setup slack {setup:.4f} ns, worst hold slack {hold:.4f} ns")
-    return min(setup, hold)
+    return corner_worst(text)
 
 
 def main():
