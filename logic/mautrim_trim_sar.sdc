@@ -5,7 +5,7 @@ current_design mautrim_trim_sar
 # 10 MHz
 create_clock -name clk -period 100 [get_ports clk]
 
-# start and cmp are synchronised inside; rst_n is asserted asynchronously and released by the tester
+# start, cmp and the release of rst_n are synchronised inside
 set_input_delay 20 -clock clk [get_ports {start cmp rst_n}]
 set_output_delay 20 -clock clk [get_ports {trim[*] busy done}]
 

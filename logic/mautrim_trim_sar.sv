@@ -16,6 +16,8 @@ module mautrim_trim_sar (
     // for 62 cycles (6.2 us) on each trial code before the bit is decided.
     localparam int SETTLE_CYCLES = 64;
 
+    logic [1:0] reset_sync;
+    logic       reset_n;
     logic [1:0] start_sync;
     logic       start_last;
     logic [1:0] cmp_sync;
@@ -26,10 +28,20 @@ module mautrim_trim_sar (
     wire start_rise = start_sync[1] & ~start_last;
     wire settled = settle_count == SETTLE_CYCLES - 1;
 
+    // release reset in step with clk; assertion stays asynchronous
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign reset_n = reset_sync[1];
+
     // synchronise start and cmp
     // start_last resets high, so a start held high through reset is not taken as an edge.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             start_sync <= 2'b11;
             start_last <= 1'b1;
             cmp_sync <= 2'b00;
@@ -41,8 +53,8 @@ module mautrim_trim_sar (
     end
 
     // search on the offset-binary code, top bit first
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             offset_binary <= 6'b100000;
             trial_bit <= 6'b000000;
             settle_count <= '0;
