@@ -87,8 +87,10 @@ reran the benches on the extracted core.
      - A search begins only on a rising edge of start. done and the final code hold until the next
        rising edge of start or reset. cmp high means V(OUT) - V(VREF) above the threshold. The rule
        is part of the trim logic's description in the trim search guide.
-     - The RTL testbench, with start held high through and after done. The logic is not built
-       yet, so the case stands in the pending list.
+     - Row ``logic_bench`` of the ``logic`` bench. Its testbench holds start high through done
+       and for 1000 cycles after it (cases ``held_start`` and ``second_edge``) and across a reset
+       in the middle of a search (``reset_mid_search``). The fault ``start_as_level`` must fail
+       the row.
    * - P1
      - The project's own ngspice runs (gm/ID tables, the trim DAC's code sweep) ran with no
        compatibility mode, while the sign-off runs with the kit's ``ngbehavior=hsa``. An op run of
