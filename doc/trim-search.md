@@ -34,16 +34,55 @@ is above zero at code -32 and below zero at +31) and `code`. Run it with `make t
 
 ## Trim logic
 
-The same search will be the synthesisable block `mautrim_trim_sar`, with the ports below. It is not
-built yet. The interface rules in this table are part of its description, and its testbench must
-drive start held high through and after done, as a tester does.
+The search is the synthesisable block `mautrim_trim_sar` (`logic/mautrim_trim_sar.sv`), which runs
+from a 10 MHz clock. It holds b, sets each trial bit from the top down, waits a fixed count of clock
+cycles and then keeps or drops the bit on the level of cmp. You start a search with a rising edge of
+start, and you read the code when done is asserted. The testbench drives start high through done and
+after it, as a tester does.
 
 | port | direction | rule |
 |---|---|---|
 | clk | input | 10 MHz |
-| rst_n | input | asynchronous reset, active low; clears busy and done and sets trim to code 0 |
-| start | input | a search begins only on a rising edge of start; a level held high never restarts it |
+| rst_n | input | active low, asserted asynchronously and released on the second clock edge; clears busy and done and sets trim to code 0 |
+| start | input | a search begins only on a rising edge of start, and a level held high never restarts it |
 | cmp | input | high when V(OUT) - V(VREF) is above the threshold |
-| trim[5:0] | output | trial codes while busy; the final code from done until the next rising edge of start or reset |
+| trim[5:0] | output | trial codes while busy, then the final code from done until the next rising edge of start or reset |
 | busy | output | high from the rising edge of start until the last bit is decided |
 | done | output | high from the end of the search until the next rising edge of start or reset |
+
+| register | bits | reset | use |
+|---|---|---|---|
+| reset_sync | 2 | 0 | releases the internal reset two clock edges after rst_n rises |
+| start_sync, start_last | 2 + 1 | 1 | synchronise start and detect its rising edge |
+| cmp_sync | 2 | 0 | synchronises cmp |
+| offset_binary | 6 | 32 (code 0) | b, the trial and then the final code |
+| trial_bit | 6 | 0 | one-hot bit under trial |
+| settle_count | 6 | 0 | settling count of the bit under trial |
+| busy, done | 1 + 1 | 0 | status |
+
+Each bit is given 64 clock cycles (6.4 us). cmp passes two synchroniser stages, so the level that
+decides a bit is taken 62 cycles (6.2 us) after the trial code was set, which leaves more than the
+5 us that the amplifier needs. busy is asserted and trim goes to code 0 on the third clock edge
+after start rises (200 ns to 300 ns later). done and the final code follow 384 cycles (38.4 us)
+after busy, so a search takes at most 38.7 us from start.
+
+start_last resets high, so a start held high across a reset is not an edge. After a reset you take
+start low and raise it again. A rising edge of start while busy restarts the search from code 0.
+
+`logic/mautrim_trim_sar_tb.sv` is the self-checking testbench. Its comparator follows the trim pins
+through V(OUT) - V(VREF) = 10 (vos - step (code + 1/2)) with the nominal step of 250 uV, against
+the threshold above. The cases and their expected codes and trial codes are written by
+`tests/cases/trim_sar_cases.py` from `sar_search` on the same model. They hold offsets of both signs,
+offsets that end on codes -1 and 0, 0.4 and 0.6 of a step, both ends of the range and beyond, start
+held high through and after done, a second rising edge, and a reset in the middle of a search. Each
+search is checked for its trial codes, a settling time of at least 50 cycles a trial, and its final
+code. `logic/mautrim_trim_sar_reset_tb.sv` asserts reset with unknown inputs and counts every sample
+with an x or z on an output, through a search on a pseudo-random cmp and a second reset. The
+`logic` bench (`python3 logic/bench.py`) compiles both with Icarus and prints `failures` and
+`unknown_outputs`.
+
+`logic/flow.py` runs the stock OpenROAD flow on the block (sky130hd, slow and fast Liberty, a
+100 ns clock with a 5 % derate in `logic/mautrim_trim_sar.sdc`), then times the routed block in
+OpenSTA once for each corner with that corner's Liberty alone. It prints `violations` (routing and
+antenna violations after detailed routing), `slack_slow_ns` and `slack_fast_ns` (the worse of setup
+and hold at each corner). The `flow` bench runs it.
