@@ -273,6 +273,35 @@ common-source stage: from hand calculation to layout" (section 3, the nulling re
 structure: the differential input stage and the common-source stage" (section 2.6, matching of the
 pair and mirror), both in Chinese.
 
+## Trim logic
+
+The production search is also the synthesisable block `mautrim_trim_sar` in `logic/`, which the
+trim search guide describes (section "Trim logic"). Two command benches of `signoff/mautrim.toml`
+judge it. The `logic` bench compiles the self-checking testbench and the reset test with Icarus
+Verilog 13 (`iverilog -g2012`) and runs them. The `flow` bench runs `logic/flow.py`, which takes the
+block through the stock OpenROAD flow at `$FLOW_HOME` on sky130hd with 2 cores and then times the
+routed block in OpenSTA, once with the slow Liberty (ss, 100 C, 1.60 V) and once with the fast one
+(ff, -40 C, 1.95 V), under a 100 ns clock and a 5 % derate.
+
+The figures below are from the run `signoff sim signoff/mautrim.toml logic flow --out
+build/runs/logic_flow_2` of 2026-12-25, which took 81 s, almost all of it in the flow. The `logic`
+figures come from RTL simulation against the linear model of the amplifier in the testbench. The
+`flow` figures come from the routed layout, with the wiring extracted by OpenROAD.
+
+| row | limit | figure |
+|---|---|---|
+| Testbench failures, 21 cases | at most 0 | 0 |
+| Unknown outputs after reset, 1436 samples | at most 0 | 0 |
+| Routing and antenna violations | at most 0 | 0 |
+| Worst setup or hold slack, slow Liberty | at least 0 ns | 0.354 ns (setup 77.97 ns) |
+| Worst setup or hold slack, fast Liberty | at least 0 ns | 0.189 ns (setup 79.35 ns) |
+
+Both least slacks are hold-side removal checks of the internal reset at the flops. The flow's own report, which
+times both corners together, gives a worst hold slack of 0.175 ns. The routed block has 27 flip-flops
+in a die of 3981 um^2. The fault `start_as_level` takes start as a level while the logic is idle and
+must fail the `logic_bench` row. `signoff run --only spec,faults` on a copy of the configuration that
+holds only these two benches and this fault caught it with 7 failures.
+
 ## Files
 
 | folder | contents |
