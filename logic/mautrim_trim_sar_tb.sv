@@ -184,6 +184,21 @@ module mautrim_trim_sar_tb;
         run_pulse(index);
     endtask
 
+    // a second rising edge part way through the second bit, which must start again from code 0
+    task automatic run_restart(input int index);
+        offset = -case_offset[index];
+        raise_start();
+        repeat (100) @(posedge clk);
+        drop_start();
+        repeat (10) @(posedge clk);
+        offset = case_offset[index];
+        raise_start();
+        repeat (5) @(posedge clk);
+        #1 follow_search(index);
+        drop_start();
+        expect_steady(case_name[index], "after the restarted search", 100, case_code[index], 1'b0, 1'b1);
+    endtask
+
     initial begin
         load_cases();
         $display("trim SAR testbench: %0d cases, step %0.1f uV", CASE_COUNT, STEP_V * 1e6);
@@ -199,6 +214,7 @@ module mautrim_trim_sar_tb;
                 HELD: run_held(index);
                 SECOND_EDGE: run_second_edge(index);
                 RESET: run_reset(index);
+                RESTART: run_restart(index);
                 default: fail(case_name[index], $sformatf("unknown sequence %0d", case_sequence[index]));
             endcase
         end

@@ -14,7 +14,8 @@ STEP = STEP_OUT / DIVIDER_GAIN
 # name, input offset in steps, sequence
 # pulse: start high for 1 us; held: start high through done and after it; second_edge: the offset
 # changes while start is still held, then start falls and rises again; reset: reset in the middle
-# of a search with start held high, then a fresh search
+# of a search with start held high, then a fresh search; restart: a second rising edge in the
+# middle of a search on the opposite offset
 CASES = [
     ("positive_1300_uv", 5.2, "pulse"),
     ("negative_2100_uv", -8.4, "pulse"),
@@ -37,10 +38,11 @@ CASES = [
     ("second_edge", -5.3, "second_edge"),
     ("reset_mid_search", 11.7, "reset"),
     ("after_reset", -13.2, "pulse"),
+    ("restart_while_busy", -18.6, "restart"),
 ]
 
 
-SEQUENCES = ("pulse", "held", "second_edge", "reset")
+SEQUENCES = ("pulse", "held", "second_edge", "reset", "restart")
 
 
 def model(offset):

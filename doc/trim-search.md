@@ -70,16 +70,16 @@ start_last resets high, so a start held high across a reset is not an edge. Afte
 start low and raise it again. A rising edge of start while busy restarts the search from code 0.
 
 `logic/mautrim_trim_sar_tb.sv` is the self-checking testbench. Its comparator follows the trim pins
-through V(OUT) - V(VREF) = 10 (vos - step (code + 1/2)) with the nominal step of 250 uV, against
-the threshold above. The cases and their expected codes and trial codes are written by
+through V(OUT) - V(VREF) = 10 (vos - step (code + 1/2)) with the nominal step of 250 uV, against the
+threshold above. The cases and their expected codes and trial codes are written by
 `tests/cases/trim_sar_cases.py` from `sar_search` on the same model. They hold offsets of both signs,
 offsets that end on codes -1 and 0, 0.4 and 0.6 of a step, both ends of the range and beyond, start
-held high through and after done, a second rising edge, and a reset in the middle of a search. Each
-search is checked for its trial codes, a settling time of at least 50 cycles a trial, and its final
-code. `logic/mautrim_trim_sar_reset_tb.sv` asserts reset with unknown inputs and counts every sample
-with an x or z on an output, through a search on a pseudo-random cmp and a second reset. The
-`logic` bench (`python3 logic/bench.py`) compiles both with Icarus and prints `failures` and
-`unknown_outputs`.
+held high through and after done, a second rising edge after done and another in the middle of a
+search, and a reset in the middle of a search. Each search is checked for its trial codes, a settling
+time of at least 50 cycles a trial, and its final code. `logic/mautrim_trim_sar_reset_tb.sv` asserts
+reset with unknown inputs and counts every sample with an x or z on an output, through a search on a
+pseudo-random cmp and a second reset. The `logic` bench (`python3 logic/bench.py`) compiles both with
+Icarus and prints `failures` and `unknown_outputs`.
 
 `logic/flow.py` runs the stock OpenROAD flow on the block (sky130hd, slow and fast Liberty, a
 100 ns clock with a 5 % derate in `logic/mautrim_trim_sar.sdc`), then times the routed block in
