@@ -28,7 +28,7 @@ module mautrim_trim_sar (
     wire start_rise = start_sync[1] & ~start_last;
     wire settled = settle_count == SETTLE_CYCLES - 1;
 
-    // release reset in step with clk; assertion stays asynchronous
+    // release reset in step with clk
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             reset_sync <= 2'b00;
