@@ -284,13 +284,13 @@ routed block in OpenSTA, once with the slow Liberty (ss, 100 C, 1.60 V) and once
 (ff, -40 C, 1.95 V), under a 100 ns clock and a 5 % derate.
 
 The figures below are from the run `signoff sim signoff/mautrim.toml logic flow --out
-build/runs/logic_flow_2` of 2026-12-25, which took 81 s, almost all of it in the flow. The `logic`
+build/runs/logic_flow_3` of 2026-12-25, which took 84 s, almost all of it in the flow. The `logic`
 figures come from RTL simulation against the linear model of the amplifier in the testbench. The
 `flow` figures come from the routed layout, with the wiring extracted by OpenROAD.
 
 | row | limit | figure |
 |---|---|---|
-| Testbench failures, 21 cases | at most 0 | 0 |
+| Testbench failures, 22 cases | at most 0 | 0 |
 | Unknown outputs after reset, 1436 samples | at most 0 | 0 |
 | Routing and antenna violations | at most 0 | 0 |
 | Worst setup or hold slack, slow Liberty | at least 0 ns | 0.354 ns (setup 77.97 ns) |
@@ -300,7 +300,7 @@ Both least slacks are hold-side removal checks of the internal reset at the flop
 times both corners together, gives a worst hold slack of 0.175 ns. The routed block has 27 flip-flops
 in a die of 3981 um^2. The fault `start_as_level` takes start as a level while the logic is idle and
 must fail the `logic_bench` row. `signoff run --only spec,faults` on a copy of the configuration that
-holds only these two benches and this fault caught it with 7 failures.
+holds only these two benches and this fault caught it with 16 failures.
 
 ## Files
 
