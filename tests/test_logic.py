@@ -190,3 +190,15 @@ def test_corner_worst_in_both_orders(setup, hold, worst):
 def test_worst_slacks_refuses(text):
     with pytest.raises(flow.FlowError):
         flow.worst_slacks(text)
+
+
+@pytest.mark.parametrize("variable", ["FLOW_HOME", "PDK_ROOT"])
+def test_flow_fails_without_its_setting(tmp_path, variable):
+    environment = {name: value for name, value in os.environ.items() if name != variable}
+    environment["SIGNOFF_DIR"] = str(tmp_path)
+    result = subprocess.run([sys.executable, str(ROOT / "logic" / "flow.py")], capture_output=True, text=True,
+                            env=environment)
+    print(result.stdout)
+    assert result.returncode != 0
+    assert f"${variable} is not set" in result.stdout
+    assert " = " not in result.stdout
