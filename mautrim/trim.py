@@ -188,7 +188,17 @@ def _readable(path, what):
     return os.path.abspath(path)
 
 
-def run_bench(core, top, supplies=SUPPLIES):
+@dataclass(frozen=True)
+class BenchFiles:
+    header: str
+    netlist: str
+    levels: str
+    supplies: str
+    folder: str
+
+
+def bench_files(core, top, supplies, what):
+    """The sign-off's header and netlist, the levels above its cells written to $SIGNOFF_DIR, and the supplies."""
     header = _readable(_required("SIGNOFF_HEADER"), "header")
     netlist = _readable(_required("SIGNOFF_NETLIST"), "netlist")
     core = _readable(core, "core level")
@@ -201,7 +211,7 @@ def run_bench(core, top, supplies=SUPPLIES):
     seed = os.environ.get("SIGNOFF_SEED") or "none"
     supply = os.environ.get("SIGNOFF_VDD", "?")
     reference = os.environ.get("SIGNOFF_VREF", "?")
-    print(f"trim search at corner {corner}, seed {seed}, VDD {supply} V, VREF {reference} V")
+    print(f"{what} at corner {corner}, seed {seed}, VDD {supply} V, VREF {reference} V")
 
     # keep the levels that the netlist lacks
     with open(netlist) as netlist_file:
@@ -214,6 +224,13 @@ def run_bench(core, top, supplies=SUPPLIES):
                 levels_file.write(level_text(level_file.read(), netlist_cells))
     if "mautrim_core" in netlist_cells:
         print("core: the sign-off's netlist (drawn and extracted, or its schematic when listed)")
+    return BenchFiles(header, netlist, levels, supplies, folder)
+
+
+def run_bench(core, top, supplies=SUPPLIES):
+    files = bench_files(core, top, supplies, "trim search")
+    header, netlist, levels, supplies, folder = (files.header, files.netlist, files.levels, files.supplies,
+                                                 files.folder)
 
     # write and load the deck
     deck = os.path.join(folder, "trim.sp")
