@@ -116,6 +116,47 @@ midpoint of codes 0 and -1 in `make oppoint`, on the schematic), because M6 runs
 mirror's current density. At code 0 the two give +123 uV at tt, and the samples' mean of +315 uV lies
 1.2 standard errors (159 uV) above it.
 
+### Trim logic on the amplifier
+
+The `cosim` bench runs the trim logic `mautrim_trim_sar` on the transistors. Icarus runs the RTL
+inside ngspice through `d_cosim`, and the logic drives TRIM0 to TRIM5 of the top cell through
+`dac_bridge` outputs with 2 ns edges and the pins' 1 kOhm source resistance. A comparator outside the
+macro reads V(OUT) - V(VREF) against -1.25 mV and feeds `cmp`. The inputs are shorted through 1 kOhm,
+OUT carries 2 pF, and the supply, VREF and IREF ramp from zero in 10 us. Reset is released at
+10.5 us and start rises at 11 us, while a 10 MHz clock with 2 ns edges runs from 10 us on. The
+run ends 6 us after the last search can end, and the trimmed offset is the mean of the last 1 us.
+
+| figure | meaning |
+|---|---|
+| `code` | the code on the trim pins after done, which must equal the code that the logic reports |
+| `vos_trimmed_uv` | input-referred offset at that code, magnitude |
+| `done` | 1 when done rose within the run |
+
+The bench fails, rather than print a figure, when the logic never moved (busy never rose, or the
+pins never changed while busy), when the log lacks the logic's start-up line or shows an error, when
+the pins leave the stored code after done, or when the software search of the trim bench, fed with
+the differences that each trial reached, tries other codes or ends on another code.
+
+| row | limit | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| done after the search (own row) | at least 1 | | 1 | 1 | 1 | 1 | 1 |
+| code without mismatch | | | 0 | 0 | 0 | 0 | +1 |
+| trimmed offset without mismatch | | uV | 123.1 | 45.5 | 116.7 | 114.7 | 13.0 |
+
+| sample at tt (own row, at most 250 uV) | code | trimmed (uV) |
+|---|---|---|
+| 1 | -2 | 80.0 |
+| 2 | +10 | 92.1 |
+| 3 | +1 | 36.3 |
+
+These figures come from `signoff sim signoff/mautrim.toml cosim -j 2 --out build/runs/cosim_all`,
+with the extracted core, the schematic of the trim DAC and the divider, and the first version of
+`logic/mautrim_trim_sar.sv` (64 clock cycles a bit). The three samples end on the same codes and offsets as
+samples 1 to 3 of the trim bench above. Each run took 46 s to 56 s of ngspice CPU time (printed
+by the bench), and the eight runs took 3 minutes 21 seconds on two cores. Most of that time goes into
+the clock's edges, which hold the time step of the whole circuit short. Run one corner with
+`signoff sim signoff/mautrim.toml cosim --corner tt --samples 0`.
+
 ## Layout
 
 ![The drawn core](doc/layout.png)
