@@ -15,7 +15,7 @@ import numpy as np
 
 from mautrim.measure import MeasurementError, offset_uv
 from mautrim.ngspice import ERROR, SimulationError, kit_environment
-from mautrim.trim import (BITS, CODE_MIN, CORE_LEVEL, THRESHOLD_OUT, TOP_LEVEL, TrimError, bench_files,
+from mautrim.trim import (BITS, CORE_LEVEL, THRESHOLD_OUT, TOP_LEVEL, TrimError, bench_files,
                           sar_search, trim_pins)
 
 WRAPPER = "benches/cosim_top.sv"
@@ -52,7 +52,7 @@ COLUMNS = ("time", "v(vdd)", "v(out)", "v(vref)", "v(start)", "v(busy)", "v(done
 
 LOADED = re.compile(r"cosim: logic loaded")
 STORED = re.compile(r"cosim: done at (\S+) ns, trim (-?\d+)")
-LOGIC_ERRORS = re.compile(r"mismatched XSPICE/co-simulator|^\s*SORRY\b|^\s*vvp\b.*error", re.I)
+LOGIC_ERRORS = re.compile(r"mismatched XSPICE/co-simulator|\bSORRY:|^\s*vvp\b.*error", re.I)
 
 
 class CosimError(Exception):
