@@ -149,11 +149,11 @@ the differences that each trial reached, tries other codes or ends on another co
 | 2 | +10 | 92.1 |
 | 3 | +1 | 36.3 |
 
-These figures come from `signoff sim signoff/mautrim.toml cosim -j 2 --out build/runs/cosim_all`,
+These figures come from `signoff sim signoff/mautrim.toml cosim -j 2 --out build/runs/cosim_final`,
 with the extracted core, the schematic of the trim DAC and the divider, and the first version of
 `logic/mautrim_trim_sar.sv` (64 clock cycles a bit). The three samples end on the same codes and offsets as
-samples 1 to 3 of the trim bench above. Each run took 46 s to 56 s of ngspice CPU time (printed
-by the bench), and the eight runs took 3 minutes 21 seconds on two cores. Most of that time goes into
+samples 1 to 3 of the trim bench above. Each run took 45 s to 63 s of ngspice CPU time (printed
+by the bench), and the eight runs took 3 minutes 47 seconds on two cores of a shared machine. Most of that time goes into
 the clock's edges, which hold the time step of the whole circuit short. Run one corner with
 `signoff sim signoff/mautrim.toml cosim --corner tt --samples 0`.
 
