@@ -148,6 +148,23 @@ class Ngspice:
             raise SimulationError(f"vector {name} is {number}")
         return number
 
+    def vector(self, name):
+        """A whole vector of the current plot, as a list of floats or of complex numbers."""
+        info = self._lib.ngGet_Vec_Info(name.encode())
+        if not info or info.contents.v_length < 1:
+            raise SimulationError(f"no vector {name} in plot {self.plot()}")
+        length = info.contents.v_length
+        if info.contents.v_realdata:
+            values = info.contents.v_realdata[:length]
+        elif info.contents.v_compdata:
+            pairs = ctypes.cast(info.contents.v_compdata, ctypes.POINTER(ctypes.c_double * 2))
+            values = [complex(*pairs[index]) for index in range(length)]
+        else:
+            raise SimulationError(f"vector {name} holds no data")
+        if not all(math.isfinite(abs(value)) for value in values):
+            raise SimulationError(f"vector {name} holds a value that is not finite")
+        return values
+
     def plot(self):
         name = self._lib.ngSpice_CurPlot()
         return name.decode() if name else ""
