@@ -51,3 +51,8 @@ oppoint:
 .PHONY: crossings
 crossings:
 	$(PYTHON) -m mautrim.crossings
+
+# three trimmed samples held at their code from -40 C to 85 C, against the model's drift (outside CI)
+.PHONY: drift
+drift:
+	$(SIGNOFF) sim signoff/mautrim.toml drift --corner tt --samples 3 --out build/runs/drift

@@ -1,0 +1,345 @@
+"""Model tests"""
+
+import math
+
+import numpy as np
+import pytest
+
+from mautrim import model
+from mautrim.model import Fit, ModelError, Poly, Poly2
+
+FREQUENCY = 10e3
+BETA = 0.1
+GM1 = -186e-6
+A2 = -55.0
+G1 = 2.8e-6
+C_A = 3.2e-12
+C_C = 2.8e-12
+STEP_UV = 250.0
+
+
+def loop_fit(second=0.0, third=0.0, drift=None):
+    """A loop with a linear first stage and divider, and a stage 2 whose inverse has known terms."""
+    unit = STEP_UV * 1e-6 * abs(GM1) / 2
+    return Fit(
+        corner="tt", temperature=27.0, vref=0.9,
+        beta=Poly([0.0, BETA], [-1.0, 1.0]),
+        stage1=Poly2([[0.0, 0.0], [GM1 * 1e-3, 0.0]], [1e-3, 0.05]),
+        stage2_inverse=Poly([0.0, 1 / A2, second / A2, third / A2], [-1.0, 1.0]),
+        g1=G1, c_a=C_A, c_c=C_C, va0=1.277, vd0=0.0,
+        loop_numerator=[1e4, 0.0], loop_denominator=[1.0, 1e4 / 10.0, 0.0],
+        noise_white=(20e-9) ** 2, noise_corner=1e3,
+        unit_current=unit, bit_weights=[1.0, 2.0, 4.0, 8.0, 16.0, -32.0],
+        drift=drift or {27.0: {"gm1": abs(GM1), "unit_current": unit, "vos": 100e-6}},
+        mismatch={"offset_sigma": 1.4e-3, "unit_sigma": 0.004},
+    )
+
+
+def expected_harmonic(order, distortion_in_u):
+    """Small-signal answer for a harmonic whose stage 2 term D is known: U = Y D / (A2 (-gm1 beta + s Cc) - Y)."""
+    s = 1j * order * 2 * math.pi * FREQUENCY
+    admittance = G1 + s * (C_A + C_C)
+    return abs(admittance * distortion_in_u / (A2 * (-GM1 * BETA + s * C_C) - admittance))
+
+
+# distortion
+
+def test_second_order_term_gives_its_hd2():
+    print("closing a loop whose stage 2 has a known second-order term")
+    amplitude = 0.5
+    second = 0.05
+    spectrum = model.harmonics(loop_fit(second=second), 2 * amplitude, FREQUENCY)
+    expected = expected_harmonic(2, second * amplitude ** 2 / 2)
+    assert abs(spectrum[1]) == pytest.approx(amplitude, rel=1e-9)
+    assert abs(spectrum[2]) == pytest.approx(expected, rel=0.01)
+    assert abs(spectrum[3]) < abs(spectrum[2]) * 1e-2
+
+
+def test_third_order_term_gives_its_hd3():
+    print("closing a loop whose stage 2 has a known third-order term")
+    amplitude = 0.5
+    third = 0.1
+    spectrum = model.harmonics(loop_fit(third=third), 2 * amplitude, FREQUENCY)
+    expected = expected_harmonic(3, third * amplitude ** 3 / 4)
+    assert abs(spectrum[3]) == pytest.approx(expected, rel=0.01)
+    assert abs(spectrum[2]) < 1e-12
+
+
+def test_hd2_doubles_with_the_term_and_with_amplitude():
+    print("doubling the second-order term, then the amplitude")
+    base = abs(model.harmonics(loop_fit(second=0.02), 1.0)[2])
+    assert abs(model.harmonics(loop_fit(second=0.04), 1.0)[2]) == pytest.approx(2 * base, rel=0.01)
+    assert abs(model.harmonics(loop_fit(second=0.02), 2.0)[2]) == pytest.approx(4 * base, rel=0.01)
+
+
+def test_linear_loop_has_no_numerical_floor_above_minus_200_db():
+    print("closing a linear loop")
+    figures = model.distortion_db(loop_fit(second=1e-12, third=1e-12))
+    assert figures["thd_db"] < -200
+
+
+def test_common_mode_term_of_the_first_stage_adds_quadrature_hd2():
+    print("adding a gm1 that moves with the common mode")
+    fit = loop_fit()
+    # gm1 (1 + k vcm): a product of the common mode and the quadrature vd
+    k = 0.2
+    fit.stage1 = Poly2([[0.0, 0.0], [GM1 * 1e-3, GM1 * 1e-3 * k * 0.05]], [1e-3, 0.05])
+    spectrum = model.harmonics(fit, 1.0, FREQUENCY)
+    # i at 2w is gm1 k vcm vd / 2, with vcm = beta U and vd mostly the quadrature current of Cc over gm1
+    amplitude = 0.5
+    s1 = 1j * 2 * math.pi * FREQUENCY
+    vd = ((G1 + s1 * (C_A + C_C)) / A2 - s1 * C_C) * amplitude / GM1
+    current = GM1 * k * BETA * amplitude * vd / 2
+    s2 = 2 * s1
+    expected = abs(current / (GM1 * BETA + (G1 + s2 * (C_A + C_C)) / A2 - s2 * C_C))
+    assert abs(spectrum[2]) == pytest.approx(expected, rel=0.01)
+
+
+def test_suppression_follows_its_equation():
+    fit = loop_fit()
+    admittance = abs(G1 + 1j * 2 * 2 * math.pi * FREQUENCY * (C_A + C_C))
+    assert model.suppression(fit, 2) == pytest.approx(BETA * abs(GM1) * abs(A2) / admittance, rel=1e-12)
+
+
+def test_harmonic_balance_refuses_zero_amplitude():
+    with pytest.raises(ModelError):
+        model.harmonics(loop_fit(), 0.0)
+
+
+# gain
+
+def test_loop_fit_recovers_two_poles_and_a_zero():
+    print("fitting a known A(s)")
+    frequency = np.logspace(0, 8, 161)
+    s = 1j * 2 * math.pi * frequency
+    gain = -4500 * (1 - s / 2e9) / ((1 + s / (2 * math.pi * 2.2e3)) * (1 + s / (2 * math.pi * 60e6)))
+    numerator, denominator, error = model.fit_loop(frequency, gain)
+    assert error < 1e-6
+    assert numerator[0] == pytest.approx(-4500, rel=1e-9)
+
+
+def test_closed_loop_gain_of_a_finite_loop():
+    fit = loop_fit()
+    fit.loop_numerator = [1000.0, 0.0]
+    fit.loop_denominator = [1.0, 0.0, 0.0]
+    assert abs(model.closed_loop_gain(fit, FREQUENCY)) == pytest.approx(1000 / (1 + 100), rel=1e-12)
+    assert model.gain_error(fit) == pytest.approx(1000 / 101 / 10 - 1, rel=1e-9)
+
+
+# noise
+
+def test_noise_fit_recovers_floor_and_corner():
+    frequency = np.logspace(1, 5, 81)
+    white, corner = model.fit_noise(frequency, 4e-16 * (1 + 2500 / frequency))
+    assert white == pytest.approx(4e-16, rel=1e-9)
+    assert corner == pytest.approx(2500, rel=1e-9)
+
+
+def test_noise_integral_against_trapezoids():
+    fit = loop_fit()
+    frequency = np.logspace(1, 5, 200001)
+    numeric = math.sqrt(np.trapezoid(model.noise_density(fit, frequency) ** 2, frequency))
+    assert model.noise_rms(fit) == pytest.approx(numeric, rel=1e-6)
+
+
+def test_noise_fit_refuses_a_spectrum_that_is_not_positive():
+    with pytest.raises(ModelError):
+        model.fit_noise([10, 100, 1000], [1e-16, -1e-16, 1e-16])
+
+
+# offset against code
+
+def test_correction_counts_each_bit_in_offset_binary():
+    weights = [1, 2, 4, 8, 16, -32]
+    step = 250e-6
+    for code in range(-32, 32):
+        assert model.correction(code, step, weights) == pytest.approx(code * step, abs=1e-15)
+
+
+def test_correction_follows_a_bit_weight():
+    weights = [1, 2, 4, 8, 15.5, -32]
+    assert model.correction(16, 1.0, weights) == pytest.approx(15.5)
+    assert model.correction(-1, 1.0, weights) == pytest.approx(-32 + 1 + 2 + 4 + 8 + 15.5)
+
+
+def test_step_is_two_units_over_gm1():
+    fit = loop_fit()
+    assert model.step(fit) == pytest.approx(STEP_UV * 1e-6, rel=1e-12)
+
+
+def test_bit_weight_error_takes_the_worst_in_both_orders():
+    assert model.bit_weight_error([1.0, 2.1, 4.0, 8.0, 16.0, -31.7]) == pytest.approx(0.3)
+    assert model.bit_weight_error([1.3, 2.1, 4.0, 8.0, 16.0, -32.0]) == pytest.approx(0.3)
+    assert model.bit_weight_error([1.0, 2.0, 4.0, 8.0, -16.0, -32.0]) == pytest.approx(0.0)
+    assert model.bit_weight_error([1.0, 2.0, 4.0, 8.0, 16.0, 32.0]) == pytest.approx(0.0)
+
+
+# drift and yield
+
+def test_trimmed_drift_of_a_known_part():
+    print("trimming a part whose offset and step move linearly with temperature")
+    unit = STEP_UV * 1e-6 * abs(GM1) / 2
+    drift = {}
+    for temperature in model.TEMPERATURES:
+        drift[temperature] = {"gm1": abs(GM1), "unit_current": unit * (1 + 1e-3 * (temperature - 27)),
+                              "vos": 100e-6 + 0.5e-6 * (temperature - 27)}
+    fit = loop_fit(drift=drift)
+    # slope is 0.5 uV/C less code x 250 uV x 0.1 %/C
+    assert model.trimmed_drift(fit, 8) == pytest.approx(0.5e-6 - 8 * 250e-6 * 1e-3, rel=1e-9)
+    assert model.trimmed_drift(fit, -8) == pytest.approx(0.5e-6 + 8 * 250e-6 * 1e-3, rel=1e-9)
+
+
+def test_yield_of_a_population_without_mismatch_in_the_dac():
+    fit = loop_fit()
+    fit.mismatch = {"offset_sigma": 1.4e-3, "unit_sigma": 0.0}
+    population = model.trim_population(fit, draws=2000)
+    assert population["uncovered"] == 0
+    assert population["yield"] == 1.0
+    assert population["residual_max"] <= STEP_UV * 1e-6 / 2 * (1 + 1e-9)
+
+
+def test_yield_counts_parts_outside_the_range():
+    fit = loop_fit()
+    fit.mismatch = {"offset_sigma": 8e-3, "unit_sigma": 0.0}
+    population = model.trim_population(fit, draws=2000)
+    assert population["uncovered"] > 0
+    assert population["yield"] == pytest.approx(1 - population["uncovered"] / 2000)
+
+
+def test_yield_repeats_with_its_seed():
+    fit = loop_fit()
+    assert model.trim_population(fit, draws=500) == model.trim_population(fit, draws=500)
+
+
+def test_mismatch_sigma_from_areas():
+    areas = {"m1": 138.0, "m2": 138.0, "m3": 91.5, "m4": 91.5, "unit": 98.3}
+    sigma = model.mismatch_sigma(areas, 186e-6, 140e-6, 11.0)
+    pair = 5.456e-3 * math.sqrt(2 / 138)
+    mirror = 10.89e-3 * math.sqrt(2 / 91.5) * 140 / 186
+    assert sigma["offset_sigma"] == pytest.approx(math.hypot(pair, mirror), rel=1e-12)
+    assert sigma["unit_sigma"] == pytest.approx(11.0 * 3.356e-3 / math.sqrt(98.3), rel=1e-12)
+
+
+# netlists and ngspice output
+
+NETLIST = """* cells
+.subckt mautrim_core inp inn out x a nb iref vdd vss
+X0 vdd x x vdd sky130_fd_pr__pfet_01v8_lvt ad=1 pd=1 as=1 ps=1 w=15.25 l=1.5
+X1 a x vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=1 pd=1 as=1 ps=1 w=15.25 l=1.5
+X2 x inn tail vss sky130_fd_pr__nfet_01v8_lvt ad=1 pd=1 as=1 ps=1 w=5.75 l=3
+X3 tail inp a vss sky130_fd_pr__nfet_01v8_lvt ad=1 pd=1 as=1 ps=1 w=5.75 l=3
+X4 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt ad=1 pd=1 as=1 ps=1 w=5.75 l=3
+.ends
+.subckt mautrim_trimdac x a nb trim0 trim1 trim2 trim3 trim4 trim5 vdd vss
+{units}
+.ends
+"""
+
+
+def dac_units(count):
+    lines = []
+    for index in range(count):
+        bit = index.bit_length() - 1 if index else 0
+        lines.append(f"xu{bit}_{index}_0 b nb s vss sky130_fd_pr__nfet_01v8 w=0.42 l=2")
+        lines.append(f"xu{bit}_{index}_1 s nb vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=19.5")
+    return "\n".join(lines)
+
+
+def test_device_areas_from_an_extracted_netlist():
+    areas = model.device_areas(NETLIST.format(units=dac_units(63)))
+    assert areas == pytest.approx({"m1": 17.25, "m2": 17.25, "m3": 22.875, "m4": 22.875, "unit": 0.84 + 19.5})
+
+
+def test_device_areas_refuse_a_dac_with_missing_units():
+    with pytest.raises(ModelError):
+        model.device_areas(NETLIST.format(units=dac_units(62)))
+
+
+def test_bench_circuit_refuses_a_deck_without_its_levels(tmp_path):
+    deck = tmp_path / "plain.sp"
+    deck.write_text("* plain\nr1 a 0 1k\n.end\n")
+    with pytest.raises(ModelError):
+        model.bench_circuit(deck, "h", "n", "l")
+
+
+def test_bench_circuit_drops_control_blocks_and_inlines_fixtures():
+    text = model.bench_circuit(model.LOOP_DECK, "/h.spice", "/n.spice", "/l.spice")
+    assert ".control" not in text.lower()
+    assert "lbreak out inn" in text
+    assert "xcore inp inn out" in text
+    assert text.splitlines()[1:4] == ['.include "/h.spice"', '.include "/n.spice"', '.include "/l.spice"']
+
+
+def test_fit_refuses_a_garbled_file(tmp_path):
+    path = tmp_path / "model.json"
+    path.write_text('{"corner": "tt", "beta": ')
+    with pytest.raises(ModelError):
+        Fit.load(path)
+    with pytest.raises(ModelError):
+        Fit.load(tmp_path / "missing.json")
+
+
+def test_fit_round_trip(tmp_path):
+    fit = loop_fit(second=0.03)
+    fit.save(tmp_path / "model.json")
+    again = Fit.load(tmp_path / "model.json")
+    assert model.distortion_db(again) == pytest.approx(model.distortion_db(fit), rel=1e-12)
+
+
+class FakeSpice:
+    """Stands in for ngspice and answers with the vectors it is given."""
+
+    def __init__(self, vectors, plot="dc1", printed=()):
+        self.vectors = vectors
+        self.current = plot
+        self.printed = list(printed)
+        self.commands = []
+
+    def command(self, text):
+        self.commands.append(text)
+        if text == "op":
+            self.current = "op9"
+        return self.printed
+
+    def plot(self):
+        return self.current
+
+    def vector(self, name):
+        if name not in self.vectors:
+            raise model.SimulationError(f"no vector {name}")
+        return self.vectors[name]
+
+    def value(self, name):
+        return self.vector(name)[-1]
+
+
+def test_sweep_refuses_vectors_of_unequal_length():
+    blocks = model.Blocks(FakeSpice({"a": [1.0, 1.1, 1.2], "out": [0.5, 0.9]}), 1.8)
+    with pytest.raises(ModelError):
+        blocks.sweep("va", 1.0, 1.2, 0.1, "a", "out")
+
+
+def test_missing_vector_fails():
+    blocks = model.Blocks(FakeSpice({"a": [1.0, 1.1, 1.2]}), 1.8)
+    with pytest.raises(model.SimulationError):
+        blocks.sweep("va", 1.0, 1.2, 0.1, "a", "out")
+
+
+def test_operating_point_through_the_transient_fallback_fails():
+    blocks = model.Blocks(FakeSpice({"out": [0.9]}, printed=["Note: Transient op started"]), 1.8)
+    with pytest.raises(ModelError):
+        blocks.op("out")
+
+
+def test_noise_run_refuses_a_plot_that_is_not_noise():
+    spice = FakeSpice({"inoise_total": [1e-5]}, plot="tran3")
+    spice.source = lambda path: None
+    with pytest.raises(ModelError):
+        model.run_noise(spice, "deck.sp")
+
+
+def test_bench_without_its_environment_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert model.main([]) == 1
+    assert "Error:" in capsys.readouterr().out
