@@ -126,7 +126,10 @@ reran the benches on the extracted core.
      - Minor, stretch row
      - The model fits the unit current over gm1 and the untrimmed offset from runs at -40, 27 and
        85 C on the typical process.
-     - Waits for the model, which is not built yet (``model`` in the pending list).
+     - ``model`` bench at tt (``drift_uv_per_c``, 5.58 uV/C at the population's largest correction,
+       code -20, against the stretch row's 5 uV/C), and ``make drift``: three trimmed transistor
+       samples at -40, 27 and 85 C, which drifted 0.61 to 2.20 uV/C against the model's 0.59 to
+       1.83 uV/C at their codes (the README's Model section).
    * - V2
      - At OUT = 1.4 V and 1.62 V only 0.22 V is left across M6, and that soft limit set the worst
        THD: -71.6 dB at ``ss_hot`` and -69.5 dB at the crossing ff, 85 C, 1.62 V, against the plan's

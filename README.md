@@ -287,3 +287,76 @@ pair and mirror), both in Chinese.
 
 The locked limits in `signoff/mautrim.limits.toml` and `signoff/mautrim_core.limits.toml` are exact
 copies of the project's lock and are never edited. `signoff run` compares them.
+
+## Model
+
+`mautrim/model.py` is a behavioural model of the amplifier whose parameters are fitted from block
+runs at the sign-off's corner. The `model` bench (`python3 -m mautrim.model`) simulates the extracted
+core with the trim DAC and the divider through the sign-off's header and netlist, with node A held
+by a source so that each stage is seen on its own. It then runs the THD bench's circuit and transient
+on the transistors and compares. The fits are written to `model.json` in the bench's run folder, and
+`Fit.load` reads them back for plots (`thd_against_amplitude`, `thd_against_frequency`,
+`noise_density`, `offset_against_code`).
+
+| part | fitted from | model |
+|---|---|---|
+| gain | AC of the loop bench's opened amplifier, DC sweep of the divider | A(s) with two poles and a zero, closed as A / (1 + beta A) |
+| offset against code | DAC currents into X and A by code, first stage's zero at A | step 2 Iu / gm1, each bit's weight from its own pin |
+| noise | `.noise` of the noise bench's circuit | white floor and flicker corner, integrated from 10 Hz to 100 kHz |
+| distortion | DC sweeps of stage 1 (in vd and the common mode) and stage 2, AC of node A | harmonic balance of the loop, harmonics 2 to 10 |
+| drift | the first stage and the DAC at -40 C, 27 C and 85 C | offset at code 0 and step against temperature |
+| trim yield | the kit's threshold mismatch over the device areas, gm3/gm1 and the DAC unit's gm/ID | 10,000 parts, seed "mautrim trim yield, ten thousand parts", `mautrim.trim.sar_search` |
+
+Stage 2's harmonics reach the output suppressed by beta gm1 A2 / |G1 + j n w (Cc + CA)|, which the
+model gives as 50.9 dB for HD2 at 10 kHz. The first stage also matters for HD2. The input common mode
+moves the tail and with it gm1, which multiplies the first stage's quadrature current into Cc. Without
+that term the model read HD2 6.7 dB low (see the design note "Model HD2 without the common mode").
+
+The figures below come from `signoff sim signoff/mautrim.toml model --corner tt --out
+build/runs/model`, on the extracted core with the schematic trim DAC and divider. The bench took
+115 s of wall time on one core, 71 s of it in the transistors' THD transient.
+
+| figure | model | transistors, same run |
+|---|---|---|
+| THD, 1.0 Vpp at 10 kHz (dB) | -87.01 | -87.83 |
+| HD2, HD3 (dB) | -88.32, -92.98 | |
+| closed-loop gain at 10 kHz (V/V) | 9.9772 (-0.228 %) | 9.9684 |
+| trim step (uV) | 256.2 | |
+| bit weights, TRIM0 to TRIM5 (steps) | 1.0018, 2.0028, 4.0038, 8.0040, 16.0007, 31.986 | |
+| input noise, 10 Hz to 100 kHz (uVrms) | 9.60 (floor 26.2 nV/rtHz, corner 3.76 kHz) | 9.71 (ngspice's integral) |
+| untrimmed offset sigma (uV) | 1436 | |
+| trim yield, uncovered parts | 100 %, 0 of 10,000 (codes -20 to +20, worst residual 134 uV) | |
+| trimmed drift at code -20 (uV/C) | 5.58 | |
+
+The THD agreement of 0.82 dB meets the specification's 3 dB. The offset sigma is built from the
+kit's coefficients and exceeds the 1.12 mV of the 50 trim samples, so the population's largest
+correction (code -20, about 5 mV) is wider than any sample's.
+
+### Drift
+
+The drift is the larger of the two slopes from 27 C out to -40 C and to 85 C of a part trimmed at
+27 C and held at its code. The model takes the part's own mismatch offset as constant over
+temperature, so only the amplifier's offset at code 0 (+0.64 to +0.81 uV/C) and the step
+(+0.085 %/C to +0.097 %/C) move. The figure `drift_uv_per_c` is given at the largest correction that
+the population needs, which is code -20. There it reads 5.58 uV/C, above the stretch row's 5 uV/C.
+At code +20 it reads 4.31 uV/C, and at code 0 0.81 uV/C.
+
+`make drift` (outside CI) trims three fixed-seed transistor samples at 27 C with the production
+search and reads their offset at -40 C and 85 C at the same code. It ran as `signoff sim
+signoff/mautrim.toml drift --corner tt --samples 3 --out build/runs/drift` on the extracted core.
+
+| sample (seed) | code | -40 C (uV) | 27 C (uV) | 85 C (uV) | drift, transistors (uV/C) | drift, model at that code (uV/C) |
+|---|---|---|---|---|---|---|
+| 1 | -2 | -166.6 | -80.0 | -12.0 | 1.29 | 1.24 |
+| 2 | +10 | +239.6 | +92.1 | +30.7 | 2.20 | 1.83 |
+| 3 | +1 | -4.7 | +36.3 | +68.8 | 0.61 | 0.59 |
+
+The model comes within 0.05 uV/C on the two samples with small codes. Sample 2 drifts 0.37 uV/C more
+than the model, which is of the size of the mismatch's own drift that the model leaves out.
+
+### Fault
+
+The planted fault `bit4_steered_as_sign` (in `signoff/mautrim.toml`) makes the trim DAC's netlist
+writer steer bit 4 as it steers the sign bit. The `model_dac` bench, which fits the DAC and the first
+stage alone, then reads a bit 4 weight of -16 steps, and the own row `model_bit_weights` (at most a
+quarter step from each binary weight, at tt) must fail.
