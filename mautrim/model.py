@@ -335,9 +335,7 @@ def noise_rms(fit, low=NOISE_BAND[0], high=NOISE_BAND[1]):
 # ---------------------------------------------------------------------------------------------
 # offset against trim code
 
-def offset_binary_bits(code):
-    binary = code - CODE_MIN
-    return [(binary >> bit) & 1 for bit in range(BITS)]
+BINARY_WEIGHTS = [1 << bit for bit in range(BITS - 1)] + [-(1 << (BITS - 1))]
 
 
 def step(fit, temperature=None):
@@ -349,14 +347,11 @@ def step(fit, temperature=None):
 
 
 def correction(code, step_v, weights):
-    """Offset that the DAC removes at a code, against code 0, from each bit's weight in steps.
+    """Offset that the DAC removes at a code, against code 0, from each pin's signed weight in steps.
 
-    TRIM5 steers its units the other way round, so in offset-binary every bit adds its weight.
+    Code 0 holds every pin low, so each pin that a code sets high adds its weight (TRIM5 counts -32).
     """
-    magnitudes = [abs(weight) for weight in weights]
-    bits = offset_binary_bits(code)
-    zero = offset_binary_bits(0)
-    return step_v * sum(weight * (bit - reference) for weight, bit, reference in zip(magnitudes, bits, zero))
+    return step_v * sum(weight * level for weight, level in zip(weights, trim_pins(code)))
 
 
 def offset_against_code(fit, codes, offset_at_zero=None):
@@ -366,8 +361,8 @@ def offset_against_code(fit, codes, offset_at_zero=None):
 
 
 def bit_weight_error(weights):
-    """Largest distance of a bit's weight from its binary value, in steps."""
-    return max(abs(abs(weight) - (1 << bit)) for bit, weight in enumerate(weights))
+    """Largest distance of a pin's signed weight from its two's complement value, in steps."""
+    return max(abs(weight - nominal) for weight, nominal in zip(weights, BINARY_WEIGHTS))
 
 
 # ---------------------------------------------------------------------------------------------
@@ -403,21 +398,20 @@ def trim_population(fit, draws=YIELD_DRAWS, seed=YIELD_SEED):
     offsets = fit.drift[TRIM_TEMPERATURE]["vos"] + sigma_offset * random.standard_normal(draws)
     units = 1 + sigma_unit * random.standard_normal((draws, (1 << BITS) - 1))
     step_v = step(fit)
-    weights = [abs(weight) for weight in fit.bit_weights]
 
-    # each bit's current in steps, nominal weight times the mean of its units' draws
+    # each pin's current in steps, its signed weight times the mean of its units' draws
     first = np.cumsum([0] + [1 << bit for bit in range(BITS)])
-    bit_steps = np.stack([weights[bit] * units[:, first[bit]:first[bit + 1]].mean(axis=1) for bit in range(BITS)],
-                         axis=1)
-    zero = np.array(offset_binary_bits(0))
+    pin_steps = np.stack([fit.bit_weights[bit] * units[:, first[bit]:first[bit + 1]].mean(axis=1)
+                          for bit in range(BITS)], axis=1)
+    levels = {code: np.array(trim_pins(code), float) for code in range(CODE_MIN, CODE_MAX + 1)}
 
     good = 0
     uncovered = 0
     codes = []
     residuals = []
-    for offset, bits in zip(offsets, bit_steps):
+    for offset, pins in zip(offsets, pin_steps):
         def vos(code):
-            return offset - step_v * float(np.dot(bits, np.array(offset_binary_bits(code)) - zero))
+            return offset - step_v * float(np.dot(pins, levels[code]))
 
         result = sar_search(lambda code: DIVIDER_GAIN * vos(code))
         residual = vos(result.code)
@@ -845,7 +839,7 @@ def figures(fit, population):
         "unit_sigma_pct": fit.mismatch["unit_sigma"] * 100,
     }
     for bit, weight in enumerate(fit.bit_weights):
-        result[f"bit{bit}_weight"] = abs(weight)
+        result[f"bit{bit}_weight"] = weight
     result.update(distortion_db(fit))
     result["suppression_hd2_db"] = 20 * math.log10(suppression(fit, 2))
     if population:
@@ -893,7 +887,7 @@ def run_bench(part):
             step_v = 2 * measured["unit_current"] / measured["gm1"]
             print(f"step_uv = {step_v * 1e6:.3f}")
             for bit, weight in enumerate(measured["bit_weights"]):
-                print(f"bit{bit}_weight = {abs(weight):.4f}")
+                print(f"bit{bit}_weight = {weight:.4f}")
             print(f"bit_weight_error_steps = {bit_weight_error(measured['bit_weights']):.4f}")
             return
 

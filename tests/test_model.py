@@ -149,7 +149,7 @@ def test_noise_fit_refuses_a_spectrum_that_is_not_positive():
 
 # offset against code
 
-def test_correction_counts_each_bit_in_offset_binary():
+def test_correction_of_binary_weights_is_the_code():
     weights = [1, 2, 4, 8, 16, -32]
     step = 250e-6
     for code in range(-32, 32):
@@ -162,6 +162,12 @@ def test_correction_follows_a_bit_weight():
     assert model.correction(-1, 1.0, weights) == pytest.approx(-32 + 1 + 2 + 4 + 8 + 15.5)
 
 
+def test_correction_of_a_reversed_bit():
+    weights = [1, 2, 4, 8, -16, -32]
+    assert model.correction(16, 1.0, weights) == pytest.approx(-16)
+    assert model.correction(17, 1.0, weights) == pytest.approx(-15)
+
+
 def test_step_is_two_units_over_gm1():
     fit = loop_fit()
     assert model.step(fit) == pytest.approx(STEP_UV * 1e-6, rel=1e-12)
@@ -170,8 +176,12 @@ def test_step_is_two_units_over_gm1():
 def test_bit_weight_error_takes_the_worst_in_both_orders():
     assert model.bit_weight_error([1.0, 2.1, 4.0, 8.0, 16.0, -31.7]) == pytest.approx(0.3)
     assert model.bit_weight_error([1.3, 2.1, 4.0, 8.0, 16.0, -32.0]) == pytest.approx(0.3)
-    assert model.bit_weight_error([1.0, 2.0, 4.0, 8.0, -16.0, -32.0]) == pytest.approx(0.0)
-    assert model.bit_weight_error([1.0, 2.0, 4.0, 8.0, 16.0, 32.0]) == pytest.approx(0.0)
+    assert model.bit_weight_error([1.0, 2.0, 4.0, 8.0, 16.0, -32.0]) == pytest.approx(0.0)
+
+
+def test_bit_weight_error_sees_a_reversed_bit():
+    assert model.bit_weight_error([1.0, 2.0, 4.0, 8.0, -16.0, -32.0]) == pytest.approx(32.0)
+    assert model.bit_weight_error([1.0, 2.0, 4.0, 8.0, 16.0, 32.0]) == pytest.approx(64.0)
 
 
 # drift and yield
@@ -204,6 +214,12 @@ def test_yield_counts_parts_outside_the_range():
     population = model.trim_population(fit, draws=2000)
     assert population["uncovered"] > 0
     assert population["yield"] == pytest.approx(1 - population["uncovered"] / 2000)
+
+
+def test_yield_falls_with_a_reversed_bit():
+    fit = loop_fit()
+    fit.bit_weights = [1.0, 2.0, 4.0, 8.0, -16.0, -32.0]
+    assert model.trim_population(fit, draws=2000)["yield"] < 0.9
 
 
 def test_yield_repeats_with_its_seed():

@@ -322,7 +322,7 @@ build/runs/model`, on the extracted core with the schematic trim DAC and divider
 | HD2, HD3 (dB) | -88.32, -92.98 | |
 | closed-loop gain at 10 kHz (V/V) | 9.9772 (-0.228 %) | 9.9684 |
 | trim step (uV) | 256.2 | |
-| bit weights, TRIM0 to TRIM5 (steps) | 1.0018, 2.0028, 4.0038, 8.0040, 16.0007, 31.986 | |
+| bit weights, TRIM0 to TRIM5 (steps, TRIM5 counting negative) | 1.0018, 2.0028, 4.0038, 8.0040, 16.0007, -31.986 | |
 | input noise, 10 Hz to 100 kHz (uVrms) | 9.60 (floor 26.2 nV/rtHz, corner 3.76 kHz) | 9.71 (ngspice's integral) |
 | untrimmed offset sigma (uV) | 1436 | |
 | trim yield, uncovered parts | 100 %, 0 of 10,000 (codes -20 to +20, worst residual 134 uV) | |
@@ -359,4 +359,6 @@ than the model, which is of the size of the mismatch's own drift that the model 
 The planted fault `bit4_steered_as_sign` (in `signoff/mautrim.toml`) makes the trim DAC's netlist
 writer steer bit 4 as it steers the sign bit. The `model_dac` bench, which fits the DAC and the first
 stage alone, then reads a bit 4 weight of -16 steps, and the own row `model_bit_weights` (at most a
-quarter step from each binary weight, at tt) must fail.
+quarter step from each two's complement weight, at tt) must fail. On a patched copy of the project,
+`signoff sim signoff/mautrim.toml model_dac --corner tt` read 32.0 steps against 0.014 steps on the
+design.
