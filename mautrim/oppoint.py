@@ -23,8 +23,8 @@ STEER_TOLERANCE_V = 2e-3
 POINT_NAMES = {0: "at rest", -1: "OUT = 0.4 V", 1: "OUT = 1.4 V"}
 
 # Devices that are meant to sit in triode or off: the trim DAC's switches and inverters, and the
-# lower devices of each unit stack, which only the top device of the stack holds in saturation.
-SWITCHING = re.compile(r"^xdut\.xtrim\.(xsw|xinv|xu\d+_\d+_[1-9])")
+# lower devices of each unit string, which only the string's top device (index 0 or 1) holds in saturation.
+SWITCHING = re.compile(r"^xdut\.xtrim\.(xsw|xinv|xu\d+_\d+_[2-9])")
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 DEVICE_LINE = re.compile(rf"device (-?\d+) (\S+) (\S+) ({NUMBER}) ({NUMBER}) ({NUMBER}) ({NUMBER})")
@@ -270,7 +270,7 @@ def write_table():
         "The top cell is biased as in use: sensor through 1 kOhm, trim code 0, 2 pF on OUT. At rest the inputs "
         "are shorted. For the peaks of the 1.0 Vpp swing, a DC step on INP steers OUT to VREF - 0.5 V and "
         f"VREF + 0.5 V (0.4 V and 1.4 V) within {STEER_TOLERANCE_V * 1e3:g} mV. Margin is |VDS| - |Vdsat|. "
-        "The trim DAC's switches and inverters, and the lower devices of each unit stack, sit in triode or off "
+        "The trim DAC's switches and inverters, and the lower devices of each unit string, sit in triode or off "
         "by design and are left out of the least margins.",
         "",
         "## Least margin at every corner",

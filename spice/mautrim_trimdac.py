@@ -5,10 +5,10 @@ import pathlib
 OUTPUT = pathlib.Path(__file__).with_name("mautrim_trimdac.spice")
 BITS = 6
 
-# unit stack: narrow top device on the bit line, then the devices that set the current
-TOP = (0.42, 2)
-LOW = (1.0, 19.5)
-LOW_COUNT = 5
+# unit: two strings of narrow long devices from the bit line to vss
+DEVICE = (0.42, 18)
+STRINGS = 2
+STRING_LENGTH = 5
 
 
 def junction(width):
@@ -51,22 +51,25 @@ def netlist():
     lines += [
         "",
         "* unit sinks",
-        "* A unit is a stack of six nfet_01v8 with every gate on NB. The kit's models stop at L = 20 um,",
-        "* where the narrowest single device already sinks about 60 nA. The five wide devices set the current",
-        "* and its matching. The top device is narrow because its drain reaches X or A through the switch,",
-        "* and a 0.7 um drain there adds about 0.6 fF a unit.",
+        "* A unit is two strings of five nfet_01v8 at 0.42/18, every gate on NB. At the narrowest width the",
+        "* unit current falls with temperature nearly as fast as gm1 of the input pair, which keeps the trim",
+        "* step in uV nearly flat from -40 C to 85 C. Keep L below 19 um: there the kit's ss model of this",
+        "* width stops with a negative pclm. Device k of string s (k = 0 on the bit line) is index 2k + s,",
+        "* so the two top devices, the ones in saturation, are index 0 and 1.",
     ]
     for bit in range(BITS):
         count = 2 ** bit
         lines += ["", f"* bit {bit}, {count} unit{'s' if count > 1 else ''}"]
         for unit in range(count):
-            nodes = [f"bit{bit}"] + [f"s{bit}_{unit}_{index}" for index in range(1, LOW_COUNT + 1)] + ["vss"]
-            for index in range(LOW_COUNT + 1):
-                width, length = TOP if index == 0 else LOW
-                note = ("narrow drain for X and A, L of least mismatch" if index == 0
-                        else "sets 24 nA at NB, 19.5 um2 for matching")
-                lines.append(mos(f"xu{bit}_{unit}_{index}", nodes[index], "nb", nodes[index + 1], "vss", "nfet_01v8",
-                                 width, length, note))
+            for string in range(STRINGS):
+                nodes = ([f"bit{bit}"] + [f"s{bit}_{unit}_{string}_{position}" for position in range(1, STRING_LENGTH)]
+                         + ["vss"])
+                for position in range(STRING_LENGTH):
+                    width, length = DEVICE
+                    note = ("top of a string, narrow drain for X and A" if position == 0
+                            else "sets the unit current and its matching")
+                    lines.append(mos(f"xu{bit}_{unit}_{STRINGS * position + string}", nodes[position], "nb",
+                                     nodes[position + 1], "vss", "nfet_01v8", width, length, note))
     lines += ["", ".ends"]
     return "\n".join(lines) + "\n"
 
