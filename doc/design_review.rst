@@ -127,11 +127,16 @@ reran the benches on the extracted core.
        temperature coefficient to report.
      - Minor, stretch row
      - The model fits the unit current over gm1 and the untrimmed offset from runs at -40, 27 and
-       85 C on the typical process.
-     - ``model`` bench at tt (``drift_uv_per_c``, 5.58 uV/C at the population's largest correction,
-       code -20, against the stretch row's 5 uV/C), and ``make drift``: three trimmed transistor
-       samples at -40, 27 and 85 C, which drifted 0.61 to 2.20 uV/C against the model's 0.59 to
-       1.83 uV/C at their codes (the README's Model section).
+       85 C on the typical process. The DAC's unit is built from two strings of five nfet_01v8 at
+       0.42/18, whose current falls with temperature nearly as fast as gm1, so the step moves by
+       +0.03 %/C where the wider unit's moved by +0.09 %/C (design note "Trimmed offset drift above
+       5 uV/C at large codes").
+     - ``model`` bench at tt (``signoff sim signoff/mautrim.toml model --corner tt --out
+       build/runs/model_a1``: ``drift_uv_per_c``, 2.27 uV/C at the population's largest
+       correction, code -19, against the stretch row's 5 uV/C; 5.58 uV/C at code -20 with the
+       wider unit), and ``make drift``: three trimmed transistor samples at -40, 27 and 85 C,
+       which drifted 0.57 to 1.02 uV/C against the model's 0.12 to 0.99 uV/C at their codes (the
+       README's Model section). Both on the extracted core with the schematic DAC and divider.
    * - V2
      - At OUT = 1.4 V and 1.62 V only 0.22 V is left across M6, and that soft limit set the worst
        THD: -71.6 dB at ``ss_hot`` and -69.5 dB at the crossing ff, 85 C, 1.62 V, against the plan's

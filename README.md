@@ -234,7 +234,7 @@ trim samples and corners run side by side.
 
 Every device that carries signal current is in saturation at every corner, at rest and at both peaks
 of the 1.0 Vpp swing. The least margin is 0.100 V of VDS - Vdsat, in M6 at OUT = 1.4 V at ss_hot. The
-trim DAC's switches, its inverters and the lower devices of each unit stack sit in triode or off by
+trim DAC's switches, its inverters and the lower devices of each unit string sit in triode or off by
 design. The figures come from `make oppoint`, which runs `signoff sim signoff/mautrim.toml op
 --schematic` at every corner, so they are from the schematic. The extraction adds capacitance only,
 so it leaves the operating point as it is. For the peaks, a DC step on INP steers OUT to 0.4 V and
@@ -279,7 +279,7 @@ read at. The main choices:
 | second stage | pfet_01v8_lvt, W/L = 704/1.5 in 32 fingers, gm/ID 14.2 and gm6 about 1.45 mS at tt (`make oppoint`, schematic) |
 | compensation | Cc about 2.6 pF (36 um x 36 um MIM), Rz about 2.35 kOhm of res_high_po (1.41 um x 9 um) |
 | divider | ten units of about 20 kOhm res_high_po (1.41 um x 85 um), a dummy at each end |
-| trim DAC | 63 unit sinks of about 24 nA, each a stack of six nfet_01v8 on NB, steered by nfet_01v8_lvt switches |
+| trim DAC | 63 unit sinks of about 25 nA, each two strings of five nfet_01v8 at 0.42/18 on NB, steered by nfet_01v8_lvt switches |
 
 The first-stage lengths were raised for DC gain (design note "Open-loop gain 4 dB short with short
 channels"). The mirror pole, read from the impedance of X with the loop open (`signoff sim
@@ -383,45 +383,50 @@ moves the tail and with it gm1, which multiplies the first stage's quadrature cu
 that term the model read HD2 6.7 dB low (see the design note "Model HD2 without the common mode").
 
 The figures below come from `signoff sim signoff/mautrim.toml model --corner tt --out
-build/runs/model`, on the extracted core with the schematic trim DAC and divider. The bench took
-115 s of wall time on one core, 71 s of it in the transistors' THD transient.
+build/runs/model_a1`, on the extracted core with the schematic trim DAC and divider.
 
 | figure | model | transistors, same run |
 |---|---|---|
-| THD, 1.0 Vpp at 10 kHz (dB) | -87.01 | -87.83 |
-| HD2, HD3 (dB) | -88.32, -92.98 | |
+| THD, 1.0 Vpp at 10 kHz (dB) | -87.01 | -87.82 |
+| HD2, HD3 (dB) | -88.31, -92.97 | |
 | closed-loop gain at 10 kHz (V/V) | 9.9772 (-0.228 %) | 9.9684 |
-| trim step (uV) | 256.2 | |
-| bit weights, TRIM0 to TRIM5 (steps, TRIM5 counting negative) | 1.0018, 2.0028, 4.0038, 8.0040, 16.0007, -31.986 | |
-| input noise, 10 Hz to 100 kHz (uVrms) | 9.60 (floor 26.2 nV/rtHz, corner 3.76 kHz) | 9.71 (ngspice's integral) |
-| untrimmed offset sigma (uV) | 1436 | |
-| trim yield, uncovered parts | 100 %, 0 of 10,000 (codes -20 to +20, worst residual 134 uV) | |
-| trimmed drift at code -20 (uV/C) | 5.58 | |
+| trim step (uV) | 269.2 | |
+| bit weights, TRIM0 to TRIM5 (steps, TRIM5 counting negative) | 1.0005, 2.0007, 4.0009, 8.0009, 16.000, -31.996 | |
+| input noise, 10 Hz to 100 kHz (uVrms) | 9.61 (floor 26.2 nV/rtHz, corner 3.77 kHz) | 9.72 (ngspice's integral) |
+| untrimmed offset sigma (uV) | 1440 | |
+| trim yield, uncovered parts | 100 %, 0 of 10,000 (codes -19 to +19, worst residual 158 uV) | |
+| trimmed drift at code -19 (uV/C) | 2.27 | |
 
-The THD agreement of 0.82 dB meets the specification's 3 dB. The offset sigma is built from the
+The THD agreement of 0.81 dB meets the specification's 3 dB. The offset sigma is built from the
 kit's coefficients and exceeds the 1.12 mV of the 50 trim samples, so the population's largest
-correction (code -20, about 5 mV) is wider than any sample's.
+correction (code -19, about 5 mV) is wider than any sample's.
 
 ### Drift
 
 The drift is the larger of the two slopes from 27 C out to -40 C and to 85 C of a part trimmed at
 27 C and held at its code. The model takes the part's own mismatch offset as constant over
-temperature, so only the amplifier's offset at code 0 (+0.64 to +0.81 uV/C) and the step
-(+0.085 %/C to +0.097 %/C) move. The figure `drift_uv_per_c` is given at the largest correction that
-the population needs, which is code -20. There it reads 5.58 uV/C, above the stretch row's 5 uV/C.
-At code +20 it reads 4.31 uV/C, and at code 0 0.81 uV/C.
+temperature, so only the amplifier's offset at code 0 (+0.67 to +0.84 uV/C) and the step
+(+0.030 %/C from -40 C to 27 C, +0.028 %/C from 27 C to 85 C) move. The figure `drift_uv_per_c` is
+given at the largest correction that the population needs, which is code -19. There it reads
+2.27 uV/C, within the stretch row's 5 uV/C. At code +19 it reads 0.83 uV/C, and at code 0 0.84 uV/C.
+
+The step stays flat because the DAC's unit current falls with temperature nearly as fast as gm1 of
+the input pair (-0.18 %/C against -0.20 %/C from -40 C to 27 C, -0.14 %/C against -0.17 %/C from
+27 C to 85 C, in the same run). That comes from the unit's narrow devices, two strings of five nfet_01v8 at 0.42/18.
+The unit of wide devices used before gave 5.58 uV/C at code -20 (design note "Trimmed offset drift
+above 5 uV/C at large codes").
 
 `make drift` (outside CI) trims three fixed-seed transistor samples at 27 C with the production
 search and reads their offset at -40 C and 85 C at the same code. It ran as `signoff sim
-signoff/mautrim.toml drift --corner tt --samples 3 --out build/runs/drift` on the extracted core.
+signoff/mautrim.toml drift --corner tt --samples 3 --out build/runs/drift_a1` on the extracted core.
 
 | sample (seed) | code | -40 C (uV) | 27 C (uV) | 85 C (uV) | drift, transistors (uV/C) | drift, model at that code (uV/C) |
 |---|---|---|---|---|---|---|
-| 1 | -2 | -166.6 | -80.0 | -12.0 | 1.29 | 1.24 |
-| 2 | +10 | +239.6 | +92.1 | +30.7 | 2.20 | 1.83 |
-| 3 | +1 | -4.7 | +36.3 | +68.8 | 0.61 | 0.59 |
+| 1 | -2 | -114.2 | -46.2 | +7.5 | 1.02 | 0.99 |
+| 2 | +10 | +7.1 | -31.2 | -11.7 | 0.57 | 0.12 |
+| 3 | +1 | -35.4 | +21.4 | +65.2 | 0.85 | 0.76 |
 
-The model comes within 0.05 uV/C on the two samples with small codes. Sample 2 drifts 0.37 uV/C more
+The model comes within 0.1 uV/C on the two samples with small codes. Sample 2 drifts 0.45 uV/C more
 than the model, which is of the size of the mismatch's own drift that the model leaves out.
 
 ### Fault

@@ -13,16 +13,16 @@ b = 32 puts 32 units on X and 31 on A.
 
 | quantity | value |
 |---|---|
-| step, input-referred | 2 Iu / gm1, about 250 uV (Iu about 24 nA, gm1 about 190 uS) |
-| range, input-referred | about -8 mV to +8 mV |
-| comparator threshold, at the output | -10 x 125 uV = -1.25 mV, half a step below zero |
+| step, input-referred | 2 Iu / gm1, about 270 uV (Iu about 25 nA, gm1 about 186 uS) |
+| range, input-referred | about -8.5 mV to +8.5 mV |
+| comparator threshold, at the output | -10 x 125 uV = -1.25 mV, about half a step below zero |
 
 ## Search
 
 The search is successive approximation on b, from the top bit down, so the first trial is code 0
 and the top bit decides the sign. For each bit the trial bit is set, the loop is allowed to settle
 (at least 5 us, over 20 closed-loop time constants) and the bit is kept while V(OUT) - V(VREF) is
-above the threshold. Because the threshold sits half a step below zero, the search ends on the
+above the threshold. Because the threshold sits about half a step below zero, the search ends on the
 nearest code and the residual is centred within half a step. A search that ends at -32 or +31 with
 more than one step of residual is out of range.
 
