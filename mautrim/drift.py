@@ -6,19 +6,11 @@ import sys
 from mautrim.measure import MeasurementError, offset_uv
 from mautrim.model import TEMPERATURES, TRIM_TEMPERATURE
 from mautrim.ngspice import Ngspice, SimulationError
-from mautrim.trim import CORE_LEVEL, TOP_LEVEL, TrimBench, TrimError, bench_deck, defined_subcircuits, level_text, \
-    sar_search, SUPPLIES
+from mautrim.trim import SUPPLIES, TrimBench, TrimError, bench_deck, sar_search, write_levels
 
 
 def run(header, netlist, folder):
-    with open(netlist) as netlist_file:
-        netlist_cells = defined_subcircuits(netlist_file.read())
-    levels = os.path.join(folder, "levels.spice")
-    with open(levels, "w") as levels_file:
-        levels_file.write("* levels above the sign-off's cells\n")
-        for path in (CORE_LEVEL, TOP_LEVEL):
-            with open(path) as level_file:
-                levels_file.write(level_text(level_file.read(), netlist_cells))
+    levels, _ = write_levels(netlist, folder)
     deck = os.path.join(folder, "drift.sp")
     with open(deck, "w") as deck_file:
         deck_file.write(bench_deck("mautrim trimmed drift, inputs shorted", header, netlist, levels,

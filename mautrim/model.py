@@ -15,8 +15,8 @@ from numpy.polynomial import Polynomial
 
 from mautrim.measure import DIVIDER_GAIN, HARMONICS, MeasurementError, Waveform, distortion
 from mautrim.ngspice import Ngspice, SimulationError
-from mautrim.trim import (BITS, CODE_MAX, CODE_MIN, TrimError, covers, defined_subcircuits, level_text, sar_search,
-                          trim_pins)
+from mautrim.trim import (BITS, CODE_MAX, CODE_MIN, TrimError, covers, defined_subcircuits, readable_file,
+                          required_env, sar_search, trim_pins, write_levels)
 
 ROOT = Path(__file__).resolve().parents[1]
 CORE_LEVEL = ROOT / "spice" / "mautrim_core.spice"
@@ -809,22 +809,6 @@ def run_transient(spice, deck_text, deck):
     return distortion(wave, SIGNAL_FREQUENCY, 4)
 
 
-def _required(name):
-    value = os.environ.get(name)
-    if not value:
-        raise ModelError(f"${name} is not set")
-    return value
-
-
-def _readable(path, what):
-    try:
-        with open(path) as spice_file:
-            spice_file.read(1)
-    except OSError as error:
-        raise ModelError(f"cannot read {what} {path}: {error.strerror}") from None
-    return os.path.abspath(path)
-
-
 def figures(fit, population):
     """The model's own figures, by name."""
     result = {
@@ -856,26 +840,23 @@ def figures(fit, population):
 
 
 def run_bench(part):
-    header = _readable(_required("SIGNOFF_HEADER"), "header")
-    netlist = _readable(_required("SIGNOFF_NETLIST"), "netlist")
-    folder = Path(_required("SIGNOFF_DIR")).resolve()
+    header = readable_file(required_env("SIGNOFF_HEADER", ModelError), "header", ModelError)
+    netlist = readable_file(required_env("SIGNOFF_NETLIST", ModelError), "netlist", ModelError)
+    folder = Path(required_env("SIGNOFF_DIR", ModelError)).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     corner = os.environ.get("SIGNOFF_CORNER", "?")
-    temperature = float(_required("SIGNOFF_TEMP"))
-    vdd = float(_required("SIGNOFF_VDD"))
-    vref = float(_required("SIGNOFF_VREF"))
+    temperature = float(required_env("SIGNOFF_TEMP", ModelError))
+    vdd = float(required_env("SIGNOFF_VDD", ModelError))
+    vref = float(required_env("SIGNOFF_VREF", ModelError))
     report(f"{part} at corner {corner}, {temperature:g} C, VDD {vdd} V, VREF {vref} V")
 
     # keep the levels that the netlist lacks
     netlist_text = Path(netlist).read_text()
-    netlist_cells = defined_subcircuits(netlist_text)
-    levels = folder / "levels.spice"
-    levels.write_text("* levels above the sign-off's cells\n" + "".join(
-        level_text(path.read_text(), netlist_cells) for path in (CORE_LEVEL, TOP_LEVEL)))
+    levels, _ = write_levels(netlist, folder, CORE_LEVEL, TOP_LEVEL)
 
     # stage deck
     deck = folder / "stages.sp"
-    deck.write_text(stage_deck(header, netlist, levels, _readable(SUPPLIES, "supplies fixture")))
+    deck.write_text(stage_deck(header, netlist, levels, readable_file(SUPPLIES, "supplies fixture", ModelError)))
     spice = Ngspice(str(folder / "model_ngspice.log"))
     try:
         spice.source(str(deck))

@@ -172,20 +172,33 @@ class TrimBench:
         return out - vref
 
 
-def _required(name):
+def required_env(name, error=TrimError):
     value = os.environ.get(name)
     if not value:
-        raise TrimError(f"${name} is not set")
+        raise error(f"${name} is not set")
     return value
 
 
-def _readable(path, what):
+def readable_file(path, what, error=TrimError):
     try:
         with open(path) as spice_file:
             spice_file.read(1)
-    except OSError as error:
-        raise TrimError(f"cannot read {what} {path}: {error.strerror}") from None
+    except OSError as failure:
+        raise error(f"cannot read {what} {path}: {failure.strerror}") from None
     return os.path.abspath(path)
+
+
+def write_levels(netlist, folder, core=CORE_LEVEL, top=TOP_LEVEL):
+    """Write levels.spice into the run folder with the levels above the netlist's cells; give its path and those cells."""
+    with open(netlist) as netlist_file:
+        netlist_cells = defined_subcircuits(netlist_file.read())
+    levels = os.path.join(folder, "levels.spice")
+    with open(levels, "w") as levels_file:
+        levels_file.write("* levels above the sign-off's cells\n")
+        for path in (core, top):
+            with open(path) as level_file:
+                levels_file.write(level_text(level_file.read(), netlist_cells))
+    return levels, netlist_cells
 
 
 @dataclass(frozen=True)
@@ -199,12 +212,12 @@ class BenchFiles:
 
 def bench_files(core, top, supplies, what):
     """The sign-off's header and netlist, the levels above its cells written to $SIGNOFF_DIR, and the supplies."""
-    header = _readable(_required("SIGNOFF_HEADER"), "header")
-    netlist = _readable(_required("SIGNOFF_NETLIST"), "netlist")
-    core = _readable(core, "core level")
-    top = _readable(top, "top level")
-    supplies = _readable(supplies, "supplies fixture")
-    folder = _required("SIGNOFF_DIR")
+    header = readable_file(required_env("SIGNOFF_HEADER"), "header")
+    netlist = readable_file(required_env("SIGNOFF_NETLIST"), "netlist")
+    core = readable_file(core, "core level")
+    top = readable_file(top, "top level")
+    supplies = readable_file(supplies, "supplies fixture")
+    folder = required_env("SIGNOFF_DIR")
     os.makedirs(folder, exist_ok=True)
 
     corner = os.environ.get("SIGNOFF_CORNER", "?")
@@ -214,14 +227,7 @@ def bench_files(core, top, supplies, what):
     print(f"{what} at corner {corner}, seed {seed}, VDD {supply} V, VREF {reference} V")
 
     # keep the levels that the netlist lacks
-    with open(netlist) as netlist_file:
-        netlist_cells = defined_subcircuits(netlist_file.read())
-    levels = os.path.join(folder, "levels.spice")
-    with open(levels, "w") as levels_file:
-        levels_file.write("* levels above the sign-off's cells\n")
-        for path in (core, top):
-            with open(path) as level_file:
-                levels_file.write(level_text(level_file.read(), netlist_cells))
+    levels, netlist_cells = write_levels(netlist, folder, core, top)
     if "mautrim_core" in netlist_cells:
         print("core: the sign-off's netlist (drawn and extracted, or its schematic when listed)")
     return BenchFiles(header, netlist, levels, supplies, folder)
