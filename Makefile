@@ -52,3 +52,8 @@ oppoint:
 .PHONY: crossings
 crossings:
 	$(PYTHON) -m mautrim.crossings
+
+# datasheet curves from their own signoff sim runs, written to doc/plots
+.PHONY: datasheet-plots
+datasheet-plots: gds
+	$(PYTHON) doc/datasheet_plots.py

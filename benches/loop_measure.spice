@@ -21,4 +21,9 @@ let gm_db = -gain_at_180
 print ugb_mhz
 print pm_deg
 print gm_db
+
+* write the loop gain for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt gain_db phase_deg
 .endc

@@ -18,6 +18,13 @@ cload out 0 2p
 .control
 set num_threads=1
 noise v(out) vsig dec 20 10 100k
+
+* write the input noise density for the datasheet's plot
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.txt inoise_spectrum
+
 setplot noise2
 let in_uvrms = inoise_total*1e6
 print in_uvrms

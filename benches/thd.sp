@@ -6,7 +6,8 @@
 .include supplies_ramp.spice
 
 * sensor, 0.1 Vpp at 10 kHz on the reference through 1 kOhm
-vsig sigsrc vref sin(0 0.05 10k)
+.param signal_amplitude=0.05
+vsig sigsrc vref sin(0 {signal_amplitude} 10k)
 rsig sigsrc inp 1k
 
 * trim at code 0

@@ -227,18 +227,25 @@ def bench_files(core, top, supplies, what):
     return BenchFiles(header, netlist, levels, supplies, folder)
 
 
-def run_bench(core, top, supplies=SUPPLIES):
-    files = bench_files(core, top, supplies, "trim search")
-    header, netlist, levels, supplies, folder = (files.header, files.netlist, files.levels, files.supplies,
-                                                 files.folder)
-
-    # write and load the deck
-    deck = os.path.join(folder, "trim.sp")
+def open_bench(core, top, supplies, what):
+    """Write the trim deck into the run folder and load it into one ngspice instance."""
+    files = bench_files(core, top, supplies, what)
+    deck = os.path.join(files.folder, "trim.sp")
     with open(deck, "w") as deck_file:
-        deck_file.write(bench_deck("mautrim trim search, inputs shorted", header, netlist, levels, supplies))
-    spice = Ngspice(os.path.join(folder, "trim_ngspice.log"))
+        deck_file.write(bench_deck("mautrim trim search, inputs shorted", files.header, files.netlist,
+                                   files.levels, files.supplies))
+    spice = Ngspice(os.path.join(files.folder, "trim_ngspice.log"))
     try:
         spice.source(deck)
+    except BaseException:
+        spice.close()
+        raise
+    return spice, files.folder
+
+
+def run_bench(core, top, supplies=SUPPLIES):
+    spice, _ = open_bench(core, top, supplies, "trim search")
+    try:
         bench = TrimBench(spice)
 
         # search from code 0
@@ -261,14 +268,59 @@ def run_bench(core, top, supplies=SUPPLIES):
     print(f"code = {result.code}")
 
 
+def code_steps(offsets):
+    """Mean step and the worst departure of any one step from it, in uV and in steps.
+
+    offsets maps every code from CODE_MIN to CODE_MAX to its input-referred offset in uV, which
+    falls as the code rises.
+    """
+    codes = list(range(CODE_MIN, CODE_MAX + 1))
+    missing = [code for code in codes if code not in offsets]
+    if missing:
+        raise TrimError(f"no offset at codes {missing}")
+    step = (offsets[CODE_MIN] - offsets[CODE_MAX]) / (CODE_MAX - CODE_MIN)
+    if not step > 0:
+        raise TrimError(f"the offset does not fall across the codes (mean step {step:.3f} uV)")
+    steps = [offsets[code] - offsets[code + 1] for code in codes[:-1]]
+    worst = max(steps, key=lambda each: abs(each - step))
+    return step, (worst - step) / step
+
+
+def run_sweep(core, top, supplies=SUPPLIES):
+    """Offset at every code, written to codes.csv in the run folder."""
+    spice, folder = open_bench(core, top, supplies, "trim code sweep")
+    try:
+        bench = TrimBench(spice)
+        offsets = {}
+        for code in [0] + [code for code in range(CODE_MIN, CODE_MAX + 1) if code != 0]:
+            offsets[code] = offset_uv(*bench.run(code))
+    finally:
+        spice.close()
+
+    path = os.path.join(folder, "codes.csv")
+    with open(path, "w") as table:
+        table.write("code,offset_uv\n")
+        for code in sorted(offsets):
+            table.write(f"{code},{offsets[code]:.3f}\n")
+    print(f"offset at every code written to {path}")
+
+    step, worst = code_steps(offsets)
+    print(f"step_uv = {step:.3f}")
+    print(f"worst_step_error_steps = {worst:.4f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mautrim.trim",
                                      description="SAR trim search on one mismatch sample, run by the sign-off's trim bench")
     parser.add_argument("--core", default=CORE_LEVEL, help=f"core level file (default {CORE_LEVEL})")
     parser.add_argument("--top", default=TOP_LEVEL, help=f"top level file (default {TOP_LEVEL})")
+    parser.add_argument("--codes", action="store_true", help="step through every code in place of the search")
     arguments = parser.parse_args(argv)
     try:
-        run_bench(arguments.core, arguments.top)
+        if arguments.codes:
+            run_sweep(arguments.core, arguments.top)
+        else:
+            run_bench(arguments.core, arguments.top)
     except (TrimError, SimulationError, MeasurementError) as error:
         print(f"Error: {error}")
         return 1

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from mautrim.trim import (CODE_MAX, CODE_MIN, STEP_OUT, THRESHOLD_OUT, TrimError, bench_deck, covers,
+from mautrim.trim import (CODE_MAX, CODE_MIN, STEP_OUT, THRESHOLD_OUT, TrimError, bench_deck, code_steps, covers,
                           defined_subcircuits, level_text, sar_search, trim_pins)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -327,3 +327,31 @@ def test_bench_fails_on_unknown_parameter(tmp_path):
     text = (CASES / "trim_stub_leaves.spice").read_text()
     broken.write_text(text.replace("rf out inn 90k", "rf out inn {no_such_parameter}"))
     _assert_failed(run_bench(tmp_path, 1370.0, netlist=broken))
+
+
+# code sweep
+
+def test_code_steps_give_mean_step_and_worst_step():
+    offsets = {code: -250.0 * code for code in range(CODE_MIN, CODE_MAX + 1)}
+    step, worst = code_steps(offsets)
+    assert step == pytest.approx(250.0)
+    assert worst == pytest.approx(0.0)
+
+    # a long last step, then a short one: the worst is found on either side of the mean
+    offsets[CODE_MAX] -= 100.0
+    step, worst = code_steps(offsets)
+    assert step == pytest.approx(15850.0 / 63)
+    assert worst == pytest.approx(350.0 / step - 1)
+    offsets[CODE_MAX] += 200.0
+    step, worst = code_steps(offsets)
+    assert step == pytest.approx(15650.0 / 63)
+    assert worst == pytest.approx(150.0 / step - 1)
+
+
+def test_code_steps_refuse_a_missing_code_or_a_rising_offset():
+    offsets = {code: -250.0 * code for code in range(CODE_MIN, CODE_MAX + 1)}
+    del offsets[7]
+    with pytest.raises(TrimError, match="no offset at codes \\[7\\]"):
+        code_steps(offsets)
+    with pytest.raises(TrimError, match="does not fall"):
+        code_steps({code: 250.0 * code for code in range(CODE_MIN, CODE_MAX + 1)})
