@@ -53,6 +53,11 @@ oppoint:
 crossings:
 	$(PYTHON) -m mautrim.crossings
 
+# three trimmed samples held at their code from -40 C to 85 C, against the model's drift (outside CI)
+.PHONY: drift
+drift:
+	$(SIGNOFF) sim signoff/mautrim.toml drift --corner tt --samples 3 --out build/runs/drift
+
 # datasheet curves from their own signoff sim runs, written to doc/plots
 .PHONY: datasheet-plots
 datasheet-plots: gds
