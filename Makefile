@@ -57,3 +57,8 @@ crossings:
 .PHONY: drift
 drift:
 	$(SIGNOFF) sim signoff/mautrim.toml drift --corner tt --samples 3 --out build/runs/drift
+
+# datasheet curves from their own signoff sim runs, written to doc/plots
+.PHONY: datasheet-plots
+datasheet-plots: gds
+	$(PYTHON) doc/datasheet_plots.py
