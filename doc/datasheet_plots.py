@@ -1,6 +1,7 @@
 """Datasheet curves"""
 
 import argparse
+import concurrent.futures
 import csv
 import os
 import pathlib
@@ -21,7 +22,7 @@ CONFIG = "signoff/mautrim.toml"
 RUNS = ROOT / "build" / "datasheet"
 PLOTS = ROOT / "doc" / "plots"
 LOOP_CORNERS = ("tt", "ss_hot", "ff_hot")
-OUTPUT_AMPLITUDES_VPP = (0.2, 0.5, 1.0, 1.4)
+OUTPUT_AMPLITUDES_VPP = (0.2, 0.5, 1.0, 1.2, 1.4)
 DIVIDER_GAIN = 10.0
 SIZE_IN = (6.0, 3.6)
 DPI = 100
@@ -122,8 +123,10 @@ def plot_noise(folder, source, parameters):
     density_nv = [value * 1e9 for value in data["inoise_spectrum"]]
     axes.loglog(data["frequency"], density_nv, label="transistors, .noise")
     if parameters is not None:
-        modelled = [model.noise_density(parameters, frequency) * 1e9 for frequency in data["frequency"]]
-        axes.loglog(data["frequency"], modelled, linestyle="--", label="model")
+        modelled = model.noise_density(parameters, data["frequency"]) * 1e9
+        axes.loglog(data["frequency"], modelled, linestyle="--", label="model, white floor and flicker corner")
+    axes.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    axes.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input noise (nV/rtHz)")
     axes.grid(True, which="both", linewidth=0.3)
@@ -144,9 +147,13 @@ def plot_thd(folder, source, parameters):
     points.sort()
     figure, axes = plt.subplots(figsize=SIZE_IN)
     if parameters is not None:
-        amplitudes = [0.1 + 0.02 * index for index in range(66)]
-        axes.plot(amplitudes, [model.thd_db(parameters, amplitude, 10e3) for amplitude in amplitudes],
-                  label="model, 10 kHz")
+        amplitudes = [0.1 + 0.05 * index for index in range(27)]
+        curve = model.thd_against_amplitude(parameters, amplitudes)
+        axes.plot(amplitudes, [point["thd_db"] for point in curve], label="model, THD")
+        axes.plot(amplitudes, [point["hd2_db"] for point in curve], linewidth=0.7, linestyle="--",
+                  label="model, HD2")
+        axes.plot(amplitudes, [point["hd3_db"] for point in curve], linewidth=0.7, linestyle=":",
+                  label="model, HD3")
     axes.plot([point[0] for point in points], [point[1] for point in points], "o",
               label="transistors, extracted core")
     axes.set_xlabel("output amplitude (Vpp), centred at 0.9 V")
@@ -163,17 +170,24 @@ def plot_codes(folder, source, parameters):
         raise PlotError(f"missing {path.relative_to(ROOT)}")
     with open(path) as table:
         rows = [(int(entry["code"]), float(entry["offset_uv"])) for entry in csv.DictReader(table)]
-    figure, axes = plt.subplots(figsize=SIZE_IN)
-    axes.plot([row[0] for row in rows], [row[1] / 1e3 for row in rows], ".", label="transistors, no mismatch")
-    if parameters is not None:
-        codes = list(range(-32, 32))
-        axes.plot(codes, [model.offset_at_code(parameters, code) * 1e3 for code in codes], linewidth=0.8,
-                  label="model")
-    axes.set_xlabel("trim code")
-    axes.set_ylabel("input offset (mV)")
-    axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=8)
-    axes.set_title("Input offset against trim code, inputs shorted, tt", fontsize=10)
+    codes = [row[0] for row in rows]
+    measured = [row[1] for row in rows]
+    modelled = [offset * 1e6 for offset in model.offset_against_code(parameters, codes)]
+
+    # offset, then the model's error below it
+    figure, (offset_axes, error_axes) = plt.subplots(2, 1, sharex=True, figsize=(SIZE_IN[0], 4.4),
+                                                     gridspec_kw={"height_ratios": (2, 1)})
+    offset_axes.plot(codes, [value / 1e3 for value in measured], ".", label="transistors, no mismatch")
+    offset_axes.plot(codes, [value / 1e3 for value in modelled], linewidth=0.8, label="model")
+    error_axes.plot(codes, [model_value - value for model_value, value in zip(modelled, measured)], ".-",
+                    linewidth=0.5, markersize=3)
+    offset_axes.set_ylabel("input offset (mV)")
+    error_axes.set_ylabel("model error (uV)")
+    error_axes.set_xlabel("trim code")
+    offset_axes.grid(True, linewidth=0.3)
+    error_axes.grid(True, linewidth=0.3)
+    offset_axes.legend(fontsize=8)
+    offset_axes.set_title("Input offset against trim code, inputs shorted, tt", fontsize=10)
     save(figure, "offset_codes", source)
 
 
@@ -206,16 +220,22 @@ def plot_samples(folder, source, yield_text):
 
 
 def model_parameters(folder):
-    path = folder / "spec" / "model" / "tt" / model.PARAMETERS_FILE
+    path = folder / "spec" / "model" / "tt" / model.FIT_FILE
     if not path.is_file():
         raise PlotError(f"missing {path.relative_to(ROOT)}")
-    return model.load_parameters(path)
+    return model.Fit.load(path)
+
+
+def yield_summary(fit):
+    population = model.trim_population(fit)
+    return (f"model: {100 * population['yield']:.2f} % of {population['draws']} parts within 250 uV, "
+            f"{population['uncovered']} uncovered")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 doc/datasheet_plots.py")
     parser.add_argument("--plots-only", action="store_true", help="plot the runs already in build/datasheet")
-    parser.add_argument("-j", "--jobs", type=int, default=4, help="cores for signoff sim (default 4)")
+    parser.add_argument("-j", "--jobs", type=int, default=6, help="cores for the signoff sim runs together (default 6)")
     arguments = parser.parse_args(argv)
 
     try:
@@ -223,13 +243,22 @@ def main(argv=None):
         stamp = RUNS / "revision.txt"
         if not arguments.plots_only:
             stamp.write_text(revision() + "\n")
-            simulate("loop", ["loop"], LOOP_CORNERS, arguments.jobs)
-            simulate("noise", ["noise"], ["tt"], arguments.jobs)
-            simulate("codes", ["codes"], ["tt"], arguments.jobs)
-            simulate("model", ["model"], ["tt"], arguments.jobs)
             amplitudes = ",".join(f"{vpp / 2 / DIVIDER_GAIN:g}" for vpp in OUTPUT_AMPLITUDES_VPP)
-            simulate("thd", ["thd"], ["tt"], arguments.jobs, ["--at", f"signal_amplitude={amplitudes}"])
-            simulate("trim", ["trim"], ["tt"], arguments.jobs)
+            runs = [
+                ("loop", ["loop"], LOOP_CORNERS, []),
+                ("noise", ["noise"], ["tt"], []),
+                ("codes", ["codes"], ["tt"], []),
+                ("model", ["model"], ["tt"], []),
+                ("thd", ["thd"], ["tt"], ["--at", f"signal_amplitude={amplitudes}"]),
+                ("trim", ["trim"], ["tt"], []),
+            ]
+
+            # run the benches side by side, sharing the cores
+            with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+                futures = [pool.submit(simulate, name, benches, corners, max(1, arguments.jobs // 3), extra)
+                           for name, benches, corners, extra in runs]
+                for future in futures:
+                    future.result()
         if not stamp.is_file():
             raise PlotError("no runs in build/datasheet; run without --plots-only first")
         source = f"signoff sim runs on revision {stamp.read_text().strip()} (make datasheet-plots)"
@@ -240,7 +269,7 @@ def main(argv=None):
         plot_noise(RUNS / "noise", source, parameters)
         plot_thd(RUNS / "thd", source, parameters)
         plot_codes(RUNS / "codes", source, parameters)
-        plot_samples(RUNS / "trim", source, model.yield_summary(parameters))
+        plot_samples(RUNS / "trim", source, yield_summary(parameters))
     except (PlotError, model.ModelError) as error:
         print(f"Error: {error}")
         return 1
