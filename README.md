@@ -23,26 +23,27 @@ res_high_po units (nine in Rf, one in Rg) sets the gain and returns to VREF.
 
 ## Results
 
-Every figure below is from the run `signoff run signoff/mautrim.toml` of 2026-12-25 on this design,
-as written to `build/signoff/mautrim/spec/values.csv` and printed by `python3 -m mautrim.report`. The
-core (bias, both stages, Cc and Rz) is the drawn layout, extracted by Magic with its wiring
-capacitance, and the trim DAC and the divider are their schematic with the top level's estimated
-wire loads. The sign-off's own table calls these rows "met on the schematic", because part of each
-netlist is schematic. Each row is the specification's. The verdict of that run was SIGNOFF OPEN:
-every row that has a bench is met, and the rows of the model and the trim logic, which are not built
-yet, stand in `signoff/pending`.
+Every figure below is from the run `signoff run signoff/mautrim.toml` of 2026-12-25 on revision
+193f069, as written to `build/signoff/mautrim/spec/values.csv` and printed by `python3 -m
+mautrim.report`. The core (bias, both stages, Cc and Rz) is the drawn layout, extracted by Magic with
+its wiring capacitance, and the trim DAC and the divider are their schematic with the top level's
+estimated wire loads. The sign-off's own table calls these rows "met on the schematic", because part
+of each netlist is schematic. Each row is the specification's unless it says otherwise. The verdict
+of that run was SIGNOFF PASS, with every row met and the three planted faults of that configuration
+caught. The datasheet (`doc/datasheet.md`) gathers these figures for the user of the macro, with its
+curves.
 
 | row | limit | unit | netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
 | Open-loop DC gain | at least 62 | dB | extracted core | 73.0 | 72.9 | 72.8 | 73.5 | 70.5 |
-| Unity-gain bandwidth, 2 pF | at least 7 | MHz | extracted core | 10.27 | 11.47 | 8.48 | 13.12 | 9.89 |
-| Phase margin, unity gain, 2 pF | at least 55 | deg | extracted core | 71.0 | 82.4 | 76.2 | 66.4 | 61.7 |
+| Unity-gain bandwidth, 2 pF | at least 7 | MHz | extracted core | 10.27 | 11.47 | 8.48 | 13.11 | 9.88 |
+| Phase margin, unity gain, 2 pF | at least 55 | deg | extracted core | 71.1 | 82.4 | 76.2 | 66.5 | 61.8 |
 | Gain margin, unity gain, 2 pF (own row) | at least 10 | dB | extracted core | 13.7 | 11.9 | 13.7 | 13.2 | 13.7 |
-| THD, 1.0 Vpp at 10 kHz | at most -60 | dB | extracted core | -87.8 | -81.2 | -75.7 | -87.7 | -81.4 |
-| Closed-loop gain at 10 kHz | 9.8 to 10.2 | V/V | extracted core | 9.9684 | 9.9685 | 9.9677 | 9.9682 | 9.9599 |
-| Input noise, 10 Hz to 100 kHz | at most 40 | uVrms | extracted core | 9.71 | 8.54 | 11.26 | 7.99 | 10.59 |
-| Supply current | at most 200 | uA | extracted core | 133.8 |  |  |  |  |
-| V(OUT) - V(VREF) after power-up | at most 50 | mV | extracted core | 1.23 | 0.45 | 1.17 | 1.15 | 2.71 |
+| THD, 1.0 Vpp at 10 kHz | at most -60 | dB | extracted core | -87.8 | -81.2 | -75.7 | -87.7 | -81.3 |
+| Closed-loop gain at 10 kHz | 9.8 to 10.2 | V/V | extracted core | 9.9684 | 9.9685 | 9.9677 | 9.9681 | 9.9598 |
+| Input noise, 10 Hz to 100 kHz | at most 40 | uVrms | extracted core | 9.72 | 8.54 | 11.25 | 8.01 | 10.60 |
+| Supply current | at most 200 | uA | extracted core | 133.9 |  |  |  |  |
+| V(OUT) - V(VREF) after power-up | at most 50 | mV | extracted core | 1.18 | 0.39 | 1.15 | 1.07 | 2.68 |
 
 The corners are those of the sign-off: tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 C and 85 C,
 high resistors and capacitors), ff_cold and ff_hot (1.98 V, -40 C and 85 C, low resistors and
@@ -56,7 +57,7 @@ held to the plan's budget of -70 dB rather than the specification's -60 dB.
 | row | limit | unit | netlist | ff, 85 C, 1.62 V |
 |---|---|---|---|---|
 | THD, 1.0 Vpp at 10 kHz | at most -70 (plan) | dB | extracted core | -73.3 |
-| Phase margin, unity gain, 2 pF | at least 55 | deg | extracted core | 61.5 |
+| Phase margin, unity gain, 2 pF | at least 55 | deg | extracted core | 61.6 |
 
 The drawn core has its own configuration, `signoff/mautrim_core.toml`, whose run on the same day
 ended in SIGNOFF PASS: zero errors in Magic's full rules and the kit's KLayout deck, an LVS match in
@@ -77,44 +78,45 @@ sample. The untrimmed offset is the offset at code 0. Magic writes each finger o
 transistor, so every finger takes its own mismatch draw, and the samples are not the same draws as
 the schematic's of the same seeds. Their sigma agrees with the schematic's 1.13 mV.
 
-Over the 50 samples the untrimmed offset had a mean of 315 uV and a sigma of 1122 uV, from -1834 uV
-to 2656 uV. The trimmed offset was at most 121.1 uV (limit 250 uV), and the range covered the offset
+Over the 50 samples the untrimmed offset had a mean of 310 uV and a sigma of 1125 uV, from -1845 uV
+to 2654 uV. The trimmed offset was at most 136.9 uV (limit 250 uV), and the range covered the offset
 in every sample.
 
 | sample | untrimmed (uV) | code | trimmed (uV) | sample | untrimmed (uV) | code | trimmed (uV) |
 |---|---|---|---|---|---|---|---|
-| 1 | -580 | -2 | 80.0 | 26 | 1337 | +5 | 85.2 |
-| 2 | 2656 | +10 | 92.1 | 27 | -337 | -1 | 94.7 |
-| 3 | 284 | +1 | 36.3 | 28 | -252 | -1 | 25.1 |
-| 4 | 1935 | +8 | 81.7 | 29 | 927 | +4 | 81.2 |
-| 5 | 72 | +0 | 71.6 | 30 | -1834 | -7 | 86.3 |
-| 6 | -1031 | -4 | 15.7 | 31 | -139 | -1 | 96.4 |
-| 7 | 60 | +0 | 59.5 | 32 | 691 | +3 | 70.0 |
-| 8 | -734 | -3 | 10.4 | 33 | -1145 | -5 | 108.7 |
-| 9 | 1098 | +4 | 90.7 | 34 | -378 | -2 | 105.0 |
-| 10 | 1649 | +6 | 101.3 | 35 | -604 | -3 | 115.8 |
-| 11 | 361 | +1 | 108.3 | 36 | 96 | +0 | 96.2 |
-| 12 | 1096 | +4 | 85.3 | 37 | 867 | +3 | 105.6 |
-| 13 | -503 | -2 | 3.1 | 38 | 1169 | +5 | 121.1 |
-| 14 | -108 | +0 | 108.1 | 39 | 573 | +2 | 65.8 |
-| 15 | 1420 | +6 | 111.7 | 40 | -435 | -2 | 57.1 |
-| 16 | -157 | -1 | 87.0 | 41 | 2054 | +8 | 34.0 |
-| 17 | 621 | +2 | 117.2 | 42 | 458 | +2 | 42.0 |
-| 18 | 274 | +1 | 16.7 | 43 | 1573 | +6 | 44.7 |
-| 19 | -411 | -2 | 53.8 | 44 | 2509 | +10 | 29.9 |
-| 20 | -393 | -2 | 86.8 | 45 | -1697 | -7 | 52.9 |
-| 21 | -317 | -1 | 83.3 | 46 | -1134 | -5 | 104.1 |
-| 22 | 2618 | +10 | 73.8 | 47 | -1308 | -5 | 39.5 |
-| 23 | -82 | +0 | 82.1 | 48 | 1014 | +4 | 13.2 |
-| 24 | 2573 | +10 | 47.0 | 49 | -410 | -2 | 80.3 |
-| 25 | 388 | +2 | 113.9 | 50 | -612 | -3 | 121.1 |
+| 1 | -601 | -2 | 46.2 | 26 | 1349 | +5 | 30.4 |
+| 2 | 2654 | +10 | 31.2 | 27 | -347 | -1 | 77.5 |
+| 3 | 281 | +1 | 21.4 | 28 | -263 | -1 | 2.8 |
+| 4 | 1912 | +7 | 68.2 | 29 | 936 | +4 | 117.1 |
+| 5 | 66 | +0 | 66.2 | 30 | -1845 | -7 | 6.7 |
+| 6 | -1036 | -4 | 24.3 | 31 | -130 | -1 | 91.6 |
+| 7 | 55 | +0 | 54.8 | 32 | 702 | +3 | 102.4 |
+| 8 | -748 | -3 | 53.5 | 33 | -1158 | -4 | 90.8 |
+| 9 | 1081 | +4 | 29.7 | 34 | -392 | -2 | 136.9 |
+| 10 | 1648 | +6 | 33.8 | 35 | -624 | -2 | 105.3 |
+| 11 | 367 | +1 | 101.5 | 36 | 86 | +0 | 85.9 |
+| 12 | 1105 | +4 | 46.7 | 37 | 867 | +3 | 67.0 |
+| 13 | -513 | -2 | 23.4 | 38 | 1163 | +4 | 83.8 |
+| 14 | -110 | +0 | 110.4 | 39 | 580 | +2 | 52.0 |
+| 15 | 1422 | +5 | 82.1 | 40 | -442 | -2 | 84.1 |
+| 16 | -154 | -1 | 91.3 | 41 | 2046 | +8 | 80.0 |
+| 17 | 606 | +2 | 72.5 | 42 | 458 | +2 | 61.0 |
+| 18 | 258 | +1 | 12.7 | 43 | 1580 | +6 | 12.2 |
+| 19 | -424 | -2 | 85.6 | 44 | 2501 | +9 | 107.5 |
+| 20 | -395 | -2 | 102.1 | 45 | -1701 | -7 | 128.4 |
+| 21 | -317 | -1 | 75.9 | 46 | -1145 | -4 | 90.9 |
+| 22 | 2618 | +10 | 64.6 | 47 | -1312 | -5 | 14.8 |
+| 23 | -94 | +0 | 93.9 | 48 | 1016 | +4 | 41.3 |
+| 24 | 2569 | +10 | 90.6 | 49 | -407 | -2 | 95.5 |
+| 25 | 381 | +1 | 119.1 | 50 | -636 | -2 | 91.0 |
 
-The untrimmed sigma of 1.12 mV is below the 2 mV that the trim range was set for, so the range of
-about +-8 mV covers more than 6 sigma. The amplifier's own offset, with no mismatch and without the
-half step that code 0 leaves, is +0.25 mV at tt and +0.15 mV to +0.41 mV over the corners (the
-midpoint of codes 0 and -1 in `make oppoint`, on the schematic), because M6 runs 16 % below the
-mirror's current density. At code 0 the two give +123 uV at tt, and the samples' mean of +315 uV lies
-1.2 standard errors (159 uV) above it.
+The untrimmed sigma of 1.12 mV is below the 2 mV that the trim range was set for, so the range
+(offsets of -8.5 mV to +8.3 mV at code 0, from the `codes` bench at tt in the datasheet's run) covers
+more than 7 sigma. The amplifier's own offset, with no mismatch and without the half step that code 0
+leaves, is +0.25 mV at tt and +0.15 mV to +0.42 mV over the corners (the midpoint of codes 0 and -1
+in `make oppoint`, on the schematic), because M6 runs 16 % below the mirror's current density. At
+code 0 the two give +118 uV at tt, and the samples' mean of +310 uV lies 1.2 standard errors
+(159 uV) above it.
 
 ### Trim logic on the amplifier
 
@@ -140,21 +142,20 @@ the differences that each trial reached, tries other codes or ends on another co
 | row | limit | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | done after the search (own row) | at least 1 | | 1 | 1 | 1 | 1 | 1 |
-| code without mismatch | | | 0 | 0 | 0 | 0 | +1 |
-| trimmed offset without mismatch | | uV | 123.1 | 45.5 | 116.7 | 114.7 | 13.0 |
+| code without mismatch | | | 0 | 0 | +1 | 0 | +1 |
+| trimmed offset without mismatch | | uV | 118.3 | 39.1 | 116.9 | 106.8 | 41.9 |
 
 | sample at tt (own row, at most 250 uV) | code | trimmed (uV) |
 |---|---|---|
-| 1 | -2 | 80.0 |
-| 2 | +10 | 92.1 |
-| 3 | +1 | 36.3 |
+| 1 | -2 | 46.2 |
+| 2 | +10 | 31.2 |
+| 3 | +1 | 21.4 |
 
-These figures come from `signoff sim signoff/mautrim.toml cosim -j 2 --out build/runs/cosim_final`,
-with the extracted core, the schematic of the trim DAC and the divider, and the first version of
-`logic/mautrim_trim_sar.sv` (64 clock cycles a bit). The three samples end on the same codes and offsets as
-samples 1 to 3 of the trim bench above. Each run took 45 s to 63 s of ngspice CPU time (printed
-by the bench), and the eight runs took 3 minutes 47 seconds on two cores of a shared machine. Most of that time goes into
-the clock's edges, which hold the time step of the whole circuit short. Run one corner with
+These figures come from the sign-off run of the Results above (revision 193f069), with the extracted
+core, the schematic of the trim DAC and the divider, and `logic/mautrim_trim_sar.sv` as it is. The
+three samples end on the same codes and offsets as samples 1 to 3 of the trim bench above. Each run
+took 84 s to 123 s of ngspice CPU time (printed by the bench). Most of that time goes into the clock's
+edges, which hold the time step of the whole circuit short. Run one corner with
 `signoff sim signoff/mautrim.toml cosim --corner tt --samples 0`.
 
 ## Layout
