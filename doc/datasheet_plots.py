@@ -5,6 +5,7 @@ import concurrent.futures
 import csv
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -47,16 +48,25 @@ def revision():
     return commit + (" with local changes" if dirty else "")
 
 
-def simulate(name, benches, corners, jobs, extra=()):
-    """Run benches through signoff sim into build/datasheet/NAME; a failed run stops the plots."""
+def simulate(name, benches, corners, jobs, extra=(), may_miss=()):
+    """Run benches through signoff sim into build/datasheet/NAME; a failed run stops the plots.
+
+    signoff sim exits 1 when a row is missed. A run whose only misses are rows named in may_miss is
+    kept, and its misses are printed.
+    """
     folder = RUNS / name
     command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners), "--out", str(folder),
                "-j", str(jobs), *extra]
     log("running " + " ".join(command))
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (RUNS / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
+    output = result.stdout + result.stderr
+    (RUNS / f"{name}.log").write_text(output)
+    missed = re.findall(r"^row (\S+), missed\b.*$", output, re.MULTILINE)
+    tolerated = result.returncode == 1 and missed and set(missed) <= set(may_miss)
+    if result.returncode != 0 and not tolerated:
         raise PlotError(f"{' '.join(command)} exited {result.returncode}; see build/datasheet/{name}.log")
+    for line in re.findall(r"^row \S+, missed\b.*$", output, re.MULTILINE):
+        log(f"note: {line}")
     return folder
 
 
@@ -136,31 +146,34 @@ def plot_noise(folder, source, parameters):
 
 
 def plot_thd(folder, source, parameters):
-    points = []
+    points = {"1.8": [], "1.62": []}
     for row, where, value in read_values(folder):
-        if row != "thd" or "vdd=" in where:
+        if row not in ("thd", "thd_ff_hot_1v62"):
             continue
         amplitude = float(where.split("signal_amplitude=")[1].split()[0])
-        points.append((2 * amplitude * DIVIDER_GAIN, value))
-    if len(points) != len(OUTPUT_AMPLITUDES_VPP):
-        raise PlotError(f"expected {len(OUTPUT_AMPLITUDES_VPP)} THD points, found {len(points)}")
-    points.sort()
+        supply = "1.62" if "vdd=1.62" in where else "1.8"
+        points[supply].append((2 * amplitude * DIVIDER_GAIN, value))
+    for supply, found in points.items():
+        if len(found) != len(OUTPUT_AMPLITUDES_VPP):
+            raise PlotError(f"expected {len(OUTPUT_AMPLITUDES_VPP)} THD points at {supply} V, found {len(found)}")
+        found.sort()
+
     figure, axes = plt.subplots(figsize=SIZE_IN)
-    if parameters is not None:
-        amplitudes = [0.1 + 0.05 * index for index in range(27)]
-        curve = model.thd_against_amplitude(parameters, amplitudes)
-        axes.plot(amplitudes, [point["thd_db"] for point in curve], label="model, THD")
-        axes.plot(amplitudes, [point["hd2_db"] for point in curve], linewidth=0.7, linestyle="--",
-                  label="model, HD2")
-        axes.plot(amplitudes, [point["hd3_db"] for point in curve], linewidth=0.7, linestyle=":",
-                  label="model, HD3")
-    axes.plot([point[0] for point in points], [point[1] for point in points], "o",
-              label="transistors, extracted core")
+    amplitudes = [0.1 + 0.05 * index for index in range(27)]
+    curve = model.thd_against_amplitude(parameters, amplitudes)
+    axes.plot(amplitudes, [point["thd_db"] for point in curve], label="model, THD, 1.8 V")
+    axes.plot(amplitudes, [point["hd2_db"] for point in curve], linewidth=0.7, linestyle="--", label="model, HD2")
+    axes.plot(amplitudes, [point["hd3_db"] for point in curve], linewidth=0.7, linestyle=":", label="model, HD3")
+    for supply, marker in (("1.8", "o"), ("1.62", "s")):
+        axes.plot([point[0] for point in points[supply]], [point[1] for point in points[supply]], marker,
+                  linestyle="none", label=f"transistors, {supply} V")
+    axes.axhline(-60, color="grey", linewidth=0.6, linestyle="--")
     axes.set_xlabel("output amplitude (Vpp), centred at 0.9 V")
     axes.set_ylabel("THD (dB)")
+    axes.set_ylim(-125, -35)
     axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=8)
-    axes.set_title("THD at 10 kHz, gain 10, 2 pF, tt", fontsize=10)
+    axes.legend(fontsize=7, loc="upper left")
+    axes.set_title("THD at 10 kHz, gain 10, 2 pF, tt process at 27 C", fontsize=10)
     save(figure, "thd_amplitude", source)
 
 
@@ -244,19 +257,20 @@ def main(argv=None):
         if not arguments.plots_only:
             stamp.write_text(revision() + "\n")
             amplitudes = ",".join(f"{vpp / 2 / DIVIDER_GAIN:g}" for vpp in OUTPUT_AMPLITUDES_VPP)
+            # The THD bench also runs its 1.62 V row at each amplitude, which clips at the largest ones.
             runs = [
-                ("loop", ["loop"], LOOP_CORNERS, []),
-                ("noise", ["noise"], ["tt"], []),
-                ("codes", ["codes"], ["tt"], []),
-                ("model", ["model"], ["tt"], []),
-                ("thd", ["thd"], ["tt"], ["--at", f"signal_amplitude={amplitudes}"]),
-                ("trim", ["trim"], ["tt"], []),
+                ("loop", ["loop"], LOOP_CORNERS, [], ()),
+                ("noise", ["noise"], ["tt"], [], ()),
+                ("codes", ["codes"], ["tt"], [], ()),
+                ("model", ["model"], ["tt"], [], ()),
+                ("thd", ["thd"], ["tt"], ["--at", f"signal_amplitude={amplitudes}"], ("thd_ff_hot_1v62",)),
+                ("trim", ["trim"], ["tt"], [], ()),
             ]
 
             # run the benches side by side, sharing the cores
             with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-                futures = [pool.submit(simulate, name, benches, corners, max(1, arguments.jobs // 3), extra)
-                           for name, benches, corners, extra in runs]
+                futures = [pool.submit(simulate, name, benches, corners, max(1, arguments.jobs // 3), extra, may_miss)
+                           for name, benches, corners, extra, may_miss in runs]
                 for future in futures:
                     future.result()
         if not stamp.is_file():

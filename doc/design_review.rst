@@ -131,9 +131,9 @@ reran the benches on the extracted core.
        0.42/18, whose current falls with temperature nearly as fast as gm1, so the step moves by
        +0.03 %/C where the wider unit's moved by +0.09 %/C (design note "Trimmed offset drift above
        5 uV/C at large codes").
-     - ``model`` bench at tt (``signoff sim signoff/mautrim.toml model --corner tt --out
-       build/runs/model_a1``: ``drift_uv_per_c``, 2.27 uV/C at the population's largest
-       correction, code -19, against the stretch row's 5 uV/C; 5.58 uV/C at code -20 with the
+     - ``model`` bench at tt in ``signoff run signoff/mautrim.toml`` on revision 193f069
+       (``drift_uv_per_c``, 2.27 uV/C at the population's largest correction, code -19, against
+       the stretch row's 5 uV/C; 5.58 uV/C at code -20 with the
        wider unit), and ``make drift``: three trimmed transistor samples at -40, 27 and 85 C,
        which drifted 0.57 to 1.02 uV/C against the model's 0.12 to 0.99 uV/C at their codes (the
        README's Model section). Both on the extracted core with the schematic DAC and divider.

@@ -9,7 +9,10 @@ current DAC in the first-stage load, set by a successive-approximation search wi
 The core is a two-stage Miller op amp: a five-transistor OTA with an nfet_01v8_lvt pair and a
 pfet_01v8_lvt mirror, a pfet_01v8_lvt common-source second stage, and Miller compensation with a
 res_high_po nulling resistor in series with a cap_mim_m3_1 capacitor. A divider of ten equal
-res_high_po units (nine in Rf, one in Rg) sets the gain and returns to VREF.
+res_high_po units (nine in Rf, one in Rg) sets the gain and returns to VREF. The search runs in the
+synthesisable controller `mautrim_trim_sar`, and a Python model fitted from block simulations carries
+the distortion, noise, offset and trim yield. The datasheet (`doc/datasheet.md`) describes the macro
+for its user, with its pins, characteristics, trimming procedure and curves.
 
 ```
    IREF --> bias --NB--+--------------+----------------+
@@ -204,7 +207,9 @@ its picture among them).
 | `signoff` | the project's sign-off command; only its verdict SIGNOFF PASS is signed off |
 | ngspice 45 with libngspice | every simulation; the trim bench drives the library through ctypes |
 | sky130A under `$PDK_ROOT` | device models, from `libs.tech/combined` |
-| Python 3.11 | gm/ID tables, measurement, trim search, layout script, reports |
+| Python 3.11 | gm/ID tables, measurement, trim search, model, layout script, reports, datasheet curves |
+| Icarus Verilog 13 | the trim logic's testbench and reset test, and the RTL inside ngspice through `d_cosim` |
+| OpenROAD flow scripts at `$FLOW_HOME`, with Yosys and OpenROAD | the trim logic's stock flow on sky130hd |
 
 Two commands cover normal work:
 
@@ -218,14 +223,21 @@ the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everyt
 listed in `signoff/pending`, which `make test` prints. Other targets are `make gds` (the drawn core,
 into `build/gds/`), `make trim` (the production trim search on 50 samples), `make tables` (the gm/ID
 tables), `make generated` (every generated source), `make oppoint` (the operating point of every
-device), `make crossings` (the crossing runs, outside CI) and `make layout-png` (the picture of the
-core).
+device), `make crossings` (the crossing runs, outside CI), `make layout-png` (the picture of the
+core), `make drift` (three trimmed samples over temperature, outside CI) and `make datasheet-plots`
+(the datasheet's curves from their own runs, about 10 minutes).
 
-Two planted faults are patches that the sign-off applies to a copy of the project, each with the check
-that must catch it. `no_nulling_resistor` (in `signoff/mautrim.toml`) leaves Rz out of the schematic
-and the drawn core alike and must fail the phase-margin row, and `pair_drain_on_a` (in
-`signoff/mautrim_core.toml`) takes one drain strip of M1 to A's track in the drawing and must fail LVS.
-Both were caught in the runs above, at 47.6 degrees at ff_hot and by the LVS mismatch of M1 and M2.
+Four planted faults are patches that the sign-off applies to a copy of the project, each with the
+check that must catch it.
+
+| fault | configuration | slip | caught by |
+|---|---|---|---|
+| `no_nulling_resistor` | `signoff/mautrim.toml` | Rz left out of the schematic and the drawn core | the phase-margin row (47.6 degrees at ff_hot) |
+| `pair_drain_on_a` | `signoff/mautrim_core.toml` | one drain strip of M1 taken to A's track in the drawing | LVS (M1 and M2 unmatched) |
+| `bit4_steered_as_sign` | `signoff/mautrim.toml` | the trim DAC's bit 4 steered like the sign bit, which moves the model's bit 4 weight from +16 to -16 steps | the own row `model_bit_weights` (32 steps) |
+| `start_as_level` | `signoff/mautrim.toml` | the trim logic taking start as a level while idle | the `logic_bench` row (16 failures) |
+
+All four were caught in the sign-off runs of Results.
 
 A whole CI run (`.ci/run` in a clean clone, with an empty HOME) took 4 minutes 18 seconds on this
 8-core machine, measured once on 2026-12-25, with the drawn core built, checked and extracted. The
@@ -247,23 +259,23 @@ so it leaves the operating point as it is. For the peaks, a DC step on INP steer
 | ss_cold | +0.193 | xcore.xota.xm5a | +0.150 | xcore.xota.xm5a | +0.135 | xcore.xcs.xm6 | 4.69 |
 | ss_hot | +0.204 | xcore.xota.xm5a | +0.162 | xcore.xota.xm5a | +0.100 | xcore.xcs.xm6 | 3.60 |
 | ff_cold | +0.230 | xcore.xota.xm5a | +0.188 | xcore.xota.xm5a | +0.273 | xcore.xota.xm5a | 3.38 |
-| ff_hot | +0.201 | xcore.xota.xm4 | +0.192 | xcore.xota.xm4 | +0.210 | xcore.xota.xm4 | 2.62 |
+| ff_hot | +0.201 | xcore.xota.xm4 | +0.191 | xcore.xota.xm4 | +0.210 | xcore.xota.xm4 | 2.62 |
 
-The device table holds the core at tt, at rest. Every device, the trim DAC's 402 among them, is in
+The device table holds the core at tt, at rest. Every device, the trim DAC's 654 among them, is in
 the operating-point report (`doc/operating-point.md`).
 
 | device | model | ID (uA) | gm/ID (1/V) | VDS (V) | Vdsat (V) | VDS - Vdsat (V) |
 |---|---|---|---|---|---|---|
 | bias M0 | nfet_01v8 | 10.11 | 13.2 | 0.696 | 0.135 | +0.560 |
-| ota M1 | nfet_01v8_lvt | 9.823 | 19.2 | 0.906 | 0.079 | +0.827 |
+| ota M1 | nfet_01v8_lvt | 9.823 | 19.2 | 0.905 | 0.079 | +0.827 |
 | ota M2 | nfet_01v8_lvt | 9.82 | 19.2 | 0.922 | 0.079 | +0.843 |
-| ota M3 | pfet_01v8_lvt | 10.59 | 13.8 | 0.539 | 0.112 | +0.428 |
-| ota M4 | pfet_01v8_lvt | 10.56 | 13.8 | 0.523 | 0.112 | +0.411 |
+| ota M3 | pfet_01v8_lvt | 10.62 | 13.7 | 0.540 | 0.112 | +0.428 |
+| ota M4 | pfet_01v8_lvt | 10.6 | 13.8 | 0.523 | 0.112 | +0.411 |
 | ota M5a, M5b | nfet_01v8 | 9.821 each | 13.2 | 0.354 | 0.135 | +0.219 |
 | cs M6 | pfet_01v8_lvt | 102.5 | 14.2 | 0.899 | 0.102 | +0.796 |
 | cs M7a to M7j | nfet_01v8 | 10.25 each | 13.1 | 0.901 | 0.135 | +0.766 |
 
-M3 and M4 carry about 0.75 uA more than M1 and M2, which is the trim DAC's share at code 0. Rz gm6
+M3 and M4 carry about 0.8 uA more than M1 and M2, which is the trim DAC's share at code 0. Rz gm6
 stays above 1.5 at every corner, so the nulling zero stays in the left half-plane.
 
 ## Design
@@ -344,21 +356,6 @@ in a die of 3981 um^2. The fault `start_as_level` takes start as a level while t
 must fail the `logic_bench` row. `signoff run --only spec,faults` on a copy of the configuration that
 holds only these two benches and this fault caught it with 16 failures.
 
-## Files
-
-| folder | contents |
-|---|---|
-| `spice/` | one subcircuit a block, the levels `mautrim_core` and `mautrim`, and the trim DAC's netlist writer |
-| `layout/` | the gdstk script of the drawn core |
-| `benches/` | ngspice decks `loop`, `core_loop`, `mirror`, `thd`, `noise`, `supply` and the generated `op`, with the fixtures they share (supplies, trim pins, the amplifier opened at INN, the loop measurement) |
-| `mautrim/` | gm/ID tables, THD and offset measurement, the trim search, the trim DAC's code sweep, the crossing runs, the operating-point and results reports |
-| `signoff/` | the configurations of the amplifier and of the drawn core, the locked copies of their limits, and `pending` |
-| `tests/` | unit tests, own inputs in `cases/`, deliberate-bug patches in `faults/` |
-| `doc/` | design review, trim search, operating point, crossings, design-failure notes, and the core's picture with its script |
-
-The locked limits in `signoff/mautrim.limits.toml` and `signoff/mautrim_core.limits.toml` are exact
-copies of the project's lock and are never edited. `signoff run` compares them.
-
 ## Model
 
 `mautrim/model.py` is a behavioural model of the amplifier whose parameters are fitted from block
@@ -383,8 +380,9 @@ model gives as 50.9 dB for HD2 at 10 kHz. The first stage also matters for HD2. 
 moves the tail and with it gm1, which multiplies the first stage's quadrature current into Cc. Without
 that term the model read HD2 6.7 dB low (see the design note "Model HD2 without the common mode").
 
-The figures below come from `signoff sim signoff/mautrim.toml model --corner tt --out
-build/runs/model_a1`, on the extracted core with the schematic trim DAC and divider.
+The figures below come from the model bench of the sign-off run in Results (revision 193f069), on
+the extracted core with the schematic trim DAC and divider. The bench took about 4 minutes of CPU
+time, 156 s of it in the transistors' THD transient.
 
 | figure | model | transistors, same run |
 |---|---|---|
@@ -438,3 +436,19 @@ stage alone, then reads a bit 4 weight of -16 steps, and the own row `model_bit_
 quarter step from each two's complement weight, at tt) must fail. On a patched copy of the project,
 `signoff sim signoff/mautrim.toml model_dac --corner tt` read 32.0 steps against 0.014 steps on the
 design.
+
+## Files
+
+| folder | contents |
+|---|---|
+| `spice/` | one subcircuit a block, the levels `mautrim_core` and `mautrim`, and the trim DAC's netlist writer |
+| `layout/` | the gdstk script of the drawn core |
+| `logic/` | the trim logic `mautrim_trim_sar`, its testbench and reset test, the `logic` bench's runner, and the flow script with its configuration and SDC |
+| `benches/` | ngspice decks `loop`, `core_loop`, `mirror`, `thd`, `noise`, `supply` and the generated `op`, the fixtures they share (supplies, trim pins, the amplifier opened at INN, the loop measurement), and the `d_cosim` wrapper of the trim logic |
+| `mautrim/` | gm/ID tables, THD and offset measurement, the trim search and code sweep, the model, the drift run, the co-simulation bench, the trim DAC's code sweep, the crossing runs, the operating-point and results reports |
+| `signoff/` | the configurations of the amplifier and of the drawn core, the locked copies of their limits, and `pending` |
+| `tests/` | unit tests, own inputs in `cases/` (with the generator of the trim logic's cases), deliberate-bug patches in `faults/` |
+| `doc/` | the datasheet with its curves in `plots/` and their script, design review, trim search, operating point, crossings, design-failure notes, and the core's picture with its script |
+
+The locked limits in `signoff/mautrim.limits.toml` and `signoff/mautrim_core.limits.toml` are exact
+copies of the project's lock and are never edited. `signoff run` compares them.
