@@ -105,8 +105,10 @@ reran the benches on the extracted core.
        from the nearest on 4 of 50 samples, with residuals up to 155.6 uV.
      - Minor, ``offset_trimmed``
      - The step is brought back to the plan by the DAC's sizing (P1), not by moving the threshold,
-       which belongs to the comparator.
-     - ``trim`` bench on 50 samples; search tests at 0.4 and 0.6 of a step.
+       which belongs to the comparator. The narrow unit of V1 later raised the step to 266 uV, which
+       puts the threshold at 0.47 of a step, so a residual can reach 8 uV past half a step.
+     - ``trim`` bench on 50 samples (at most 136.9 uV in the sign-off run on revision 193f069);
+       search tests at 0.4 and 0.6 of a step.
    * - P3
      - The ``loop`` bench builds the amplifier from the core, DAC and divider, and so left out the
        top level's wire loads between them (20 fF on X, A and NB, 24 fF on OUT). Adding them moved
