@@ -62,6 +62,23 @@ held to the plan's budget of -70 dB rather than the specification's -60 dB.
 | THD, 1.0 Vpp at 10 kHz | at most -70 (plan) | dB | extracted core | -73.3 |
 | Phase margin, unity gain, 2 pF | at least 55 | deg | extracted core | 61.6 |
 
+The model, the trim logic and the logic on the transistors have rows at tt, except `cosim_done`,
+which runs at every corner. The Model, Trim logic and Trim logic on the amplifier sections give the
+detail.
+
+| row | limit | figure | netlist |
+|---|---|---|---|
+| Model THD against the transistors' THD | at most 3 dB | 0.81 dB (model -87.01 dB, transistors -87.82 dB) | model; extracted core |
+| Model THD, stretch | at most -70 dB | -87.01 dB | model |
+| Trimmed offset drift on the model, stretch | at most 5 uV/C | 2.27 uV/C at code -19 | model |
+| Largest trim bit weight error (own row) | at most 0.25 steps | 0.0036 steps | model, from the extracted core and the DAC's schematic |
+| Trim logic testbench failures | at most 0 | 0 | RTL |
+| Unknown outputs after reset | at most 0 | 0 | RTL |
+| Routing and antenna violations, stock flow | at most 0 | 0 | routed layout |
+| Worst setup or hold slack, slow and fast Liberty | at least 0 ns | 0.354 ns and 0.189 ns | routed layout |
+| Done after the search on the transistors (own row) | at least 1 | 1 at every corner | extracted core, RTL in Icarus |
+| Trimmed offset after the logic's search, 3 samples (own row) | at most 250 uV | at most 46.2 uV | extracted core, RTL in Icarus |
+
 The drawn core has its own configuration, `signoff/mautrim_core.toml`, whose run on the same day
 ended in SIGNOFF PASS: zero errors in Magic's full rules and the kit's KLayout deck, an LVS match in
 netgen, and the row below on the extracted core alone (the core in unity-gain feedback, loaded by
