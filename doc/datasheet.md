@@ -133,8 +133,9 @@ and the divider on their schematic.
 
 ![Loop gain and phase](plots/loop_gain.png)
 
-Loop gain and phase of the unity-gain loop with 2 pF, at tt, at ss_hot (least bandwidth) and at
-ff_hot (least phase margin). The dashed line marks 55 degrees of phase margin.
+Open-loop gain and phase with the divider and 2 pF as load, taken as the loop gain in unity-gain
+feedback, at tt, at ss_hot (least bandwidth) and at ff_hot (least phase margin). The dashed line
+marks 55 degrees of phase margin.
 
 ![THD against output amplitude](plots/thd_amplitude.png)
 
