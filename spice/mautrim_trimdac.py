@@ -5,10 +5,10 @@ import pathlib
 OUTPUT = pathlib.Path(__file__).with_name("mautrim_trimdac.spice")
 BITS = 6
 
-# unit: two strings of narrow long devices from the bit line to vss
-DEVICE = (0.42, 18)
-STRINGS = 2
-STRING_LENGTH = 5
+# unit: one string of wide long devices from the bit line to vss
+DEVICE = (1.68, 17)
+STRINGS = 1
+STRING_LENGTH = 11
 
 
 def junction(width):
@@ -51,11 +51,12 @@ def netlist():
     lines += [
         "",
         "* unit sinks",
-        "* A unit is two strings of five nfet_01v8 at 0.42/18, every gate on NB. At the narrowest width the",
-        "* unit current falls with temperature nearly as fast as gm1 of the input pair, which keeps the trim",
-        "* step in uV nearly flat from -40 C to 85 C. Keep L below 19 um: there the kit's ss model of this",
-        "* width stops with a negative pclm. Device k of string s (k = 0 on the bit line) is index 2k + s,",
-        "* so the two top devices, the ones in saturation, are index 0 and 1.",
+        "* A unit is one string of eleven nfet_01v8 at 1.68/17, every gate on NB. At this width the unit",
+        "* follows the 8 um bias diode from ss to ff, which keeps it inside 20 nA to 30 nA at every corner,",
+        "* and its current still falls with temperature close enough to gm1 of the input pair to hold the",
+        "* trim step's drift. Narrower devices track gm1 better but move far more between ss and ff. Keep",
+        "* L below 20 um: the kit's longer bins fail to load. Device k of string s (k = 0 on the bit line)",
+        "* is index k times the string count plus s, so the top device, the one in saturation, is index 0.",
     ]
     for bit in range(BITS):
         count = 2 ** bit
@@ -66,7 +67,7 @@ def netlist():
                          + ["vss"])
                 for position in range(STRING_LENGTH):
                     width, length = DEVICE
-                    note = ("top of a string, narrow drain for X and A" if position == 0
+                    note = ("top of the string, in saturation" if position == 0
                             else "sets the unit current and its matching")
                     lines.append(mos(f"xu{bit}_{unit}_{STRINGS * position + string}", nodes[position], "nb",
                                      nodes[position + 1], "vss", "nfet_01v8", width, length, note))
