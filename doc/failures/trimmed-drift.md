@@ -77,3 +77,10 @@ The loop and THD benches (`signoff sim signoff/mautrim.toml loop thd --corner ss
 Every run above used the extracted core with the schematic trim DAC and divider. The noise bench was
 not run at the corners. The model's noise at tt moved from 9.60 to 9.61 uVrms. The attempt met the
 stretch row and kept every row that was run within its limit, so no second or third attempt was made.
+
+## Later change
+
+The narrow unit missed its own window of 20 nA to 30 nA at four crossings, so it was replaced by one
+string of eleven 1.68/17 devices (see Trim DAC unit current outside its window at four crossings,
+Attempt 1). With that unit the model bench reads `drift_uv_per_c` = 4.47 uV/C at code -20, still
+within the stretch row's 5 uV/C.
