@@ -129,16 +129,16 @@ reran the benches on the extracted core.
        temperature coefficient to report.
      - Minor, stretch row
      - The model fits the unit current over gm1 and the untrimmed offset from runs at -40, 27 and
-       85 C on the typical process. The DAC's unit is built from two strings of five nfet_01v8 at
-       0.42/18, whose current falls with temperature nearly as fast as gm1, so the step moves by
-       +0.03 %/C where the wider unit's moved by +0.09 %/C (design note "Trimmed offset drift above
-       5 uV/C at large codes").
-     - ``model`` bench at tt in ``signoff run signoff/mautrim.toml`` on revision 193f069
-       (``drift_uv_per_c``, 2.27 uV/C at the population's largest correction, code -19, against
-       the stretch row's 5 uV/C; 5.58 uV/C at code -20 with the
-       wider unit), and ``make drift``: three trimmed transistor samples at -40, 27 and 85 C,
-       which drifted 0.57 to 1.02 uV/C against the model's 0.12 to 0.99 uV/C at their codes (the
-       README's Model section). Both on the extracted core with the schematic DAC and divider.
+       85 C on the typical process. The DAC's unit is one string of eleven nfet_01v8 at 1.68/17,
+       which follows the bias diode from ss to ff and whose current falls with temperature close
+       enough to gm1 that the step moves by +0.07 %/C (design notes "Trimmed offset drift above
+       5 uV/C at large codes" and "Trim DAC unit current outside its window at four crossings").
+       A narrower unit tracked gm1 better but left its own current window at four crossings.
+     - ``model`` bench at tt, ``signoff sim signoff/mautrim.toml model --corner tt`` on revision
+       d3a8de2 (``drift_uv_per_c``, 4.47 uV/C at the population's largest correction, code -20,
+       against the stretch row's 5 uV/C; 5.58 uV/C with the unit before the narrow one), on the
+       extracted core with the schematic DAC and divider. ``make drift`` was not rerun with this
+       unit.
    * - V2
      - At OUT = 1.4 V and 1.62 V only 0.22 V is left across M6, and that soft limit set the worst
        THD: -71.6 dB at ``ss_hot`` and -69.5 dB at the crossing ff, 85 C, 1.62 V, against the plan's
