@@ -23,8 +23,8 @@ STEER_TOLERANCE_V = 2e-3
 POINT_NAMES = {0: "at rest", -1: "OUT = 0.4 V", 1: "OUT = 1.4 V"}
 
 # Devices that are meant to sit in triode or off: the trim DAC's switches and inverters, and the
-# lower devices of each unit string, which only the string's top device (index 0 or 1) holds in saturation.
-SWITCHING = re.compile(r"^xdut\.xtrim\.(xsw|xinv|xu\d+_\d+_[2-9])")
+# lower devices of each unit string, which only the string's top device (index 0) holds in saturation.
+SWITCHING = re.compile(r"^xdut\.xtrim\.(xsw|xinv|xu\d+_\d+_[1-9]\d*\b)")
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 DEVICE_LINE = re.compile(rf"device (-?\d+) (\S+) (\S+) ({NUMBER}) ({NUMBER}) ({NUMBER}) ({NUMBER})")
