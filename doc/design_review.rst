@@ -105,9 +105,9 @@ reran the benches on the extracted core.
        from the nearest on 4 of 50 samples, with residuals up to 155.6 uV.
      - Minor, ``offset_trimmed``
      - The step is brought back to the plan by the DAC's sizing (P1), not by moving the threshold,
-       which belongs to the comparator. The narrow unit of V1 later raised the step to 266 uV, which
-       puts the threshold at 0.47 of a step, so a residual can reach 8 uV past half a step.
-     - ``trim`` bench on 50 samples (at most 136.9 uV in the sign-off run on revision 193f069);
+       which belongs to the comparator. The unit of V1 later raised the step to 259 uV, which
+       puts the threshold at 0.48 of a step, so a residual can reach 4 uV past half a step.
+     - ``trim`` bench on 50 samples (at most 130.8 uV in the sign-off run on revision 0dc2802);
        search tests at 0.4 and 0.6 of a step.
    * - P3
      - The ``loop`` bench builds the amplifier from the core, DAC and divider, and so left out the
@@ -134,11 +134,12 @@ reran the benches on the extracted core.
        enough to gm1 that the step moves by +0.07 %/C (design notes "Trimmed offset drift above
        5 uV/C at large codes" and "Trim DAC unit current outside its window at four crossings").
        A narrower unit tracked gm1 better but left its own current window at four crossings.
-     - ``model`` bench at tt, ``signoff sim signoff/mautrim.toml model --corner tt`` on revision
-       d3a8de2 (``drift_uv_per_c``, 4.47 uV/C at the population's largest correction, code -20,
-       against the stretch row's 5 uV/C; 5.58 uV/C with the unit before the narrow one), on the
-       extracted core with the schematic DAC and divider. ``make drift`` was not rerun with this
-       unit.
+     - ``model`` bench at tt in ``signoff run signoff/mautrim.toml`` on revision 0dc2802
+       (``drift_uv_per_c``, 4.47 uV/C at the population's largest correction, code -20, against the
+       stretch row's 5 uV/C; 5.58 uV/C with the first unit), and ``make drift`` on the same revision:
+       three trimmed transistor samples at -40, 27 and 85 C, which drifted 0.71 to 1.68 uV/C against
+       the model's 0.65 to 1.26 uV/C at their codes (the README's Model section). Both on the
+       extracted core with the schematic DAC and divider.
    * - V2
      - At OUT = 1.4 V and 1.62 V only 0.22 V is left across M6, and that soft limit set the worst
        THD: -71.6 dB at ``ss_hot`` and -69.5 dB at the crossing ff, 85 C, 1.62 V, against the plan's

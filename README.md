@@ -27,7 +27,7 @@ for its user, with its pins, characteristics, trimming procedure and curves.
 ## Results
 
 Every figure below is from the run `signoff run signoff/mautrim.toml` of 2026-12-25 on revision
-193f069, as written to `build/signoff/mautrim/spec/values.csv` and printed by `python3 -m
+0dc2802, as written to `build/signoff/mautrim/spec/values.csv` and printed by `python3 -m
 mautrim.report`. The core (bias, both stages, Cc and Rz) is the drawn layout, extracted by Magic with
 its wiring capacitance, and the trim DAC and the divider are their schematic with the top level's
 estimated wire loads. The sign-off's own table calls these rows "met on the schematic", because part
@@ -38,15 +38,15 @@ curves.
 
 | row | limit | unit | netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
-| Open-loop DC gain | at least 62 | dB | extracted core | 73.0 | 72.9 | 72.8 | 73.5 | 70.5 |
-| Unity-gain bandwidth, 2 pF | at least 7 | MHz | extracted core | 10.27 | 11.47 | 8.48 | 13.11 | 9.88 |
-| Phase margin, unity gain, 2 pF | at least 55 | deg | extracted core | 71.1 | 82.4 | 76.2 | 66.5 | 61.8 |
-| Gain margin, unity gain, 2 pF (own row) | at least 10 | dB | extracted core | 13.7 | 11.9 | 13.7 | 13.2 | 13.7 |
-| THD, 1.0 Vpp at 10 kHz | at most -60 | dB | extracted core | -87.8 | -81.2 | -75.7 | -87.7 | -81.3 |
-| Closed-loop gain at 10 kHz | 9.8 to 10.2 | V/V | extracted core | 9.9684 | 9.9685 | 9.9677 | 9.9681 | 9.9598 |
-| Input noise, 10 Hz to 100 kHz | at most 40 | uVrms | extracted core | 9.72 | 8.54 | 11.25 | 8.01 | 10.60 |
-| Supply current | at most 200 | uA | extracted core | 133.9 |  |  |  |  |
-| V(OUT) - V(VREF) after power-up | at most 50 | mV | extracted core | 1.18 | 0.39 | 1.15 | 1.07 | 2.68 |
+| Open-loop DC gain | at least 62 | dB | extracted core | 73.0 | 72.8 | 72.8 | 73.5 | 70.5 |
+| Unity-gain bandwidth, 2 pF | at least 7 | MHz | extracted core | 10.30 | 11.50 | 8.51 | 13.15 | 9.91 |
+| Phase margin, unity gain, 2 pF | at least 55 | deg | extracted core | 71.0 | 82.4 | 76.2 | 66.4 | 61.6 |
+| Gain margin, unity gain, 2 pF (own row) | at least 10 | dB | extracted core | 13.7 | 11.8 | 13.6 | 13.2 | 13.6 |
+| THD, 1.0 Vpp at 10 kHz | at most -60 | dB | extracted core | -87.8 | -81.2 | -75.7 | -87.7 | -81.4 |
+| Closed-loop gain at 10 kHz | 9.8 to 10.2 | V/V | extracted core | 9.9684 | 9.9684 | 9.9677 | 9.9682 | 9.9600 |
+| Input noise, 10 Hz to 100 kHz | at most 40 | uVrms | extracted core | 9.72 | 8.55 | 11.27 | 7.99 | 10.58 |
+| Supply current | at most 200 | uA | extracted core | 133.8 |  |  |  |  |
+| V(OUT) - V(VREF) after power-up | at most 50 | mV | extracted core | 1.20 | 0.39 | 1.11 | 1.14 | 2.71 |
 
 The corners are those of the sign-off: tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 C and 85 C,
 high resistors and capacitors), ff_cold and ff_hot (1.98 V, -40 C and 85 C, low resistors and
@@ -60,7 +60,7 @@ held to the plan's budget of -70 dB rather than the specification's -60 dB.
 | row | limit | unit | netlist | ff, 85 C, 1.62 V |
 |---|---|---|---|---|
 | THD, 1.0 Vpp at 10 kHz | at most -70 (plan) | dB | extracted core | -73.3 |
-| Phase margin, unity gain, 2 pF | at least 55 | deg | extracted core | 61.6 |
+| Phase margin, unity gain, 2 pF | at least 55 | deg | extracted core | 61.4 |
 
 The model, the trim logic and the logic on the transistors have rows at tt, except `cosim_done`,
 which runs at every corner. The Model, Trim logic and Trim logic on the amplifier sections give the
@@ -68,16 +68,16 @@ detail.
 
 | row | limit | figure | netlist |
 |---|---|---|---|
-| Model THD against the transistors' THD | at most 3 dB | 0.81 dB (model -87.01 dB, transistors -87.82 dB) | model; extracted core |
+| Model THD against the transistors' THD | at most 3 dB | 0.80 dB (model -87.01 dB, transistors -87.81 dB) | model; extracted core |
 | Model THD, stretch | at most -70 dB | -87.01 dB | model |
-| Trimmed offset drift on the model, stretch | at most 5 uV/C | 2.27 uV/C at code -19 | model |
-| Largest trim bit weight error (own row) | at most 0.25 steps | 0.0036 steps | model, from the extracted core and the DAC's schematic |
+| Trimmed offset drift on the model, stretch | at most 5 uV/C | 4.47 uV/C at code -20 | model |
+| Largest trim bit weight error (own row) | at most 0.25 steps | 0.0065 steps | model, from the extracted core and the DAC's schematic |
 | Trim logic testbench failures | at most 0 | 0 | RTL |
 | Unknown outputs after reset | at most 0 | 0 | RTL |
 | Routing and antenna violations, stock flow | at most 0 | 0 | routed layout |
 | Worst setup or hold slack, slow and fast Liberty | at least 0 ns | 0.354 ns and 0.189 ns | routed layout |
 | Done after the search on the transistors (own row) | at least 1 | 1 at every corner | extracted core, RTL in Icarus |
-| Trimmed offset after the logic's search, 3 samples (own row) | at most 250 uV | at most 46.2 uV | extracted core, RTL in Icarus |
+| Trimmed offset after the logic's search, 3 samples (own row) | at most 250 uV | at most 67.0 uV | extracted core, RTL in Icarus |
 
 The drawn core has its own configuration, `signoff/mautrim_core.toml`, whose run on the same day
 ended in SIGNOFF PASS: zero errors in Magic's full rules and the kit's KLayout deck, an LVS match in
@@ -98,44 +98,44 @@ sample. The untrimmed offset is the offset at code 0. Magic writes each finger o
 transistor, so every finger takes its own mismatch draw, and the samples are not the same draws as
 the schematic's of the same seeds. Their sigma agrees with the schematic's 1.13 mV.
 
-Over the 50 samples the untrimmed offset had a mean of 310 uV and a sigma of 1125 uV, from -1845 uV
-to 2654 uV. The trimmed offset was at most 136.9 uV (limit 250 uV), and the range covered the offset
+Over the 50 samples the untrimmed offset had a mean of 311 uV and a sigma of 1126 uV, from -1846 uV
+to 2648 uV. The trimmed offset was at most 130.8 uV (limit 250 uV), and the range covered the offset
 in every sample.
 
 | sample | untrimmed (uV) | code | trimmed (uV) | sample | untrimmed (uV) | code | trimmed (uV) |
 |---|---|---|---|---|---|---|---|
-| 1 | -601 | -2 | 46.2 | 26 | 1349 | +5 | 30.4 |
-| 2 | 2654 | +10 | 31.2 | 27 | -347 | -1 | 77.5 |
-| 3 | 281 | +1 | 21.4 | 28 | -263 | -1 | 2.8 |
-| 4 | 1912 | +7 | 68.2 | 29 | 936 | +4 | 117.1 |
-| 5 | 66 | +0 | 66.2 | 30 | -1845 | -7 | 6.7 |
-| 6 | -1036 | -4 | 24.3 | 31 | -130 | -1 | 91.6 |
-| 7 | 55 | +0 | 54.8 | 32 | 702 | +3 | 102.4 |
-| 8 | -748 | -3 | 53.5 | 33 | -1158 | -4 | 90.8 |
-| 9 | 1081 | +4 | 29.7 | 34 | -392 | -2 | 136.9 |
-| 10 | 1648 | +6 | 33.8 | 35 | -624 | -2 | 105.3 |
-| 11 | 367 | +1 | 101.5 | 36 | 86 | +0 | 85.9 |
-| 12 | 1105 | +4 | 46.7 | 37 | 867 | +3 | 67.0 |
-| 13 | -513 | -2 | 23.4 | 38 | 1163 | +4 | 83.8 |
-| 14 | -110 | +0 | 110.4 | 39 | 580 | +2 | 52.0 |
-| 15 | 1422 | +5 | 82.1 | 40 | -442 | -2 | 84.1 |
-| 16 | -154 | -1 | 91.3 | 41 | 2046 | +8 | 80.0 |
-| 17 | 606 | +2 | 72.5 | 42 | 458 | +2 | 61.0 |
-| 18 | 258 | +1 | 12.7 | 43 | 1580 | +6 | 12.2 |
-| 19 | -424 | -2 | 85.6 | 44 | 2501 | +9 | 107.5 |
-| 20 | -395 | -2 | 102.1 | 45 | -1701 | -7 | 128.4 |
-| 21 | -317 | -1 | 75.9 | 46 | -1145 | -4 | 90.9 |
-| 22 | 2618 | +10 | 64.6 | 47 | -1312 | -5 | 14.8 |
-| 23 | -94 | +0 | 93.9 | 48 | 1016 | +4 | 41.3 |
-| 24 | 2569 | +10 | 90.6 | 49 | -407 | -2 | 95.5 |
-| 25 | 381 | +1 | 119.1 | 50 | -636 | -2 | 91.0 |
+| 1 | -590 | -2 | 67.0 | 26 | 1332 | +5 | 53.4 |
+| 2 | 2648 | +10 | 41.8 | 27 | -344 | -1 | 83.1 |
+| 3 | 283 | +1 | 27.4 | 28 | -260 | -1 | 12.8 |
+| 4 | 1926 | +7 | 130.8 | 29 | 931 | +4 | 94.3 |
+| 5 | 70 | +0 | 70.5 | 30 | -1846 | -7 | 43.3 |
+| 6 | -1034 | -4 | 2.6 | 31 | -143 | -1 | 103.3 |
+| 7 | 56 | +0 | 55.7 | 32 | 703 | +3 | 80.4 |
+| 8 | -740 | -3 | 27.8 | 33 | -1155 | -4 | 118.1 |
+| 9 | 1082 | +4 | 54.1 | 34 | -389 | -2 | 125.0 |
+| 10 | 1659 | +6 | 87.6 | 35 | -627 | -2 | 112.9 |
+| 11 | 363 | +1 | 103.9 | 36 | 90 | +0 | 89.5 |
+| 12 | 1106 | +4 | 69.9 | 37 | 866 | +3 | 87.5 |
+| 13 | -510 | -2 | 10.0 | 38 | 1167 | +4 | 119.8 |
+| 14 | -106 | +0 | 106.0 | 39 | 578 | +2 | 62.0 |
+| 15 | 1417 | +5 | 112.7 | 40 | -438 | -2 | 69.5 |
+| 16 | -156 | -1 | 89.1 | 41 | 2057 | +8 | 18.8 |
+| 17 | 604 | +2 | 87.3 | 42 | 461 | +2 | 49.5 |
+| 18 | 255 | +1 | 5.5 | 43 | 1572 | +6 | 21.8 |
+| 19 | -432 | -2 | 81.3 | 44 | 2511 | +10 | 87.2 |
+| 20 | -404 | -2 | 102.5 | 45 | -1705 | -7 | 90.9 |
+| 21 | -323 | -1 | 75.4 | 46 | -1146 | -4 | 114.6 |
+| 22 | 2623 | +10 | 14.4 | 47 | -1316 | -5 | 15.1 |
+| 23 | -89 | +0 | 89.4 | 48 | 1018 | +4 | 12.8 |
+| 24 | 2583 | +10 | 9.4 | 49 | -413 | -2 | 93.0 |
+| 25 | 378 | +1 | 122.3 | 50 | -630 | -2 | 106.6 |
 
 The untrimmed sigma of 1.12 mV is below the 2 mV that the trim range was set for, so the range
-(offsets of -8.5 mV to +8.3 mV at code 0, from the `codes` bench at tt in the datasheet's run) covers
+(offsets of -8.3 mV to +8.0 mV at code 0, from the `codes` bench at tt in the datasheet's run) covers
 more than 7 sigma. The amplifier's own offset, with no mismatch and without the half step that code 0
 leaves, is +0.25 mV at tt and +0.15 mV to +0.42 mV over the corners (the midpoint of codes 0 and -1
 in `make oppoint`, on the schematic), because M6 runs 16 % below the mirror's current density. At
-code 0 the two give +118 uV at tt, and the samples' mean of +310 uV lies 1.2 standard errors
+code 0 the two give +120 uV at tt, and the samples' mean of +311 uV lies 1.2 standard errors
 (159 uV) above it.
 
 ### Trim logic on the amplifier
@@ -162,19 +162,19 @@ the differences that each trial reached, tries other codes or ends on another co
 | row | limit | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | done after the search (own row) | at least 1 | | 1 | 1 | 1 | 1 | 1 |
-| code without mismatch | | | 0 | 0 | +1 | 0 | +1 |
-| trimmed offset without mismatch | | uV | 118.3 | 39.1 | 116.9 | 106.8 | 41.9 |
+| code without mismatch | | | 0 | 0 | 0 | 0 | +1 |
+| trimmed offset without mismatch | | uV | 120.3 | 38.5 | 111.0 | 114.1 | 3.5 |
 
 | sample at tt (own row, at most 250 uV) | code | trimmed (uV) |
 |---|---|---|
-| 1 | -2 | 46.2 |
-| 2 | +10 | 31.2 |
-| 3 | +1 | 21.4 |
+| 1 | -2 | 67.0 |
+| 2 | +10 | 41.8 |
+| 3 | +1 | 27.4 |
 
-These figures come from the sign-off run of the Results above (revision 193f069), with the extracted
+These figures come from the sign-off run of the Results above (revision 0dc2802), with the extracted
 core, the schematic of the trim DAC and the divider, and `logic/mautrim_trim_sar.sv` as it is. The
 three samples end on the same codes and offsets as samples 1 to 3 of the trim bench above. Each run
-took 84 s to 123 s of ngspice CPU time (printed by the bench). Most of that time goes into the clock's
+took 113 s to 213 s of ngspice CPU time (printed by the bench, with other runs sharing the machine). Most of that time goes into the clock's
 edges, which hold the time step of the whole circuit short. Run one corner with
 `signoff sim signoff/mautrim.toml cosim --corner tt --samples 0`.
 
@@ -314,7 +314,7 @@ read at. The main choices:
 | second stage | pfet_01v8_lvt, W/L = 704/1.5 in 32 fingers, gm/ID 14.2 and gm6 about 1.45 mS at tt (`make oppoint`, schematic) |
 | compensation | Cc about 2.6 pF (36 um x 36 um MIM), Rz about 2.35 kOhm of res_high_po (1.41 um x 9 um) |
 | divider | ten units of about 20 kOhm res_high_po (1.41 um x 85 um), a dummy at each end |
-| trim DAC | 63 unit sinks of about 25 nA, each two strings of five nfet_01v8 at 0.42/18 on NB, steered by nfet_01v8_lvt switches |
+| trim DAC | 63 unit sinks of about 24 nA, each one string of eleven nfet_01v8 at 1.68/17 on NB, steered by nfet_01v8_lvt switches |
 
 The first-stage lengths were raised for DC gain (design note "Open-loop gain 4 dB short with short
 channels"). The mirror pole, read from the impedance of X with the loop open (`signoff sim
@@ -402,52 +402,55 @@ model gives as 50.9 dB for HD2 at 10 kHz. The first stage also matters for HD2. 
 moves the tail and with it gm1, which multiplies the first stage's quadrature current into Cc. Without
 that term the model read HD2 6.7 dB low (see the design note "Model HD2 without the common mode").
 
-The figures below come from the model bench of the sign-off run in Results (revision 193f069), on
-the extracted core with the schematic trim DAC and divider. The bench took about 4 minutes of CPU
-time, 156 s of it in the transistors' THD transient.
+The figures below come from the model bench of the sign-off run in Results (revision 0dc2802), on
+the extracted core with the schematic trim DAC and divider. The bench took about 6 minutes of CPU
+time with other runs sharing the machine, 194 s of it in the transistors' THD transient.
 
 | figure | model | transistors, same run |
 |---|---|---|
-| THD, 1.0 Vpp at 10 kHz (dB) | -87.01 | -87.82 |
+| THD, 1.0 Vpp at 10 kHz (dB) | -87.01 | -87.81 |
 | HD2, HD3 (dB) | -88.31, -92.97 | |
 | closed-loop gain at 10 kHz (V/V) | 9.9772 (-0.228 %) | 9.9684 |
-| trim step (uV) | 269.2 | |
-| bit weights, TRIM0 to TRIM5 (steps, TRIM5 counting negative) | 1.0005, 2.0007, 4.0009, 8.0009, 16.000, -31.996 | |
-| input noise, 10 Hz to 100 kHz (uVrms) | 9.61 (floor 26.2 nV/rtHz, corner 3.77 kHz) | 9.72 (ngspice's integral) |
-| untrimmed offset sigma (uV) | 1440 | |
-| trim yield, uncovered parts | 100 %, 0 of 10,000 (codes -19 to +19, worst residual 158 uV) | |
-| trimmed drift at code -19 (uV/C) | 2.27 | |
+| trim step (uV) | 261.9 | |
+| bit weights, TRIM0 to TRIM5 (steps, TRIM5 counting negative) | 1.0009, 2.0013, 4.0017, 8.0018, 16.0002, -31.994 | |
+| input noise, 10 Hz to 100 kHz (uVrms) | 9.61 (floor 26.2 nV/rtHz, corner 3.76 kHz) | 9.72 (ngspice's integral) |
+| untrimmed offset sigma (uV) | 1438 | |
+| trim yield, uncovered parts | 100 %, 0 of 10,000 (codes -20 to +19, worst residual 138 uV) | |
+| trimmed drift at code -20 (uV/C) | 4.47 | |
 
-The THD agreement of 0.81 dB meets the specification's 3 dB. The offset sigma is built from the
+The THD agreement of 0.80 dB meets the specification's 3 dB. The offset sigma is built from the
 kit's coefficients and exceeds the 1.12 mV of the 50 trim samples, so the population's largest
-correction (code -19, about 5 mV) is wider than any sample's.
+correction (code -20, about 5.2 mV) is wider than any sample's.
 
 ### Drift
 
 The drift is the larger of the two slopes from 27 C out to -40 C and to 85 C of a part trimmed at
 27 C and held at its code. The model takes the part's own mismatch offset as constant over
-temperature, so only the amplifier's offset at code 0 (+0.67 to +0.84 uV/C) and the step
-(+0.030 %/C from -40 C to 27 C, +0.028 %/C from 27 C to 85 C) move. The figure `drift_uv_per_c` is
-given at the largest correction that the population needs, which is code -19. There it reads
-2.27 uV/C, within the stretch row's 5 uV/C. At code +19 it reads 0.83 uV/C, and at code 0 0.84 uV/C.
+temperature, so only the amplifier's offset at code 0 (+0.65 to +0.82 uV/C) and the step
+(+0.077 %/C from -40 C to 27 C, +0.066 %/C from 27 C to 85 C) move. The figure `drift_uv_per_c` is
+given at the largest correction that the population needs, which is code -20. There it reads
+4.47 uV/C, within the stretch row's 5 uV/C. At code +19 it reads 2.98 uV/C, and at code 0 0.82 uV/C.
 
-The step stays flat because the DAC's unit current falls with temperature nearly as fast as gm1 of
-the input pair (-0.18 %/C against -0.20 %/C from -40 C to 27 C, -0.14 %/C against -0.17 %/C from
-27 C to 85 C, in the same run). That comes from the unit's narrow devices, two strings of five nfet_01v8 at 0.42/18.
-The unit of wide devices used before gave 5.58 uV/C at code -20 (design note "Trimmed offset drift
-above 5 uV/C at large codes").
+The step moves little because the DAC's unit current falls with temperature, though more slowly than
+gm1 of the input pair (-0.135 %/C against -0.202 %/C from -40 C to 27 C, -0.106 %/C against
+-0.166 %/C from 27 C to 85 C, in the same run). That comes from the unit's string of eleven long
+nfet_01v8 at 1.68/17. The unit of wide devices used first gave 5.58 uV/C at code -20, and a narrower
+unit that tracked gm1 more closely (2.27 uV/C) left its own current window at four crossings (design
+notes "Trimmed offset drift above 5 uV/C at large codes" and "Trim DAC unit current outside its window
+at four crossings").
 
 `make drift` (outside CI) trims three fixed-seed transistor samples at 27 C with the production
 search and reads their offset at -40 C and 85 C at the same code. It ran as `signoff sim
-signoff/mautrim.toml drift --corner tt --samples 3 --out build/runs/drift_a1` on the extracted core.
+signoff/mautrim.toml drift --corner tt --samples 3 --out build/runs/drift` on revision 0dc2802, on the
+extracted core.
 
 | sample (seed) | code | -40 C (uV) | 27 C (uV) | 85 C (uV) | drift, transistors (uV/C) | drift, model at that code (uV/C) |
 |---|---|---|---|---|---|---|
-| 1 | -2 | -114.2 | -46.2 | +7.5 | 1.02 | 0.99 |
-| 2 | +10 | +7.1 | -31.2 | -11.7 | 0.57 | 0.12 |
-| 3 | +1 | -35.4 | +21.4 | +65.2 | 0.85 | 0.76 |
+| 1 | -2 | -147.4 | -67.0 | -3.6 | 1.20 | 1.17 |
+| 2 | +10 | +154.1 | +41.8 | +5.3 | 1.68 | 1.26 |
+| 3 | +1 | -20.1 | +27.4 | +64.6 | 0.71 | 0.65 |
 
-The model comes within 0.1 uV/C on the two samples with small codes. Sample 2 drifts 0.45 uV/C more
+The model comes within 0.06 uV/C on the two samples with small codes. Sample 2 drifts 0.42 uV/C more
 than the model, which is of the size of the mismatch's own drift that the model leaves out.
 
 ### Fault
@@ -457,7 +460,7 @@ writer steer bit 4 as it steers the sign bit. The `model_dac` bench, which fits 
 stage alone, then reads a bit 4 weight of -16 steps, and the own row `model_bit_weights` (at most a
 quarter step from each two's complement weight, at tt) must fail. On a patched copy of the project,
 `signoff sim signoff/mautrim.toml model_dac --corner tt` read 32.0 steps against 0.014 steps on the
-design.
+design of that time, and the sign-off run of Results caught it at 32 steps against 0.0065 on the design.
 
 ## Files
 

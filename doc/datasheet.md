@@ -23,7 +23,7 @@ nfet_01v8_lvt input pair and a pfet_01v8_lvt mirror, and the second is a pfet_01
 stage. Miller compensation uses a 2.6 pF cap_mim_m3_1 capacitor in series with a res_high_po nulling
 resistor. The feedback divider is ten equal res_high_po units of about 20 kOhm, nine from OUT to INN
 and one from INN to VREF, so the gain is set by a count of units. The trim DAC steers 63 equal current
-units of about 25 nA between the two load nodes of the first stage.
+units of about 24 nA between the two load nodes of the first stage.
 
 ## Pins
 
@@ -61,33 +61,33 @@ model. The run column names one of the runs listed under "Runs" below.
 
 | parameter | conditions | min | typ | max | unit | source | run |
 |---|---|---|---|---|---|---|---|
-| closed-loop gain | 10 kHz, 1.0 Vpp output | 9.960 | 9.968 | 9.969 | V/V | extracted core | sign-off |
+| closed-loop gain | 10 kHz, 1.0 Vpp output | 9.960 | 9.968 | 9.968 | V/V | extracted core | sign-off |
 | total harmonic distortion | 1.0 Vpp output at 10 kHz, centred at 0.9 V | | -87.8 | -75.7 | dB | extracted core | sign-off |
 | total harmonic distortion | as above, ff at 85 C and 1.62 V | | | -73.3 | dB | extracted core | sign-off |
 | total harmonic distortion | 1.2 Vpp output at 10 kHz, tt process, 27 C, 1.8 V and 1.62 V | | -84.1 | -63.5 | dB | extracted core | datasheet |
 | open-loop DC gain | divider and 2 pF as load | 70.5 | 73.0 | 73.5 | dB | extracted core | sign-off |
-| unity-gain bandwidth | unity-gain loop, 2 pF | 8.48 | 10.27 | 13.11 | MHz | extracted core | sign-off |
-| phase margin | unity-gain loop, 2 pF | 61.8 | 71.1 | 82.4 | deg | extracted core | sign-off |
-| gain margin | unity-gain loop, 2 pF | 11.9 | 13.7 | 13.7 | dB | extracted core | sign-off |
+| unity-gain bandwidth | unity-gain loop, 2 pF | 8.51 | 10.30 | 13.15 | MHz | extracted core | sign-off |
+| phase margin | unity-gain loop, 2 pF | 61.6 | 71.0 | 82.4 | deg | extracted core | sign-off |
+| gain margin | unity-gain loop, 2 pF | 11.8 | 13.7 | 13.7 | dB | extracted core | sign-off |
 | input noise | 10 Hz to 100 kHz, 1 kOhm source included | 8.0 | 9.7 | 11.3 | uVrms | extracted core, .noise | sign-off |
 | input noise density, white floor | tt | | 26.2 | | nV/rtHz | model | sign-off |
 | flicker noise corner | tt | | 3.8 | | kHz | model | sign-off |
-| supply current | tt, IREF included | | 133.9 | | uA | extracted core | sign-off |
+| supply current | tt, IREF included | | 133.8 | | uA | extracted core | sign-off |
 | output settling after power-up | V(OUT) - V(VREF), 10 us supply ramp | | 1.2 | 2.7 | mV | extracted core | sign-off |
-| untrimmed input offset | tt, 50 mismatch samples, code 0 | -1845 | 310 (mean), 1125 (sigma) | 2654 | uV | extracted core | sign-off |
-| trimmed input offset, magnitude | tt, 50 mismatch samples, production search | | | 136.9 | uV | extracted core | sign-off |
-| trimmed input offset, magnitude | tt, 3 mismatch samples, trim logic on the transistors | | | 46.2 | uV | extracted core, RTL in Icarus | sign-off |
-| trim step | tt, input-referred | | 266.1 | | uV | extracted core | datasheet |
-| trim step error | tt, worst single step | | 0.8 | | % of a step | extracted core | datasheet |
-| trimmable offset at code 0 | tt | -8.5 | | +8.3 | mV | extracted core | datasheet |
-| trimmed offset drift | trimmed at 27 C, -40 C to 85 C, at code -19 | | | 2.3 | uV/C | model | sign-off |
-| trimmed offset drift | 3 mismatch samples, -40 C to 85 C | 0.57 | | 1.02 | uV/C | extracted core | drift |
+| untrimmed input offset | tt, 50 mismatch samples, code 0 | -1846 | 311 (mean), 1126 (sigma) | 2648 | uV | extracted core | sign-off |
+| trimmed input offset, magnitude | tt, 50 mismatch samples, production search | | | 130.8 | uV | extracted core | sign-off |
+| trimmed input offset, magnitude | tt, 3 mismatch samples, trim logic on the transistors | | | 67.0 | uV | extracted core, RTL in Icarus | sign-off |
+| trim step | tt, input-referred | | 258.9 | | uV | extracted core | datasheet |
+| trim step error | tt, worst single step | | 1.4 | | % of a step | extracted core | datasheet |
+| trimmable offset at code 0 | tt | -8.3 | | +8.0 | mV | extracted core | datasheet |
+| trimmed offset drift | trimmed at 27 C, -40 C to 85 C, at code -20 | | | 4.5 | uV/C | model | sign-off |
+| trimmed offset drift | 3 mismatch samples, -40 C to 85 C | 0.71 | | 1.68 | uV/C | extracted core | drift |
 | trim yield | 10,000 parts, within 250 uV after trim | | 100 | | % | model | sign-off |
 | trim search time | 10 MHz clock, start to done | | | 38.7 | us | RTL | trim logic guide |
 
 The model's THD at tt is -87.0 dB (HD2 -88.3 dB, HD3 -93.0 dB), 0.8 dB from the transistors' -87.8 dB
-in the same run, and its closed-loop gain is 9.977 V/V. The model's trim step is 269.2 uV, 1.2 %
-above the transistors' 266.1 uV, so the model's offset against code departs from the transistors' by
+in the same run, and its closed-loop gain is 9.977 V/V. The model's trim step is 261.9 uV, 1.2 %
+above the transistors' 258.9 uV, so the model's offset against code departs from the transistors' by
 up to about 100 uV at the ends of the range (see the curve below).
 
 ## Trimming
@@ -116,14 +116,14 @@ high for the whole test.
 
 The search ends on the code nearest to the offset, so the residual is within half a step plus the
 DAC's error. A search that ends at -32 or +31 with more than a step of residual is out of range.
-The trim DAC's step is about 266 uV at the input, and the range covers offsets of about -8.5 mV to
-+8.3 mV at code 0.
+The trim DAC's step is about 259 uV at the input, and the range covers offsets of about -8.3 mV to
++8.0 mV at code 0.
 
 The search has been run on the transistors with the controller's RTL in the loop (the `cosim` bench).
 Icarus runs `mautrim_trim_sar` inside ngspice, the trim pins are driven through 1 kOhm with 2 ns
 edges, and a comparator outside the macro feeds cmp. In the sign-off run done rose at all five
 corners, and the three mismatch samples at tt ended on the same codes as the production search
-(-2, +10 and +1), with 46.2 uV, 31.2 uV and 21.4 uV left.
+(-2, +10 and +1), with 67.0 uV, 41.8 uV and 27.4 uV left.
 
 ## Curves
 
@@ -174,10 +174,10 @@ this datasheet come from their schematic.
 
 | run | command | revision | what it gives |
 |---|---|---|---|
-| sign-off | `signoff run signoff/mautrim.toml`, SIGNOFF PASS | 193f069 | every row at every corner, the 50 trim samples, the model bench at tt, the trim logic's benches and flow |
-| sign-off of the core | `signoff run signoff/mautrim_core.toml`, SIGNOFF PASS | 193f069 | DRC, LVS, area and the core's own phase margin |
-| datasheet | `make datasheet-plots` | e757ae5 (same circuit) | the curves, the trim code sweep and the THD points against amplitude |
-| drift | `make drift` | 7cfa3f5 (same circuit) | three trimmed transistor samples at -40 C, 27 C and 85 C |
+| sign-off | `signoff run signoff/mautrim.toml`, SIGNOFF PASS | 0dc2802 | every row at every corner, the 50 trim samples, the model bench at tt, the trim logic's benches and flow |
+| sign-off of the core | `signoff run signoff/mautrim_core.toml`, SIGNOFF PASS | 0dc2802 | DRC, LVS, area and the core's own phase margin |
+| datasheet | `make datasheet-plots` | 0dc2802 | the curves, the trim code sweep and the THD points against amplitude |
+| drift | `make drift` | 0dc2802 | three trimmed transistor samples at -40 C, 27 C and 85 C |
 | trim logic guide | the trim search guide, section "Trim logic" | | the controller's timing, from its RTL |
 
 The figures were read from each run's own output (`build/signoff/mautrim/spec/values.csv` and the

@@ -13,8 +13,8 @@ b = 32 puts 32 units on X and 31 on A.
 
 | quantity | value |
 |---|---|
-| step, input-referred | 2 Iu / gm1, about 270 uV (Iu about 25 nA, gm1 about 186 uS) |
-| range, input-referred | about -8.5 mV to +8.5 mV |
+| step, input-referred | 2 Iu / gm1, about 260 uV (Iu about 24 nA, gm1 about 186 uS) |
+| range, input-referred | about -8.3 mV to +8.0 mV |
 | comparator threshold, at the output | -10 x 125 uV = -1.25 mV, about half a step below zero |
 
 ## Search
