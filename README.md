@@ -281,18 +281,18 @@ so it leaves the operating point as it is. For the peaks, a DC step on INP steer
 | ss_cold | +0.193 | xcore.xota.xm5a | +0.150 | xcore.xota.xm5a | +0.135 | xcore.xcs.xm6 | 4.69 |
 | ss_hot | +0.204 | xcore.xota.xm5a | +0.162 | xcore.xota.xm5a | +0.100 | xcore.xcs.xm6 | 3.60 |
 | ff_cold | +0.230 | xcore.xota.xm5a | +0.188 | xcore.xota.xm5a | +0.273 | xcore.xota.xm5a | 3.38 |
-| ff_hot | +0.201 | xcore.xota.xm4 | +0.191 | xcore.xota.xm4 | +0.210 | xcore.xota.xm4 | 2.62 |
+| ff_hot | +0.201 | xcore.xota.xm4 | +0.192 | xcore.xota.xm4 | +0.210 | xcore.xota.xm4 | 2.62 |
 
-The device table holds the core at tt, at rest. Every device, the trim DAC's 654 among them, is in
+The device table holds the core at tt, at rest. Every device, the trim DAC's 717 among them, is in
 the operating-point report (`doc/operating-point.md`).
 
 | device | model | ID (uA) | gm/ID (1/V) | VDS (V) | Vdsat (V) | VDS - Vdsat (V) |
 |---|---|---|---|---|---|---|
 | bias M0 | nfet_01v8 | 10.11 | 13.2 | 0.696 | 0.135 | +0.560 |
-| ota M1 | nfet_01v8_lvt | 9.823 | 19.2 | 0.905 | 0.079 | +0.827 |
+| ota M1 | nfet_01v8_lvt | 9.823 | 19.2 | 0.906 | 0.079 | +0.827 |
 | ota M2 | nfet_01v8_lvt | 9.82 | 19.2 | 0.922 | 0.079 | +0.843 |
-| ota M3 | pfet_01v8_lvt | 10.62 | 13.7 | 0.540 | 0.112 | +0.428 |
-| ota M4 | pfet_01v8_lvt | 10.6 | 13.8 | 0.523 | 0.112 | +0.411 |
+| ota M3 | pfet_01v8_lvt | 10.6 | 13.7 | 0.540 | 0.112 | +0.428 |
+| ota M4 | pfet_01v8_lvt | 10.58 | 13.8 | 0.523 | 0.112 | +0.411 |
 | ota M5a, M5b | nfet_01v8 | 9.821 each | 13.2 | 0.354 | 0.135 | +0.219 |
 | cs M6 | pfet_01v8_lvt | 102.5 | 14.2 | 0.899 | 0.102 | +0.796 |
 | cs M7a to M7j | nfet_01v8 | 10.25 each | 13.1 | 0.901 | 0.135 | +0.766 |

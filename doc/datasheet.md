@@ -64,7 +64,7 @@ model. The run column names one of the runs listed under "Runs" below.
 | closed-loop gain | 10 kHz, 1.0 Vpp output | 9.960 | 9.968 | 9.968 | V/V | extracted core | sign-off |
 | total harmonic distortion | 1.0 Vpp output at 10 kHz, centred at 0.9 V | | -87.8 | -75.7 | dB | extracted core | sign-off |
 | total harmonic distortion | as above, ff at 85 C and 1.62 V | | | -73.3 | dB | extracted core | sign-off |
-| total harmonic distortion | 1.2 Vpp output at 10 kHz, tt process, 27 C, 1.8 V and 1.62 V | | -84.1 | -63.5 | dB | extracted core | datasheet |
+| total harmonic distortion | 1.2 Vpp output at 10 kHz, tt process, 27 C, 1.8 V and 1.62 V | | -84.0 | -63.5 | dB | extracted core | datasheet |
 | open-loop DC gain | divider and 2 pF as load | 70.5 | 73.0 | 73.5 | dB | extracted core | sign-off |
 | unity-gain bandwidth | unity-gain loop, 2 pF | 8.51 | 10.30 | 13.15 | MHz | extracted core | sign-off |
 | phase margin | unity-gain loop, 2 pF | 61.6 | 71.0 | 82.4 | deg | extracted core | sign-off |
