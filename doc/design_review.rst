@@ -147,8 +147,8 @@ reran the benches on the extracted core.
      - Risks the THD budget
      - M6 at the mirror's length of 1.5 um (704 um in 32 fingers), which lowers gds6 near the top of
        the swing, with Cc of 2.6 pF and Rz of 9 um to hold the phase margin. A wider M6 at 1 um was
-       tried first and bought too little. The cost is bandwidth: 8.48 MHz at ``ss_hot`` on the
-       extracted core in the sign-off run, and 8.17 MHz at the crossing with low resistors and high
+       tried first and bought too little. The cost is bandwidth: 8.51 MHz at ``ss_hot`` on the
+       extracted core in the sign-off run, and 8.19 MHz at the crossing with low resistors and high
        capacitors in ``make crossings``, against the plan's 10 MHz budget and the row's 7 MHz.
      - ``thd`` bench at every corner and own row ``thd_ff_hot_1v62``, on the extracted core;
        ``loop`` bench and own row ``phase_margin_ff_hot_1v62``; ``make crossings``.

@@ -206,17 +206,14 @@ crossings of the specification's ranges that no corner reaches (ss at 85 C with 
 capacitors, ff at -40 C with high ones, ff at 85 C and 1.62 V, and ss at -40 C and 1.98 V) and at two
 more that split the resistors from the capacitors (ss at 85 C with low resistors and high
 capacitors, ff at -40 C with high resistors and low capacitors). The crossings guide
-(`doc/crossings.md`) gives the method and the figures, and `make crossings` runs them again (44
-minutes on revision 1720e89). With the drawn core every crossing met every row. The worst THD was
--73.3 dB and the least phase margin 61.6 degrees, both at ff, 85 C and 1.62 V, where the first cut had
-read -69.5 dB (the change to M6 under Design mended it). The least gain margin was 11.4 dB (ff,
--40 C, high resistors, low capacitors) and the least bandwidth 8.16 MHz (ss, 85 C, low resistors,
-high capacitors), below the plan's budget of 10 MHz.
-
-The trim DAC's code sweep missed its own 20 nA to 30 nA window for the unit current at four
-crossings (19.57 nA at ss and 85 C, 32.31 nA at ff and -40 C), because the narrow unit follows gm1
-over temperature (design review case V1). Its other checks passed there. The miss stands in
-`signoff/pending`.
+(`doc/crossings.md`) gives the method and the figures, and `make crossings` runs them again (40
+minutes on revision 20192ce). With the drawn core every crossing met every row. The worst THD was
+-73.3 dB and the least phase margin 61.4 degrees, both at ff, 85 C and 1.62 V, where the first cut had
+read -69.5 dB (the change to M6 under Design mended it). The least gain margin was 11.3 dB (ff,
+-40 C, high resistors, low capacitors) and the least bandwidth 8.19 MHz (ss, 85 C, low resistors,
+high capacitors), below the plan's budget of 10 MHz. The trim DAC's unit current stayed within its
+window of 20 nA to 30 nA (22.08 nA to 27.88 nA), which a narrower unit tried for the drift had left at
+four crossings.
 
 ## Use
 
@@ -333,9 +330,9 @@ M6 has the mirror's length of 1.5 um. At the top of the swing, with 1.62 V, only
 it, and its output conductance there set the worst THD of the first cut (-69.5 dB at ff, 85 C and
 1.62 V). At 1.5 um its gm/gds is about 90 against about 60 at 1 um (the gm/ID tables at gm/ID 14).
 The wider gate on A is paid for with Cc of 2.6 pF and Rz of 9 um. On the extracted core, in the
-sign-off run and `make crossings`, they hold the phase margin at 61.5 degrees or more and the gain
-margin at 11.4 dB or more over the corners and crossings, and cost about 20 % of the bandwidth.
-ss_hot gives 8.48 MHz and the crossing with low resistors and high capacitors 8.16 MHz, against the
+sign-off run and `make crossings`, they hold the phase margin at 61.4 degrees or more and the gain
+margin at 11.3 dB or more over the corners and crossings, and cost about 20 % of the bandwidth.
+ss_hot gives 8.51 MHz and the crossing with low resistors and high capacitors 8.19 MHz, against the
 plan's budget of 10 MHz (the row is 7 MHz). M6 runs 16 % below the mirror's current density, so its
 VSG is close to M4's and tracks it over temperature. The design notes "Wider M6 at L = 1 um bought little THD" and "Phase margin taken
 back by Rz alone left a shelf in the loop gain" give the sizes that were tried first.

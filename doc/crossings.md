@@ -39,7 +39,7 @@ divider are schematic in every configuration. The other benches simulate whateve
 make crossings
 ```
 
-This runs `python3 -m mautrim.crossings`, which took 44 minutes with three simulations at once on revision 1720e89,
+This runs `python3 -m mautrim.crossings`, which took 40 minutes with three simulations at once on revision 20192ce,
 and writes `doc/crossings-run.md` with every figure against its row and every command. The rows shown
 are those that hold at every corner. The plan's budgets are shown beside them: THD at most -70 dB,
 Rz gm6 at least 1.5, and every signal device saturated. The script exits non-zero when a figure misses
@@ -61,40 +61,36 @@ be read in its place.
 
 The table compares the first cut with the present design. The first cut's figures come from
 `make crossings` on the schematic, run on a copy of revision 4950b5f's circuit. The present ones come
-from `make crossings` on revision 1720e89, with the drawn core and the trim DAC of two narrow strings
-a unit, so the `loop`, `thd`, `noise` and `supply` benches ran on
+from `make crossings` on revision 20192ce, with the drawn core and the trim DAC unit of eleven
+nfet_01v8 at 1.68/17, so the `loop`, `thd`, `noise` and `supply` benches ran on
 the extracted core with the trim DAC and the divider on their schematic, and the op bench on the
 schematic. The full run, with its revision and every command, is in the generated report "Crossing runs".
 
 | figure | limit | (a) | (b) | (c) | (d) | (e) | (f) |
 |---|---|---|---|---|---|---|---|
-| THD (dB) | at most -60 (plan -70) | -71.7 / -75.9 | -90.8 / -87.1 | -69.5 / -73.3 | -90.5 / -87.1 | - / -75.8 | - / -88.5 |
-| phase margin (deg) | at least 55 | 62.6 / 63.6 | 78.3 / 80.4 | 61.0 / 61.6 | 80.0 / 82.6 | - / 71.5 | - / 71.1 |
-| gain margin (dB) | at least 10 (own row) | - / 14.0 | - / 11.9 | - / 13.7 | - / 11.9 | - / 15.5 | - / 11.4 |
-| DC gain (dB) | at least 62 | 70.2 / 72.8 | 71.1 / 73.4 | 68.2 / 70.2 | 71.0 / 73.3 | - / 72.8 | - / 73.4 |
-| bandwidth (MHz) | at least 7 | 13.23 / 9.90 | 14.59 / 11.50 | 13.19 / 9.86 | 14.55 / 11.44 | - / 8.16 | - / 13.94 |
+| THD (dB) | at most -60 (plan -70) | -71.7 / -75.9 | -90.8 / -87.1 | -69.5 / -73.3 | -90.5 / -87.0 | - / -75.8 | - / -88.5 |
+| phase margin (deg) | at least 55 | 62.6 / 63.5 | 78.3 / 80.3 | 61.0 / 61.4 | 80.0 / 82.6 | - / 71.5 | - / 71.0 |
+| gain margin (dB) | at least 10 (own row) | - / 13.9 | - / 11.9 | - / 13.6 | - / 11.9 | - / 15.5 | - / 11.3 |
+| DC gain (dB) | at least 62 | 70.2 / 72.7 | 71.1 / 73.5 | 68.2 / 70.3 | 71.0 / 73.3 | - / 72.7 | - / 73.5 |
+| bandwidth (MHz) | at least 7 | 13.23 / 9.92 | 14.59 / 11.53 | 13.19 / 9.90 | 14.55 / 11.47 | - / 8.19 | - / 13.98 |
 | least margin at OUT = 1.4 V (V) | above 0 | 0.091 / 0.100 (M6) | 0.273 / 0.273 (M5a) | 0.080 / 0.089 (M6) | 0.237 / 0.237 (M5a) | - / 0.100 (M6) | - / 0.273 (M5a) |
 | Rz gm6 | at least 1.5 | 2.11 / 2.70 | 3.58 / 4.50 | 2.06 / 2.63 | 3.70 / 4.66 | - / 2.70 | - / 4.50 |
-| trim DAC unit (nA) | 20 to 30 (code sweep) | - / 19.57 (missed) | - / 32.31 (missed) | - / 26.62 | - / 25.00 | - / 19.57 (missed) | - / 32.31 (missed) |
+| trim DAC unit (nA) | 20 to 30 (code sweep) | 20.78 / 22.08 | 28.19 / 27.88 | 24.34 / 23.55 | 23.79 / 25.91 | - / 22.08 | - / 27.88 |
 
 The first cut was not run at the split cases (e) and (f), nor for its gain margin, so those cells
 hold a dash.
 
 Every block works at every crossing and meets every row there. Noise (8.4 to 10.8 uVrms), the
-closed-loop gain (9.957 to 9.971), the power-up error (at most 2.0 mV) and the supply current
-(133 to 135 uA) stay where they were.
+closed-loop gain (9.957 to 9.971), the power-up error (at most 2.1 mV) and the supply current
+(133 to 135 uA) stay where they were. The trim DAC's code sweep passes at all six, with a unit of
+22.08 nA at (a) and (e), where the hot slow transistors sink least, up to 27.88 nA at (b) and (f).
 
-The trim DAC's code sweep misses its own window for the unit current (20 nA to 30 nA) at four cases:
-19.57 nA at (a) and (e), where the hot slow transistors sink least, and 32.31 nA at (b) and (f). Every
-other check of the sweep passes there (the steps rise, the sum holds within 0.001 %, and codes 0 and
--1 sit within 0.01 unit of half a step). The narrow unit was chosen so that its current falls with
-temperature as gm1 does (design review case V1), and it now spans -22 % over temperature on top of
-about +-13 % over process, where the wider unit before it spanned 20.8 nA to 28.2 nA. The step that
-the search sees is 2 Iu / gm1, and gm1 falls with temperature too, so the step moves less than the
-unit current, but no run has yet measured the step at these cases. The miss stands in
-`signoff/pending`.
+A trim DAC unit of two narrow strings (0.42/18), tried for the trimmed drift (design review case V1),
+missed the sweep's window of 20 nA to 30 nA at four cases (19.57 nA and 32.31 nA, `make crossings` on
+revision 1720e89), because its current moved with both temperature and process. The unit of eleven
+wider devices replaced it (design note "Trim DAC unit current outside its window at four crossings").
 
-The least bandwidth, 8.16 MHz at (e), meets the row of 7 MHz but misses the plan's budget of 10 MHz
+The least bandwidth, 8.19 MHz at (e), meets the row of 7 MHz but misses the plan's budget of 10 MHz
 at the slow corner by 18 %. That is the price of the compensation described below.
 
 Case (c) is kept as two rows of the project's own in `signoff/mautrim.toml`: `thd_ff_hot_1v62`, which
