@@ -13,7 +13,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from mautrim.measure import MeasurementError, offset_uv
+from mautrim.measure import MeasurementError, offset_uv, read_table
 from mautrim.ngspice import ERROR, SimulationError, kit_environment
 from mautrim.trim import (BITS, CORE_LEVEL, THRESHOLD_OUT, TOP_LEVEL, TrimError, bench_files,
                           sar_search, trim_pins)
@@ -88,36 +88,7 @@ class Outcome:
 
 def read_record(path):
     """Read a wrdata file (single scale, with names) holding the bench's columns."""
-    try:
-        with open(path) as wave:
-            lines = [line for line in wave.read().splitlines() if line.strip()]
-    except OSError as error:
-        raise CosimError(f"cannot read {path}: {error.strerror}") from None
-    if not lines:
-        raise CosimError(f"{path} is empty")
-
-    names = tuple(name.lower() for name in lines[0].split())
-    if names != COLUMNS:
-        raise CosimError(f"{path}: header {' '.join(lines[0].split())!r}, expected {' '.join(COLUMNS)!r}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(COLUMNS):
-            raise CosimError(f"{path}:{number}: {len(fields)} fields, expected {len(COLUMNS)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise CosimError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in row):
-            raise CosimError(f"{path}:{number}: non-finite value in {line.strip()!r}")
-        rows.append(row)
-    if len(rows) < 2:
-        raise CosimError(f"{path}: {len(rows)} data rows")
-
-    data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise CosimError(f"{path}: time does not increase")
+    data = read_table(path, COLUMNS, 2, CosimError)
     return Record(data[:, 0], {name: data[:, index] for index, name in enumerate(COLUMNS)})
 
 

@@ -31,43 +31,53 @@ class Distortion:
     gain_vv: float
 
 
-def read_wave(path):
-    """Read a wrdata file of time, v(inp) and v(out) with its header line."""
+def read_table(path, columns, least_rows, error=MeasurementError):
+    """Rows of a wrdata file written with a single scale and its names, as an array with time first.
+
+    The header must name exactly the columns given, every field must be a finite number and time
+    must rise. A file with fewer than least_rows rows fails.
+    """
     try:
         with open(path) as wave:
             lines = wave.read().splitlines()
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
+    except OSError as failure:
+        raise error(f"cannot read {path}: {failure.strerror}") from None
 
     # check the header
     lines = [line for line in lines if line.strip()]
     if not lines:
-        raise MeasurementError(f"{path} is empty")
+        raise error(f"{path} is empty")
     names = tuple(name.lower() for name in lines[0].split())
-    if names != WAVE_COLUMNS:
-        raise MeasurementError(f"{path}: header {' '.join(lines[0].split())!r}, expected {' '.join(WAVE_COLUMNS)!r}")
+    if names != tuple(columns):
+        raise error(f"{path}: header {' '.join(lines[0].split())!r}, expected {' '.join(columns)!r}")
 
     # parse the rows
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
-        if len(fields) != len(WAVE_COLUMNS):
-            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, expected {len(WAVE_COLUMNS)}")
+        if len(fields) != len(columns):
+            raise error(f"{path}:{number}: {len(fields)} fields, expected {len(columns)}")
         try:
             row = [float(field) for field in fields]
         except ValueError:
-            raise MeasurementError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+            raise error(f"{path}:{number}: not a number in {line.strip()!r}") from None
         if not all(math.isfinite(value) for value in row):
-            raise MeasurementError(f"{path}:{number}: non-finite value in {line.strip()!r}")
+            raise error(f"{path}:{number}: non-finite value in {line.strip()!r}")
         rows.append(row)
-    if len(rows) < 4:
-        raise MeasurementError(f"{path}: {len(rows)} data rows, too few to interpolate")
+    if len(rows) < least_rows:
+        raise error(f"{path}: {len(rows)} data rows, at least {least_rows} needed")
 
     data = np.array(rows)
     steps = np.diff(data[:, 0])
     if np.any(steps <= 0):
         bad = int(np.argmax(steps <= 0)) + 3
-        raise MeasurementError(f"{path}:{bad}: time does not increase")
+        raise error(f"{path}:{bad}: time does not increase")
+    return data
+
+
+def read_wave(path):
+    """Read a wrdata file of time, v(inp) and v(out) with its header line."""
+    data = read_table(path, WAVE_COLUMNS, 4)
     return Waveform(data[:, 0], data[:, 1], data[:, 2])
 
 
