@@ -258,9 +258,10 @@ check that must catch it.
 
 All four were caught in the sign-off runs of Results.
 
-A whole CI run (`.ci/run` in a clean clone, with an empty HOME) took 4 minutes 18 seconds on this
-8-core machine, measured once on 2026-12-25, with the drawn core built, checked and extracted. The
-trim samples and corners run side by side.
+A whole CI run (`.ci/run` in a clean clone, with an empty HOME) took 10 minutes 7 seconds on this
+8-core machine, measured once on 2026-12-25 on revision e813a2a, with the drawn core built, checked
+and extracted, the trim logic taken through the stock flow, and the trim logic run on the
+transistors at every corner. The trim samples and corners run side by side.
 
 ## Operating point
 
