@@ -18,13 +18,14 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from mautrim import model  # noqa: E402
+from mautrim.measure import DIVIDER_GAIN  # noqa: E402
+from mautrim.trim import CODE_MAX, CODE_MIN  # noqa: E402
 
 CONFIG = "signoff/mautrim.toml"
 RUNS = ROOT / "build" / "datasheet"
 PLOTS = ROOT / "doc" / "plots"
 LOOP_CORNERS = ("tt", "ss_hot", "ff_hot")
 OUTPUT_AMPLITUDES_VPP = (0.2, 0.5, 1.0, 1.2, 1.4)
-DIVIDER_GAIN = 10.0
 SIZE_IN = (6.0, 3.6)
 DPI = 100
 
@@ -51,8 +52,8 @@ def revision():
 def simulate(name, benches, corners, jobs, extra=(), may_miss=()):
     """Run benches through signoff sim into build/datasheet/NAME; a failed run stops the plots.
 
-    signoff sim exits 1 when a row is missed. A run whose only misses are rows named in may_miss is
-    kept, and its misses are printed.
+    signoff sim exits 1 when a row is missed. A run is kept only when every row it prints is met or
+    measured, apart from misses of the rows named in may_miss, which are printed.
     """
     folder = RUNS / name
     command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners), "--out", str(folder),
@@ -61,10 +62,14 @@ def simulate(name, benches, corners, jobs, extra=(), may_miss=()):
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     output = result.stdout + result.stderr
     (RUNS / f"{name}.log").write_text(output)
-    missed = re.findall(r"^row (\S+), missed\b.*$", output, re.MULTILINE)
-    tolerated = result.returncode == 1 and missed and set(missed) <= set(may_miss)
+    statuses = re.findall(r"^row (\S+), (\w+) on the", output, re.MULTILINE)
+    unexpected = [f"{row} {status}" for row, status in statuses
+                  if status not in ("met", "measured") and not (status == "missed" and row in may_miss)]
+    tolerated = (result.returncode == 1 and not unexpected
+                 and any(status == "missed" for _, status in statuses))
     if result.returncode != 0 and not tolerated:
-        raise PlotError(f"{' '.join(command)} exited {result.returncode}; see build/datasheet/{name}.log")
+        raise PlotError(f"{' '.join(command)} exited {result.returncode} ({', '.join(unexpected) or 'no row missed'}); "
+                        f"see build/datasheet/{name}.log")
     for line in re.findall(r"^row \S+, missed\b.*$", output, re.MULTILINE):
         log(f"note: {line}")
     return folder
@@ -92,8 +97,11 @@ def read_values(folder):
     path = folder / "spec" / "values.csv"
     if not path.is_file():
         raise PlotError(f"missing {path.relative_to(ROOT)}")
-    with open(path) as table:
-        return [(entry["row"], entry["where"], float(entry["value"])) for entry in csv.DictReader(table)]
+    try:
+        with open(path) as table:
+            return [(entry["row"], entry["where"], float(entry["value"])) for entry in csv.DictReader(table)]
+    except (KeyError, TypeError, ValueError) as error:
+        raise PlotError(f"{path.relative_to(ROOT)}: {error!r}") from None
 
 
 def save(figure, name, source):
@@ -132,9 +140,8 @@ def plot_noise(folder, source, parameters):
     figure, axes = plt.subplots(figsize=SIZE_IN)
     density_nv = [value * 1e9 for value in data["inoise_spectrum"]]
     axes.loglog(data["frequency"], density_nv, label="transistors, .noise")
-    if parameters is not None:
-        modelled = model.noise_density(parameters, data["frequency"]) * 1e9
-        axes.loglog(data["frequency"], modelled, linestyle="--", label="model, white floor and flicker corner")
+    modelled = model.noise_density(parameters, data["frequency"]) * 1e9
+    axes.loglog(data["frequency"], modelled, linestyle="--", label="model, white floor and flicker corner")
     axes.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
     axes.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axes.set_xlabel("frequency (Hz)")
@@ -150,7 +157,10 @@ def plot_thd(folder, source, parameters):
     for row, where, value in read_values(folder):
         if row not in ("thd", "thd_ff_hot_1v62"):
             continue
-        amplitude = float(where.split("signal_amplitude=")[1].split()[0])
+        found = re.search(r"signal_amplitude=(\S+)", where)
+        if not found:
+            raise PlotError(f"THD row {row} at {where!r} names no amplitude")
+        amplitude = float(found[1])
         supply = "1.62" if "vdd=1.62" in where else "1.8"
         points[supply].append((2 * amplitude * DIVIDER_GAIN, value))
     for supply, found in points.items():
@@ -181,9 +191,14 @@ def plot_codes(folder, source, parameters):
     path = folder / "spec" / "codes" / "tt" / "codes.csv"
     if not path.is_file():
         raise PlotError(f"missing {path.relative_to(ROOT)}")
-    with open(path) as table:
-        rows = [(int(entry["code"]), float(entry["offset_uv"])) for entry in csv.DictReader(table)]
+    try:
+        with open(path) as table:
+            rows = [(int(entry["code"]), float(entry["offset_uv"])) for entry in csv.DictReader(table)]
+    except (KeyError, TypeError, ValueError) as error:
+        raise PlotError(f"{path.relative_to(ROOT)}: {error!r}") from None
     codes = [row[0] for row in rows]
+    if codes != list(range(CODE_MIN, CODE_MAX + 1)):
+        raise PlotError(f"{path.relative_to(ROOT)} does not hold every code from {CODE_MIN} to {CODE_MAX} once")
     measured = [row[1] for row in rows]
     modelled = [offset * 1e6 for offset in model.offset_against_code(parameters, codes)]
 
@@ -219,7 +234,7 @@ def plot_samples(folder, source, yield_text):
     numbers = [int(where.split()[-1]) for where in samples]
     axes.plot(numbers, [untrimmed[where] for where in samples], "o", markersize=4, label="untrimmed (code 0)")
     axes.plot(numbers, [trimmed[where] for where in samples], "s", markersize=4, label="trimmed, magnitude")
-    for limit in (250, -250):
+    for limit in (model.OFFSET_LIMIT_UV, -model.OFFSET_LIMIT_UV):
         axes.axhline(limit, color="grey", linewidth=0.6, linestyle="--")
     axes.set_xlabel("mismatch sample")
     axes.set_ylabel("input offset (uV)")
@@ -241,7 +256,8 @@ def model_parameters(folder):
 
 def yield_summary(fit):
     population = model.trim_population(fit)
-    return (f"model: {100 * population['yield']:.2f} % of {population['draws']} parts within 250 uV, "
+    return (f"model: {100 * population['yield']:.2f} % of {population['draws']} parts within "
+            f"{model.OFFSET_LIMIT_UV:g} uV, "
             f"{population['uncovered']} uncovered")
 
 
@@ -255,7 +271,8 @@ def main(argv=None):
         RUNS.mkdir(parents=True, exist_ok=True)
         stamp = RUNS / "revision.txt"
         if not arguments.plots_only:
-            stamp.write_text(revision() + "\n")
+            stamp.unlink(missing_ok=True)
+            current = revision()
             amplitudes = ",".join(f"{vpp / 2 / DIVIDER_GAIN:g}" for vpp in OUTPUT_AMPLITUDES_VPP)
             # The THD bench also runs its 1.62 V row at each amplitude, which clips at the largest ones.
             runs = [
@@ -273,6 +290,7 @@ def main(argv=None):
                            for name, benches, corners, extra, may_miss in runs]
                 for future in futures:
                     future.result()
+            stamp.write_text(current + "\n")
         if not stamp.is_file():
             raise PlotError("no runs in build/datasheet; run without --plots-only first")
         source = f"signoff sim runs on revision {stamp.read_text().strip()} (make datasheet-plots)"

@@ -9,8 +9,9 @@ export SDC_FILE = $(LOGIC_DIR)/mautrim_trim_sar.sdc
 
 # slow and fast Liberty, as signoff's corners; synthesis still maps with the typical library
 export CORNERS = slow fast
-export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
-export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
+# logic/flow.py sets SLOW_LIBERTY and FAST_LIBERTY, the files that it also times the routed block with
+export SLOW_LIB_FILES = $(SLOW_LIBERTY)
+export FAST_LIB_FILES = $(FAST_LIBERTY)
 export HOLD_SLACK_MARGIN = 0.1
 
 export CORE_UTILIZATION = 30

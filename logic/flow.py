@@ -102,13 +102,16 @@ def read(path):
         raise FlowError(f"cannot read {path}: {error.strerror}") from None
 
 
-def run_flow(folder, flow_home):
+def run_flow(folder, flow_home, pdk_root):
     # clear the last run, so no old report is read
     for name in ("logs", "reports", "results", "objects"):
         shutil.rmtree(folder / name, ignore_errors=True)
 
     print(f"running the stock flow in {folder} on {CORES} cores")
-    environment = dict(os.environ, TMPDIR="/tmp", NUM_CORES=str(CORES), LOGIC_DIR=str(LOGIC))
+    # config.mk takes the slow and fast Liberty from here, so the flow and OpenSTA read the same files
+    environment = dict(os.environ, TMPDIR="/tmp", NUM_CORES=str(CORES), LOGIC_DIR=str(LOGIC),
+                       SLOW_LIBERTY=str(Path(pdk_root) / LIBERTY["slow"]),
+                       FAST_LIBERTY=str(Path(pdk_root) / LIBERTY["fast"]))
     with open(folder / "flow.log", "w") as log:
         result = subprocess.run(["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={LOGIC / 'config.mk'}"],
                                 cwd=folder, env=environment, stdout=log, stderr=subprocess.STDOUT)
@@ -143,7 +146,7 @@ def main():
         folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
         folder.mkdir(parents=True, exist_ok=True)
 
-        run_flow(folder, flow_home)
+        run_flow(folder, flow_home, pdk_root)
 
         # check the results of every stage
         results = folder / "results" / DESIGN

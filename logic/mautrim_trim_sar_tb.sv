@@ -32,10 +32,14 @@ module mautrim_trim_sar_tb;
     always #(CLOCK_NS / 2) clk = ~clk;
 
     // comparator on the amplifier model, following the trim pins
+    // cmp takes a new level only 5 us after the pins move, as the amplifier settles, so logic that
+    // decides a bit sooner reads the previous trial's level and ends on the wrong code.
+    logic decision;
     always @(offset or trim) begin
         difference = GAIN * (offset - STEP_V * ($signed(trim) + 0.5));
-        cmp = difference > THRESHOLD_V;
+        decision = difference > THRESHOLD_V;
     end
+    assign #(SETTLE_MIN_CYCLES * CLOCK_NS) cmp = decision;
 
     function automatic int code_of(input logic [5:0] pins);
         return $signed(pins);

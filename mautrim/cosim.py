@@ -15,7 +15,7 @@ import numpy as np
 
 from mautrim.measure import MeasurementError, offset_uv, read_table
 from mautrim.ngspice import ERROR, SimulationError, kit_environment
-from mautrim.trim import (BITS, CORE_LEVEL, THRESHOLD_OUT, TOP_LEVEL, TrimError, bench_files,
+from mautrim.trim import (BITS, CORE_LEVEL, THRESHOLD_OUT, TOP_LEVEL, TrimError, bench_files, pin_string,
                           sar_search, trim_pins)
 
 WRAPPER = "benches/cosim_top.sv"
@@ -247,7 +247,7 @@ def log_errors(log_text):
 # deck
 
 def trial_line(number, trial):
-    pins = "".join(str(level) for level in reversed(trim_pins(trial.code)))
+    pins = pin_string(trial.code)
     return (f"trial {number}: code {trial.code:+3d} (TRIM5..0 {pins}) from {trial.begin * 1e6:.2f} us, "
             f"V(OUT) - V(VREF) {trial.difference * 1e3:+.4f} mV, {'kept' if trial.difference > THRESHOLD_OUT else 'dropped'}")
 
@@ -285,7 +285,7 @@ def cosim_deck(title, files, vvp):
         "acmp [%vd(out vref)] [cmp_d] comparator",
         f".model comparator adc_bridge in_low={THRESHOLD_OUT!r} in_high={THRESHOLD_OUT!r}",
         "",
-        "* trim logic in Icarus",
+        "* trim logic in Icarus, its outputs 100 ps after each event as a gate would be",
         "asar [clk_d rst_n_d start_d cmp_d] [" + " ".join(outputs) + "] trim_logic",
         f'.model trim_logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=100p',
         "",
@@ -295,6 +295,7 @@ def cosim_deck(title, files, vvp):
     ]
     lines += [f"r{pin} {pin}_drive {pin} 1k" for pin in PINS]
     lines += [
+        "* busy and done load the tester's inputs",
         "cbusy busy 0 1p",
         "cdone done 0 1p",
         "",

@@ -1,30 +1,25 @@
 """Trimmed offset drift on the transistors"""
 
-import os
 import sys
 
 from mautrim.measure import MeasurementError, offset_uv
-from mautrim.model import TEMPERATURES, TRIM_TEMPERATURE
-from mautrim.ngspice import Ngspice, SimulationError
-from mautrim.trim import SUPPLIES, TrimBench, TrimError, bench_deck, sar_search, write_levels
+from mautrim.model import TEMPERATURES, TRIM_TEMPERATURE, worst_slope
+from mautrim.ngspice import SimulationError
+from mautrim.trim import CORE_LEVEL, SUPPLIES, TOP_LEVEL, TrimBench, TrimError, open_bench, sar_search
 
 
-def run(header, netlist, folder):
-    levels, _ = write_levels(netlist, folder)
-    deck = os.path.join(folder, "drift.sp")
-    with open(deck, "w") as deck_file:
-        deck_file.write(bench_deck("mautrim trimmed drift, inputs shorted", header, netlist, levels,
-                                   os.path.abspath(SUPPLIES)))
-
-    spice = Ngspice(os.path.join(folder, "drift_ngspice.log"))
+def run():
+    spice, _ = open_bench(CORE_LEVEL, TOP_LEVEL, SUPPLIES, "trimmed drift", "drift",
+                          "mautrim trimmed drift, inputs shorted")
     try:
-        spice.source(deck)
-
         # trim at 27 C
         spice.command(f"option temp={TRIM_TEMPERATURE!r}")
         bench = TrimBench(spice)
         untrimmed = offset_uv(*bench.run(0))
-        code = sar_search(bench.difference).code
+        result = sar_search(bench.difference)
+        if result.out_of_range:
+            raise TrimError(f"the search ended at code {result.code} out of range, so the sample cannot be trimmed")
+        code = result.code
         bench.set_code(code)
 
         # hold the code over temperature
@@ -39,25 +34,16 @@ def run(header, netlist, folder):
     finally:
         spice.close()
 
-    slopes = [(offsets[temperature] - offsets[TRIM_TEMPERATURE]) / (temperature - TRIM_TEMPERATURE)
-              for temperature in TEMPERATURES if temperature != TRIM_TEMPERATURE]
     print(f"vos_untrimmed_uv = {untrimmed:.3f}")
     print(f"code = {code}")
     for temperature in TEMPERATURES:
         print(f"vos_{'m' if temperature < 0 else ''}{abs(temperature):.0f}c_uv = {offsets[temperature]:.3f}")
-    print(f"drift_uv_per_c = {abs(max(slopes, key=abs)):.4f}")
+    print(f"drift_uv_per_c = {abs(worst_slope(offsets)):.4f}")
 
 
 def main():
     try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        header = os.environ.get("SIGNOFF_HEADER")
-        netlist = os.environ.get("SIGNOFF_NETLIST")
-        if not (folder and header and netlist):
-            raise TrimError("$SIGNOFF_DIR, $SIGNOFF_HEADER and $SIGNOFF_NETLIST must be set")
-        print(f"trimmed drift at corner {os.environ.get('SIGNOFF_CORNER', '?')}, seed "
-              f"{os.environ.get('SIGNOFF_SEED') or 'none'}")
-        run(os.path.abspath(header), os.path.abspath(netlist), folder)
+        run()
     except (TrimError, SimulationError, MeasurementError, OSError) as error:
         print(f"Error: {error}")
         return 1

@@ -368,22 +368,22 @@ def bit_weight_error(weights):
 # ---------------------------------------------------------------------------------------------
 # drift and yield
 
+def worst_slope(values):
+    """The steeper of the two slopes from 27 C out to -40 C and to 85 C, signed, of values by temperature."""
+    slopes = [(values[temperature] - values[TRIM_TEMPERATURE]) / (temperature - TRIM_TEMPERATURE)
+              for temperature in TEMPERATURES if temperature != TRIM_TEMPERATURE]
+    return max(slopes, key=abs)
+
+
 def trimmed_drift(fit, code):
     """Drift in V/C of a part trimmed to a code at 27 C, worst of the two slopes out to -40 C and 85 C.
 
     The part's own mismatch offset is taken as constant, so only the amplifier's offset at code 0
     and the step move with temperature.
     """
-    reference = fit.drift[TRIM_TEMPERATURE]
-    residual_ref = reference["vos"] - correction(code, step(fit, TRIM_TEMPERATURE), fit.bit_weights)
-    slopes = []
-    for temperature in TEMPERATURES:
-        if temperature == TRIM_TEMPERATURE:
-            continue
-        point = fit.drift[temperature]
-        residual = point["vos"] - correction(code, step(fit, temperature), fit.bit_weights)
-        slopes.append((residual - residual_ref) / (temperature - TRIM_TEMPERATURE))
-    return max(slopes, key=abs)
+    residuals = {temperature: fit.drift[temperature]["vos"]
+                 - correction(code, step(fit, temperature), fit.bit_weights) for temperature in TEMPERATURES}
+    return worst_slope(residuals)
 
 
 def seed_from_name(name):

@@ -82,6 +82,11 @@ def sar_search(compare):
     return TrimResult(code, residual, out_of_range, tuple(trials))
 
 
+def pin_string(code):
+    """TRIM5 to TRIM0 of a code as a string of 0 and 1."""
+    return "".join(str(level) for level in reversed(trim_pins(code)))
+
+
 def covers(difference_at_min, difference_at_max):
     """True when the trim range brackets the offset: V(OUT) above V(VREF) at the lowest code, below it at the highest."""
     return difference_at_min > 0 and difference_at_max < 0
@@ -162,7 +167,7 @@ class TrimBench:
             if self.supply is None:
                 self.supply = voltages["vdd"]
             self.points[code] = (voltages["out"], voltages["vref"])
-            pins = "".join(str(level) for level in reversed(trim_pins(code)))
+            pins = pin_string(code)
             difference_mv = (voltages["out"] - voltages["vref"]) * 1e3
             self.report(f"code {code:+3d} (TRIM5..0 {pins}): V(OUT) - V(VREF) {difference_mv:+.4f} mV")
         return self.points[code]
@@ -233,14 +238,13 @@ def bench_files(core, top, supplies, what):
     return BenchFiles(header, netlist, levels, supplies, folder)
 
 
-def open_bench(core, top, supplies, what):
-    """Write the trim deck into the run folder and load it into one ngspice instance."""
+def open_bench(core, top, supplies, what, name="trim", title="mautrim trim search, inputs shorted"):
+    """Write the bench deck NAME.sp into the run folder and load it into one ngspice instance."""
     files = bench_files(core, top, supplies, what)
-    deck = os.path.join(files.folder, "trim.sp")
+    deck = os.path.join(files.folder, f"{name}.sp")
     with open(deck, "w") as deck_file:
-        deck_file.write(bench_deck("mautrim trim search, inputs shorted", files.header, files.netlist,
-                                   files.levels, files.supplies))
-    spice = Ngspice(os.path.join(files.folder, "trim_ngspice.log"))
+        deck_file.write(bench_deck(title, files.header, files.netlist, files.levels, files.supplies))
+    spice = Ngspice(os.path.join(files.folder, f"{name}_ngspice.log"))
     try:
         spice.source(deck)
     except BaseException:
@@ -300,6 +304,8 @@ def run_sweep(core, top, supplies=SUPPLIES):
         offsets = {}
         for code in [0] + [code for code in range(CODE_MIN, CODE_MAX + 1) if code != 0]:
             offsets[code] = offset_uv(*bench.run(code))
+        if spice.fallbacks:
+            print(f"note: {spice.fallbacks} operating points converged only through the transient fallback")
     finally:
         spice.close()
 

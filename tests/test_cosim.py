@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from stub_macro import figures, run_stub
 
 from mautrim.cosim import (COLUMNS, PINS, START, STOP, CosimError, Record, analyse, cosim_deck, log_errors,
                            read_record, stored_code)
@@ -259,35 +260,14 @@ def test_deck_orders_the_vectors_msb_first():
 
 # end to end on the stub macro, without the kit
 
-STUB_HEADER = """* stub header
-.option seed=7
-.temp 27
-.param vdd=1.8
-.param vref=0.9
-.param stub_vos={vos} stub_step=243u stub_gain=1e6
-"""
-
-
-def run_stub(folder, vos_uv, *options):
-    header = folder / "header.spice"
-    header.write_text(STUB_HEADER.format(vos=f"{vos_uv}u"))
-    told = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(CASES / "trim_stub_leaves.spice"),
-                SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.8", SIGNOFF_VREF="0.9", SIGNOFF_SEED="7", SIGNOFF_CORNER="tt")
-    done = subprocess.run([sys.executable, "-m", "mautrim.cosim", "--core", str(CASES / "trim_stub_core.spice"),
-                           "--top", str(CASES / "trim_stub_top.spice"), *options],
-                          cwd=ROOT, env=told, capture_output=True, text=True, timeout=300)
-    print(done.stdout.strip())
-    return done
-
-
-def figures(stdout):
-    return {name: float(value) for name, value in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*(\S*)", stdout)}
+def run_cosim(folder, vos_uv, *options):
+    return run_stub("mautrim.cosim", folder, vos_uv, *options)
 
 
 @pytest.mark.parametrize("vos_uv, code", [(1370.0, 6), (-2110.0, -9)])
 def test_stub_macro_end_to_end(tmp_path, vos_uv, code):
     print(f"running the logic on the stub macro with {vos_uv:+.0f} uV")
-    done = run_stub(tmp_path, vos_uv)
+    done = run_cosim(tmp_path, vos_uv)
     assert done.returncode == 0, done.stdout[-2000:]
     found = figures(done.stdout)
     residual = abs(vos_uv - code * 243.0)
@@ -296,7 +276,7 @@ def test_stub_macro_end_to_end(tmp_path, vos_uv, code):
 
 def test_stub_macro_without_the_vvp_fails(tmp_path):
     print("running the stub macro with no compiled logic")
-    done = run_stub(tmp_path, 1370.0, "--vvp", str(tmp_path / "absent.vvp"))
+    done = run_cosim(tmp_path, 1370.0, "--vvp", str(tmp_path / "absent.vvp"))
     assert done.returncode == 1
     assert "Error:" in done.stdout
     assert "done = 1" not in done.stdout
@@ -306,7 +286,7 @@ def test_stub_macro_in_an_upper_case_folder(tmp_path):
     print("running the stub macro from a folder with upper case")
     folder = tmp_path / "Runs"
     folder.mkdir()
-    done = run_stub(folder, 1370.0)
+    done = run_cosim(folder, 1370.0)
     assert done.returncode == 0, done.stdout[-2000:]
     assert "has upper case" in done.stdout
     assert figures(done.stdout)["code"] == 6

@@ -199,6 +199,25 @@ def test_trimmed_drift_of_a_known_part():
     assert model.trimmed_drift(fit, -8) == pytest.approx(0.5e-6 + 8 * 250e-6 * 1e-3, rel=1e-9)
 
 
+def test_worst_slope_is_the_steeper_side_in_both_orders():
+    print("picking the steeper of the cold and hot slopes, each side in turn")
+    cold_steeper = {-40.0: -67e-6 * 3, 27.0: 0.0, 85.0: 58e-6}
+    hot_steeper = {-40.0: -67e-6, 27.0: 0.0, 85.0: -58e-6 * 4}
+    assert model.worst_slope(cold_steeper) == pytest.approx(3e-6)
+    assert model.worst_slope(hot_steeper) == pytest.approx(-4e-6)
+
+
+def test_trimmed_drift_takes_the_steeper_side():
+    print("trimming a part whose offset bends between the cold and hot sides")
+    unit = STEP_UV * 1e-6 * abs(GM1) / 2
+    for cold, hot in ((2e-6, 0.5e-6), (0.5e-6, -3e-6)):
+        drift = {-40.0: {"gm1": abs(GM1), "unit_current": unit, "vos": 100e-6 - cold * 67},
+                 27.0: {"gm1": abs(GM1), "unit_current": unit, "vos": 100e-6},
+                 85.0: {"gm1": abs(GM1), "unit_current": unit, "vos": 100e-6 + hot * 58}}
+        expected = cold if abs(cold) > abs(hot) else hot
+        assert model.trimmed_drift(loop_fit(drift=drift), 5) == pytest.approx(expected, rel=1e-9)
+
+
 def test_yield_of_a_population_without_mismatch_in_the_dac():
     fit = loop_fit()
     fit.mismatch = {"offset_sigma": 1.4e-3, "unit_sigma": 0.0}
@@ -264,6 +283,15 @@ def dac_units(count):
 def test_device_areas_from_an_extracted_netlist():
     areas = model.device_areas(NETLIST.format(units=dac_units(63)))
     assert areas == pytest.approx({"m1": 17.25, "m2": 17.25, "m3": 22.875, "m4": 22.875, "unit": 0.84 + 19.5})
+
+
+def test_device_areas_take_the_smallest_unit():
+    print("one unit of the DAC drawn shorter than the rest")
+    units = dac_units(63).replace("xu5_40_1 s nb vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=19.5",
+                                  "xu5_40_1 s nb vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=9.5")
+    assert "l=9.5" in units
+    areas = model.device_areas(NETLIST.format(units=units))
+    assert areas["unit"] == pytest.approx(0.84 + 9.5)
 
 
 def test_device_areas_refuse_a_dac_with_missing_units():

@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 import pytest
+from stub_macro import figures, run_stub
 
 from mautrim.trim import (CODE_MAX, CODE_MIN, STEP_OUT, THRESHOLD_OUT, TrimError, bench_deck, code_steps, covers,
                           defined_subcircuits, level_text, sar_search, trim_pins)
@@ -229,31 +230,8 @@ def test_supplies_fixture_takes_its_levels_from_parameters():
 
 # end to end on the stub macro
 
-STUB_HEADER = """* stub header
-.option seed={seed}
-.temp 27
-.param vdd={vdd}
-.param vref=0.9
-.param stub_vos={vos} stub_step={step} stub_gain=1e6
-"""
-
-
-def run_bench(folder, vos_uv, step_uv=243.0, vdd=1.8, netlist=None, environment=None, core=None):
-    header = folder / "header.spice"
-    header.write_text(STUB_HEADER.format(seed=7, vdd=vdd, vos=f"{vos_uv}u", step=f"{step_uv}u"))
-    told = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist or CASES / "trim_stub_leaves.spice"),
-                SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(vdd), SIGNOFF_VREF="0.9", SIGNOFF_SEED="7", SIGNOFF_CORNER="tt")
-    told.update(environment or {})
-    done = subprocess.run([sys.executable, "-m", "mautrim.trim", "--core", str(core or CASES / "trim_stub_core.spice"),
-                           "--top", str(CASES / "trim_stub_top.spice")],
-                          cwd=ROOT, env=told, capture_output=True, text=True, timeout=300)
-    print(done.stdout.strip())
-    return done
-
-
-def figures(stdout):
-    found = re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*(\S*)", stdout)
-    return {name: float(value) for name, value in found}
+def run_bench(folder, vos_uv, *options, **settings):
+    return run_stub("mautrim.trim", folder, vos_uv, *options, **settings)
 
 
 def expected_code(vos_uv, step_uv):
@@ -355,3 +333,17 @@ def test_code_steps_refuse_a_missing_code_or_a_rising_offset():
         code_steps(offsets)
     with pytest.raises(TrimError, match="does not fall"):
         code_steps({code: 250.0 * code for code in range(CODE_MIN, CODE_MAX + 1)})
+
+
+def test_code_sweep_on_stub_macro_gives_every_code_and_the_step(tmp_path):
+    print("sweeping every trim code of the stub macro")
+    done = run_bench(tmp_path, 1370.0, "--codes")
+    assert done.returncode == 0, done.stdout + done.stderr
+    values = figures(done.stdout)
+    assert values["step_uv"] == pytest.approx(243.0, rel=0.01)
+    lines = (tmp_path / "codes.csv").read_text().splitlines()
+    assert lines[0] == "code,offset_uv"
+    rows = [line.split(",") for line in lines[1:]]
+    assert [int(code) for code, _ in rows] == list(range(CODE_MIN, CODE_MAX + 1))
+    offsets = {int(code): float(offset) for code, offset in rows}
+    assert offsets[CODE_MIN] > 0 > offsets[CODE_MAX]

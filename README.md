@@ -133,8 +133,8 @@ in every sample.
 The untrimmed sigma of 1.12 mV is below the 2 mV that the trim range was set for, so the range
 (offsets of -8.3 mV to +8.0 mV at code 0, from the `codes` bench at tt in the datasheet's run) covers
 more than 7 sigma. The amplifier's own offset, with no mismatch and without the half step that code 0
-leaves, is +0.25 mV at tt and +0.15 mV to +0.42 mV over the corners (the midpoint of codes 0 and -1
-in `make oppoint`, on the schematic), because M6 runs 16 % below the mirror's current density. At
+leaves, is +0.25 mV at tt and +0.16 mV to +0.41 mV over the corners (the midpoint of codes 0 and -1
+in `make oppoint` on revision 20192ce, on the schematic), because M6 runs 16 % below the mirror's current density. At
 code 0 the two give +120 uV at tt, and the samples' mean of +311 uV lies 1.2 standard errors
 (159 uV) above it.
 
@@ -174,8 +174,8 @@ the differences that each trial reached, tries other codes or ends on another co
 These figures come from the sign-off run of the Results above (revision 0dc2802), with the extracted
 core, the schematic of the trim DAC and the divider, and `logic/mautrim_trim_sar.sv` as it is. The
 three samples end on the same codes and offsets as samples 1 to 3 of the trim bench above. Each run
-took 113 s to 213 s of ngspice CPU time (printed by the bench, with other runs sharing the machine). Most of that time goes into the clock's
-edges, which hold the time step of the whole circuit short. Run one corner with
+took 113 s to 213 s of ngspice CPU time (printed by the bench, with other runs sharing the machine).
+Most of that time goes into the clock's edges, which hold the time step of the whole circuit short. Run one corner with
 `signoff sim signoff/mautrim.toml cosim --corner tt --samples 0`.
 
 ## Layout
@@ -335,12 +335,13 @@ sign-off run and `make crossings`, they hold the phase margin at 61.4 degrees or
 margin at 11.3 dB or more over the corners and crossings, and cost about 20 % of the bandwidth.
 ss_hot gives 8.51 MHz and the crossing with low resistors and high capacitors 8.19 MHz, against the
 plan's budget of 10 MHz (the row is 7 MHz). M6 runs 16 % below the mirror's current density, so its
-VSG is close to M4's and tracks it over temperature. The design notes "Wider M6 at L = 1 um bought little THD" and "Phase margin taken
-back by Rz alone left a shelf in the loop gain" give the sizes that were tried first.
+VSG is close to M4's and tracks it over temperature. The design notes "Wider M6 at L = 1 um bought
+little THD" and "Phase margin taken back by Rz alone left a shelf in the loop gain" give the sizes
+that were tried first.
 
 The noise figure includes the 1 kOhm source. The divider's share, 4kT(Rf || Rg) at 18 kOhm, is about
 17 nV/rtHz of the 27.2 nV/rtHz white floor at 100 kHz, read from a copy of the tt `noise` deck of
-that sign-off run that also printed the density, so the poly resistors make noise in `.noise`.
+an earlier sign-off run on the same core and divider that also printed the density, so the poly resistors make noise in `.noise`.
 
 The design follows the topology of the articles "Single-ended two-stage op amp, 5T-OTA plus
 common-source stage: from hand calculation to layout" (section 3, the nulling resistor) and "Basic
@@ -360,7 +361,8 @@ routed block in OpenSTA, once with the slow Liberty (ss, 100 C, 1.60 V) and once
 The figures below are from the run `signoff sim signoff/mautrim.toml logic flow --out
 build/runs/logic_flow_3` of 2026-12-25, which took 84 s, almost all of it in the flow. The `logic`
 figures come from RTL simulation against the linear model of the amplifier in the testbench. The
-`flow` figures come from the routed layout, with the wiring extracted by OpenROAD.
+`flow` figures come from the routed layout, with the wiring extracted by OpenROAD. The sign-off run
+of Results (revision 0dc2802) gave the same five figures.
 
 | row | limit | figure |
 |---|---|---|
@@ -370,11 +372,12 @@ figures come from RTL simulation against the linear model of the amplifier in th
 | Worst setup or hold slack, slow Liberty | at least 0 ns | 0.354 ns (setup 77.97 ns) |
 | Worst setup or hold slack, fast Liberty | at least 0 ns | 0.189 ns (setup 79.35 ns) |
 
-Both least slacks are hold-side removal checks of the internal reset at the flops. The flow's own report, which
-times both corners together, gives a worst hold slack of 0.175 ns. The routed block has 27 flip-flops
+Both least slacks are hold-side removal checks of the internal reset at the flops. The flow's own
+report, which times both corners together, gives a worst hold slack of 0.175 ns. The routed block has 27 flip-flops
 in a die of 3981 um^2. The fault `start_as_level` takes start as a level while the logic is idle and
 must fail the `logic_bench` row. `signoff run --only spec,faults` on a copy of the configuration that
-holds only these two benches and this fault caught it with 16 failures.
+holds only these two benches and this fault caught it with 16 failures, as did the sign-off run of
+Results.
 
 ## Model
 

@@ -13,9 +13,13 @@ b = 32 puts 32 units on X and 31 on A.
 
 | quantity | value |
 |---|---|
-| step, input-referred | 2 Iu / gm1, about 260 uV (Iu about 24 nA, gm1 about 186 uS) |
-| range, input-referred | about -8.3 mV to +8.0 mV |
+| step, input-referred | 2 Iu / gm1, about 260 uV (Iu about 24 nA, gm1 about 186 uS at tt) |
+| range, input-referred | about -8.3 mV to +8.0 mV at code 0 |
 | comparator threshold, at the output | -10 x 125 uV = -1.25 mV, about half a step below zero |
+
+The step and the range are those of the transistors without mismatch at tt, from the `codes` bench
+(`python3 -m mautrim.trim --codes`) in `make datasheet-plots` on revision 0dc2802, with the extracted
+core. The step is 258.9 uV there, and the model bench gives 261.9 uV in the same run.
 
 ## Search
 
@@ -71,7 +75,8 @@ start low and raise it again. A rising edge of start while busy restarts the sea
 
 `logic/mautrim_trim_sar_tb.sv` is the self-checking testbench. Its comparator follows the trim pins
 through V(OUT) - V(VREF) = 10 (vos - step (code + 1/2)) with the nominal step of 250 uV, against the
-threshold above. The cases and their expected codes and trial codes are written by
+threshold above, and its output takes a new level only 5 us after the pins move, so logic that
+decides a bit before the amplifier has settled reads the previous trial's level and fails. The cases and their expected codes and trial codes are written by
 `tests/cases/trim_sar_cases.py` from `sar_search` on the same model. They hold offsets of both signs,
 offsets that end on codes -1 and 0, 0.4 and 0.6 of a step, both ends of the range and beyond, start
 held high through and after done, a second rising edge after done and another in the middle of a

@@ -72,9 +72,13 @@ Eleven devices at 17 um put the geometric mean of the four extremes near the win
 | bit-weight error (steps) | 0.0036 | 0.0065 | `model_dac` bench at tt |
 | trimmed offset, samples 1 to 5 (uV) | 21.4 to 68.2 | 27.4 to 130.8, every sample covered | `trim` bench, `--samples 5` at tt |
 
-The before column's four extremes come from `make crossings`. Every sweep of attempt 1 passed all of its checks, with I(X) + I(A) steady within 0.001 %. The unit at 0.65 V
+The before column's four extremes come from `make crossings`. Every sweep of attempt 1 passed all of
+its checks, with I(X) + I(A) steady within 0.001 %. The unit at 0.65 V
 is within 0.5 % of its value at 1.24 V, so the top device stays saturated at ss, -40 C. The model's
 unit at tt fell from 26.80 nA at -40 C to 22.87 nA at 85 C. The runs used the extracted core with
 the schematic trim DAC and divider. The attempt meets the window, the coefficient bound, the unit
-sigma budget and the headroom, so no second or third attempt was made. `make crossings`, the loop,
-THD and noise benches at the corners and `make drift` were not rerun with this unit.
+sigma budget and the headroom, so no second or third attempt was made.
+
+With this unit, `make crossings` on revision 20192ce met every row and budget at all six cases
+(unit 22.08 nA to 27.88 nA), `signoff run signoff/mautrim.toml` on revision 0dc2802 met every row,
+and `make drift` on the same revision gave 0.71 uV/C to 1.68 uV/C on its three samples.
