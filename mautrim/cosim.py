@@ -336,6 +336,11 @@ def lower_case(vvp, scratch):
     """A path to the .vvp that ngspice can open, copied into the folder scratch when it has upper case."""
     vvp = os.path.abspath(vvp)
 
+    # check the logic first: with no .vvp, d_cosim prints an error and ngspice either goes on with
+    # every output at 0 or, now and then, waits for the co-simulator for ever
+    if not os.path.isfile(vvp):
+        raise CosimError(f"no compiled logic at {vvp}")
+
     # ngspice lowercases the path of the .vvp and then hangs, so an upper-case path is copied
     if vvp != vvp.lower():
         copy = os.path.join(scratch, "cosim.vvp")

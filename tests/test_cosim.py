@@ -278,7 +278,7 @@ def test_stub_macro_without_the_vvp_fails(tmp_path):
     print("running the stub macro with no compiled logic")
     done = run_cosim(tmp_path, 1370.0, "--vvp", str(tmp_path / "absent.vvp"))
     assert done.returncode == 1
-    assert "Error:" in done.stdout
+    assert "Error: no compiled logic at" in done.stdout
     assert "done = 1" not in done.stdout
 
 

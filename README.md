@@ -154,10 +154,12 @@ run ends 6 us after the last search can end, and the trimmed offset is the mean 
 | `vos_trimmed_uv` | input-referred offset at that code, magnitude |
 | `done` | 1 when done rose within the run |
 
-The bench fails, rather than print a figure, when the logic never moved (busy never rose, or the
-pins never changed while busy), when the log lacks the logic's start-up line or shows an error, when
-the pins leave the stored code after done, or when the software search of the trim bench, fed with
-the differences that each trial reached, tries other codes or ends on another code.
+The bench fails, rather than print a figure, when the compiled logic is missing (it checks before
+ngspice starts, because d_cosim without its .vvp once left ngspice waiting for ever in a CI run),
+when the logic never moved (busy never rose, or the pins never changed while busy), when the log
+lacks the logic's start-up line or shows an error, when the pins leave the stored code after done,
+or when the software search of the trim bench, fed with the differences that each trial reached,
+tries other codes or ends on another code.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
