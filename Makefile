@@ -1,27 +1,44 @@
 # mautrim
 
-PYTHON ?= python3
+SYSTEM_PYTHON ?= python3
 SIGNOFF ?= signoff
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := loop thd noise supply trim
+BENCHES := loop thd noise supply trim switch
+GDS := build/gds/mautrim_core.gds
 
-.PHONY: all test trim tables generated oppoint gds
+# The sign-off's command benches call python3, which must be the environment's.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all test trim tables generated oppoint gds venv
 
 # whole amplifier at typical, with the 50 trim samples
-all:
+all: $(VENV)/installed $(GDS)
 	$(SIGNOFF) sim signoff/mautrim.toml $(BENCHES) --corner tt
 
+# python environment from requirements.txt
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	@echo "== making the python environment in $(VENV)"
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
+
 # drawn core, written to build/gds
-gds:
+gds: $(GDS)
+
+$(GDS): layout/mautrim_core.py $(VENV)/installed
 	$(PYTHON) layout/mautrim_core.py
 
 # picture of the drawn core for the README
 .PHONY: layout-png
-layout-png: gds
+layout-png: $(GDS)
 	$(PYTHON) doc/layout_png.py
 
 # unit tests, then every sign-off configuration and the list of what is still open
-test: gds
+test: $(VENV)/installed $(GDS)
 	$(PYTHON) -m pytest -v tests
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
@@ -31,11 +48,11 @@ test: gds
 	@cat signoff/pending
 
 # production trim search, one run per mismatch sample
-trim:
+trim: $(VENV)/installed $(GDS)
 	$(SIGNOFF) sim signoff/mautrim.toml trim --corner tt
 
 # gm/ID sizing tables
-tables:
+tables: $(VENV)/installed
 	$(PYTHON) -m mautrim.gmid
 
 # every generated source: gm/ID tables, trim DAC netlist, op deck, trim SAR cases
@@ -45,20 +62,20 @@ generated: tables
 	$(PYTHON) tests/cases/trim_sar_cases.py
 
 # operating point of every device, written to doc/operating-point.md
-oppoint:
+oppoint: $(VENV)/installed $(GDS)
 	$(PYTHON) -m mautrim.oppoint table
 
 # each block's shortest bench at the four crossings, written to doc/crossings-run.md
 .PHONY: crossings
-crossings:
+crossings: $(VENV)/installed $(GDS)
 	$(PYTHON) -m mautrim.crossings
 
 # three trimmed samples held at their code from -40 C to 85 C, against the model's drift (outside CI)
 .PHONY: drift
-drift:
+drift: $(VENV)/installed $(GDS)
 	$(SIGNOFF) sim signoff/mautrim.toml drift --corner tt --samples 3 --out build/runs/drift
 
 # datasheet curves from their own signoff sim runs, written to doc/plots
 .PHONY: datasheet-plots
-datasheet-plots: gds
+datasheet-plots: $(GDS)
 	$(PYTHON) doc/datasheet_plots.py
