@@ -26,7 +26,7 @@ module mautrim_trim_sar (
     logic [$clog2(SETTLE_CYCLES)-1:0] settle_count;
 
     wire start_rise = start_sync[1] & ~start_last;
-    wire settled = settle_count == SETTLE_CYCLES - 1;
+    wire settled = settle_count == $bits(settle_count)'(SETTLE_CYCLES - 1);
 
     // release reset in step with clk
     always_ff @(posedge clk or negedge rst_n) begin

@@ -12,6 +12,13 @@ module mautrim_trim_sar_tb;
     localparam int SEARCH_CYCLES_MAX = 6 * 64 + 16;
     localparam int HOLD_CYCLES = 1000;
 
+    // shortest start timing that the logic takes
+    // Each edge of start in these cases is placed 1 ns from a rising edge of clk, the worst phase.
+    localparam real START_DELAY_MIN_NS = 3 * CLOCK_NS;
+    localparam real START_HIGH_MIN_NS = CLOCK_NS;
+    localparam real START_LOW_MIN_NS = CLOCK_NS;
+    localparam real EDGE_MARGIN_NS = 1.0;
+
     logic clk = 1'b0;
     logic rst_n = 1'b1;
     logic start = 1'b0;
@@ -203,6 +210,93 @@ module mautrim_trim_sar_tb;
         expect_steady(case_name[index], "after the restarted search", 100, case_code[index], 1'b0, 1'b1);
     endtask
 
+    // assert reset with start at a level, and release it 1 ns after a rising edge of clk
+    task automatic reset_at_edge(input logic start_level);
+        @(negedge clk);
+        rst_n = 1'b0;
+        start = start_level;
+        repeat (3) @(posedge clk);
+        #(EDGE_MARGIN_NS) rst_n = 1'b1;
+    endtask
+
+    // start raised at the shortest delay after rst_n rises
+    task automatic run_release_minimum(input int index);
+        offset = case_offset[index];
+        reset_at_edge(1'b0);
+        #(START_DELAY_MIN_NS) start = 1'b1;
+        fork
+            follow_search(index);
+            begin
+                #1000;
+                start = 1'b0;
+            end
+        join
+        expect_steady(case_name[index], "after done", 100, case_code[index], 1'b0, 1'b1);
+    endtask
+
+    // start raised before the third clock edge after rst_n rises, which must be ignored
+    task automatic run_release_short(input int index);
+        offset = case_offset[index];
+        reset_at_edge(1'b0);
+        #(START_DELAY_MIN_NS - 2 * EDGE_MARGIN_NS) start = 1'b1;
+        expect_steady(case_name[index], "start raised too soon after reset", 100, 6'd0, 1'b0, 1'b0);
+        drop_start();
+        expect_steady(case_name[index], "start low", 20, 6'd0, 1'b0, 1'b0);
+        run_pulse(index);
+    endtask
+
+    // a pulse that covers one rising edge of clk, 1 ns before it falls
+    task automatic run_pulse_minimum(input int index);
+        offset = case_offset[index];
+        @(posedge clk);
+        #(EDGE_MARGIN_NS) start = 1'b1;
+        #(START_HIGH_MIN_NS) start = 1'b0;
+        follow_search(index);
+        expect_steady(case_name[index], "after done", 100, case_code[index], 1'b0, 1'b1);
+    endtask
+
+    // a pulse between two rising edges of clk, which must be ignored
+    task automatic run_pulse_short(input int index);
+        logic [5:0] previous;
+        logic previous_done;
+        previous = trim;
+        previous_done = done;
+        offset = case_offset[index];
+        @(posedge clk);
+        #(EDGE_MARGIN_NS) start = 1'b1;
+        #(START_HIGH_MIN_NS - 2 * EDGE_MARGIN_NS) start = 1'b0;
+        expect_steady(case_name[index], "pulse between clock edges", 100, previous, 1'b0, previous_done);
+        run_pulse(index);
+    endtask
+
+    // start held high through reset, then low over the third clock edge after rst_n rises alone
+    task automatic run_low_minimum(input int index);
+        offset = case_offset[index];
+        reset_at_edge(1'b1);
+        #(START_DELAY_MIN_NS - START_LOW_MIN_NS) start = 1'b0;
+        #(START_LOW_MIN_NS) start = 1'b1;
+        follow_search(index);
+        expect_steady(case_name[index], "start held high after done", 100, case_code[index], 1'b0, 1'b1);
+        drop_start();
+    endtask
+
+    // start held high after done, then low between two rising edges of clk, which must be ignored
+    task automatic run_low_short(input int index);
+        offset = case_offset[index];
+        raise_start();
+        follow_search(index);
+        @(posedge clk);
+        #(EDGE_MARGIN_NS) start = 1'b0;
+        #(START_LOW_MIN_NS - 2 * EDGE_MARGIN_NS) start = 1'b1;
+        expect_steady(case_name[index], "start low between clock edges", 100, case_code[index], 1'b0, 1'b1);
+        drop_start();
+        expect_steady(case_name[index], "start low", 20, case_code[index], 1'b0, 1'b1);
+        raise_start();
+        follow_search(index);
+        drop_start();
+        expect_steady(case_name[index], "after the second search", 100, case_code[index], 1'b0, 1'b1);
+    endtask
+
     initial begin
         load_cases();
         $display("trim SAR testbench: %0d cases, step %0.1f uV", CASE_COUNT, STEP_V * 1e6);
@@ -219,6 +313,12 @@ module mautrim_trim_sar_tb;
                 SECOND_EDGE: run_second_edge(index);
                 RESET: run_reset(index);
                 RESTART: run_restart(index);
+                RELEASE_MINIMUM: run_release_minimum(index);
+                RELEASE_SHORT: run_release_short(index);
+                PULSE_MINIMUM: run_pulse_minimum(index);
+                PULSE_SHORT: run_pulse_short(index);
+                LOW_MINIMUM: run_low_minimum(index);
+                LOW_SHORT: run_low_short(index);
                 default: fail(case_name[index], $sformatf("unknown sequence %0d", case_sequence[index]));
             endcase
         end

@@ -12,6 +12,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+RTL = ROOT / "logic" / "mautrim_trim_sar.sv"
 
 
 def load(path, name):
@@ -63,6 +64,38 @@ def test_generator_refuses_unknown_sequence(monkeypatch):
     monkeypatch.setattr(generator, "CASES", [("bad", 1.0, "level")])
     with pytest.raises(ValueError):
         generator.case_rows()
+
+
+# lint
+
+def lint(path):
+    verilator = shutil.which("verilator")
+    assert verilator, "verilator is not on PATH"
+    print(f"linting {path.name} with verilator -Wall")
+    result = subprocess.run([verilator, "--lint-only", "-Wall", str(path)], cwd=path.parent, capture_output=True,
+                            text=True)
+    text = result.stdout + result.stderr
+    print(text)
+    return result.returncode, text
+
+
+def test_rtl_lints_clean():
+    returncode, text = lint(RTL)
+    assert "%Warning" not in text
+    assert "%Error" not in text
+    assert returncode == 0
+
+
+def test_lint_reports_a_width_warning(tmp_path):
+    # the settling compare as an unsized int, which verilator must flag
+    rtl = tmp_path / RTL.name
+    source = RTL.read_text()
+    sized = "settle_count == $bits(settle_count)'(SETTLE_CYCLES - 1)"
+    assert sized in source
+    rtl.write_text(source.replace(sized, "settle_count == SETTLE_CYCLES - 1"))
+    returncode, text = lint(rtl)
+    assert "%Warning-WIDTHEXPAND" in text
+    assert returncode != 0
 
 
 # logic bench

@@ -16,6 +16,11 @@ STEP = STEP_OUT / DIVIDER_GAIN
 # changes while start is still held, then start falls and rises again; reset: reset in the middle
 # of a search with start held high, then a fresh search; restart: a second rising edge in the
 # middle of a search on the opposite offset
+# release_minimum and release_short: start low through reset, then raised 300 ns or 298 ns after
+# rst_n rises, 1 ns after or before the third clock edge; pulse_minimum and pulse_short: a pulse of
+# 100 ns or 98 ns from 1 ns after a clock edge; low_minimum: start held high through reset, then low
+# over the third clock edge alone; low_short: start low for 98 ns between two clock edges after done.
+# A start that must be ignored is followed by a proper one.
 CASES = [
     ("positive_1300_uv", 5.2, "pulse"),
     ("negative_2100_uv", -8.4, "pulse"),
@@ -39,10 +44,17 @@ CASES = [
     ("reset_mid_search", 11.7, "reset"),
     ("after_reset", -13.2, "pulse"),
     ("restart_while_busy", -18.6, "restart"),
+    ("start_300_ns_after_reset", 7.3, "release_minimum"),
+    ("start_298_ns_after_reset", -3.7, "release_short"),
+    ("pulse_100_ns", 14.6, "pulse_minimum"),
+    ("pulse_98_ns", -22.3, "pulse_short"),
+    ("low_100_ns_after_reset", 9.8, "low_minimum"),
+    ("low_98_ns", -16.4, "low_short"),
 ]
 
 
-SEQUENCES = ("pulse", "held", "second_edge", "reset", "restart")
+SEQUENCES = ("pulse", "held", "second_edge", "reset", "restart", "release_minimum", "release_short",
+             "pulse_minimum", "pulse_short", "low_minimum", "low_short")
 
 
 def model(offset):

@@ -48,7 +48,7 @@ after it, as a tester does.
 |---|---|---|
 | clk | input | 10 MHz |
 | rst_n | input | active low, asserted asynchronously and released on the second clock edge; clears busy and done and sets trim to code 0 |
-| start | input | a search begins only on a rising edge of start, and a level held high never restarts it |
+| start | input | a search begins only on a rising edge of start, and a level held high never restarts it. start must rise at least 300 ns (3 clock periods) after rst_n, and each of its high and low levels must last at least 100 ns (1 clock period). |
 | cmp | input | high when V(OUT) - V(VREF) is above the threshold |
 | trim[5:0] | output | trial codes while busy, then the final code from done until the next rising edge of start or reset |
 | busy | output | high from the rising edge of start until the last bit is decided |
@@ -70,21 +70,43 @@ decides a bit is taken 62 cycles (6.2 us) after the trial code was set, which le
 after start rises (200 ns to 300 ns later). done and the final code follow 384 cycles (38.4 us)
 after busy, so a search takes at most 38.7 us from start.
 
-start_last resets high, so a start held high across a reset is not an edge. After a reset you take
-start low and raise it again. A rising edge of start while busy restarts the search from code 0.
+start passes two synchroniser stages on the rising edges of clk, and a search begins when start is
+seen low at one rising edge and high at a later one. start_last and the synchroniser reset high and
+stay in reset until the second clock edge after rst_n rises, so a start held high across a reset is
+not an edge, and the third rising edge after rst_n rises is the first that can see start low. That
+edge comes 200 ns to 300 ns after rst_n rises, depending on the phase of clk. A start that rises
+before that edge is ignored, and so is a high pulse or a low gap that covers no rising edge of clk. An
+ignored start leaves busy and done as they were, so a tester that waits for done waits
+indefinitely. After a reset with start held high, you take start low and raise it again. A rising
+edge of start while busy restarts the search from code 0.
+
+The testbench checks each limit in the port table with the edges of start placed 1 ns from a rising
+edge of clk, the worst phase, once at the limit and once 2 ns short of it, so the bench fails if the
+logic moves a limit. On a tester, add the setup and hold time of the first synchroniser stage to each
+limit.
+
+| limit | taken in | ignored in |
+|---|---|---|
+| rst_n rising to start rising | start_300_ns_after_reset | start_298_ns_after_reset |
+| start high | pulse_100_ns | pulse_98_ns |
+| start low before it rises | low_100_ns_after_reset | low_98_ns |
+
+The low case after reset holds start high through the reset and takes it low over the third clock
+edge alone. The ignored cases are each followed by a proper start, which must run a full search.
 
 `logic/mautrim_trim_sar_tb.sv` is the self-checking testbench. Its comparator follows the trim pins
 through V(OUT) - V(VREF) = 10 (vos - step (code + 1/2)) with the nominal step of 250 uV, against the
 threshold above, and its output takes a new level only 5 us after the pins move, so logic that
-decides a bit before the amplifier has settled reads the previous trial's level and fails. The cases and their expected codes and trial codes are written by
-`tests/cases/trim_sar_cases.py` from `sar_search` on the same model. They hold offsets of both signs,
-offsets that end on codes -1 and 0, 0.4 and 0.6 of a step, both ends of the range and beyond, start
-held high through and after done, a second rising edge after done and another in the middle of a
-search, and a reset in the middle of a search. Each search is checked for its trial codes, a settling
+decides a bit before the amplifier has settled reads the previous trial's level and fails. The cases
+and their expected codes and trial codes are written by `tests/cases/trim_sar_cases.py` from
+`sar_search` on the same model. They hold offsets of both signs, offsets that end on codes -1 and 0,
+0.4 and 0.6 of a step, both ends of the range and beyond, start held high through and after done, a
+second rising edge after done and another in the middle of a search, a reset in the middle of a
+search, and the start timing cases above. Each search is checked for its trial codes, a settling
 time of at least 50 cycles a trial, and its final code. `logic/mautrim_trim_sar_reset_tb.sv` asserts
 reset with unknown inputs and counts every sample with an x or z on an output, through a search on a
-pseudo-random cmp and a second reset. The `logic` bench (`python3 logic/bench.py`) compiles both with
-Icarus and prints `failures` and `unknown_outputs`.
+pseudo-random cmp and a second reset. The `logic` bench (`python3 logic/bench.py`) compiles both
+with Icarus and prints `failures` and `unknown_outputs`.
 
 `logic/flow.py` runs the stock OpenROAD flow on the block (sky130hd, slow and fast Liberty, a
 100 ns clock with a 5 % derate in `logic/mautrim_trim_sar.sdc`), then times the routed block in
