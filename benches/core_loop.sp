@@ -10,7 +10,8 @@ rinp vref inp 1k
 
 * core alone, loaded by the divider and the ADC's sampling capacitor
 xcore inp inn out x a nb iref vdd 0 mautrim_core
-xdiv out tap vref 0 mautrim_divider
+xdiv out tap vref gain vdd 0 mautrim_divider
+.include gain_pin.spice
 cload out 0 2p
 
 * loop break: closed at DC through lbreak, driven at INN for AC

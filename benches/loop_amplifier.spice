@@ -8,9 +8,10 @@ rinp vref inp 1k
 * amplifier, trim at code 0, divider as load
 xcore inp inn out x a nb iref vdd 0 mautrim_core
 xtrim x a nb trim0 trim1 trim2 trim3 trim4 trim5 vdd 0 mautrim_trimdac
-xdiv out tap vref 0 mautrim_divider
+xdiv out tap vref gain vdd 0 mautrim_divider
 .include trim_code0.spice
+.include gain_pin.spice
 cload out 0 2p
 
 * wire loads between the blocks, as in the top level
-xwires x a nb out inn vref trim0 trim1 trim2 trim3 trim4 trim5 0 mautrim_wires
+xwires x a nb out inn vref trim0 trim1 trim2 trim3 trim4 trim5 gain 0 mautrim_wires

@@ -10,8 +10,9 @@ rsig vref inp 1k
 
 * trim at code 0
 .include trim_code0.spice
+.include gain_pin.spice
 
-xdut vdd 0 inp vref out iref trim0 trim1 trim2 trim3 trim4 trim5 mautrim
+xdut vdd 0 inp vref out iref trim0 trim1 trim2 trim3 trim4 trim5 gain mautrim
 cload out 0 2p
 
 .control

@@ -5,15 +5,17 @@
 
 .include supplies_ramp.spice
 
-* sensor, 0.1 Vpp at 10 kHz on the reference through 1 kOhm
-.param signal_amplitude=0.05
+* sensor at 10 kHz on the reference through 1 kOhm: 0.1 Vpp at a gain of 10 and 0.05 Vpp at 20,
+* so that OUT swings 1.0 Vpp at either gain
+.param signal_amplitude={0.05 / (1 + gain)}
 vsig sigsrc vref sin(0 {signal_amplitude} 10k)
 rsig sigsrc inp 1k
 
 * trim at code 0
 .include trim_code0.spice
+.include gain_pin.spice
 
-xdut vdd 0 inp vref out iref trim0 trim1 trim2 trim3 trim4 trim5 mautrim
+xdut vdd 0 inp vref out iref trim0 trim1 trim2 trim3 trim4 trim5 gain mautrim
 cload out 0 2p
 
 * Tolerances sit 20 dB under the harmonics of a -85 dB part (about 30 uV), and the step is

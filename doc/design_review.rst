@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn, by readers who had only the specification and
 the plan. Each finding below is a failing case that was worked through by hand, the fix that the
 plan took, and the test or run that now covers it. Later findings on the plan are added at the end
-of the table in the same form. Cases W1 to W5 come from the review of the changed plan of the drawn
+of the table in the same form. Cases D1 to D5 come from the review of the changed plan of the drawn
 core (M6 at 704 um and 1.5 um, Cc of 2.6 pF, Rz of 9 um), by a reader who had no part in it and who
 reran the benches on the extracted core.
 
@@ -160,7 +160,7 @@ reran the benches on the extracted core.
        every corner.
      - ``make oppoint`` on the schematic, written to the operating-point report and the README;
        ``tests/test_oppoint.py``.
-   * - W1
+   * - D1
      - The amplifier's own offset was quoted as +0.18 mV at tt, which is the change of the code-0
        offset from the first cut. Without the DAC's half step it is +0.25 mV at tt and +0.41 mV at
        ``ff_hot``, and no run printed it.
@@ -168,7 +168,7 @@ reran the benches on the extracted core.
      - The op bench solves at codes 0 and -1 and reports their midpoint at every corner.
      - ``make oppoint`` (the operating-point report's offset table) and the offset tests of
        ``tests/test_oppoint.py``.
-   * - W2
+   * - D2
      - No bench or row held the gain margin, and the phase margin was read at the first 0 dB
        crossing only. A sizing with a longer Rz had shown 64.5 degrees of phase margin with 8 dB
        of gain margin at ``ss_cold``, and CI would have passed it. The present design has 11.9 dB
@@ -177,14 +177,14 @@ reran the benches on the extracted core.
      - The loop benches print ``gm_db``, and ``pm_deg`` is the smaller of the margins at the first
        and the last 0 dB crossing.
      - Own row ``gain_margin`` (at least 10 dB) at every corner, on the extracted core.
-   * - W3
+   * - D3
      - The crossings moved resistors and capacitors together, while the kit's rescap files also
        allow low resistors with high capacitors, where the bandwidth is least, and high resistors
        with low capacitors, where the gain margin is least.
      - Low, budget only
      - Both split cases are added to the crossing runs.
      - ``make crossings``, cases (e) and (f), recorded in the crossings guide.
-   * - W4
+   * - D4
      - The README put the mirror pole near 3 times the unity-gain bandwidth, a figure of the first
        cut. With Cc of 2.6 pF it is 3.95 times at ``ff_hot`` and up to 5.9 times at ``ss_cold``,
        still under the plan's 5 times at tt, ``ff_cold`` and ``ff_hot``.
@@ -193,7 +193,7 @@ reran the benches on the extracted core.
        holds its row.
      - ``mirror`` bench (``signoff sim signoff/mautrim.toml mirror``), run for the README, and the
        ``loop`` bench.
-   * - W5
+   * - D5
      - Figures in the documents that no run gave: 61.7 degrees as the least phase margin (61.5 at
        the crossing), -73.4 dB at the crossing (-73.3), the crossing run's time, and the schematic
        figures of a design note given without saying so.

@@ -50,16 +50,36 @@ CROSSINGS = (
     Crossing("f", "ff_cold_high_r_low_c", "ff, -40 C, 1.98 V, high R, low C", "ff_cold", passives=("high", "low")),
 )
 
-# Figures that each deck bench must print. The op bench always runs on the schematic, because its
-# device probes do not exist in an extracted netlist and the extraction holds capacitance only.
-# The other benches run on whatever the configuration lists.
-BENCHES = {
-    "op": (),
-    "loop": ("dc_gain_db", "ugb_mhz", "pm_deg", "gm_db"),
-    "thd": ("thd_db", "gain_vv"),
-    "supply": ("idd_ua", "out_error_mv"),
-    "noise": ("in_uvrms",),
-}
+
+@dataclass(frozen=True)
+class Bench:
+    key: str
+    bench: str
+    figures: tuple
+    gain: int = 0
+    output: str = "run.log"
+    spice_log: str = "run.log"
+
+
+# Runs at each crossing and the figures that each must print. The op bench always runs on the
+# schematic, because its device probes do not exist in an extracted netlist and the extraction holds
+# capacitance only. The other benches run on whatever the configuration lists. A run with gain 1 sets
+# the deck parameter gain, so GAIN is high. The trim command runs without mismatch.
+DIVIDER = ("ron_kohm", "source_kohm", "input_pole_mhz", "closed_loop_mhz", "crossover_mhz", "pole_ratio", "c_inn_ff")
+BENCHES = (
+    Bench("op", "op", ()),
+    Bench("loop", "loop", ("dc_gain_db", "ugb_mhz", "pm_deg", "gm_db")),
+    Bench("thd", "thd", ("thd_db", "gain_vv")),
+    Bench("thd_gain20", "thd", ("thd_db", "gain_vv"), gain=1),
+    Bench("supply", "supply", ("idd_ua", "out_error_mv")),
+    Bench("noise", "noise", ("in_uvrms",)),
+    Bench("noise_gain20", "noise", ("in_uvrms",), gain=1),
+    Bench("switch", "switch", ("settle_up_us", "settle_down_us", "settle_us", "gain10_vv", "gain20_vv")),
+    Bench("divider", "divider", DIVIDER),
+    Bench("divider_gain20", "divider", DIVIDER, gain=1),
+    Bench("trim", "trim", ("vos_untrimmed_uv", "vos_trimmed_uv", "vos_trimmed_gain20_uv", "code", "covers"),
+          output="command.log", spice_log="trim_ngspice.log"),
+)
 
 # Budgets of the plan that no row holds
 PLAN = {
@@ -68,6 +88,9 @@ PLAN = {
     "op.margin_high": ("min", 0),
     "op.rz_gm6": ("min", 1.5),
     "thd.thd_db": ("max", -70),
+    "divider.ron_kohm": ("max", 5),
+    "divider_gain20.ron_kohm": ("max", 5),
+    "divider.pole_ratio": ("min", 10),
 }
 
 # Figures of the report, in order: key, words, unit, format
@@ -87,7 +110,37 @@ SHOWN = (
     ("noise.in_uvrms", "Input noise, 10 Hz to 100 kHz", "uVrms", "{:.2f}"),
     ("supply.idd_ua", "Supply current", "uA", "{:.1f}"),
     ("supply.out_error_mv", "V(OUT) - V(VREF) after power-up", "mV", "{:.2f}"),
+    ("thd_gain20.thd_db", "THD, 1.0 Vpp at 10 kHz, GAIN high", "dB", "{:.1f}"),
+    ("thd_gain20.gain_vv", "Closed-loop gain, GAIN high", "V/V", "{:.4f}"),
+    ("noise_gain20.in_uvrms", "Input noise, GAIN high", "uVrms", "{:.2f}"),
+    ("switch.settle_up_us", "Settling after GAIN rises", "us", "{:.2f}"),
+    ("switch.settle_down_us", "Settling after GAIN falls", "us", "{:.2f}"),
+    ("switch.settle_us", "Settling after a GAIN toggle, slower edge", "us", "{:.2f}"),
+    ("switch.gain10_vv", "DC gain, GAIN low", "V/V", "{:.4f}"),
+    ("switch.gain20_vv", "DC gain, GAIN high", "V/V", "{:.4f}"),
+    ("divider.ron_kohm", "Tap switch Ron at 0.9 V, GAIN low", "kOhm", "{:.3f}"),
+    ("divider_gain20.ron_kohm", "Tap switch Ron at 0.9 V, GAIN high", "kOhm", "{:.3f}"),
+    ("divider.source_kohm", "Resistance seen from INN, GAIN low", "kOhm", "{:.2f}"),
+    ("divider_gain20.source_kohm", "Resistance seen from INN, GAIN high", "kOhm", "{:.2f}"),
+    ("divider.c_inn_ff", "C(INN), GAIN low", "fF", "{:.0f}"),
+    ("divider_gain20.c_inn_ff", "C(INN), GAIN high", "fF", "{:.0f}"),
+    ("divider.input_pole_mhz", "Input pole, GAIN low", "MHz", "{:.2f}"),
+    ("divider.closed_loop_mhz", "Closed-loop bandwidth, GAIN low", "MHz", "{:.3f}"),
+    ("divider.crossover_mhz", "Loop crossover, GAIN low", "MHz", "{:.3f}"),
+    ("divider.pole_ratio", "Input pole over the loop crossover, GAIN low", "", "{:.1f}"),
+    ("divider_gain20.input_pole_mhz", "Input pole, GAIN high", "MHz", "{:.2f}"),
+    ("divider_gain20.closed_loop_mhz", "Closed-loop bandwidth, GAIN high", "MHz", "{:.3f}"),
+    ("divider_gain20.crossover_mhz", "Loop crossover, GAIN high", "MHz", "{:.3f}"),
+    ("divider_gain20.pole_ratio", "Input pole over the loop crossover, GAIN high", "", "{:.1f}"),
+    ("trim.vos_untrimmed_uv", "Offset at code 0, no mismatch", "uV", "{:+.1f}"),
+    ("trim.code", "Trim code found", "", "{:.0f}"),
+    ("trim.vos_trimmed_uv", "Trimmed offset, magnitude", "uV", "{:.1f}"),
+    ("trim.vos_trimmed_gain20_uv", "Trimmed offset, GAIN high, magnitude", "uV", "{:.1f}"),
+    ("trim.covers", "Trim range covers the offset (1 yes)", "", "{:.0f}"),
 )
+
+# Figures that must move when the passives are swapped, to show that the swap reached the resistors
+MOVED_BY_PASSIVES = {"op": "rz_gm6", "divider": "source_kohm"}
 
 
 class CrossingError(Exception):
@@ -107,32 +160,73 @@ def log(message):
     print(f"crossings: {message}", flush=True)
 
 
+def bench_key(bench, gain):
+    """The key of a bench's runs at a level of GAIN."""
+    if gain == 0:
+        return bench
+    if gain == 1:
+        return f"{bench}_gain20"
+    raise CrossingError(f"no runs at gain {gain!r}, only at 0 and 1")
+
+
+def row_keys(rows):
+    """Rows that hold at every corner, by the key and figure of the runs that they judge.
+
+    A row set to a gain through at judges the runs at that gain. A row at its own supply or
+    temperature is held at conditions that no crossing has, so it is left out.
+    """
+    keyed = {}
+    for row in rows:
+        if "corners" in row or row.get("stretch"):
+            continue
+        at = dict(row.get("at", {}))
+        gains = at.pop("gain", 0)
+        if at:
+            continue
+        bench, figure = row["figure"].split(".", 1)
+        for gain in gains if isinstance(gains, list) else [gains]:
+            keyed.setdefault(f"{bench_key(bench, gain)}.{figure}", []).append(row)
+    return keyed
+
+
 def configuration():
     """Rows that hold at every corner, the benches, and each locked corner's supply and temperature."""
     config = tomllib.loads((ROOT / CONFIG).read_text())
     limits = tomllib.loads((ROOT / config["include"]).read_text())
-    rows = {}
-    for row in limits.get("spec", []) + config.get("spec", []):
-        if "corners" not in row and not row.get("stretch"):
-            rows.setdefault(row["figure"], []).append(row)
+    rows = row_keys(limits.get("spec", []) + config.get("spec", []))
     benches = {bench["name"]: bench for bench in config.get("bench", [])}
     corners = {corner["name"]: corner for corner in limits["corner"]}
-    missing = [name for name in BENCHES if name not in benches]
+    missing = [plan.bench for plan in BENCHES if plan.bench not in benches]
     missing += [crossing.corner for crossing in CROSSINGS if crossing.corner not in corners]
     if missing:
         raise CrossingError(f"{CONFIG} has no bench or corner {missing[0]}")
     return rows, benches, corners
 
 
-def run_signoff(crossing, bench):
+def run_name(crossing, gain):
+    """The folder that signoff names for a run at the crossing's corner, gain and supply."""
+    name = crossing.corner
+    if gain:
+        name += f"_gain_{float(gain)}"
+    if crossing.vdd is not None:
+        name += f"_vdd_{crossing.vdd:g}"
+    return name
+
+
+def run_signoff(crossing, plan, settings):
     """Run one bench at the crossing's locked corner and supply, and return its run folder."""
     if shutil.which("signoff") is None:
         raise CrossingError("signoff is not on PATH")
-    out = RUN_DIR / crossing.name / bench
+    bench = plan.bench
+    out = RUN_DIR / crossing.name / plan.key
     command = ["signoff", "sim", CONFIG, bench, "--corner", crossing.corner, "-j", "1", "--out",
                str(out.relative_to(ROOT))]
     if crossing.vdd is not None:
         command += ["--at", f"vdd={crossing.vdd:g}"]
+    if plan.gain:
+        command += ["--at", f"gain={plan.gain}"]
+    if "command" in settings:
+        command += ["--samples", "0"]
     if bench == "op":
         command.append("--schematic")
     log(f"({crossing.label}) {' '.join(command)}")
@@ -142,8 +236,7 @@ def run_signoff(crossing, bench):
     if done.returncode != 0:
         raise CrossingError(f"{' '.join(command)} failed: {(done.stdout + done.stderr).strip()[-600:]}")
     # A row with its own supply adds runs at that supply to every corner, so take the run by name.
-    name = crossing.corner + (f"_vdd_{crossing.vdd:g}" if crossing.vdd is not None else "")
-    folder = out / "spec" / bench / name
+    folder = out / "spec" / bench / run_name(crossing, plan.gain)
     if not folder.is_dir():
         raise CrossingError(f"no run folder {folder}")
     try:
@@ -153,12 +246,13 @@ def run_signoff(crossing, bench):
     return folder, " ".join(command), netlist
 
 
-def swap_passives(text, res, cap):
+def swap_passives(text, res, cap, header=False):
     """A run deck with the res and cap model lines of its header moved to the levels given.
 
     The corner's levels are set twice in the header: the continuous parameter files hold the sheet
     resistance of res_high_po and the MIM capacitance, and the rescap files hold the rest. Both
-    must move, or the poly resistors and Cc stay where they were.
+    must move, or the poly resistors and Cc stay where they were. The title of a command's header
+    names only the corner, so with header set the new levels are added to it.
     """
     lines = text.split("\n")
     found = {}
@@ -182,9 +276,12 @@ def swap_passives(text, res, cap):
     for index, _, _, suffix in rescap:
         lines[index] = re.sub(r"rescap/res_\w+?__cap_\w+?(__lin)?\.spice$", f"rescap/res_{res}__cap_{cap}{suffix}.spice",
                               lines[index])
-    if not re.fullmatch(r"\* .*res \w+, cap \w+", lines[0]):
+    if re.fullmatch(r"\* .*res \w+, cap \w+", lines[0]):
+        lines[0] = re.sub(r"res \w+, cap \w+$", f"res {res}, cap {cap}", lines[0])
+    elif header and lines[0].startswith("* "):
+        lines[0] += f", res {res}, cap {cap}"
+    else:
         raise CrossingError(f"unexpected title line {lines[0]!r}")
-    lines[0] = re.sub(r"res \w+, cap \w+$", f"res {res}, cap {cap}", lines[0])
     return "\n".join(lines)
 
 
@@ -196,13 +293,20 @@ def spice_environment(run_folder):
     return dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
 
 
-def rerun_with_passives(folder, passives, settings):
-    """Run a copy of a run folder's deck with the passives swapped, then the bench's post script."""
+def passive_folder(folder, passives):
+    """A fresh folder beside a run folder for its rerun with the passives swapped."""
     res, cap = passives
     target = folder.parent / f"{folder.name}_res_{res}_cap_{cap}"
     if target.exists():
         shutil.rmtree(target)
     target.mkdir()
+    return target
+
+
+def rerun_with_passives(folder, passives, settings):
+    """Run a copy of a run folder's deck with the passives swapped, then the bench's post script."""
+    res, cap = passives
+    target = passive_folder(folder, passives)
 
     # copy only the deck and cells, so that no output of the first run is left to read
     (target / "run.sp").write_text(swap_passives((folder / "run.sp").read_text(), res, cap))
@@ -229,17 +333,53 @@ def rerun_with_passives(folder, passives, settings):
     return target, command
 
 
-def read_figures(folder, names, temperature):
-    """The figures that a run printed, each exactly once, from a log with no error at the right temperature."""
-    text = (folder / "run.log").read_text(errors="replace")
-    errors = [line.strip() for line in text.splitlines() if ERROR.search(line)]
-    if errors:
-        raise CrossingError(f"{folder}/run.log: {errors[0]}")
-    if FAILED_MEASURE.search(text):
-        raise CrossingError(f"{folder}/run.log: a measure failed")
-    temperatures = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
+def rerun_command_with_passives(folder, passives, settings, crossing, corner):
+    """Run a command bench again on a copy of its header with the passives swapped, and its netlist.
+
+    The environment is the one that signoff gives a command, rebuilt from the locked corner, with no
+    seed because the crossings run without mismatch.
+    """
+    res, cap = passives
+    target = passive_folder(folder, passives)
+    (target / "header.spice").write_text(swap_passives((folder / "header.spice").read_text(), res, cap, header=True))
+    shutil.copy(folder / "cells.spice", target / "cells.spice")
+
+    # rebuild the command's environment
+    environment = {key: value for key, value in spice_environment(folder).items() if not key.startswith("SIGNOFF_")}
+    environment.update(SIGNOFF_HEADER=str(target / "header.spice"), SIGNOFF_NETLIST=str(target / "cells.spice"),
+                       SIGNOFF_DIR=str(target), SIGNOFF_CORNER=crossing.name, SIGNOFF_PROCESS=corner["process"],
+                       SIGNOFF_VDD=f"{crossing.vdd or corner['vdd']:g}", SIGNOFF_TEMP=f"{corner['temp']:g}")
+    for name, value in corner.get("params", {}).items():
+        environment[f"SIGNOFF_{name.upper()}"] = f"{value:g}"
+
+    # run the command as signoff does
+    log(f"{settings['command']} in {target.relative_to(ROOT)}")
+    with open(target / "command.log", "w") as output:
+        done = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", settings["command"]], cwd=ROOT,
+                              env=environment, stdout=output, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise CrossingError(f"{settings['command']} exited with {done.returncode} in {target}")
+    return target, (f"{settings['command']} on a copy of the header of {folder.relative_to(ROOT)} "
+                    f"with res {res} and cap {cap}")
+
+
+def read_figures(folder, names, temperature, output="run.log", spice_log="run.log"):
+    """The figures that a run printed, each exactly once, from logs with no error at the right temperature.
+
+    A deck prints to its ngspice log. A command prints to its own output and keeps ngspice's log apart.
+    """
+    logs = dict.fromkeys([spice_log, output])
+    for name in logs:
+        logs[name] = (folder / name).read_text(errors="replace")
+        errors = [line.strip() for line in logs[name].splitlines() if ERROR.search(line)]
+        if errors:
+            raise CrossingError(f"{folder}/{name}: {errors[0]}")
+    if FAILED_MEASURE.search(logs[spice_log]):
+        raise CrossingError(f"{folder}/{spice_log}: a measure failed")
+    temperatures = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", logs[spice_log])}
     if not temperatures or any(abs(value - temperature) > 0.01 for value in temperatures):
-        raise CrossingError(f"{folder}/run.log: ran at {sorted(temperatures)} C, not {temperature} C")
+        raise CrossingError(f"{folder}/{spice_log}: ran at {sorted(temperatures)} C, not {temperature} C")
+    text = "\n".join(logs.values())
     if (folder / "post.log").is_file():
         text += "\n" + (folder / "post.log").read_text(errors="replace")
     figures = {}
@@ -303,39 +443,51 @@ def trimdac_sweep(crossing, op_run, supply):
     return figures, [command]
 
 
-def run_bench(crossing, bench, settings, temperature):
+def bench_figures(plan, folder, temperature):
+    """The figures of one run."""
+    if plan.bench == "op":
+        return op_figures(folder)
+    return read_figures(folder, plan.figures, temperature, plan.output, plan.spice_log)
+
+
+def run_bench(crossing, plan, settings, corner):
     run = Run()
     try:
-        folder, command, run.netlist = run_signoff(crossing, bench)
+        folder, command, run.netlist = run_signoff(crossing, plan, settings)
         run.commands.append(command)
         base = folder
-        if crossing.passives:
+        if crossing.passives and "command" in settings:
+            folder, command = rerun_command_with_passives(folder, crossing.passives, settings, crossing, corner)
+            run.commands.append(command)
+        elif crossing.passives:
             folder, command = rerun_with_passives(folder, crossing.passives, settings)
             run.commands.append(command)
         run.folder = folder
-        if bench == "op":
-            run.figures = op_figures(folder)
-            # check that the swap reached the resistors
-            if crossing.passives and op_figures(base)["rz_gm6"] == run.figures["rz_gm6"]:
-                raise CrossingError("Rz gm6 did not move when res and cap were swapped")
-        else:
-            run.figures = read_figures(folder, BENCHES[bench], temperature)
+        run.figures = bench_figures(plan, folder, corner["temp"])
+
+        # check that the swap reached the resistors
+        moved = MOVED_BY_PASSIVES.get(plan.bench)
+        if crossing.passives and moved and bench_figures(plan, base, corner["temp"])[moved] == run.figures[moved]:
+            raise CrossingError(f"{moved} did not move when res and cap were swapped")
     except (CrossingError, oppoint.OpError, OSError) as error:
         run.error = str(error)
-        log(f"({crossing.label}) {bench} could not run: {error}")
+        log(f"({crossing.label}) {plan.key} could not run: {error}")
         return run
     shown = ", ".join(f"{key} {value:.4g}" if isinstance(value, float) else f"{key} {value}" for key, value in run.figures.items())
-    log(f"({crossing.label}) {bench}: {shown}")
+    log(f"({crossing.label}) {plan.key}: {shown}")
     return run
 
 
-def run_crossing(crossing, benches, corners):
+def run_crossing(crossing, plans, benches, corners, jobs=PARALLEL_RUNS):
     corner = corners[crossing.corner]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-        futures = {bench: pool.submit(run_bench, crossing, bench, benches[bench], corner["temp"]) for bench in BENCHES}
-        runs = {bench: future.result() for bench, future in futures.items()}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {plan.key: pool.submit(run_bench, crossing, plan, benches[plan.bench], corner) for plan in plans}
+        runs = {key: future.result() for key, future in futures.items()}
 
     # sweep the trim DAC under the op run's header
+    if "op" not in runs:
+        log(f"({crossing.label}) trimdac: not run, because it needs the op run, which was not chosen")
+        return runs
     runs["trimdac"] = Run(netlist="schematic")
     if runs["op"].error:
         runs["trimdac"].error = "the op run failed, so there is no header or mirror level"
@@ -432,16 +584,27 @@ def revision():
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mautrim.crossings")
     parser.add_argument("--only", help="run only these crossings, by letter (for example ac)")
+    parser.add_argument("--bench", help="run only these benches or runs, with commas between them "
+                                        f"(of {', '.join(plan.key for plan in BENCHES)}); a bench's name selects both gains")
+    parser.add_argument("-j", "--jobs", type=int, default=PARALLEL_RUNS,
+                        help=f"simulations at once (default {PARALLEL_RUNS})")
     arguments = parser.parse_args(argv)
     try:
         rows, benches, corners = configuration()
         chosen = [crossing for crossing in CROSSINGS if not arguments.only or crossing.label in arguments.only]
+        plans = BENCHES
+        if arguments.bench:
+            names = set(arguments.bench.split(","))
+            plans = tuple(plan for plan in BENCHES if plan.key in names or plan.bench in names)
+            unknown = names - {plan.key for plan in BENCHES} - {plan.bench for plan in BENCHES}
+            if unknown:
+                raise CrossingError(f"no bench or run {sorted(unknown)[0]}")
         name = revision()
         results = {}
         for crossing in chosen:
             log(f"({crossing.label}) {crossing.about}")
-            results[crossing.name] = run_crossing(crossing, benches, corners)
-        if len(chosen) != len(CROSSINGS):
+            results[crossing.name] = run_crossing(crossing, plans, benches, corners, arguments.jobs)
+        if len(chosen) != len(CROSSINGS) or len(plans) != len(BENCHES):
             log("a partial run writes no report")
             return 0 if all(not run.error for runs in results.values() for run in runs.values()) else 1
         problems = write_report(results, rows, name)

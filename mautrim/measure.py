@@ -1,4 +1,4 @@
-"""THD, closed-loop gain and offset"""
+"""THD, closed-loop gain, offset and gain switching"""
 
 import argparse
 import math
@@ -12,6 +12,16 @@ WAVE_COLUMNS = ("time", "v(inp)", "v(out)")
 SAMPLES_PER_PERIOD = 1024
 HARMONICS = range(2, 11)
 DIVIDER_GAIN = 10.0
+DIVIDER_GAIN_HIGH = 20.0
+SWITCH_COLUMNS = ("time", "v(gain)", "v(inp)", "v(vref)", "v(out)")
+SWITCH_SEQUENCE = ("INP rises", "GAIN rises", "INP falls", "INP rises", "GAIN falls")
+SETTLE_BAND = 1e-3
+FINAL_WINDOW = 2e-6
+LEAST_GAIN_SWING = 0.5
+LEAST_INPUT_STEP = 1e-3
+
+# Phases are cut short of the next event, because its edge begins before its mid-level crossing.
+EVENT_GUARD = 0.1e-6
 
 
 class MeasurementError(Exception):
@@ -29,6 +39,29 @@ class Waveform:
 class Distortion:
     thd_db: float
     gain_vv: float
+
+
+@dataclass(frozen=True)
+class SwitchWave:
+    time: np.ndarray
+    gain: np.ndarray
+    inp: np.ndarray
+    vref: np.ndarray
+    out: np.ndarray
+
+
+@dataclass(frozen=True)
+class Switching:
+    settle_up_us: float
+    settle_down_us: float
+    gain10_vv: float
+    gain20_vv: float
+    up_settled: bool = True
+    down_settled: bool = True
+
+    @property
+    def settle_us(self):
+        return max(self.settle_up_us, self.settle_down_us)
 
 
 def read_table(path, columns, least_rows, error=MeasurementError):
@@ -142,12 +175,122 @@ def distortion(wave, frequency=10e3, periods=4):
     return Distortion(thd_db, fundamental_out / fundamental_in)
 
 
-def offset_uv(v_out, v_vref):
-    """Input-referred offset in uV of a run with INP tied to VREF, signed."""
+def offset_uv(v_out, v_vref, gain=DIVIDER_GAIN):
+    """Input-referred offset in uV of a run with INP tied to VREF, signed, at the divider's gain."""
     for name, value in (("V(OUT)", v_out), ("V(VREF)", v_vref)):
         if not isinstance(value, (int, float)) or not math.isfinite(value):
             raise MeasurementError(f"{name} is {value!r}, not a finite voltage")
-    return (v_out - v_vref) / DIVIDER_GAIN * 1e6
+    if gain not in (DIVIDER_GAIN, DIVIDER_GAIN_HIGH):
+        raise MeasurementError(f"gain {gain!r} is neither of the divider's gains")
+    return (v_out - v_vref) / gain * 1e6
+
+
+def read_switch_wave(path):
+    """Read a wrdata file of time, v(gain), v(inp), v(vref) and v(out) with its header line."""
+    data = read_table(path, SWITCH_COLUMNS, 8)
+    return SwitchWave(*(data[:, column] for column in range(len(SWITCH_COLUMNS))))
+
+
+def crossings(time, values, level):
+    """Times and directions (+1 rising, -1 falling) at which values pass level, linearly interpolated."""
+    above = values > level
+    found = []
+    for index in np.flatnonzero(above[1:] != above[:-1]):
+        start, stop = values[index], values[index + 1]
+        fraction = (level - start) / (stop - start)
+        found.append((time[index] + fraction * (time[index + 1] - time[index]), 1 if stop > start else -1))
+    return found
+
+
+def window_mean(time, values, start, end):
+    """Time-weighted mean of values from start to end, with the ends interpolated."""
+    if end <= start:
+        raise MeasurementError(f"empty window from {start * 1e6:.4f} us to {end * 1e6:.4f} us")
+    if start < time[0] or end > time[-1]:
+        raise MeasurementError(f"window from {start * 1e6:.4f} us to {end * 1e6:.4f} us lies outside the record "
+                               f"({time[0] * 1e6:.4f} us to {time[-1] * 1e6:.4f} us)")
+    inside = (time > start) & (time < end)
+    window_time = np.concatenate([[start], time[inside], [end]])
+    window_values = np.concatenate([[np.interp(start, time, values)], values[inside], [np.interp(end, time, values)]])
+    area = np.sum((window_values[1:] + window_values[:-1]) / 2 * np.diff(window_time))
+    return area / (end - start)
+
+
+def switch_events(wave):
+    """Times of the five events of the switch bench, in their order of the sequence."""
+    low, high = float(wave.gain.min()), float(wave.gain.max())
+    if high - low < LEAST_GAIN_SWING:
+        raise MeasurementError(f"GAIN never toggles: v(gain) stays within {low:.4f} V to {high:.4f} V")
+
+    # merge the edges of GAIN and INP
+    events = [(moment, f"GAIN {'rises' if sign > 0 else 'falls'}")
+              for moment, sign in crossings(wave.time, wave.gain, high / 2)]
+    events += [(moment, f"INP {'rises' if sign > 0 else 'falls'}")
+               for moment, sign in crossings(wave.time, wave.inp - wave.vref, 0.0)]
+    events.sort()
+
+    # check the sequence
+    names = [name for _, name in events]
+    if names != list(SWITCH_SEQUENCE):
+        found = ", ".join(f"{name} at {moment * 1e6:.4f} us" for moment, name in events) or "no edge"
+        raise MeasurementError(f"expected the edges {', '.join(SWITCH_SEQUENCE)}; found {found}")
+    return [moment for moment, _ in events]
+
+
+def settling(wave, edge, end, guard=EVENT_GUARD, band=SETTLE_BAND, window=FINAL_WINDOW):
+    """Time in s from edge to the last instant at which OUT is more than band from its final value.
+
+    The phase is taken to stop guard before end, and the final value is OUT's mean over the window
+    before that. The second result is False when OUT is still outside the band there, and the time
+    is then the whole phase.
+    """
+    stop = end - guard
+    if stop - window <= edge:
+        raise MeasurementError(f"the phase from {edge * 1e6:.4f} us to {end * 1e6:.4f} us is shorter than "
+                               f"its {window * 1e6:g} us window")
+    final = window_mean(wave.time, wave.out, stop - window, stop)
+
+    # find the last sample outside the band
+    phase = np.flatnonzero((wave.time > edge) & (wave.time <= stop))
+    outside = np.abs(wave.out[phase] - final) > band
+    if not outside.any():
+        return 0.0, True
+    last = phase[np.flatnonzero(outside)[-1]]
+    if last == phase[-1]:
+        return end - edge, False
+
+    # interpolate the entry into the band
+    before, after = wave.out[last], wave.out[last + 1]
+    target = final + math.copysign(band, before - final)
+    fraction = min(max((target - before) / (after - before), 0.0), 1.0)
+    entry = wave.time[last] + fraction * (wave.time[last + 1] - wave.time[last])
+    return entry - edge, True
+
+
+def dc_gain(wave, low_end, high_end, window=FINAL_WINDOW):
+    """(OUT high - OUT low) / (INP high - INP low), each a mean over the window before its phase's end."""
+    levels = []
+    for end in (low_end, high_end):
+        stop = end - EVENT_GUARD
+        levels.append([window_mean(wave.time, values - wave.vref, stop - window, stop)
+                       for values in (wave.inp, wave.out)])
+    (inp_low, out_low), (inp_high, out_high) = levels
+    if abs(inp_high - inp_low) < LEAST_INPUT_STEP:
+        raise MeasurementError(f"INP steps by {(inp_high - inp_low) * 1e3:.4f} mV, too little for a gain")
+    return (out_high - out_low) / (inp_high - inp_low)
+
+
+def switching(wave):
+    """Settling after each GAIN edge and the DC gain at each GAIN level."""
+    inp_up, gain_up, inp_down, inp_back, gain_down = switch_events(wave)
+    settle_up, up_settled = settling(wave, gain_up, inp_down)
+    settle_down, down_settled = settling(wave, gain_down, wave.time[-1], guard=0.0)
+    return Switching(settle_up_us=settle_up * 1e6,
+                     settle_down_us=settle_down * 1e6,
+                     gain10_vv=dc_gain(wave, inp_up, gain_up),
+                     gain20_vv=dc_gain(wave, inp_back, gain_down),
+                     up_settled=up_settled,
+                     down_settled=down_settled)
 
 
 def _thd_command(arguments):
@@ -160,6 +303,26 @@ def _thd_command(arguments):
     print(f"gain_vv = {result.gain_vv:.6f}")
 
 
+def _switch_command(arguments):
+    path = arguments.wave
+    if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
+        path = os.path.join(os.environ["SIGNOFF_DIR"], path)
+    print(f"measuring the GAIN toggles in {path}", file=sys.stderr)
+    result = switching(read_switch_wave(path))
+
+    # report a phase that never settled with its length, so that the row fails on a number
+    for settled, edge, name in ((result.up_settled, "rising", "settle_up_us"),
+                                (result.down_settled, "falling", "settle_down_us")):
+        if not settled:
+            print(f"note: OUT is still more than {SETTLE_BAND * 1e3:g} mV from its final value at the end of "
+                  f"the phase after the {edge} edge of GAIN, so {name} is the length of that phase")
+    print(f"settle_up_us = {result.settle_up_us:.4f}")
+    print(f"settle_down_us = {result.settle_down_us:.4f}")
+    print(f"settle_us = {result.settle_us:.4f}")
+    print(f"gain10_vv = {result.gain10_vv:.6f}")
+    print(f"gain20_vv = {result.gain20_vv:.6f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mautrim.measure")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -167,9 +330,13 @@ def main(argv=None):
     thd.add_argument("--wave", default="thd_wave.txt", help="wrdata file, relative to $SIGNOFF_DIR when set")
     thd.add_argument("--freq", type=float, default=10e3, help="signal frequency in Hz")
     thd.add_argument("--periods", type=int, default=4, help="whole periods at the end of the record")
+    thd.set_defaults(run=_thd_command)
+    switch = commands.add_parser("switch", help="settling and DC gains from the switch bench's waveform")
+    switch.add_argument("--wave", default="switch_wave.txt", help="wrdata file, relative to $SIGNOFF_DIR when set")
+    switch.set_defaults(run=_switch_command)
     arguments = parser.parse_args(argv)
     try:
-        _thd_command(arguments)
+        arguments.run(arguments)
     except MeasurementError as error:
         print(f"Error: {error}")
         return 1

@@ -22,9 +22,10 @@ SWING_V = 0.5
 STEER_TOLERANCE_V = 2e-3
 POINT_NAMES = {0: "at rest", -1: "OUT = 0.4 V", 1: "OUT = 1.4 V"}
 
-# Devices that are meant to sit in triode or off: the trim DAC's switches and inverters, and the
-# lower devices of each unit string, which only the string's top device (index 0) holds in saturation.
-SWITCHING = re.compile(r"^xdut\.xtrim\.(xsw|xinv|xu\d+_\d+_[1-9]\d*\b)")
+# Devices that are meant to sit in triode or off: the trim DAC's switches and inverters, the lower
+# devices of each unit string, which only the string's top device (index 0) holds in saturation,
+# and the divider's tap switches and their inverter, which carry no DC current.
+SWITCHING = re.compile(r"^xdut\.(xtrim\.(xsw|xinv|xu\d+_\d+_[1-9]\d*\b)|xdiv\.(xs|xinv))")
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 DEVICE_LINE = re.compile(rf"device (-?\d+) (\S+) (\S+) ({NUMBER}) ({NUMBER}) ({NUMBER}) ({NUMBER})")
@@ -90,7 +91,8 @@ def write_deck():
         "rsig sigsrc inp 1k",
         "",
         ".include trim_code0.spice",
-        "xdut vdd 0 inp vref out iref trim0 trim1 trim2 trim3 trim4 trim5 mautrim",
+        ".include gain_pin.spice",
+        "xdut vdd 0 inp vref out iref trim0 trim1 trim2 trim3 trim4 trim5 gain mautrim",
         "cload out 0 2p",
         "",
         ".control",

@@ -22,6 +22,15 @@ ROWS = (
     ("powerup_settle", "V(OUT) - V(VREF) after power-up", "mV", "at most 50", "{:.2f}"),
 )
 
+# rows of the second gain: each on the bench of its gain-10 row with GAIN high, then the switch bench
+GAIN20_ROWS = (
+    ("gain20", "Closed-loop gain at 10 kHz, GAIN high", "V/V", "19.6 to 20.4", "{:.4f}", " gain=1.0"),
+    ("thd_gain20", "THD, 1.0 Vpp at 10 kHz, GAIN high", "dB", "at most -60", "{:.1f}", " gain=1.0"),
+    ("noise_gain20", "Input noise, 10 Hz to 100 kHz, GAIN high", "uVrms", "at most 40", "{:.2f}", " gain=1.0"),
+    ("switch", "OUT within 1 mV after GAIN toggles, slower way", "us", "at most 5", "{:.2f}", ""),
+    ("switch_gain10", "DC closed-loop gain, GAIN low", "V/V", "9.8 to 10.2", "{:.4f}", ""),
+    ("switch_gain20", "DC closed-loop gain, GAIN high", "V/V", "19.6 to 20.4", "{:.4f}", ""),
+)
 
 CROSSING_ROWS = (
     ("thd_ff_hot_1v62", "THD, 1.0 Vpp at 10 kHz", "dB", "at most -70 (plan)", "{:.1f}"),
@@ -32,7 +41,8 @@ CROSSING = "ff_hot vdd=1.62"
 
 BENCH_OF_ROW = {"dc_gain": "loop", "ugb": "loop", "phase_margin": "loop", "gain_margin": "loop", "thd": "thd", "gain": "thd", "noise": "noise",
                 "supply_current": "supply", "powerup_settle": "supply", "thd_ff_hot_1v62": "thd",
-                "phase_margin_ff_hot_1v62": "loop"}
+                "phase_margin_ff_hot_1v62": "loop", "gain20": "thd", "thd_gain20": "thd", "noise_gain20": "noise",
+                "switch": "switch", "switch_gain10": "switch", "switch_gain20": "switch"}
 EXTRACTED_CORE = re.compile(r"(?m)^\* mautrim_core, extracted\b")
 
 
@@ -55,10 +65,15 @@ def netlist_kind(run_folder):
     return "extracted core" if EXTRACTED_CORE.search(text) else "schematic"
 
 
+def run_name(where):
+    """The run folder of a row's place, "ff_hot vdd=1.62" as "ff_hot_vdd_1.62"."""
+    return re.sub(r" (\w+)=", r"_\1_", where)
+
+
 def row_netlist(folder, name, wheres):
     """The netlist of a row's runs, which must be the same at every corner."""
     bench = BENCH_OF_ROW[name]
-    kinds = {netlist_kind(folder / "spec" / bench / where.replace(" vdd=", "_vdd_")) for where in wheres}
+    kinds = {netlist_kind(folder / "spec" / bench / run_name(where)) for where in wheres}
     if len(kinds) != 1:
         raise ReportError(f"the row {name} ran on {' and '.join(sorted(kinds))}")
     return kinds.pop()
@@ -74,13 +89,18 @@ def read_values(folder):
     return values
 
 
-def corner_table(folder, values):
+def corner_table(folder, values, rows=ROWS):
+    """One line a row, its figure at each corner. A row's sixth field names its own parameters, as " gain=1.0"."""
     lines = ["| row | limit | unit | netlist | " + " | ".join(CORNERS) + " |", "|---|---|---|---|" + "---|" * len(CORNERS)]
-    for name, about, unit, limit, form in ROWS:
+    for name, about, unit, limit, form, *own in rows:
+        at = own[0] if own else ""
         if name not in values:
             raise ReportError(f"the run has no figure for the row {name}")
-        cells = [form.format(values[name][corner]) if corner in values[name] else "" for corner in CORNERS]
-        netlist = row_netlist(folder, name, values[name])
+        figures = {corner: values[name][corner + at] for corner in CORNERS if corner + at in values[name]}
+        if not figures:
+            raise ReportError(f"the row {name} has no figure at{at or ' its corners'}")
+        cells = [form.format(figures[corner]) if corner in figures else "" for corner in CORNERS]
+        netlist = row_netlist(folder, name, [corner + at for corner in figures])
         lines.append(f"| {about} | {limit} | {unit} | {netlist} | " + " | ".join(cells) + " |")
     return lines
 
@@ -122,7 +142,10 @@ def sample_table(folder, values):
         code = re.search(r"(?m)^code = (-?\d+)$", log.read_text()) if log.is_file() else None
         if not code:
             raise ReportError(f"no final code in {log}")
-        samples.append((number, untrimmed, int(code[1]), values["offset_trimmed"][where], values["trim_covers"][where]))
+        if where not in values.get("offset_trimmed_gain20", {}):
+            raise ReportError(f"no trimmed offset at a gain of 20 for {where}")
+        samples.append((number, untrimmed, int(code[1]), values["offset_trimmed"][where], values["trim_covers"][where],
+                        values["offset_trimmed_gain20"][where]))
     if not samples:
         raise ReportError("the run has no trim samples")
     samples.sort()
@@ -133,15 +156,16 @@ def sample_table(folder, values):
     lines = [
         f"{len(samples)} samples on the {kinds.pop()}: untrimmed offset mean {statistics.fmean(untrimmed):.0f} uV, sigma "
         f"{statistics.stdev(untrimmed):.0f} uV, from {min(untrimmed):.0f} to {max(untrimmed):.0f} uV; trimmed offset at most "
-        f"{max(sample[3] for sample in samples):.1f} uV; covered in {sum(sample[4] == 1 for sample in samples)} of {len(samples)}.",
+        f"{max(sample[3] for sample in samples):.1f} uV, and {max(sample[5] for sample in samples):.1f} uV at a gain of 20 "
+        f"with the same codes; covered in {sum(sample[4] == 1 for sample in samples)} of {len(samples)}.",
         "",
-        "| sample | untrimmed (uV) | code | trimmed (uV) | sample | untrimmed (uV) | code | trimmed (uV) |",
-        "|---|---|---|---|---|---|---|---|",
+        "| sample | untrimmed (uV) | code | trimmed (uV) | at 20 (uV) | sample | untrimmed (uV) | code | trimmed (uV) | at 20 (uV) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     half = (len(samples) + 1) // 2
     for left, right in zip(samples[:half], samples[half:] + [None] * (2 * half - len(samples))):
-        cells = [f"{left[0]} | {left[1]:.0f} | {left[2]:+d} | {left[3]:.1f}"]
-        cells.append(f"{right[0]} | {right[1]:.0f} | {right[2]:+d} | {right[3]:.1f}" if right else " | | | ")
+        cells = [f"{left[0]} | {left[1]:.0f} | {left[2]:+d} | {left[3]:.1f} | {left[5]:.1f}"]
+        cells.append(f"{right[0]} | {right[1]:.0f} | {right[2]:+d} | {right[3]:.1f} | {right[5]:.1f}" if right else " | | | | ")
         lines.append("| " + " | ".join(cells) + " |")
     return lines
 
@@ -154,7 +178,8 @@ def main(argv=None):
     folder = ROOT / arguments.run
     try:
         values = read_values(folder)
-        tables = [corner_table(folder, values), crossing_table(folder, values), sample_table(folder, values),
+        tables = [corner_table(folder, values), corner_table(folder, values, GAIN20_ROWS), crossing_table(folder, values),
+                  sample_table(folder, values),
                   core_table(ROOT / arguments.core)]
         print("\n\n".join("\n".join(table) for table in tables))
     except ReportError as error:

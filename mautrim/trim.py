@@ -7,7 +7,7 @@ import re
 import sys
 from dataclasses import dataclass
 
-from mautrim.measure import DIVIDER_GAIN, MeasurementError, offset_uv
+from mautrim.measure import DIVIDER_GAIN, DIVIDER_GAIN_HIGH, MeasurementError, offset_uv
 from mautrim.ngspice import Ngspice, SimulationError
 
 BITS = 6
@@ -133,10 +133,14 @@ def bench_deck(title, header, netlist, levels, supplies):
         lines += [f"vtrim{bit} trim{bit}_source 0 dc 0", f"rtrim{bit} trim{bit}_source trim{bit} 1k"]
     lines += [
         "",
+        "* gain pin, low for the search",
+        "vgain gain_source 0 dc 0",
+        "rgain gain_source gain 1k",
+        "",
         "* ADC sampling capacitor",
         "cload out 0 2p",
         "",
-        "xdut vdd vss inp vref out iref " + " ".join(f"trim{bit}" for bit in range(BITS)) + " mautrim",
+        "xdut vdd vss inp vref out iref " + " ".join(f"trim{bit}" for bit in range(BITS)) + " gain mautrim",
         ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -175,6 +179,19 @@ class TrimBench:
     def difference(self, code):
         out, vref = self.run(code)
         return out - vref
+
+    def run_gain_high(self, code):
+        """V(OUT) and V(VREF) at a code with GAIN high, then GAIN back low."""
+        self.run(code)
+        self.set_code(code)
+        self.spice.command(f"alter vgain dc = {self.supply!r}")
+        try:
+            voltages = self.spice.operating_point("out", "vref")
+        finally:
+            self.spice.command("alter vgain dc = 0")
+        difference_mv = (voltages["out"] - voltages["vref"]) * 1e3
+        self.report(f"code {code:+3d} (TRIM5..0 {pin_string(code)}) at a gain of 20: V(OUT) - V(VREF) {difference_mv:+.4f} mV")
+        return voltages["out"], voltages["vref"]
 
 
 def required_env(name, error=TrimError):
@@ -263,6 +280,9 @@ def run_bench(core, top, supplies=SUPPLIES):
         result = sar_search(bench.difference)
         trimmed = offset_uv(*bench.run(result.code))
 
+        # same code at a gain of 20
+        trimmed_high = offset_uv(*bench.run_gain_high(result.code), gain=DIVIDER_GAIN_HIGH)
+
         # check the range at both ends
         covered = covers(bench.difference(CODE_MIN), bench.difference(CODE_MAX))
         if spice.fallbacks:
@@ -274,6 +294,7 @@ def run_bench(core, top, supplies=SUPPLIES):
         print(f"search ended at code {result.code} with {result.residual * 1e3:+.3f} mV left at the output, out of range")
     print(f"vos_untrimmed_uv = {untrimmed:.3f}")
     print(f"vos_trimmed_uv = {abs(trimmed):.3f}")
+    print(f"vos_trimmed_gain20_uv = {abs(trimmed_high):.3f}")
     print(f"covers = {int(covered)}")
     print(f"code = {result.code}")
 

@@ -175,6 +175,19 @@ def test_offset_refuses_bad_voltages(v_out, v_vref):
         offset_uv(v_out, v_vref)
 
 
+def test_offset_at_a_gain_of_20_halves_the_output_step():
+    v_out = 0.9 + 20 * 615e-6
+    print(f"V(OUT) {v_out:.6f} V at a gain of 20")
+    assert offset_uv(v_out, 0.9, gain=20.0) == pytest.approx(615.0, abs=1e-6)
+    assert offset_uv(v_out, 0.9) == pytest.approx(1230.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("gain", [1.0, 15.0, -10.0])
+def test_offset_refuses_a_gain_the_divider_lacks(gain):
+    with pytest.raises(MeasurementError):
+        offset_uv(1.0, 0.9, gain=gain)
+
+
 # garbled records
 
 def _good_rows():

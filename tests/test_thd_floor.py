@@ -12,11 +12,12 @@ DECK = ROOT / "benches" / "thd.sp"
 # A linear stand-in for the macro: gain 10 about VREF, 1 kOhm out into the bench's 2 pF,
 # 1 pF on INP, and a resistor that sinks the bench's IREF.
 LINEAR_MACRO = """
-.subckt mautrim vdd vss inp vref out iref trim0 trim1 trim2 trim3 trim4 trim5
+.subckt mautrim vdd vss inp vref out iref trim0 trim1 trim2 trim3 trim4 trim5 gain
 egain drive vref inp vref 10
 rout drive out 1k
 cin inp vss 1p
 rbias iref vss 10k
+rgain gain vss 1meg
 .ends
 .param vdd=1.8 vref=0.9
 """

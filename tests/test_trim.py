@@ -188,7 +188,8 @@ def test_deck_takes_supplies_from_parameters():
     assert lines[0].startswith("* ")
     assert [line for line in lines if line.startswith(".include")] == [
         '.include "/h.spice"', '.include "/n.spice"', '.include "/l.spice"', '.include "/s.spice"']
-    assert "xdut vdd vss inp vref out iref trim0 trim1 trim2 trim3 trim4 trim5 mautrim" in lines
+    assert "xdut vdd vss inp vref out iref trim0 trim1 trim2 trim3 trim4 trim5 gain mautrim" in lines
+    assert "vgain gain_source 0 dc 0" in lines
     assert not re.search(r"\b1\.8\b|\b0\.9\b", deck)
 
 
@@ -243,11 +244,14 @@ def test_bench_on_stub(tmp_path, vos_uv, vdd):
     done = run_bench(tmp_path, vos_uv, vdd=vdd)
     assert done.returncode == 0, done.stdout + done.stderr
     values = figures(done.stdout)
-    assert sorted(values) == ["code", "covers", "vos_trimmed_uv", "vos_untrimmed_uv"]
+    assert sorted(values) == ["code", "covers", "vos_trimmed_gain20_uv", "vos_trimmed_uv", "vos_untrimmed_uv"]
     code = expected_code(vos_uv, 243.0)
     assert values["code"] == code
     assert values["vos_untrimmed_uv"] == pytest.approx(vos_uv, abs=0.5)
     assert values["vos_trimmed_uv"] == pytest.approx(abs(vos_uv - code * 243.0), abs=0.5)
+    # the stub's offset is at its input, so the code found at 10 leaves the same residual at 20
+    assert values["vos_trimmed_gain20_uv"] == pytest.approx(values["vos_trimmed_uv"], abs=0.5)
+    assert "at a gain of 20" in done.stdout
     assert values["vos_trimmed_uv"] < STEP_UV / 2
     assert values["covers"] == 1
     assert (tmp_path / "trim.sp").read_text().startswith("* ")
@@ -288,7 +292,8 @@ def test_bench_takes_a_drawn_core_from_the_netlist(tmp_path):
 def test_bench_fails_on_netlist_error(tmp_path):
     broken = tmp_path / "broken_leaves.spice"
     text = (CASES / "trim_stub_leaves.spice").read_text()
-    broken.write_text(text.replace("rg inn vref 10k", "xrg inn vref no_such_resistor"))
+    assert "r1 t1 vref 5k" in text
+    broken.write_text(text.replace("r1 t1 vref 5k", "xr1 t1 vref no_such_resistor"))
     _assert_failed(run_bench(tmp_path, 1370.0, netlist=broken))
 
 
@@ -303,7 +308,8 @@ def test_bench_fails_without_header_variable(tmp_path):
 def test_bench_fails_on_unknown_parameter(tmp_path):
     broken = tmp_path / "broken_leaves.spice"
     text = (CASES / "trim_stub_leaves.spice").read_text()
-    broken.write_text(text.replace("rf out inn 90k", "rf out inn {no_such_parameter}"))
+    assert "rf out t2 90k" in text
+    broken.write_text(text.replace("rf out t2 90k", "rf out t2 {no_such_parameter}"))
     _assert_failed(run_bench(tmp_path, 1370.0, netlist=broken))
 
 

@@ -29,7 +29,10 @@ bdac x vss v = stub_step * ((v(trim0, vss) > v(vdd, vss) / 2 ? 1 : 0) + 2 * (v(t
 + + 16 * (v(trim4, vss) > v(vdd, vss) / 2 ? 1 : 0) - 32 * (v(trim5, vss) > v(vdd, vss) / 2 ? 1 : 0))
 .ends
 
-.subckt mautrim_divider out inn vref vss
-rf out inn 90k
-rg inn vref 10k
+.subckt mautrim_divider out inn vref gain vdd vss
+rf out t2 90k
+r2 t2 t1 5k
+r1 t1 vref 5k
+* tap select: T2 while GAIN is low, T1 while it is high
+binn inn vss v = v(gain, vss) > v(vdd, vss) / 2 ? v(t1, vss) : v(t2, vss)
 .ends

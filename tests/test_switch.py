@@ -1,0 +1,262 @@
+"""Gain switching measurement tests"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from mautrim.measure import MeasurementError, SwitchWave, read_switch_wave, switching
+
+ROOT = Path(__file__).resolve().parents[1]
+HEADER = " time                v(gain)             v(inp)              v(vref)             v(out)             "
+VDD = 1.8
+VREF = 0.9
+STEP = 0.02
+EDGE = 5e-9
+BAND = 1e-3
+EVENTS = {"inp_up": 40e-6, "gain_up": 50e-6, "inp_down": 60e-6, "inp_back": 70e-6, "gain_down": 80e-6}
+END = 90e-6
+
+
+def time_grid(seed=1):
+    """Random steps of 2 ns to 20 ns, with the corners of every edge on the grid as breakpoints."""
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(2e-9, 20e-9, int(END / 10e-9))
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    corners = [moment + sign * EDGE / 2 for moment in EVENTS.values() for sign in (-1, 1)]
+    return np.unique(np.concatenate([time[time < END], corners, [END]]))
+
+
+def edge_shape(time, moment):
+    """0 before an edge of EDGE centred on moment, 1 after it, linear between."""
+    return np.clip((time - moment) / EDGE + 0.5, 0.0, 1.0)
+
+
+def switch_record(tau_up=0.4e-6, tau_down=0.25e-6, tau_inp=0.3e-6, gain10=9.97, gain20=19.89,
+                  offset=3e-3, seed=1):
+    """A record of the switch bench in which OUT settles exponentially after every event.
+
+    OUT heads for VREF + gain (INP - VREF + offset), with the time constant of the event.
+    """
+    time = time_grid(seed)
+    inp_shape = (edge_shape(time, EVENTS["inp_up"]) - edge_shape(time, EVENTS["inp_down"])
+                 + edge_shape(time, EVENTS["inp_back"]))
+    inp = VREF - STEP + 2 * STEP * inp_shape
+    gain = VDD * (edge_shape(time, EVENTS["gain_up"]) - edge_shape(time, EVENTS["gain_down"]))
+
+    # settle OUT phase by phase
+    phases = [(0.0, -STEP, gain10, tau_inp), (EVENTS["inp_up"], STEP, gain10, tau_inp),
+              (EVENTS["gain_up"], STEP, gain20, tau_up), (EVENTS["inp_down"], -STEP, gain20, tau_inp),
+              (EVENTS["inp_back"], STEP, gain20, tau_inp), (EVENTS["gain_down"], STEP, gain10, tau_down)]
+    out = np.full_like(time, VREF + gain10 * (-STEP + offset))
+    level = out[0]
+    for start, inp_level, closed_gain, tau in phases:
+        final = VREF + closed_gain * (inp_level + offset)
+        after = time >= start
+        out[after] = final + (level - final) * np.exp(-(time[after] - start) / tau)
+        level = final
+    return SwitchWave(time, gain, inp, np.full_like(time, VREF), out)
+
+
+def expected_settle_us(tau, step):
+    return tau * math.log(abs(step) / BAND) * 1e6
+
+
+def write_switch_wave(path, wave, header=HEADER):
+    """Write the layout of ngspice's wrdata with wr_singlescale, wr_vecnames and numdgt 12."""
+    with open(path, "w") as wave_file:
+        wave_file.write(header + "\n")
+        for row in zip(wave.time, wave.gain, wave.inp, wave.vref, wave.out):
+            wave_file.write("".join(f" {value: .12e}" for value in row) + " \n")
+    return path
+
+
+def run_command(folder, *options):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, "-m", "mautrim.measure", "switch", *options], cwd=ROOT,
+                          env=environment, capture_output=True, text=True, timeout=120)
+
+
+def figures(stdout):
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", stdout)}
+
+
+# settling after the toggles
+
+def test_settling_reads_tau_log_step():
+    tau_up, tau_down, offset = 0.4e-6, 0.25e-6, 3e-3
+    result = switching(switch_record(tau_up=tau_up, tau_down=tau_down, offset=offset))
+    step = (19.89 - 9.97) * (STEP + offset)
+    up, down = expected_settle_us(tau_up, step), expected_settle_us(tau_down, step)
+    print(f"up {result.settle_up_us:.4f} us against {up:.4f} us, down {result.settle_down_us:.4f} us "
+          f"against {down:.4f} us")
+    assert abs(result.settle_up_us - up) < 0.005
+    assert abs(result.settle_down_us - down) < 0.005
+    assert result.up_settled and result.down_settled
+
+
+@pytest.mark.parametrize("tau_up, tau_down", [(0.6e-6, 0.2e-6), (0.2e-6, 0.6e-6)],
+                         ids=["up_slower", "down_slower"])
+def test_slower_toggle_is_the_row(tau_up, tau_down):
+    result = switching(switch_record(tau_up=tau_up, tau_down=tau_down, seed=2))
+    step = (19.89 - 9.97) * (STEP + 3e-3)
+    slower = expected_settle_us(max(tau_up, tau_down), step)
+    print(f"tau up {tau_up * 1e6:g} us, tau down {tau_down * 1e6:g} us: up {result.settle_up_us:.4f} us, "
+          f"down {result.settle_down_us:.4f} us, settle {result.settle_us:.4f} us against {slower:.4f} us")
+    assert abs(result.settle_us - slower) < 0.005
+    assert (result.settle_up_us > result.settle_down_us) == (tau_up > tau_down)
+
+
+def test_inp_steps_do_not_count_as_toggles():
+    """Slow INP steps must leave both settling times alone."""
+    result = switching(switch_record(tau_inp=0.9e-6, seed=3))
+    step = (19.89 - 9.97) * (STEP + 3e-3)
+    print(f"INP steps with a 0.9 us time constant: up {result.settle_up_us:.4f} us, "
+          f"down {result.settle_down_us:.4f} us")
+    assert abs(result.settle_up_us - expected_settle_us(0.4e-6, step)) < 0.005
+    assert abs(result.settle_down_us - expected_settle_us(0.25e-6, step)) < 0.005
+
+
+def test_unsettled_phase_reads_its_length():
+    result = switching(switch_record(tau_up=8e-6, seed=4))
+    phase_us = (EVENTS["inp_down"] - EVENTS["gain_up"]) * 1e6
+    print(f"tau up 8 us: settle_up {result.settle_up_us:.4f} us, settled {result.up_settled}")
+    assert not result.up_settled
+    assert result.settle_up_us == pytest.approx(phase_us)
+    assert result.settle_us == pytest.approx(phase_us)
+
+
+# DC gains
+
+@pytest.mark.parametrize("offset", [3e-3, -5e-3, 0.0])
+def test_gains_cancel_the_offset(offset):
+    result = switching(switch_record(gain10=9.97, gain20=19.89, offset=offset, seed=5))
+    print(f"offset {offset * 1e3:g} mV: gain10 {result.gain10_vv:.6f}, gain20 {result.gain20_vv:.6f}")
+    assert abs(result.gain10_vv - 9.97) < 1e-5
+    assert abs(result.gain20_vv - 19.89) < 1e-5
+
+
+def test_swapped_decode_reads_swapped_gains():
+    result = switching(switch_record(gain10=19.9, gain20=9.97, seed=6))
+    print(f"gains exchanged: gain10 {result.gain10_vv:.6f}, gain20 {result.gain20_vv:.6f}")
+    assert abs(result.gain10_vv - 19.9) < 1e-5
+    assert abs(result.gain20_vv - 9.97) < 1e-5
+
+
+# records that cannot be measured
+
+def test_gain_that_never_toggles_fails():
+    wave = switch_record(seed=7)
+    flat = SwitchWave(wave.time, np.zeros_like(wave.time), wave.inp, wave.vref, wave.out)
+    with pytest.raises(MeasurementError, match="never toggles") as failure:
+        switching(flat)
+    print(f"GAIN held low: {failure.value}")
+
+
+def test_gain_that_never_falls_fails():
+    wave = switch_record(seed=8)
+    held = SwitchWave(wave.time, np.where(wave.time > EVENTS["gain_up"], VDD, wave.gain), wave.inp,
+                      wave.vref, wave.out)
+    with pytest.raises(MeasurementError, match="expected the edges") as failure:
+        switching(held)
+    print(f"GAIN held high after its rise: {failure.value}")
+
+
+def test_missing_column_fails(tmp_path):
+    wave = switch_record(seed=9)
+    path = tmp_path / "switch_wave.txt"
+    with open(path, "w") as wave_file:
+        wave_file.write(" time  v(gain)  v(inp)  v(out)\n")
+        for row in zip(wave.time, wave.gain, wave.inp, wave.out):
+            wave_file.write("".join(f" {value: .12e}" for value in row) + "\n")
+    with pytest.raises(MeasurementError, match="header") as failure:
+        read_switch_wave(path)
+    print(f"no v(vref): {failure.value}")
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda line: line.replace("e-", "q-", 1), "not a number"),
+    (lambda line: line[:len(line) // 2], "fields"),
+], ids=["letter", "cut"])
+def test_garbled_line_fails(tmp_path, garble, message):
+    path = write_switch_wave(tmp_path / "switch_wave.txt", switch_record(seed=10))
+    lines = path.read_text().splitlines()
+    lines[500] = garble(lines[500])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError, match=message) as failure:
+        read_switch_wave(path)
+    print(f"garbled line 501: {failure.value}")
+
+
+def test_time_going_back_fails(tmp_path):
+    wave = switch_record(seed=11)
+    time = wave.time.copy()
+    time[300], time[301] = time[301], time[300]
+    path = write_switch_wave(tmp_path / "switch_wave.txt", SwitchWave(time, wave.gain, wave.inp, wave.vref, wave.out))
+    with pytest.raises(MeasurementError, match="time does not increase") as failure:
+        read_switch_wave(path)
+    print(f"two rows swapped: {failure.value}")
+
+
+@pytest.mark.parametrize("rows, message", [
+    (lambda time: time < EVENTS["gain_down"] + 1e-6, "shorter than"),
+    (lambda time: time < EVENTS["inp_back"] - 5e-6, "expected the edges"),
+    (lambda time: np.arange(len(time)) < 3, "data rows"),
+], ids=["after_fall", "before_fall", "three_rows"])
+def test_short_record_fails(tmp_path, rows, message):
+    wave = switch_record(seed=12)
+    kept = rows(wave.time)
+    columns = (wave.time, wave.gain, wave.inp, wave.vref, wave.out)
+    path = write_switch_wave(tmp_path / "switch_wave.txt", SwitchWave(*(values[kept] for values in columns)))
+    with pytest.raises(MeasurementError, match=message) as failure:
+        switching(read_switch_wave(path))
+    print(f"record of {kept.sum()} rows up to {wave.time[kept][-1] * 1e6:.3f} us: {failure.value}")
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="cannot read") as failure:
+        read_switch_wave(tmp_path / "switch_wave.txt")
+    print(f"no file: {failure.value}")
+
+
+# command line
+
+def test_command_prints_the_five_figures(tmp_path):
+    write_switch_wave(tmp_path / "switch_wave.txt", switch_record(tau_up=0.5e-6, tau_down=0.3e-6, seed=13))
+    result = run_command(tmp_path)
+    print(result.stdout.strip())
+    assert result.returncode == 0, result.stdout + result.stderr
+    lines = result.stdout.strip().split("\n")
+    assert [line.split(" = ")[0] for line in lines] == [
+        "settle_up_us", "settle_down_us", "settle_us", "gain10_vv", "gain20_vv"]
+    values = figures(result.stdout)
+    step = (19.89 - 9.97) * (STEP + 3e-3)
+    assert abs(values["settle_up_us"] - expected_settle_us(0.5e-6, step)) < 0.005
+    assert abs(values["settle_down_us"] - expected_settle_us(0.3e-6, step)) < 0.005
+    assert values["settle_us"] == values["settle_up_us"]
+    assert abs(values["gain10_vv"] - 9.97) < 1e-5
+    assert abs(values["gain20_vv"] - 19.89) < 1e-5
+
+
+def test_command_notes_an_unsettled_phase(tmp_path):
+    write_switch_wave(tmp_path / "switch_wave.txt", switch_record(tau_down=8e-6, seed=14))
+    result = run_command(tmp_path)
+    print(result.stdout.strip())
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert re.search(r"(?m)^note: .*falling edge of GAIN", result.stdout)
+    values = figures(result.stdout)
+    assert values["settle_down_us"] == pytest.approx((END - EVENTS["gain_down"]) * 1e6)
+    assert values["settle_us"] == values["settle_down_us"]
+
+
+def test_command_fails_on_a_missing_file(tmp_path):
+    result = run_command(tmp_path)
+    print(result.stdout.strip())
+    assert result.returncode != 0
+    assert result.stdout.startswith("Error: ")
+    assert " = " not in result.stdout

@@ -1,18 +1,21 @@
 # mautrim
 
-mautrim is a trimmed, non-inverting gain-of-10 amplifier for sensor interfaces, delivered as a hard
-macro on SKY130 (sky130A). It sits between a bridge or resistive sensor at a 0.9 V common mode and the
-2 pF sampling capacitor of an ADC, and runs from 1.62 V to 1.98 V over -40 C to 85 C. Its main figure
-is harmonic distortion at a 1.0 Vpp output. The input offset is trimmed in production by a 6-bit signed
-current DAC in the first-stage load, set by a successive-approximation search with the inputs shorted.
+mautrim is a trimmed, non-inverting amplifier for sensor interfaces, with a gain of 10 or 20 selected
+by its GAIN pin, delivered as a hard macro on SKY130 (sky130A). It sits between a bridge or resistive
+sensor at a 0.9 V common mode and the 2 pF sampling capacitor of an ADC, and runs from 1.62 V to
+1.98 V over -40 C to 85 C. Its main figure is harmonic distortion at a 1.0 Vpp output. The input
+offset is trimmed in production by a 6-bit signed current DAC in the first-stage load, set by a
+successive-approximation search with the inputs shorted.
 
 The core is a two-stage Miller op amp: a five-transistor OTA with an nfet_01v8_lvt pair and a
 pfet_01v8_lvt mirror, a pfet_01v8_lvt common-source second stage, and Miller compensation with a
-res_high_po nulling resistor in series with a cap_mim_m3_1 capacitor. A divider of ten equal
-res_high_po units (nine in Rf, one in Rg) sets the gain and returns to VREF. The search runs in the
-synthesisable controller `mautrim_trim_sar`, and a Python model fitted from block simulations carries
-the distortion, noise, offset and trim yield. The datasheet (`doc/datasheet.md`) describes the macro
-for its user, with its pins, characteristics, trimming procedure and curves.
+res_high_po nulling resistor in series with a cap_mim_m3_1 capacitor. A divider of twenty equal
+res_high_po units sets the gain and returns to VREF. A transmission gate joins INN to the tap two
+units above VREF for a gain of 10 (GAIN low) or to the tap one unit above it for a gain of 20 (GAIN
+high). The search runs in the synthesisable controller `mautrim_trim_sar`, and a Python model fitted
+from block simulations carries the distortion, noise, offset and trim yield at a gain of 10. The
+datasheet (`doc/datasheet.md`) describes the macro for its user, with its pins, characteristics,
+trimming procedure and curves.
 
 ```
    IREF --> bias --NB--+--------------+----------------+
@@ -21,8 +24,24 @@ for its user, with its pins, characteristics, trimming procedure and curves.
                  INN ^   ^ X,A        ^                           |
                      |   |            +---- comp (Rz + Cc) <------+
                      |   +-- trimdac <-- TRIM[5:0]                |
-                     +------------- divider (Rf 9 units, Rg 1 unit) -- VREF (0.9 V)
+                     +---- divider (20 units, taps T2 and T1) <-- GAIN
+                                          |
+                                          +-- VREF (0.9 V)
 ```
+
+## Pins
+
+The port order of the top cell `mautrim` is the order of this table.
+
+| pin | direction | description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 V to 1.98 V |
+| INP | input | sensor at a 0.9 V common mode, through its own source impedance (1 kOhm in every bench) |
+| VREF | input | 0.9 V mid-rail reference that the divider returns to |
+| OUT | output | 0.4 V to 1.4 V into 2 pF |
+| IREF | input | 10 uA bias current, fed from VDD |
+| TRIM0 to TRIM5 | input | static CMOS levels, two's complement trim code from -32 to +31 |
+| GAIN | input | static CMOS level: low selects a gain of 10, high a gain of 20 |
 
 ## Results
 
