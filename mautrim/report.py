@@ -24,9 +24,9 @@ ROWS = (
 
 # rows of the second gain: each on the bench of its gain-10 row with GAIN high, then the switch bench
 GAIN20_ROWS = (
-    ("gain20", "Closed-loop gain at 10 kHz, GAIN high", "V/V", "19.6 to 20.4", "{:.4f}", " gain=1.0"),
-    ("thd_gain20", "THD, 1.0 Vpp at 10 kHz, GAIN high", "dB", "at most -60", "{:.1f}", " gain=1.0"),
-    ("noise_gain20", "Input noise, 10 Hz to 100 kHz, GAIN high", "uVrms", "at most 40", "{:.2f}", " gain=1.0"),
+    ("gain20", "Closed-loop gain at 10 kHz, GAIN high", "V/V", "19.6 to 20.4", "{:.4f}", " gain=1"),
+    ("thd_gain20", "THD, 1.0 Vpp at 10 kHz, GAIN high", "dB", "at most -60", "{:.1f}", " gain=1"),
+    ("noise_gain20", "Input noise, 10 Hz to 100 kHz, GAIN high", "uVrms", "at most 40", "{:.2f}", " gain=1"),
     ("switch", "OUT within 1 mV after GAIN toggles, slower way", "us", "at most 5", "{:.2f}", ""),
     ("switch_gain10", "DC closed-loop gain, GAIN low", "V/V", "9.8 to 10.2", "{:.4f}", ""),
     ("switch_gain20", "DC closed-loop gain, GAIN high", "V/V", "19.6 to 20.4", "{:.4f}", ""),
@@ -90,7 +90,7 @@ def read_values(folder):
 
 
 def corner_table(folder, values, rows=ROWS):
-    """One line a row, its figure at each corner. A row's sixth field names its own parameters, as " gain=1.0"."""
+    """One line a row, its figure at each corner. A row's sixth field names its own parameters, as " gain=1"."""
     lines = ["| row | limit | unit | netlist | " + " | ".join(CORNERS) + " |", "|---|---|---|---|" + "---|" * len(CORNERS)]
     for name, about, unit, limit, form, *own in rows:
         at = own[0] if own else ""
