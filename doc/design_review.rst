@@ -6,7 +6,10 @@ the plan. Each finding below is a failing case that was worked through by hand, 
 plan took, and the test or run that now covers it. Later findings on the plan are added at the end
 of the table in the same form. Cases D1 to D5 come from the review of the changed plan of the drawn
 core (M6 at 704 um and 1.5 um, Cc of 2.6 pF, Rz of 9 um), by a reader who had no part in it and who
-reran the benches on the extracted core.
+reran the benches on the extracted core. Cases G1 to G4 come from the review of the plan for the
+second gain and the drawn macro, and W1 and W5 from the review of the drawn core, the model and the
+logic. The findings W2, W3 and W4 of that review belong to the model over both gains and the drawn
+leaves, which are not built yet. They stand in ``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -201,3 +204,71 @@ reran the benches on the extracted core.
      - Each figure was read again from its run and says which run and netlist it comes from.
      - This table's runs above; the README names the sign-off run of each figure.
 
+   * - G1
+     - Magic extracts a drawn top flat, so INN, X and A become inner nets, and the ``loop`` and
+       ``mirror`` benches and the model's block fits, which break or drive them, could not run on
+       a flat macro.
+     - Blocks the loop rows, once the top is drawn
+     - ``signoff/mautrim.toml`` keeps the core, the trim DAC and the divider as its listed leaves,
+       and the top level between them carries the wire loads. The drawn top gets its own
+       configuration later.
+     - Both configurations in CI, with the README's results naming the netlist of every row. The
+       drawn top and its configuration are not built yet and stand in ``signoff/pending``
+       (``top_cell``, ``top_lef``).
+   * - G2
+     - A trim DAC squeezed into 4,000 um^2 can keep its strings only at W = 0.42 um, which left the
+       unit window of 20 nA to 30 nA at four crossings, while a unit that follows IREF alone moves
+       the step about +0.2 %/C and misses the drift row.
+     - Risks the trim rows, once the DAC is drawn
+     - The DAC keeps its strings, and the unit width is swept at the corners and crossings before
+       it is drawn, within 10,000 um^2.
+     - Not built yet: ``trimdac_drawn`` in ``signoff/pending``. Until then the DAC is its schematic
+       with the unit of eleven 1.68/17 devices.
+   * - G3
+     - The trim bench run with GAIN high would search at a gain of 20 with the comparator's
+       threshold still at -1.25 mV at the output, which moves the residual window to -64 uV to
+       +192 uV. The ``thd`` deck's input amplitude at a gain of 20 would ask for 2.0 Vpp and clip.
+     - Blocks the gain-20 offset and THD rows
+     - The trim bench searches with GAIN low and then measures the offset with GAIN high at the same
+       code in the same ngspice run. The ``thd`` deck takes its amplitude as 0.05 V / (1 + gain),
+       so OUT swings 1.0 Vpp at either gain.
+     - Own rows ``offset_trimmed_gain20`` (at most 130.1 uV on the 50 samples, against 130.5 uV at
+       10), ``thd_gain20`` (-83.8 dB at tt, -69.8 dB at ``ss_hot``) and ``gain20``, in the sign-off
+       run on revision 0e00161, on the extracted core.
+   * - G4
+     - At 10 kHz the loop gain leaves -0.32 % of gain error at 10 and about -0.65 % at 20, outside a
+       typical budget of 20 within 0.5 %.
+     - Minor, budget
+     - The typical budget at 20 is 1 %, and 1.5 % at the worst corner. The row stays 19.6 to 20.4.
+     - Own row ``gain20`` at every corner: 19.836 to 19.870 V/V (-0.65 % at tt, -0.82 % at
+       ``ff_hot``) in the same sign-off run.
+   * - W1
+     - On a fresh clone with an empty HOME, ``make`` stopped within 2 s, because nothing built the
+       core's GDS and the system python had neither gdstk nor pytest. Only ``.ci/run`` made the
+       environment.
+     - Blocks the README's first command
+     - ``make`` and ``make test`` build the environment from ``requirements.txt`` into
+       ``build/venv`` and then the GDS, and put the environment first on PATH for the sign-off's
+       command benches. ``.ci/run`` calls ``make generated`` and ``make test`` and makes no
+       environment of its own.
+     - ``make`` on a fresh clone with an empty HOME, and ``.ci/run`` on a clean clone (README, Use).
+   * - W5
+     - A start that rises before the third clock edge after rst_n rises is ignored, because the
+       start synchroniser is held high in reset, and so is a start pulse that covers no rising clock
+       edge. A tester that waits for done then waits indefinitely. Verilator's lint also warned once
+       on the settle counter's width.
+     - Minor, trim guide
+     - The trim search guide gives the shortest delay from rst_n to start (300 ns, 3 clock periods)
+       and the shortest high and low levels of start (100 ns each). The counter's comparison takes
+       the counter's width, with no change of behaviour.
+     - Testbench cases ``start_300_ns_after_reset`` and ``start_298_ns_after_reset``,
+       ``pulse_100_ns`` and ``pulse_98_ns``, ``low_100_ns_after_reset`` and ``low_98_ns`` in the
+       ``logic_bench`` row, and ``tests/test_logic.py``, which runs ``verilator --lint-only -Wall``
+       and fails on any warning.
+   * - W6
+     - At 1.62 V and 85 C the top of the swing compresses softly, so THD is 12 dB worse than at tt,
+       and the gain of 20 has 6 dB less loop gain to hold its -60 dB row there.
+     - Performance
+     - None asked. The margin is reported.
+     - Own row ``thd_gain20`` at every corner (-69.8 dB at ``ss_hot`` in the sign-off run on
+       revision 0e00161), and the gain-20 THD at the four crossings in ``make crossings``.

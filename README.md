@@ -46,35 +46,58 @@ The port order of the top cell `mautrim` is the order of this table.
 ## Results
 
 Every figure below is from the run `signoff run signoff/mautrim.toml` of 2026-12-25 on revision
-0dc2802, as written to `build/signoff/mautrim/spec/values.csv` and printed by `python3 -m
+0e00161, as written to `build/signoff/mautrim/spec/values.csv` and printed by `python3 -m
 mautrim.report`. The core (bias, both stages, Cc and Rz) is the drawn layout, extracted by Magic with
-its wiring capacitance, and the trim DAC and the divider are their schematic with the top level's
-estimated wire loads. The sign-off's own table calls these rows "met on the schematic", because part
-of each netlist is schematic. Each row is the specification's unless it says otherwise. The verdict
-of that run was SIGNOFF PASS, with every row met and the three planted faults of that configuration
-caught. The datasheet (`doc/datasheet.md`) gathers these figures for the user of the macro, with its
-curves.
+its wiring capacitance, and the trim DAC and the divider with its tap switches are their schematic
+with the top level's estimated wire loads. In the netlist column, "extracted core" names that
+netlist. The sign-off's own table calls these rows "met on the schematic", because part of each
+netlist is schematic. Each row is the specification's unless it says otherwise. The verdict of that
+run was SIGNOFF PASS, with every row met and the four planted faults of that configuration caught.
+The datasheet (`doc/datasheet.md`) gathers these figures for the user of the macro, with its curves.
 
 | row | limit | unit | netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
 | Open-loop DC gain | at least 62 | dB | extracted core | 73.0 | 72.8 | 72.8 | 73.5 | 70.5 |
 | Unity-gain bandwidth, 2 pF | at least 7 | MHz | extracted core | 10.30 | 11.50 | 8.51 | 13.15 | 9.91 |
-| Phase margin, unity gain, 2 pF | at least 55 | deg | extracted core | 71.0 | 82.4 | 76.2 | 66.4 | 61.6 |
-| Gain margin, unity gain, 2 pF (own row) | at least 10 | dB | extracted core | 13.7 | 11.8 | 13.6 | 13.2 | 13.6 |
-| THD, 1.0 Vpp at 10 kHz | at most -60 | dB | extracted core | -87.8 | -81.2 | -75.7 | -87.7 | -81.4 |
-| Closed-loop gain at 10 kHz | 9.8 to 10.2 | V/V | extracted core | 9.9684 | 9.9684 | 9.9677 | 9.9682 | 9.9600 |
-| Input noise, 10 Hz to 100 kHz | at most 40 | uVrms | extracted core | 9.72 | 8.55 | 11.27 | 7.99 | 10.58 |
+| Phase margin, unity gain, 2 pF | at least 55 | deg | extracted core | 71.0 | 82.4 | 76.2 | 66.3 | 61.6 |
+| Gain margin, unity gain, 2 pF (own row) | at least 10 | dB | extracted core | 13.7 | 11.9 | 13.6 | 13.2 | 13.6 |
+| THD, 1.0 Vpp at 10 kHz | at most -60 | dB | extracted core | -87.7 | -81.2 | -75.7 | -87.6 | -81.4 |
+| Closed-loop gain at 10 kHz | 9.8 to 10.2 | V/V | extracted core | 9.9685 | 9.9686 | 9.9678 | 9.9683 | 9.9602 |
+| Input noise, 10 Hz to 100 kHz | at most 40 | uVrms | extracted core | 9.77 | 8.69 | 11.39 | 8.02 | 10.63 |
 | Supply current | at most 200 | uA | extracted core | 133.8 |  |  |  |  |
 | V(OUT) - V(VREF) after power-up | at most 50 | mV | extracted core | 1.20 | 0.39 | 1.11 | 1.14 | 2.71 |
 
 The corners are those of the sign-off: tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 C and 85 C,
 high resistors and capacitors), ff_cold and ff_hot (1.98 V, -40 C and 85 C, low resistors and
-capacitors). The supply current includes the 10 uA of IREF, which the bench feeds from VDD. The input
-noise comes from `.noise` on the same netlist.
+capacitors). GAIN is low in these rows. The supply current includes the 10 uA of IREF, which the bench
+feeds from VDD. The input noise comes from `.noise` on the same netlist.
+
+The rows of the gain of 20 are the project's own. The first three run the `thd` and `noise` benches
+with the deck parameter `gain` at 1, which raises the GAIN pin and halves the `thd` bench's input
+amplitude so that OUT still swings 1.0 Vpp. The `switch` bench holds INP at VREF + 20 mV, raises GAIN
+and lowers it again, and gives the time that OUT takes to come within 1 mV of its final value after
+each edge (the row takes the slower edge). It also steps INP between VREF - 20 mV and VREF + 20 mV at
+each level of GAIN and gives the DC gain from the difference, so that the offset drops out.
+
+| row | limit | unit | netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|---|
+| Closed-loop gain at 10 kHz, GAIN high | 19.6 to 20.4 | V/V | extracted core | 19.8693 | 19.8695 | 19.8653 | 19.8693 | 19.8357 |
+| THD, 1.0 Vpp at 10 kHz, GAIN high | at most -60 | dB | extracted core | -83.8 | -75.9 | -69.8 | -83.4 | -75.8 |
+| Input noise, 10 Hz to 100 kHz, GAIN high | at most 40 | uVrms | extracted core | 9.02 | 7.97 | 10.49 | 7.43 | 9.90 |
+| OUT within 1 mV after GAIN toggles, slower way | at most 5 | us | extracted core | 1.57 | 1.51 | 1.96 | 1.21 | 1.55 |
+| DC closed-loop gain, GAIN low | 9.8 to 10.2 | V/V | extracted core | 9.9738 | 9.9739 | 9.9741 | 9.9741 | 9.9661 |
+| DC closed-loop gain, GAIN high | 19.6 to 20.4 | V/V | extracted core | 19.8919 | 19.8911 | 19.8896 | 19.8938 | 19.8605 |
+
+The gain of 20 gives up 6 dB of loop gain, which shows as 4 dB to 6 dB of THD and as twice the gain
+error (-0.65 % at tt against -0.32 % at 10). Its input noise is lower than at 10, because the divider's
+resistance seen from INN falls from 18 units in parallel with 2 to 19 in parallel with 1 (about
+18 kOhm to 9.6 kOhm). The
+trimmed offset at 20 is read in the trim bench itself, at the code that the search found with GAIN
+low (see Trim below).
 
 Two rows of the project's own hold the crossing of fast transistors, 85 C and 1.62 V, which gave the
-worst THD and the least phase margin of the corners and crossings (see Crossings below). Its THD is
-held to the plan's budget of -70 dB rather than the specification's -60 dB.
+worst THD and the least phase margin of the corners and crossings at a gain of 10 (see Crossings
+below). Its THD is held to the plan's budget of -70 dB rather than the specification's -60 dB.
 
 | row | limit | unit | netlist | ff, 85 C, 1.62 V |
 |---|---|---|---|---|
@@ -87,8 +110,8 @@ detail.
 
 | row | limit | figure | netlist |
 |---|---|---|---|
-| Model THD against the transistors' THD | at most 3 dB | 0.80 dB (model -87.01 dB, transistors -87.81 dB) | model; extracted core |
-| Model THD, stretch | at most -70 dB | -87.01 dB | model |
+| Model THD against the transistors' THD | at most 3 dB | 0.61 dB (model -87.04 dB, transistors -87.65 dB) | model; extracted core |
+| Model THD, stretch | at most -70 dB | -87.04 dB | model |
 | Trimmed offset drift on the model, stretch | at most 5 uV/C | 4.47 uV/C at code -20 | model |
 | Largest trim bit weight error (own row) | at most 0.25 steps | 0.0065 steps | model, from the extracted core and the DAC's schematic |
 | Trim logic testbench failures | at most 0 | 0 | RTL |
@@ -96,12 +119,12 @@ detail.
 | Routing and antenna violations, stock flow | at most 0 | 0 | routed layout |
 | Worst setup or hold slack, slow and fast Liberty | at least 0 ns | 0.354 ns and 0.189 ns | routed layout |
 | Done after the search on the transistors (own row) | at least 1 | 1 at every corner | extracted core, RTL in Icarus |
-| Trimmed offset after the logic's search, 3 samples (own row) | at most 250 uV | at most 67.0 uV | extracted core, RTL in Icarus |
+| Trimmed offset after the logic's search, 3 samples (own row) | at most 250 uV | at most 66.7 uV | extracted core, RTL in Icarus |
 
-The drawn core has its own configuration, `signoff/mautrim_core.toml`, whose run on the same day
-ended in SIGNOFF PASS: zero errors in Magic's full rules and the kit's KLayout deck, an LVS match in
-netgen, and the row below on the extracted core alone (the core in unity-gain feedback, loaded by
-the divider's schematic and 2 pF, with no trim DAC).
+The drawn core has its own configuration, `signoff/mautrim_core.toml`, whose run on the same
+revision ended in SIGNOFF PASS: zero errors in Magic's full rules and the kit's KLayout deck, an LVS
+match in netgen, and the row below on the extracted core alone (the core in unity-gain feedback,
+loaded by the divider's schematic and 2 pF, with no trim DAC).
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
@@ -117,37 +140,39 @@ sample. The untrimmed offset is the offset at code 0. Magic writes each finger o
 transistor, so every finger takes its own mismatch draw, and the samples are not the same draws as
 the schematic's of the same seeds. Their sigma agrees with the schematic's 1.13 mV.
 
-Over the 50 samples the untrimmed offset had a mean of 311 uV and a sigma of 1126 uV, from -1846 uV
-to 2648 uV. The trimmed offset was at most 130.8 uV (limit 250 uV), and the range covered the offset
-in every sample.
+Over the 50 samples the untrimmed offset had a mean of 311 uV and a sigma of 1126 uV, from -1845 uV
+to 2656 uV. The trimmed offset was at most 130.5 uV (limit 250 uV), and the range covered the offset
+in every sample. With GAIN then raised in the same run, at the code that the search found with GAIN
+low, the trimmed offset was at most 130.1 uV (own row, limit 250 uV). The offset is at the input and
+the switch carries no DC current, so the code found at 10 holds at 20 within 0.6 uV on every sample.
 
-| sample | untrimmed (uV) | code | trimmed (uV) | sample | untrimmed (uV) | code | trimmed (uV) |
-|---|---|---|---|---|---|---|---|
-| 1 | -590 | -2 | 67.0 | 26 | 1332 | +5 | 53.4 |
-| 2 | 2648 | +10 | 41.8 | 27 | -344 | -1 | 83.1 |
-| 3 | 283 | +1 | 27.4 | 28 | -260 | -1 | 12.8 |
-| 4 | 1926 | +7 | 130.8 | 29 | 931 | +4 | 94.3 |
-| 5 | 70 | +0 | 70.5 | 30 | -1846 | -7 | 43.3 |
-| 6 | -1034 | -4 | 2.6 | 31 | -143 | -1 | 103.3 |
-| 7 | 56 | +0 | 55.7 | 32 | 703 | +3 | 80.4 |
-| 8 | -740 | -3 | 27.8 | 33 | -1155 | -4 | 118.1 |
-| 9 | 1082 | +4 | 54.1 | 34 | -389 | -2 | 125.0 |
-| 10 | 1659 | +6 | 87.6 | 35 | -627 | -2 | 112.9 |
-| 11 | 363 | +1 | 103.9 | 36 | 90 | +0 | 89.5 |
-| 12 | 1106 | +4 | 69.9 | 37 | 866 | +3 | 87.5 |
-| 13 | -510 | -2 | 10.0 | 38 | 1167 | +4 | 119.8 |
-| 14 | -106 | +0 | 106.0 | 39 | 578 | +2 | 62.0 |
-| 15 | 1417 | +5 | 112.7 | 40 | -438 | -2 | 69.5 |
-| 16 | -156 | -1 | 89.1 | 41 | 2057 | +8 | 18.8 |
-| 17 | 604 | +2 | 87.3 | 42 | 461 | +2 | 49.5 |
-| 18 | 255 | +1 | 5.5 | 43 | 1572 | +6 | 21.8 |
-| 19 | -432 | -2 | 81.3 | 44 | 2511 | +10 | 87.2 |
-| 20 | -404 | -2 | 102.5 | 45 | -1705 | -7 | 90.9 |
-| 21 | -323 | -1 | 75.4 | 46 | -1146 | -4 | 114.6 |
-| 22 | 2623 | +10 | 14.4 | 47 | -1316 | -5 | 15.1 |
-| 23 | -89 | +0 | 89.4 | 48 | 1018 | +4 | 12.8 |
-| 24 | 2583 | +10 | 9.4 | 49 | -413 | -2 | 93.0 |
-| 25 | 378 | +1 | 122.3 | 50 | -630 | -2 | 106.6 |
+| sample | untrimmed (uV) | code | trimmed (uV) | at 20 (uV) | sample | untrimmed (uV) | code | trimmed (uV) | at 20 (uV) |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | -588 | -2 | 66.7 | 66.8 | 26 | 1337 | +5 | 53.5 | 53.3 |
+| 2 | 2656 | +10 | 41.9 | 41.7 | 27 | -345 | -1 | 83.3 | 83.1 |
+| 3 | 283 | +1 | 27.4 | 27.2 | 28 | -260 | -1 | 12.8 | 12.7 |
+| 4 | 1922 | +7 | 130.5 | 130.1 | 29 | 935 | +4 | 94.7 | 94.2 |
+| 5 | 71 | +0 | 70.5 | 70.3 | 30 | -1845 | -7 | 43.3 | 43.0 |
+| 6 | -1032 | -4 | 2.6 | 2.6 | 31 | -144 | -1 | 103.6 | 103.5 |
+| 7 | 56 | +0 | 55.9 | 55.5 | 32 | 699 | +3 | 79.9 | 79.6 |
+| 8 | -740 | -3 | 27.8 | 27.8 | 33 | -1157 | -4 | 118.2 | 118.0 |
+| 9 | 1086 | +4 | 54.2 | 54.2 | 34 | -390 | -2 | 125.2 | 124.8 |
+| 10 | 1655 | +6 | 87.4 | 87.2 | 35 | -627 | -2 | 112.8 | 112.3 |
+| 11 | 362 | +1 | 103.6 | 103.3 | 36 | 90 | +0 | 89.7 | 89.2 |
+| 12 | 1109 | +4 | 70.1 | 70.1 | 37 | 862 | +3 | 87.2 | 87.0 |
+| 13 | -509 | -2 | 10.0 | 10.0 | 38 | 1174 | +4 | 120.6 | 120.7 |
+| 14 | -106 | +0 | 106.3 | 105.7 | 39 | 576 | +2 | 61.8 | 61.6 |
+| 15 | 1416 | +5 | 112.6 | 112.4 | 40 | -439 | -2 | 69.6 | 69.3 |
+| 16 | -155 | -1 | 88.9 | 88.4 | 41 | 2054 | +8 | 18.8 | 18.7 |
+| 17 | 605 | +2 | 87.4 | 86.9 | 42 | 461 | +2 | 49.4 | 49.3 |
+| 18 | 256 | +1 | 5.6 | 5.5 | 43 | 1578 | +6 | 21.9 | 21.8 |
+| 19 | -432 | -2 | 81.3 | 81.1 | 44 | 2518 | +10 | 87.4 | 87.0 |
+| 20 | -404 | -2 | 102.4 | 102.0 | 45 | -1703 | -7 | 90.8 | 90.6 |
+| 21 | -323 | -1 | 75.5 | 75.4 | 46 | -1149 | -4 | 114.9 | 114.9 |
+| 22 | 2623 | +10 | 14.4 | 14.3 | 47 | -1305 | -5 | 14.9 | 14.9 |
+| 23 | -90 | +0 | 89.8 | 89.5 | 48 | 1017 | +4 | 12.8 | 12.7 |
+| 24 | 2572 | +10 | 9.3 | 9.3 | 49 | -414 | -2 | 93.4 | 93.4 |
+| 25 | 379 | +1 | 122.8 | 122.7 | 50 | -630 | -2 | 106.6 | 106.1 |
 
 The untrimmed sigma of 1.12 mV is below the 2 mV that the trim range was set for, so the range
 (offsets of -8.3 mV to +8.0 mV at code 0, from the `codes` bench at tt in the datasheet's run) covers

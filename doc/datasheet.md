@@ -1,10 +1,11 @@
 # mautrim datasheet
 
-mautrim is a non-inverting amplifier with a gain of 10, delivered as a hard macro on SKY130 (sky130A).
-You place it between a bridge or resistive sensor and the sampling capacitor of an ADC. Its input
-sits at the sensor's common mode of 0.9 V, and its output swings 1.0 Vpp about the same reference with
-low distortion. The input offset is trimmed once in production by a 6-bit signed code on six pins,
-which a small successive-approximation controller (`mautrim_trim_sar`) finds with the inputs shorted.
+mautrim is a non-inverting amplifier with a gain of 10 or 20, selected by its GAIN pin, delivered as
+a hard macro on SKY130 (sky130A). You place it between a bridge or resistive sensor and the sampling
+capacitor of an ADC. Its input sits at the sensor's common mode of 0.9 V, and its output swings
+1.0 Vpp about the same reference with low distortion at either gain. The input offset is trimmed once
+in production by a 6-bit signed code on six pins, which a small successive-approximation controller
+(`mautrim_trim_sar`) finds with the inputs shorted and GAIN low. The same code holds at both gains.
 
 ## Block diagram
 
@@ -15,15 +16,20 @@ which a small successive-approximation controller (`mautrim_trim_sar`) finds wit
                  INN ^   ^ X,A        ^                           |
                      |   |            +---- comp (Rz + Cc) <------+
                      |   +-- trimdac <-- TRIM[5:0]                |
-                     +------------- divider (Rf 9 units, Rg 1 unit) -- VREF (0.9 V)
+                     +---- divider (20 units, taps T2 and T1) <-- GAIN
+                                          |
+                                          +-- VREF (0.9 V)
 ```
 
 The core is a two-stage Miller op amp. The first stage is a five-transistor OTA with an
 nfet_01v8_lvt input pair and a pfet_01v8_lvt mirror, and the second is a pfet_01v8_lvt common-source
 stage. Miller compensation uses a 2.6 pF cap_mim_m3_1 capacitor in series with a res_high_po nulling
-resistor. The feedback divider is ten equal res_high_po units of about 20 kOhm, nine from OUT to INN
-and one from INN to VREF, so the gain is set by a count of units. The trim DAC steers 63 equal current
-units of about 24 nA between the two load nodes of the first stage.
+resistor. The feedback divider is twenty equal res_high_po units of about 10 kOhm from OUT to VREF,
+so the gain is set by a count of units. A transmission gate joins INN to the tap two units above VREF
+while GAIN is low (gain 10), and another joins it to the tap one unit above VREF while GAIN is high
+(gain 20). INN is a gate, so the switches carry no DC current and their on-resistance sets no gain
+error. The trim DAC steers 63 equal current units of about 24 nA between the two load nodes of the
+first stage.
 
 ## Pins
 
@@ -36,6 +42,7 @@ units of about 24 nA between the two load nodes of the first stage.
 | OUT | output | amplifier output, for a 2 pF load |
 | IREF | input | 10 uA bias current, fed from VDD. It flows to VSS through the bias diode. |
 | TRIM0 to TRIM5 | input | trim code in two's complement, TRIM5 the sign. CMOS levels to VDD and VSS, static once trimmed. |
+| GAIN | input | gain select, low for 10 and high for 20. A CMOS level to VDD and VSS, held low while the trim search runs. |
 
 ## Operating conditions
 
@@ -51,32 +58,33 @@ units of about 24 nA between the two load nodes of the first stage.
 
 ## Electrical characteristics
 
-Unless a row says otherwise, VREF is 0.9 V, IREF is 10 uA, OUT carries 2 pF, the sensor's source
-impedance is 1 kOhm and the trim code is 0. Minimum and maximum are taken over the five sign-off
-corners, which pair the process with the supply and temperature extremes (tt at 1.8 V and 27 C; ss
-at 1.62 V with high resistors and capacitors, and ff at 1.98 V with low ones, each at -40 C and
-85 C). Typical is tt. The source column says whether a figure comes from the drawn and extracted
-core (with the trim DAC and the divider on their schematic), from the schematic alone, or from the
-model. The run column names one of the runs listed under "Runs" below.
+Unless a row says otherwise, GAIN is low (gain 10), VREF is 0.9 V, IREF is 10 uA, OUT carries 2 pF,
+the sensor's source impedance is 1 kOhm and the trim code is 0. Minimum and maximum are taken over the
+five sign-off corners, which pair the process with the supply and temperature extremes (tt at 1.8 V
+and 27 C; ss at 1.62 V with high resistors and capacitors, and ff at 1.98 V with low ones, each at
+-40 C and 85 C). Typical is tt. The source column says whether a figure comes from the drawn and
+extracted core (with the trim DAC and the divider on their schematic), from the schematic alone, or
+from the model. The run column names one of the runs listed under "Runs" below.
 
 | parameter | conditions | min | typ | max | unit | source | run |
 |---|---|---|---|---|---|---|---|
-| closed-loop gain | 10 kHz, 1.0 Vpp output | 9.960 | 9.968 | 9.968 | V/V | extracted core | sign-off |
-| total harmonic distortion | 1.0 Vpp output at 10 kHz, centred at 0.9 V | | -87.8 | -75.7 | dB | extracted core | sign-off |
+| closed-loop gain | 10 kHz, 1.0 Vpp output | 9.960 | 9.969 | 9.969 | V/V | extracted core | sign-off |
+| closed-loop gain, DC | GAIN low, INP stepped by 40 mV | 9.966 | 9.974 | 9.974 | V/V | extracted core | sign-off |
+| total harmonic distortion | 1.0 Vpp output at 10 kHz, centred at 0.9 V | | -87.7 | -75.7 | dB | extracted core | sign-off |
 | total harmonic distortion | as above, ff at 85 C and 1.62 V | | | -73.3 | dB | extracted core | sign-off |
 | total harmonic distortion | 1.2 Vpp output at 10 kHz, tt process, 27 C, 1.8 V and 1.62 V | | -84.0 | -63.5 | dB | extracted core | datasheet |
 | open-loop DC gain | divider and 2 pF as load | 70.5 | 73.0 | 73.5 | dB | extracted core | sign-off |
 | unity-gain bandwidth | unity-gain loop, 2 pF | 8.51 | 10.30 | 13.15 | MHz | extracted core | sign-off |
 | phase margin | unity-gain loop, 2 pF | 61.6 | 71.0 | 82.4 | deg | extracted core | sign-off |
-| gain margin | unity-gain loop, 2 pF | 11.8 | 13.7 | 13.7 | dB | extracted core | sign-off |
-| input noise | 10 Hz to 100 kHz, 1 kOhm source included | 8.0 | 9.7 | 11.3 | uVrms | extracted core, .noise | sign-off |
-| input noise density, white floor | tt | | 26.2 | | nV/rtHz | model | sign-off |
-| flicker noise corner | tt | | 3.8 | | kHz | model | sign-off |
+| gain margin | unity-gain loop, 2 pF | 11.9 | 13.7 | 13.7 | dB | extracted core | sign-off |
+| input noise | 10 Hz to 100 kHz, 1 kOhm source included | 8.0 | 9.8 | 11.4 | uVrms | extracted core, .noise | sign-off |
+| input noise density, white floor | tt | | 26.4 | | nV/rtHz | model | sign-off |
+| flicker noise corner | tt | | 3.7 | | kHz | model | sign-off |
 | supply current | tt, IREF included | | 133.8 | | uA | extracted core | sign-off |
 | output settling after power-up | V(OUT) - V(VREF), 10 us supply ramp | | 1.2 | 2.7 | mV | extracted core | sign-off |
-| untrimmed input offset | tt, 50 mismatch samples, code 0 | -1846 | 311 (mean), 1126 (sigma) | 2648 | uV | extracted core | sign-off |
-| trimmed input offset, magnitude | tt, 50 mismatch samples, production search | | | 130.8 | uV | extracted core | sign-off |
-| trimmed input offset, magnitude | tt, 3 mismatch samples, trim logic on the transistors | | | 67.0 | uV | extracted core, RTL in Icarus | sign-off |
+| untrimmed input offset | tt, 50 mismatch samples, code 0 | -1845 | 311 (mean), 1126 (sigma) | 2656 | uV | extracted core | sign-off |
+| trimmed input offset, magnitude | tt, 50 mismatch samples, production search | | | 130.5 | uV | extracted core | sign-off |
+| trimmed input offset, magnitude | tt, 3 mismatch samples, trim logic on the transistors | | | 66.7 | uV | extracted core, RTL in Icarus | sign-off |
 | trim step | tt, input-referred | | 258.9 | | uV | extracted core | datasheet |
 | trim step error | tt, worst single step | | 1.4 | | % of a step | extracted core | datasheet |
 | trimmable offset at code 0 | tt | -8.3 | | +8.0 | mV | extracted core | datasheet |
@@ -85,10 +93,33 @@ model. The run column names one of the runs listed under "Runs" below.
 | trim yield | 10,000 parts, within 250 uV after trim | | 100 | | % | model | sign-off |
 | trim search time | 10 MHz clock, start to done | | | 38.7 | us | RTL | trim logic guide |
 
-The model's THD at tt is -87.0 dB (HD2 -88.3 dB, HD3 -93.0 dB), 0.8 dB from the transistors' -87.8 dB
-in the same run, and its closed-loop gain is 9.977 V/V. The model's trim step is 261.9 uV, 1.2 %
-above the transistors' 258.9 uV, so the model's offset against code departs from the transistors' by
-up to about 100 uV at the ends of the range (see the curve below).
+### Gain of 20
+
+With GAIN high the same conditions hold, and the input amplitude of the distortion rows is halved so
+that OUT still swings 1.0 Vpp. The trimmed offset is measured at the code that the search found with
+GAIN low, in the same run.
+
+| parameter | conditions | min | typ | max | unit | source | run |
+|---|---|---|---|---|---|---|---|
+| closed-loop gain | 10 kHz, 1.0 Vpp output | 19.836 | 19.869 | 19.870 | V/V | extracted core | sign-off |
+| closed-loop gain, DC | GAIN high, INP stepped by 40 mV | 19.860 | 19.892 | 19.894 | V/V | extracted core | sign-off |
+| total harmonic distortion | 1.0 Vpp output at 10 kHz, centred at 0.9 V | | -83.8 | -69.8 | dB | extracted core | sign-off |
+| input noise | 10 Hz to 100 kHz, 1 kOhm source included | 7.4 | 9.0 | 10.5 | uVrms | extracted core, .noise | sign-off |
+| trimmed input offset, magnitude | tt, 50 mismatch samples, code found with GAIN low | | | 130.1 | uV | extracted core | sign-off |
+
+### Gain switching
+
+GAIN is a static level, but you may change it while the amplifier runs. OUT then moves to the new
+gain's level and settles within the times below, which come from the `switch` bench, with INP at VREF + 20 mV, so that OUT moves between 1.1 V
+and 1.3 V. The tap switch's on-resistance is measured with both its sides at 0.9 V, and the input pole
+is the pole that the divider's resistance seen from INN, the switch and the capacitance of INN make
+in the feedback path. It is compared with the crossover of the closed loop at the same gain.
+
+| parameter | conditions | min | typ | max | unit | source | run |
+|---|---|---|---|---|---|---|---|
+| settling after GAIN rises, to within 1 mV | OUT from 1.1 V to 1.3 V | 1.21 | 1.57 | 1.96 | us | extracted core | sign-off |
+| settling after GAIN falls, to within 1 mV | OUT from 1.3 V to 1.1 V | 0.56 | 0.73 | 0.91 | us | extracted core | sign-off |
+DIVIDER_ROWS
 
 ## Trimming
 
