@@ -6,8 +6,9 @@
 .include supplies_ramp.spice
 
 * sensor at 10 kHz on the reference through 1 kOhm: 0.1 Vpp at a gain of 10 and 0.05 Vpp at 20,
-* so that OUT swings 1.0 Vpp at either gain
-.param signal_amplitude={0.05 / (1 + gain)}
+* so that OUT swings output_vpp at either gain
+.param output_vpp=1.0
+.param signal_amplitude={output_vpp / 2 / (10 * (1 + gain))}
 vsig sigsrc vref sin(0 {signal_amplitude} 10k)
 rsig sigsrc inp 1k
 

@@ -18,7 +18,6 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from mautrim import model  # noqa: E402
-from mautrim.measure import DIVIDER_GAIN  # noqa: E402
 from mautrim.trim import CODE_MAX, CODE_MIN  # noqa: E402
 
 CONFIG = "signoff/mautrim.toml"
@@ -153,37 +152,38 @@ def plot_noise(folder, source, parameters):
 
 
 def plot_thd(folder, source, parameters):
-    points = {"1.8": [], "1.62": []}
+    points = {"1.8": [], "1.62": [], "gain 20": []}
     for row, where, value in read_values(folder):
-        if row not in ("thd", "thd_ff_hot_1v62"):
+        if row not in ("thd", "thd_ff_hot_1v62", "thd_gain20"):
             continue
-        found = re.search(r"signal_amplitude=(\S+)", where)
+        found = re.search(r"output_vpp=(\S+)", where)
         if not found:
-            raise PlotError(f"THD row {row} at {where!r} names no amplitude")
-        amplitude = float(found[1])
-        supply = "1.62" if "vdd=1.62" in where else "1.8"
-        points[supply].append((2 * amplitude * DIVIDER_GAIN, value))
-    for supply, found in points.items():
+            raise PlotError(f"THD row {row} at {where!r} names no output amplitude")
+        series = "gain 20" if row == "thd_gain20" else "1.62" if "vdd=1.62" in where else "1.8"
+        points[series].append((float(found[1]), value))
+    for series, found in points.items():
         if len(found) != len(OUTPUT_AMPLITUDES_VPP):
-            raise PlotError(f"expected {len(OUTPUT_AMPLITUDES_VPP)} THD points at {supply} V, found {len(found)}")
+            raise PlotError(f"expected {len(OUTPUT_AMPLITUDES_VPP)} THD points for {series}, found {len(found)}")
         found.sort()
 
     figure, axes = plt.subplots(figsize=SIZE_IN)
     amplitudes = [0.1 + 0.05 * index for index in range(27)]
     curve = model.thd_against_amplitude(parameters, amplitudes)
-    axes.plot(amplitudes, [point["thd_db"] for point in curve], label="model, THD, 1.8 V")
+    axes.plot(amplitudes, [point["thd_db"] for point in curve], label="model, THD, GAIN low, 1.8 V")
     axes.plot(amplitudes, [point["hd2_db"] for point in curve], linewidth=0.7, linestyle="--", label="model, HD2")
     axes.plot(amplitudes, [point["hd3_db"] for point in curve], linewidth=0.7, linestyle=":", label="model, HD3")
-    for supply, marker in (("1.8", "o"), ("1.62", "s")):
-        axes.plot([point[0] for point in points[supply]], [point[1] for point in points[supply]], marker,
-                  linestyle="none", label=f"transistors, {supply} V")
+    markers = (("1.8", "o", "transistors, GAIN low, 1.8 V"), ("1.62", "s", "transistors, GAIN low, 1.62 V"),
+               ("gain 20", "^", "transistors, GAIN high, 1.8 V"))
+    for series, marker, label in markers:
+        axes.plot([point[0] for point in points[series]], [point[1] for point in points[series]], marker,
+                  linestyle="none", label=label)
     axes.axhline(-60, color="grey", linewidth=0.6, linestyle="--")
     axes.set_xlabel("output amplitude (Vpp), centred at 0.9 V")
     axes.set_ylabel("THD (dB)")
     axes.set_ylim(-125, -35)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7, loc="upper left")
-    axes.set_title("THD at 10 kHz, gain 10, 2 pF, tt process at 27 C", fontsize=10)
+    axes.set_title("THD at 10 kHz, 2 pF, tt process at 27 C (model at gain 10)", fontsize=10)
     save(figure, "thd_amplitude", source)
 
 
@@ -273,14 +273,15 @@ def main(argv=None):
         if not arguments.plots_only:
             stamp.unlink(missing_ok=True)
             current = revision()
-            amplitudes = ",".join(f"{vpp / 2 / DIVIDER_GAIN:g}" for vpp in OUTPUT_AMPLITUDES_VPP)
-            # The THD bench also runs its 1.62 V row at each amplitude, which clips at the largest ones.
+            amplitudes = ",".join(f"{vpp:g}" for vpp in OUTPUT_AMPLITUDES_VPP)
+            # The THD bench also runs its 1.62 V row at each amplitude, which clips at the largest ones,
+            # and its gain-20 rows, whose THD row may miss there too.
             runs = [
                 ("loop", ["loop"], LOOP_CORNERS, [], ()),
                 ("noise", ["noise"], ["tt"], [], ()),
                 ("codes", ["codes"], ["tt"], [], ()),
                 ("model", ["model"], ["tt"], [], ()),
-                ("thd", ["thd"], ["tt"], ["--at", f"signal_amplitude={amplitudes}"], ("thd_ff_hot_1v62",)),
+                ("thd", ["thd"], ["tt"], ["--at", f"output_vpp={amplitudes}"], ("thd_ff_hot_1v62", "thd_gain20")),
                 ("trim", ["trim"], ["tt"], [], ()),
             ]
 

@@ -144,9 +144,8 @@ module mautrim_trim_sar_tb;
         end
     endtask
 
-    task automatic run_pulse(input int index);
-        offset = case_offset[index];
-        raise_start();
+    // follow a search whose start is dropped 1 us after it rose
+    task automatic follow_pulse(input int index);
         fork
             follow_search(index);
             begin
@@ -155,6 +154,12 @@ module mautrim_trim_sar_tb;
             end
         join
         expect_steady(case_name[index], "after done", 100, case_code[index], 1'b0, 1'b1);
+    endtask
+
+    task automatic run_pulse(input int index);
+        offset = case_offset[index];
+        raise_start();
+        follow_pulse(index);
     endtask
 
     task automatic run_held(input int index);
@@ -224,14 +229,7 @@ module mautrim_trim_sar_tb;
         offset = case_offset[index];
         reset_at_edge(1'b0);
         #(START_DELAY_MIN_NS) start = 1'b1;
-        fork
-            follow_search(index);
-            begin
-                #1000;
-                start = 1'b0;
-            end
-        join
-        expect_steady(case_name[index], "after done", 100, case_code[index], 1'b0, 1'b1);
+        follow_pulse(index);
     endtask
 
     // start raised before the third clock edge after rst_n rises, which must be ignored

@@ -23,13 +23,18 @@ the least gain margin.
 |---|---|---|
 | bias, first stage, second stage, compensation | `op`, always on the schematic | least VDS - Vdsat at rest, at OUT = 0.4 V and at OUT = 1.4 V, with the device that sets it, and Rz gm6 |
 | trim DAC | `tests/cases/trimdac_codes.sp` under the same run header, X and A held at the mirror's level from the op run | unit current, and the checks of the code sweep test (steps rise, sum constant, code 0 half a step up) |
-| divider | `thd` | closed-loop gain at 10 kHz |
+| divider | `thd`, `divider` at both levels of GAIN | closed-loop gain at 10 kHz, tap switch on-resistance at 0.9 V, resistance seen from INN, C(INN), input pole and the loop's crossover |
+| gain switch | `switch` | settling after each edge of GAIN, DC gain at each level |
 | power-up | `supply` | V(OUT) - V(VREF) after the supply ramp, supply current |
-| whole amplifier | `loop`, `thd`, `noise` | DC gain, bandwidth, phase margin, THD, input noise |
+| whole amplifier | `loop`, `thd`, `noise`, and `thd` and `noise` with GAIN high | DC gain, bandwidth, phase margin, THD, input noise |
+| trim | `trim` without mismatch | offset at code 0, the code found, the trimmed offset at both gains |
 
 The op bench stays on the schematic because its device probes need the schematic's names, and the
 extraction adds capacitance only, which leaves the operating point alone. The trim DAC and the
-divider are schematic in every configuration. The other benches simulate whatever
+divider are schematic in every configuration. A run with GAIN high passes `--at gain=1`, as the
+gain-20 rows do, and the trim command runs with `--samples 0`, so it has no mismatch. At the passive
+crossings the trim command runs again on a copy of its header with the passives swapped, in the
+environment that signoff gives a command. The other benches simulate whatever
 `signoff/mautrim.toml` lists, so once the core has its layout key they run on the extracted core
 (build the GDS with `make gds` first). The report records the netlist of every run.
 
@@ -39,11 +44,14 @@ divider are schematic in every configuration. The other benches simulate whateve
 make crossings
 ```
 
-This runs `python3 -m mautrim.crossings`, which took 40 minutes with three simulations at once on revision 20192ce,
-and writes `doc/crossings-run.md` with every figure against its row and every command. The rows shown
-are those that hold at every corner. The plan's budgets are shown beside them: THD at most -70 dB,
-Rz gm6 at least 1.5, and every signal device saturated. The script exits non-zero when a figure misses
-or a run cannot be read, and `--only ac` runs some cases without writing the report.
+This runs `python3 -m mautrim.crossings`, which took CROSSINGS_TIME, and writes
+`doc/crossings-run.md` with every figure against its row and every command. The rows shown are those
+that hold at every corner, and a gain-20 row judges only the runs with GAIN high. The plan's budgets
+are shown beside them: THD at most -70 dB at a gain of 10, Rz gm6 at least 1.5, every signal device
+saturated, a tap switch on-resistance of at most 5 kOhm, and an input pole at least 10 times the
+loop's crossover at a gain of 10. The script exits non-zero when a figure misses or a run cannot be
+read. `--only ac` runs some cases and `--bench divider,switch` some benches, without writing the
+report, and `-j 6` runs six simulations at once.
 
 ## Passive crossings
 

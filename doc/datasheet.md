@@ -119,7 +119,13 @@ in the feedback path. It is compared with the crossover of the closed loop at th
 |---|---|---|---|---|---|---|---|
 | settling after GAIN rises, to within 1 mV | OUT from 1.1 V to 1.3 V | 1.21 | 1.57 | 1.96 | us | extracted core | sign-off |
 | settling after GAIN falls, to within 1 mV | OUT from 1.3 V to 1.1 V | 0.56 | 0.73 | 0.91 | us | extracted core | sign-off |
-DIVIDER_ROWS
+| tap switch on-resistance | either switch, both sides at 0.9 V | 0.20 | 0.48 | 2.45 | kOhm | schematic divider | divider |
+| capacitance of INN | input pair, both switches and wiring | 467 | 486 | 501 | fF | extracted core, schematic divider | divider |
+| input pole | GAIN low | 11.6 | 14.2 | 17.2 | MHz | extracted core, schematic divider | divider |
+| loop crossover | GAIN low | 0.80 | 0.99 | 1.27 | MHz | extracted core, schematic divider | divider |
+| input pole over the loop crossover | GAIN low | 11.4 | 14.4 | | | extracted core, schematic divider | divider |
+| input pole | GAIN high | 17.6 | 22.8 | 28.7 | MHz | extracted core, schematic divider | divider |
+| input pole over the loop crossover | GAIN high | 33.5 | 45.2 | | | extracted core, schematic divider | divider |
 
 ## Trimming
 
