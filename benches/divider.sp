@@ -23,6 +23,21 @@ iout 0 out dc 0 ac 0
 xalone vref sense vref gain vdd 0 mautrim_divider
 isense 0 sense dc 0
 
+* the same amplifier built from its blocks, with its loop opened at INN for the crossover
+* The divider's output reaches INN through lbreak for DC only, and the AC drive enters at INN. The
+* second core has its own IREF.
+iref2 vdd iref2 10u
+riref2 vdd iref2 10meg
+rinp2 vref inp2 1k
+xcore2 inp2 inn2 out2 x2 a2 nb2 iref2 vdd 0 mautrim_core
+xtrim2 x2 a2 nb2 trim0 trim1 trim2 trim3 trim4 trim5 vdd 0 mautrim_trimdac
+xdiv2 out2 tap2 vref gain vdd 0 mautrim_divider
+xwires2 x2 a2 nb2 out2 inn2 vref trim0 trim1 trim2 trim3 trim4 trim5 gain 0 mautrim_wires
+cload2 out2 0 2p
+lbreak2 tap2 inn2 1g
+cbreak2 inn2 drive2 1
+vdrive2 drive2 0 dc 0 ac 0
+
 * pass the gain level to the control section
 .csparam gain_level={gain}
 
@@ -59,18 +74,6 @@ meas ac input_pole_hz when feedback_db=-3 fall=1
 let input_pole_mhz = input_pole_hz / 1e6
 print input_pole_mhz
 
-* find the loop's crossover from both runs
-* With H = OUT/INP of the first run and B = V(INN)/V(OUT) of this one, the loop gain is
-* B H / (1 - B H), and the input pole is judged against the frequency where it falls to 1.
-let closed = ac1.out / ac1.inp
-let loop_gain = feedback * closed / (1 - feedback * closed)
-let loop_db = db(loop_gain)
-meas ac crossover_hz when loop_db=0 fall=1
-let crossover_mhz = crossover_hz / 1e6
-let pole_ratio = input_pole_hz / crossover_hz
-print crossover_mhz
-print pole_ratio
-
 * take C(INN) from the switch current at 1 MHz
 * Im(V(tap)/V(INN)) is 2 pi f Ron C(INN) there. C(INN) is not taken from the pole, because the pole
 * also holds the capacitance of the string itself.
@@ -79,4 +82,17 @@ let tap_over_inn = imag(tap / v(xdut.inn))
 meas ac tap_over_inn_imag find tap_over_inn at=1e6
 let c_inn_ff = tap_over_inn_imag / (2 * pi * 1e6 * dc1.ron_kohm * 1k) * 1e15
 print c_inn_ff
+
+* open the second copy's loop at INN
+* Its divider's output carries no load of INN at AC, so the loop gain holds no input pole, and the
+* pole above is judged against the crossover of the loop without it.
+alter iout acmag = 0
+alter vdrive2 acmag = 1
+ac dec 50 100 10g
+let loop_db = db(-v(tap2) / v(inn2))
+meas ac crossover_hz when loop_db=0 fall=1
+let crossover_mhz = crossover_hz / 1e6
+let pole_ratio = ac2.input_pole_hz / crossover_hz
+print crossover_mhz
+print pole_ratio
 .endc

@@ -22,6 +22,10 @@ RUN_DIR = ROOT / "build" / "crossings"
 REPORT = ROOT / "doc" / "crossings-run.md"
 PARALLEL_RUNS = 3
 
+# A bench's run holds every row's own combination of parameters (the thd bench runs at both gains
+# and at 1.62 V), so each signoff sim runs its combinations side by side.
+SIM_JOBS = 3
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})\s*$", re.M)
 FAILED_MEASURE = re.compile(r"(?im)^.*\bmeas\w*\b.*failed")
@@ -219,7 +223,7 @@ def run_signoff(crossing, plan, settings):
         raise CrossingError("signoff is not on PATH")
     bench = plan.bench
     out = RUN_DIR / crossing.name / plan.key
-    command = ["signoff", "sim", CONFIG, bench, "--corner", crossing.corner, "-j", "1", "--out",
+    command = ["signoff", "sim", CONFIG, bench, "--corner", crossing.corner, "-j", str(SIM_JOBS), "--out",
                str(out.relative_to(ROOT))]
     if crossing.vdd is not None:
         command += ["--at", f"vdd={crossing.vdd:g}"]

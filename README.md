@@ -263,51 +263,56 @@ four crossings.
 
 ## Use
 
-You need the tools below on PATH. `.ci/run` installs the rest (make, patch and a Python virtual
-environment with the packages of `requirements.txt`, gdstk for the layout and KLayout's module for
-its picture among them).
+You need the tools below on PATH. `make` and `make test` set up the rest themselves on a fresh clone:
+they make a Python virtual environment in `build/venv` from `requirements.txt` (gdstk for the layout,
+pytest, NumPy, matplotlib and KLayout's module for the pictures) with the `python3` on PATH, draw the
+core's GDS into `build/gds/`, and put the environment first on PATH for the sign-off's command
+benches. `.ci/run` also installs make, patch and git where they are missing, and then calls
+`make generated` and `make test`.
 
 | tool | use |
 |---|---|
-| `signoff` | the project's sign-off command; only its verdict SIGNOFF PASS is signed off |
+| `signoff` | the project's sign-off command; the last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 with libngspice | every simulation; the trim bench drives the library through ctypes |
 | sky130A under `$PDK_ROOT` | device models, from `libs.tech/combined` |
-| Python 3.11 | gm/ID tables, measurement, trim search, model, layout script, reports, datasheet curves |
+| Python 3.11 or newer with venv and pip | gm/ID tables, measurement, trim search, model, layout script, reports, datasheet curves |
 | Icarus Verilog 13 | the trim logic's testbench and reset test, and the RTL inside ngspice through `d_cosim` |
+| Verilator 5 | the lint of the trim logic (`verilator --lint-only -Wall`), run by the tests |
 | OpenROAD flow scripts at `$FLOW_HOME`, with Yosys and OpenROAD | the trim logic's stock flow on sky130hd |
 
 Two commands cover normal work:
 
 ```
-make          # the whole amplifier at typical: loop, thd, noise, supply and the 50 trim samples
-make test     # the core's GDS, unit tests, signoff run on each configuration, then signoff/pending
+make          # the whole amplifier at typical: loop, thd, noise, supply, switch and the 50 trim samples
+make test     # unit tests, signoff run on each configuration, then signoff/pending
 ```
 
-`make test` ends with the sign-off's own verdict and the open list. The last line of `signoff run` is
-the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-listed in `signoff/pending`, which `make test` prints. Other targets are `make gds` (the drawn core,
-into `build/gds/`), `make trim` (the production trim search on 50 samples), `make tables` (the gm/ID
-tables), `make generated` (every generated source), `make oppoint` (the operating point of every
-device), `make crossings` (the crossing runs, outside CI), `make layout-png` (the picture of the
-core), `make drift` (three trimmed samples over temperature, outside CI) and `make datasheet-plots`
-(the datasheet's curves from their own runs, about 10 minutes).
+On a fresh clone with an empty HOME, `make` took 4 minutes 40 seconds on this 8-core machine on
+revision 57609a3, with the environment and the GDS made on the way, and every row that it ran was
+met.
 
-Four planted faults are patches that the sign-off applies to a copy of the project, each with the
+`make test` ends with the sign-off's own verdict and the open list. SIGNOFF OPEN means that
+everything that failed is listed in `signoff/pending`, which `make test` prints. Other targets are
+`make venv` (the Python environment alone), `make gds` (the drawn core), `make trim` (the production
+trim search on 50 samples), `make tables` (the gm/ID tables), `make generated` (every generated
+source), `make oppoint` (the operating point of every device), `make crossings` (the crossing runs,
+outside CI), `make layout-png` (the picture of the core), `make drift` (three trimmed samples over
+temperature, outside CI) and `make datasheet-plots` (the datasheet's curves from their own runs).
+
+Five planted faults are patches that the sign-off applies to a copy of the project, each with the
 check that must catch it.
 
 | fault | configuration | slip | caught by |
 |---|---|---|---|
-| `no_nulling_resistor` | `signoff/mautrim.toml` | Rz left out of the schematic and the drawn core | the phase-margin row (47.6 degrees at ff_hot) |
+| `no_nulling_resistor` | `signoff/mautrim.toml` | Rz left out of the schematic and the drawn core | the phase-margin row (47.4 degrees at ff_hot) |
+| `gain_decode_swapped` | `signoff/mautrim.toml` | the gate drives of the divider's two tap switches exchanged, so GAIN low selects a gain of 20 | the own row `switch_gain10` (19.86 to 19.89 V/V at every corner) |
 | `pair_drain_on_a` | `signoff/mautrim_core.toml` | one drain strip of M1 taken to A's track in the drawing | LVS (M1 and M2 unmatched) |
 | `bit4_steered_as_sign` | `signoff/mautrim.toml` | the trim DAC's bit 4 steered like the sign bit, which moves the model's bit 4 weight from +16 to -16 steps | the own row `model_bit_weights` (32 steps) |
-| `start_as_level` | `signoff/mautrim.toml` | the trim logic taking start as a level while idle | the `logic_bench` row (16 failures) |
+| `start_as_level` | `signoff/mautrim.toml` | the trim logic taking start as a level while idle | the `logic_bench` row (22 failures) |
 
-All four were caught in the sign-off runs of Results.
+All five were caught in the sign-off runs of Results.
 
-A whole CI run (`.ci/run` in a clean clone, with an empty HOME) took 10 minutes 7 seconds on this
-8-core machine, measured once on 2026-12-25 on revision e813a2a, with the drawn core built, checked
-and extracted, the trim logic taken through the stock flow, and the trim logic run on the
-transistors at every corner. The trim samples and corners run side by side.
+CI_TIME
 
 ## Operating point
 
@@ -357,7 +362,8 @@ read at. The main choices:
 | tail, sink, bias | nfet_01v8 units of W/L = 8/2 on the NB line: 10 uA bias, 20 uA tail, 100 uA sink |
 | second stage | pfet_01v8_lvt, W/L = 704/1.5 in 32 fingers, gm/ID 14.2 and gm6 about 1.45 mS at tt (`make oppoint`, schematic) |
 | compensation | Cc about 2.6 pF (36 um x 36 um MIM), Rz about 2.35 kOhm of res_high_po (1.41 um x 9 um) |
-| divider | ten units of about 20 kOhm res_high_po (1.41 um x 85 um), a dummy at each end |
+| divider | twenty units of about 10 kOhm res_high_po (1.41 um x 42.5 um), a dummy at each end, taps T2 and T1 two and one units above VREF |
+| gain switch | a transmission gate from each tap to INN, nfet_01v8_lvt 5/0.15 and pfet_01v8_lvt 10/0.35 with INN on the shared middle strip, one minimum inverter from GAIN |
 | trim DAC | 63 unit sinks of about 24 nA, each one string of eleven nfet_01v8 at 1.68/17 on NB, steered by nfet_01v8_lvt switches |
 
 The first-stage lengths were raised for DC gain (design note "Open-loop gain 4 dB short with short
@@ -387,7 +393,35 @@ that were tried first.
 
 The noise figure includes the 1 kOhm source. The divider's share, 4kT(Rf || Rg) at 18 kOhm, is about
 17 nV/rtHz of the 27.2 nV/rtHz white floor at 100 kHz, read from a copy of the tt `noise` deck of
-an earlier sign-off run on the same core and divider that also printed the density, so the poly resistors make noise in `.noise`.
+an earlier sign-off run on the same core and the ten-unit divider that also printed the density, so
+the poly resistors make noise in `.noise`.
+
+### Gain switch
+
+The divider keeps the ten-unit divider's 193 kOhm by the sheet (201 kOhm with the heads at tt) and
+its width, and its units are half as long, so either gain is a count of equal units. INN is the gate
+of M1, so no DC current flows through the tap switch, its on-resistance sets no gain error, and the
+string is never broken. What the switch adds is its thermal noise and a pole with the capacitance of
+INN. At ss, -40 C and 1.62 V the nfet's source sits 0.9 V above its body and it barely conducts, so
+the pfet carries the switch there. The `divider` bench (`signoff sim signoff/mautrim.toml divider
+--at gain=0,1`, revision 57609a3, extracted core with the divider's schematic) gives the figures
+below. The on-resistance is read on a second divider with OUT and VREF both on the reference, from a
+DC current of 100 nA either way into INN. The input pole is the -3 dB point of V(INN)/V(OUT) with OUT
+driven by a current and INP at rest, and the crossover is where the loop gain, taken from that
+transfer and the closed-loop OUT/INP, falls to 1.
+
+| figure | budget | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| tap switch on-resistance at 0.9 V (kOhm) | 1 at tt, 5 at worst | 0.475 | 2.453 | 1.387 | 0.197 | 0.262 |
+| C(INN), GAIN low (fF) | | 486 | 498 | 478 | 501 | 477 |
+| input pole, GAIN low (MHz) | | 14.20 | 11.56 | 11.66 | 17.21 | 16.90 |
+| loop crossover, GAIN low (MHz) | | 0.986 | 1.016 | 0.800 | 1.275 | 0.999 |
+| input pole over the crossover, GAIN low | at least 10 | 14.4 | 11.4 | 14.6 | 13.5 | 16.9 |
+| input pole over the crossover, GAIN high | | 45.2 | 33.5 | 44.0 | 43.7 | 54.8 |
+
+The input pole at a gain of 10 would sit 9.5 times above the closed-loop -3 dB bandwidth at ss_cold
+(1.22 MHz), but the budget is set against the loop's crossover, which lies below that bandwidth
+because the loop is not a single pole. The four crossings are in the crossings guide.
 
 The design follows the topology of the articles "Single-ended two-stage op amp, 5T-OTA plus
 common-source stage: from hand calculation to layout" (section 3, the nulling resistor) and "Basic
@@ -449,23 +483,25 @@ model gives as 50.9 dB for HD2 at 10 kHz. The first stage also matters for HD2. 
 moves the tail and with it gm1, which multiplies the first stage's quadrature current into Cc. Without
 that term the model read HD2 6.7 dB low (see the design note "Model HD2 without the common mode").
 
-The figures below come from the model bench of the sign-off run in Results (revision 0dc2802), on
-the extracted core with the schematic trim DAC and divider. The bench took about 6 minutes of CPU
-time with other runs sharing the machine, 194 s of it in the transistors' THD transient.
+The model works at a gain of 10 (GAIN low). Its beta is fitted from the divider with GAIN low, and
+the model at a gain of 20 is not built yet (listed in `signoff/pending`). The figures below come from
+the model bench of the sign-off run in Results (revision 0e00161), on the extracted core with the
+schematic trim DAC and divider. The bench took about 5 minutes of CPU time with other runs sharing
+the machine, 137 s of it in the transistors' THD transient.
 
 | figure | model | transistors, same run |
 |---|---|---|
-| THD, 1.0 Vpp at 10 kHz (dB) | -87.01 | -87.81 |
-| HD2, HD3 (dB) | -88.31, -92.97 | |
-| closed-loop gain at 10 kHz (V/V) | 9.9772 (-0.228 %) | 9.9684 |
+| THD, 1.0 Vpp at 10 kHz (dB) | -87.04 | -87.65 |
+| HD2, HD3 (dB) | -88.35, -92.98 | |
+| closed-loop gain at 10 kHz (V/V) | 9.9772 (-0.228 %) | 9.9685 |
 | trim step (uV) | 261.9 | |
 | bit weights, TRIM0 to TRIM5 (steps, TRIM5 counting negative) | 1.0009, 2.0013, 4.0017, 8.0018, 16.0002, -31.994 | |
-| input noise, 10 Hz to 100 kHz (uVrms) | 9.61 (floor 26.2 nV/rtHz, corner 3.76 kHz) | 9.72 (ngspice's integral) |
+| input noise, 10 Hz to 100 kHz (uVrms) | 9.66 (floor 26.4 nV/rtHz, corner 3.71 kHz) | 9.77 (ngspice's integral) |
 | untrimmed offset sigma (uV) | 1438 | |
 | trim yield, uncovered parts | 100 %, 0 of 10,000 (codes -20 to +19, worst residual 138 uV) | |
 | trimmed drift at code -20 (uV/C) | 4.47 | |
 
-The THD agreement of 0.80 dB meets the specification's 3 dB. The offset sigma is built from the
+The THD agreement of 0.61 dB meets the specification's 3 dB. The offset sigma is built from the
 kit's coefficients and exceeds the 1.12 mV of the 50 trim samples, so the population's largest
 correction (code -20, about 5.2 mV) is wider than any sample's.
 
@@ -516,7 +552,7 @@ design of that time, and the sign-off run of Results caught it at 32 steps again
 | `spice/` | one subcircuit a block, the levels `mautrim_core` and `mautrim`, and the trim DAC's netlist writer |
 | `layout/` | the gdstk script of the drawn core |
 | `logic/` | the trim logic `mautrim_trim_sar`, its testbench and reset test, the `logic` bench's runner, and the flow script with its configuration and SDC |
-| `benches/` | ngspice decks `loop`, `core_loop`, `mirror`, `thd`, `noise`, `supply` and the generated `op`, the fixtures they share (supplies, trim pins, the amplifier opened at INN, the loop measurement), and the `d_cosim` wrapper of the trim logic |
+| `benches/` | ngspice decks `loop`, `core_loop`, `mirror`, `thd`, `noise`, `supply`, `switch`, `divider` and the generated `op`, the fixtures they share (supplies, trim pins, the GAIN pin, the amplifier opened at INN, the loop measurement), and the `d_cosim` wrapper of the trim logic |
 | `mautrim/` | gm/ID tables, THD and offset measurement, the trim search and code sweep, the model, the drift run, the co-simulation bench, the trim DAC's code sweep, the crossing runs, the operating-point and results reports |
 | `signoff/` | the configurations of the amplifier and of the drawn core, the locked copies of their limits, and `pending` |
 | `tests/` | unit tests, own inputs in `cases/` (with the generator of the trim logic's cases), deliberate-bug patches in `faults/` |

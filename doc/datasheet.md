@@ -110,8 +110,8 @@ GAIN low, in the same run.
 ### Gain switching
 
 GAIN is a static level, but you may change it while the amplifier runs. OUT then moves to the new
-gain's level and settles within the times below, which come from the `switch` bench, with INP at VREF + 20 mV, so that OUT moves between 1.1 V
-and 1.3 V. The tap switch's on-resistance is measured with both its sides at 0.9 V, and the input pole
+gain's level and settles within the times below, which come from the `switch` bench with INP at
+VREF + 20 mV, so that OUT moves between 1.1 V and 1.3 V. The tap switch's on-resistance is measured with both its sides at 0.9 V, and the input pole
 is the pole that the divider's resistance seen from INN, the switch and the capacitance of INN make
 in the feedback path. It is compared with the crossover of the closed loop at the same gain.
 
@@ -120,7 +120,7 @@ in the feedback path. It is compared with the crossover of the closed loop at th
 | settling after GAIN rises, to within 1 mV | OUT from 1.1 V to 1.3 V | 1.21 | 1.57 | 1.96 | us | extracted core | sign-off |
 | settling after GAIN falls, to within 1 mV | OUT from 1.3 V to 1.1 V | 0.56 | 0.73 | 0.91 | us | extracted core | sign-off |
 | tap switch on-resistance | either switch, both sides at 0.9 V | 0.20 | 0.48 | 2.45 | kOhm | schematic divider | divider |
-| capacitance of INN | input pair, both switches and wiring | 467 | 486 | 501 | fF | extracted core, schematic divider | divider |
+| capacitance of INN | GAIN low, input pair, both switches and wiring | 477 | 486 | 501 | fF | extracted core, schematic divider | divider |
 | input pole | GAIN low | 11.6 | 14.2 | 17.2 | MHz | extracted core, schematic divider | divider |
 | loop crossover | GAIN low | 0.80 | 0.99 | 1.27 | MHz | extracted core, schematic divider | divider |
 | input pole over the loop crossover | GAIN low | 11.4 | 14.4 | | | extracted core, schematic divider | divider |
@@ -129,8 +129,8 @@ in the feedback path. It is compared with the crossover of the closed loop at th
 
 ## Trimming
 
-The offset is trimmed once, with the inputs shorted. You tie INP to VREF through the sensor's source
-impedance, and a comparator on the tester reads V(OUT) - V(VREF) against a threshold of -1.25 mV (about
+The offset is trimmed once, with the inputs shorted and GAIN low. You tie INP to VREF through the
+sensor's source impedance, and a comparator on the tester reads V(OUT) - V(VREF) against a threshold of -1.25 mV (about
 half a trim step below zero, referred to the output). The controller `mautrim_trim_sar` then searches the
 code by successive approximation, and you store the code it reports on TRIM0 to TRIM5.
 
@@ -138,7 +138,7 @@ code by successive approximation, and you store the code it reports on TRIM0 to 
 |---|---|---|
 | clk | input | 10 MHz |
 | rst_n | input | active-low reset. It clears busy and done and sets the code to 0. |
-| start | input | a search begins on a rising edge of start. A level held high never restarts it. |
+| start | input | a search begins on a rising edge of start. A level held high never restarts it. start must rise at least 300 ns after rst_n, and each of its high and low levels must last at least 100 ns. |
 | cmp | input | the comparator's output, high when V(OUT) - V(VREF) is above the threshold |
 | trim[5:0] | output | drives TRIM5 to TRIM0. Trial codes while busy, then the final code. |
 | busy | output | high while the search runs |
@@ -148,8 +148,14 @@ Each of the six bits is held for 64 clock cycles (6.4 us), and cmp is sampled 6.
 code was set, which is more than 20 closed-loop time constants. busy rises 200 ns to 300 ns after the
 rising edge of start, and done follows 38.4 us later, so a search takes at most 38.7 us. After a
 reset you take start low and raise it again, because a start held high across a reset is not an
-edge. The code and done hold until the next rising edge of start or reset, so a tester may hold start
-high for the whole test.
+edge. A start that rises sooner than 300 ns after rst_n, or a pulse or gap of start shorter than a
+clock period, can be missed, and done then never rises. The code and done hold until the next rising
+edge of start or reset, so a tester may hold start high for the whole test.
+
+The offset is referred to the input, and the tap switch carries no DC current, so the code found with
+GAIN low holds with GAIN high. On the 50 mismatch samples of the sign-off run the trimmed offset with
+GAIN high was at most 130.1 uV, within 0.6 uV of each sample's offset with GAIN low. Keep GAIN low
+while the search runs, because the comparator's threshold is set for a gain of 10.
 
 The search ends on the code nearest to the offset, so the residual is within half a step plus the
 DAC's error. A search that ends at -32 or +31 with more than a step of residual is out of range.
@@ -160,7 +166,7 @@ The search has been run on the transistors with the controller's RTL in the loop
 Icarus runs `mautrim_trim_sar` inside ngspice, the trim pins are driven through 1 kOhm with 2 ns
 edges, and a comparator outside the macro feeds cmp. In the sign-off run done rose at all five
 corners, and the three mismatch samples at tt ended on the same codes as the production search
-(-2, +10 and +1), with 67.0 uV, 41.8 uV and 27.4 uV left.
+(-2, +10 and +1), with 66.7 uV, 41.9 uV and 27.4 uV left.
 
 ## Curves
 
@@ -204,16 +210,17 @@ model's trim yield over 10,000 parts in the title. The dashed lines mark the 250
 The core (bias, both stages, Cc and Rz) is drawn in one cell of 165.5 um x 49.3 um (8156.8 um^2).
 The input pair is a common centroid in two rows with dummies, the mirror is interdigitated in its own
 n-well, and the bias, tail and sink devices sit in one row of equal units. Every port is labelled on
-metal at an edge of the cell. The trim DAC and the divider are not drawn yet, so their figures in
-this datasheet come from their schematic.
+metal at an edge of the cell. The trim DAC and the divider with its tap switches are not drawn yet,
+so their figures in this datasheet come from their schematic.
 
 ## Runs
 
 | run | command | revision | what it gives |
 |---|---|---|---|
-| sign-off | `signoff run signoff/mautrim.toml`, SIGNOFF PASS | 0dc2802 | every row at every corner, the 50 trim samples, the model bench at tt, the trim logic's benches and flow |
-| sign-off of the core | `signoff run signoff/mautrim_core.toml`, SIGNOFF PASS | 0dc2802 | DRC, LVS, area and the core's own phase margin |
-| datasheet | `make datasheet-plots` | 0dc2802 | the curves, the trim code sweep and the THD points against amplitude |
+| sign-off | `signoff run signoff/mautrim.toml`, SIGNOFF PASS | 0e00161 | every row at every corner at both gains, the switch bench, the 50 trim samples, the model bench at tt, the trim logic's benches and flow |
+| sign-off of the core | `signoff run signoff/mautrim_core.toml`, SIGNOFF PASS | 0e00161 | DRC, LVS, area and the core's own phase margin |
+| divider | `signoff sim signoff/mautrim.toml divider --at gain=0,1` | 57609a3 | the tap switch's on-resistance, C(INN), the input pole and the loop's crossover at both gains |
+| datasheet | `make datasheet-plots` | DATASHEET_REVISION | the curves, the trim code sweep and the THD points against amplitude |
 | drift | `make drift` | 0dc2802 | three trimmed transistor samples at -40 C, 27 C and 85 C |
 | trim logic guide | the trim search guide, section "Trim logic" | | the controller's timing, from its RTL |
 
