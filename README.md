@@ -318,8 +318,8 @@ CI_TIME
 
 Every device that carries signal current is in saturation at every corner, at rest and at both peaks
 of the 1.0 Vpp swing. The least margin is 0.100 V of VDS - Vdsat, in M6 at OUT = 1.4 V at ss_hot. The
-trim DAC's switches, its inverters and the lower devices of each unit string sit in triode or off by
-design. The figures come from `make oppoint`, which runs `signoff sim signoff/mautrim.toml op
+trim DAC's switches, its inverters and the lower devices of each unit string, and the divider's tap
+switches and their inverter, sit in triode or off by design. The figures come from `make oppoint`, which runs `signoff sim signoff/mautrim.toml op
 --schematic` at every corner, so they are from the schematic. The extraction adds capacitance only,
 so it leaves the operating point as it is. For the peaks, a DC step on INP steers OUT to 0.4 V and
 1.4 V within 2 mV.
@@ -404,24 +404,27 @@ of M1, so no DC current flows through the tap switch, its on-resistance sets no 
 string is never broken. What the switch adds is its thermal noise and a pole with the capacitance of
 INN. At ss, -40 C and 1.62 V the nfet's source sits 0.9 V above its body and it barely conducts, so
 the pfet carries the switch there. The `divider` bench (`signoff sim signoff/mautrim.toml divider
---at gain=0,1`, revision 57609a3, extracted core with the divider's schematic) gives the figures
+--at gain=0,1`, revision 8953e7a, extracted core with the divider's schematic) gives the figures
 below. The on-resistance is read on a second divider with OUT and VREF both on the reference, from a
 DC current of 100 nA either way into INN. The input pole is the -3 dB point of V(INN)/V(OUT) with OUT
-driven by a current and INP at rest, and the crossover is where the loop gain, taken from that
-transfer and the closed-loop OUT/INP, falls to 1.
+driven by a current and INP at rest. The crossover is that of a copy of the amplifier whose loop is
+opened at INN, where the divider's output reaches INN through a large inductor and the AC drive
+enters through a large capacitor.
 
 | figure | budget | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | tap switch on-resistance at 0.9 V (kOhm) | 1 at tt, 5 at worst | 0.475 | 2.453 | 1.387 | 0.197 | 0.262 |
 | C(INN), GAIN low (fF) | | 486 | 498 | 478 | 501 | 477 |
-| input pole, GAIN low (MHz) | | 14.20 | 11.56 | 11.66 | 17.21 | 16.90 |
-| loop crossover, GAIN low (MHz) | | 0.986 | 1.016 | 0.800 | 1.275 | 0.999 |
-| input pole over the crossover, GAIN low | at least 10 | 14.4 | 11.4 | 14.6 | 13.5 | 16.9 |
-| input pole over the crossover, GAIN high | | 45.2 | 33.5 | 44.0 | 43.7 | 54.8 |
+| input pole, GAIN low (MHz) | | 14.19 | 11.56 | 11.66 | 17.20 | 16.90 |
+| loop crossover, GAIN low (MHz) | | 1.018 | 1.059 | 0.824 | 1.321 | 1.027 |
+| input pole over the crossover, GAIN low | at least 10 | 13.9 | 10.9 | 14.1 | 13.0 | 16.5 |
+| input pole, GAIN high (MHz) | | 22.83 | 17.59 | 18.00 | 28.64 | 27.98 |
+| input pole over the crossover, GAIN high | | 44.8 | 33.2 | 43.7 | 43.3 | 54.4 |
 
-The input pole at a gain of 10 would sit 9.5 times above the closed-loop -3 dB bandwidth at ss_cold
-(1.22 MHz), but the budget is set against the loop's crossover, which lies below that bandwidth
-because the loop is not a single pole. The four crossings are in the crossings guide.
+The closed-loop -3 dB bandwidth at a gain of 10 lies about 15 % above the crossover (1.22 MHz at
+ss_cold), so against it the input pole would sit only 9.5 times higher there. The budget is set
+against the crossover, which sets the phase that the pole takes from the loop (about 5 degrees at
+ss_cold). The four crossings are in the crossings guide.
 
 The design follows the topology of the articles "Single-ended two-stage op amp, 5T-OTA plus
 common-source stage: from hand calculation to layout" (section 3, the nulling resistor) and "Basic

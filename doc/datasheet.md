@@ -122,10 +122,10 @@ in the feedback path. It is compared with the crossover of the closed loop at th
 | tap switch on-resistance | either switch, both sides at 0.9 V | 0.20 | 0.48 | 2.45 | kOhm | schematic divider | divider |
 | capacitance of INN | GAIN low, input pair, both switches and wiring | 477 | 486 | 501 | fF | extracted core, schematic divider | divider |
 | input pole | GAIN low | 11.6 | 14.2 | 17.2 | MHz | extracted core, schematic divider | divider |
-| loop crossover | GAIN low | 0.80 | 0.99 | 1.27 | MHz | extracted core, schematic divider | divider |
-| input pole over the loop crossover | GAIN low | 11.4 | 14.4 | | | extracted core, schematic divider | divider |
-| input pole | GAIN high | 17.6 | 22.8 | 28.7 | MHz | extracted core, schematic divider | divider |
-| input pole over the loop crossover | GAIN high | 33.5 | 45.2 | | | extracted core, schematic divider | divider |
+| loop crossover | GAIN low | 0.82 | 1.02 | 1.32 | MHz | extracted core, schematic divider | divider |
+| input pole over the loop crossover | GAIN low | 10.9 | 13.9 | | | extracted core, schematic divider | divider |
+| input pole | GAIN high | 17.6 | 22.8 | 28.6 | MHz | extracted core, schematic divider | divider |
+| input pole over the loop crossover | GAIN high | 33.2 | 44.8 | | | extracted core, schematic divider | divider |
 
 ## Trimming
 
@@ -219,7 +219,7 @@ so their figures in this datasheet come from their schematic.
 |---|---|---|---|
 | sign-off | `signoff run signoff/mautrim.toml`, SIGNOFF PASS | 0e00161 | every row at every corner at both gains, the switch bench, the 50 trim samples, the model bench at tt, the trim logic's benches and flow |
 | sign-off of the core | `signoff run signoff/mautrim_core.toml`, SIGNOFF PASS | 0e00161 | DRC, LVS, area and the core's own phase margin |
-| divider | `signoff sim signoff/mautrim.toml divider --at gain=0,1` | 57609a3 | the tap switch's on-resistance, C(INN), the input pole and the loop's crossover at both gains |
+| divider | `signoff sim signoff/mautrim.toml divider --at gain=0,1` | 8953e7a | the tap switch's on-resistance, C(INN), the input pole and the loop's crossover at both gains |
 | datasheet | `make datasheet-plots` | DATASHEET_REVISION | the curves, the trim code sweep and the THD points against amplitude |
 | drift | `make drift` | 0dc2802 | three trimmed transistor samples at -40 C, 27 C and 85 C |
 | trim logic guide | the trim search guide, section "Trim logic" | | the controller's timing, from its RTL |
