@@ -209,18 +209,19 @@ tries other codes or ends on another code.
 |---|---|---|---|---|---|---|---|
 | done after the search (own row) | at least 1 | | 1 | 1 | 1 | 1 | 1 |
 | code without mismatch | | | 0 | 0 | 0 | 0 | +1 |
-| trimmed offset without mismatch | | uV | 120.3 | 38.5 | 111.0 | 114.1 | 3.5 |
+| trimmed offset without mismatch | | uV | 120.3 | 38.6 | 111.1 | 114.1 | 3.5 |
 
 | sample at tt (own row, at most 250 uV) | code | trimmed (uV) |
 |---|---|---|
-| 1 | -2 | 67.0 |
-| 2 | +10 | 41.8 |
+| 1 | -2 | 66.7 |
+| 2 | +10 | 41.9 |
 | 3 | +1 | 27.4 |
 
-These figures come from the sign-off run of the Results above (revision 0dc2802), with the extracted
-core, the schematic of the trim DAC and the divider, and `logic/mautrim_trim_sar.sv` as it is. The
-three samples end on the same codes and offsets as samples 1 to 3 of the trim bench above. Each run
-took 113 s to 213 s of ngspice CPU time (printed by the bench, with other runs sharing the machine).
+These figures come from the sign-off run of the Results above (revision 0e00161), with the extracted
+core, the schematic of the trim DAC and the divider, GAIN low, and `logic/mautrim_trim_sar.sv` as it
+is. The three samples end on the same codes and offsets as samples 1 to 3 of the trim bench above.
+Each run took 70 s to 236 s of ngspice CPU time (printed by the bench, with other runs sharing the
+machine).
 Most of that time goes into the clock's edges, which hold the time step of the whole circuit short. Run one corner with
 `signoff sim signoff/mautrim.toml cosim --corner tt --samples 0`.
 
@@ -445,11 +446,12 @@ The figures below are from the run `signoff sim signoff/mautrim.toml logic flow 
 build/runs/logic_flow_3` of 2026-12-25, which took 84 s, almost all of it in the flow. The `logic`
 figures come from RTL simulation against the linear model of the amplifier in the testbench. The
 `flow` figures come from the routed layout, with the wiring extracted by OpenROAD. The sign-off run
-of Results (revision 0dc2802) gave the same five figures.
+of Results (revision 0e00161), with the six start timing cases added to the testbench, gave the same
+five figures.
 
 | row | limit | figure |
 |---|---|---|
-| Testbench failures, 22 cases | at most 0 | 0 |
+| Testbench failures, 28 cases | at most 0 | 0 |
 | Unknown outputs after reset, 1436 samples | at most 0 | 0 |
 | Routing and antenna violations | at most 0 | 0 |
 | Worst setup or hold slack, slow Liberty | at least 0 ns | 0.354 ns (setup 77.97 ns) |
@@ -458,9 +460,9 @@ of Results (revision 0dc2802) gave the same five figures.
 Both least slacks are hold-side removal checks of the internal reset at the flops. The flow's own
 report, which times both corners together, gives a worst hold slack of 0.175 ns. The routed block has 27 flip-flops
 in a die of 3981 um^2. The fault `start_as_level` takes start as a level while the logic is idle and
-must fail the `logic_bench` row. `signoff run --only spec,faults` on a copy of the configuration that
-holds only these two benches and this fault caught it with 16 failures, as did the sign-off run of
-Results.
+must fail the `logic_bench` row. The sign-off run of Results caught it with 22 failures of the 28
+cases. The shortest delay from rst_n to start and the shortest levels of start are in the trim
+search guide, each with its testbench cases.
 
 ## Model
 
