@@ -63,21 +63,25 @@ class Bench:
     gain: int = 0
     output: str = "run.log"
     spice_log: str = "run.log"
+    within: str = ""
 
 
 # Runs at each crossing and the figures that each must print. The op bench always runs on the
 # schematic, because its device probes do not exist in an extracted netlist and the extraction holds
 # capacitance only. The other benches run on whatever the configuration lists. A run with gain 1 sets
-# the deck parameter gain, so GAIN is high. The trim command runs without mismatch.
+# the deck parameter gain, so GAIN is high. The thd and noise benches already run with gain 1 for
+# their gain-20 rows, so those runs are read from within the gain-10 run: a run of its own through
+# --at gain=1 would also hold the gain-10 rows to gain 1, and signoff sim would fail on their miss.
+# The trim command runs without mismatch.
 DIVIDER = ("ron_kohm", "source_kohm", "input_pole_mhz", "closed_loop_mhz", "crossover_mhz", "pole_ratio", "c_inn_ff")
 BENCHES = (
     Bench("op", "op", ()),
     Bench("loop", "loop", ("dc_gain_db", "ugb_mhz", "pm_deg", "gm_db")),
     Bench("thd", "thd", ("thd_db", "gain_vv")),
-    Bench("thd_gain20", "thd", ("thd_db", "gain_vv"), gain=1),
+    Bench("thd_gain20", "thd", ("thd_db", "gain_vv"), gain=1, within="thd"),
     Bench("supply", "supply", ("idd_ua", "out_error_mv")),
     Bench("noise", "noise", ("in_uvrms",)),
-    Bench("noise_gain20", "noise", ("in_uvrms",), gain=1),
+    Bench("noise_gain20", "noise", ("in_uvrms",), gain=1, within="noise"),
     Bench("switch", "switch", ("settle_up_us", "settle_down_us", "settle_us", "gain10_vv", "gain20_vv")),
     Bench("divider", "divider", DIVIDER),
     Bench("divider_gain20", "divider", DIVIDER, gain=1),
@@ -207,18 +211,36 @@ def configuration():
     return rows, benches, corners
 
 
-def run_name(crossing, gain):
-    """The folder that signoff names for a run at the crossing's corner, gain and supply."""
+def run_name(crossing, gain, given=True):
+    """The folder that signoff names for a run at the crossing's corner, gain and supply.
+
+    A gain given on the command line is named as a float (gain_1.0), and a row's own gain as written
+    in its at (gain_1).
+    """
     name = crossing.corner
     if gain:
-        name += f"_gain_{float(gain)}"
+        name += f"_gain_{float(gain)}" if given else f"_gain_{gain}"
     if crossing.vdd is not None:
         name += f"_vdd_{crossing.vdd:g}"
     return name
 
 
+def run_within(crossing, plan):
+    """The run folder of a plan that the run of another plan already holds, as a row's own place."""
+    folder = RUN_DIR / crossing.name / plan.within / "spec" / plan.bench / run_name(crossing, plan.gain, given=False)
+    if not folder.is_dir():
+        raise CrossingError(f"no run folder {folder}: the {plan.within} run did not run at gain {plan.gain}")
+    try:
+        netlist = report.netlist_kind(folder)
+    except report.ReportError as error:
+        raise CrossingError(str(error)) from None
+    return folder, f"the run {folder.relative_to(ROOT)} of the {plan.within} command above", netlist
+
+
 def run_signoff(crossing, plan, settings):
     """Run one bench at the crossing's locked corner and supply, and return its run folder."""
+    if plan.within:
+        return run_within(crossing, plan)
     if shutil.which("signoff") is None:
         raise CrossingError("signoff is not on PATH")
     bench = plan.bench
@@ -484,9 +506,22 @@ def run_bench(crossing, plan, settings, corner):
 
 def run_crossing(crossing, plans, benches, corners, jobs=PARALLEL_RUNS):
     corner = corners[crossing.corner]
+    keys = {plan.key for plan in plans}
+    runs = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {plan.key: pool.submit(run_bench, crossing, plan, benches[plan.bench], corner) for plan in plans}
-        runs = {key: future.result() for key, future in futures.items()}
+        # run the plans of their own first, then those read from within them
+        for stage in ([plan for plan in plans if not plan.within], [plan for plan in plans if plan.within]):
+            futures = {}
+            for plan in stage:
+                if plan.within and plan.within not in keys:
+                    runs[plan.key] = Run(error=f"it is read from the {plan.within} run, which was not chosen")
+                    log(f"({crossing.label}) {plan.key} could not run: {runs[plan.key].error}")
+                elif plan.within and runs[plan.within].error:
+                    runs[plan.key] = Run(error=f"the {plan.within} run that holds it failed")
+                    log(f"({crossing.label}) {plan.key} could not run: {runs[plan.key].error}")
+                else:
+                    futures[plan.key] = pool.submit(run_bench, crossing, plan, benches[plan.bench], corner)
+            runs.update({key: future.result() for key, future in futures.items()})
 
     # sweep the trim DAC under the op run's header
     if "op" not in runs:

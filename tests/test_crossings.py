@@ -3,7 +3,8 @@
 import pytest
 
 from mautrim.crossings import (BENCHES, CROSSINGS, PLAN, SHOWN, CrossingError, Run, bench_figures, bench_key,
-                               limit_text, main, meets, read_figures, row_keys, run_name, swap_passives, write_report)
+                               limit_text, main, meets, read_figures, row_keys, run_name, run_signoff, swap_passives,
+                               write_report)
 
 KIT = "/opt/pdk/sky130A/libs.tech/combined"
 HEADER = f"""* run at ss, 1.62 V, 85 C, res high, cap high
@@ -233,6 +234,27 @@ def test_run_names_follow_gain_and_supply():
     assert run_name(by_name["ss_hot_low_rc"], 0) == "ss_hot"
     assert run_name(by_name["ss_hot_low_rc"], 1) == "ss_hot_gain_1.0"
     assert run_name(by_name["ff_hot_1v62"], 1) == "ff_hot_gain_1.0_vdd_1.62"
+    assert run_name(by_name["ss_hot_low_rc"], 1, given=False) == "ss_hot_gain_1"
+    assert run_name(by_name["ff_hot_1v62"], 1, given=False) == "ff_hot_gain_1_vdd_1.62"
+
+
+def test_gain20_thd_and_noise_are_read_from_their_gain10_runs(tmp_path, monkeypatch):
+    print("reading the thd bench's gain-20 run from within its gain-10 run")
+    monkeypatch.setattr("mautrim.crossings.ROOT", tmp_path)
+    monkeypatch.setattr("mautrim.crossings.RUN_DIR", tmp_path / "crossings")
+    plans = {plan.key: plan for plan in BENCHES}
+    assert plans["thd_gain20"].within == "thd" and plans["noise_gain20"].within == "noise"
+    assert all(not plan.within for plan in BENCHES if plan.key not in ("thd_gain20", "noise_gain20"))
+    crossing = next(crossing for crossing in CROSSINGS if crossing.name == "ff_hot_1v62")
+    folder = tmp_path / "crossings" / "ff_hot_1v62" / "thd" / "spec" / "thd" / "ff_hot_gain_1_vdd_1.62"
+    with pytest.raises(CrossingError):
+        run_signoff(crossing, plans["thd_gain20"], {})
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text("* mautrim_core, extracted by magic\n.subckt mautrim_core a b\n.ends\n")
+    found, command, netlist = run_signoff(crossing, plans["thd_gain20"], {})
+    assert found == folder
+    assert "thd command above" in command
+    assert netlist == "extracted core"
     assert bench_key("noise", 0) == "noise"
     assert bench_key("noise", 1) == "noise_gain20"
     with pytest.raises(CrossingError):

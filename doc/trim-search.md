@@ -1,8 +1,11 @@
 # Trim search
 
 mautrim's input offset is trimmed in production by a 6-bit signed current DAC in the first-stage
-load. You find the code with the inputs shorted: INP is tied to VREF through the sensor's source
-impedance, and a comparator outside the macro reads V(OUT) - V(VREF).
+load. You find the code with the inputs shorted and GAIN low: INP is tied to VREF through the sensor's
+source impedance, and a comparator outside the macro reads V(OUT) - V(VREF). The offset is referred to
+the input and the tap switch carries no DC current, so the same code holds with GAIN high. A search
+with GAIN high would keep the comparator's threshold at the output, where it is only a quarter of a
+step at a gain of 20, and the residual would no longer be centred.
 
 ## Code and pins
 
@@ -33,8 +36,10 @@ more than one step of residual is out of range.
 `mautrim/trim.py` holds the search and the `trim` command bench. The bench runs one mismatch sample in
 one ngspice instance: it loads the amplifier once and steps the trim sources with `alter` and `op`,
 so every trial sees the same mismatch draw. It prints the offset at code 0 (`vos_untrimmed_uv`,
-signed), the offset at the final code (`vos_trimmed_uv`, magnitude), `covers` (1 when V(OUT) - V(VREF)
-is above zero at code -32 and below zero at +31) and `code`. Run it with `make trim`.
+signed), the offset at the final code (`vos_trimmed_uv`, magnitude), the offset at the same code with
+GAIN then raised in the same instance (`vos_trimmed_gain20_uv`, magnitude, referred to the input at a
+gain of 20), `covers` (1 when V(OUT) - V(VREF) is above zero at code -32 and below zero at +31) and
+`code`. Run it with `make trim`.
 
 ## Trim logic
 
