@@ -104,6 +104,7 @@ GAIN low, in the same run.
 | closed-loop gain | 10 kHz, 1.0 Vpp output | 19.836 | 19.869 | 19.870 | V/V | extracted core | sign-off |
 | closed-loop gain, DC | GAIN high, INP stepped by 40 mV | 19.860 | 19.892 | 19.894 | V/V | extracted core | sign-off |
 | total harmonic distortion | 1.0 Vpp output at 10 kHz, centred at 0.9 V | | -83.8 | -69.8 | dB | extracted core | sign-off |
+| total harmonic distortion | 1.2 Vpp output at 10 kHz, tt process, 27 C, 1.8 V | | -79.2 | | dB | extracted core | datasheet |
 | input noise | 10 Hz to 100 kHz, 1 kOhm source included | 7.4 | 9.0 | 10.5 | uVrms | extracted core, .noise | sign-off |
 | trimmed input offset, magnitude | tt, 50 mismatch samples, code found with GAIN low | | | 130.1 | uV | extracted core | sign-off |
 
@@ -172,7 +173,7 @@ corners, and the three mismatch samples at tt ended on the same codes as the pro
 
 Each curve is drawn by `doc/datasheet_plots.py` (`make datasheet-plots`) from its own `signoff
 sim` runs, the "datasheet" runs below. The transistor curves use the extracted core with the trim DAC
-and the divider on their schematic.
+and the divider on their schematic, with GAIN low unless a curve says otherwise.
 
 ![Loop gain and phase](plots/loop_gain.png)
 
@@ -183,10 +184,12 @@ marks 55 degrees of phase margin.
 ![THD against output amplitude](plots/thd_amplitude.png)
 
 THD at 10 kHz against the output amplitude on the tt process at 27 C. The lines are the model's THD,
-HD2 and HD3 at 1.8 V, and the points are the transistors' THD from the THD bench at 0.2, 0.5, 1.0, 1.2
-and 1.4 Vpp, at 1.8 V and at 1.62 V. HD2 sets the THD up to about 1.2 Vpp, and HD3 takes over above
-it as the top of the swing nears the edge of saturation of M6. At 1.62 V that edge is reached
-sooner, so keep the output within 1.0 Vpp at the lowest supply.
+HD2 and HD3 at a gain of 10 and 1.8 V, and the points are the transistors' THD from the THD bench at
+0.2, 0.5, 1.0, 1.2 and 1.4 Vpp: with GAIN low at 1.8 V and at 1.62 V, and with GAIN high at 1.8 V.
+HD2 sets the THD up to about 1.2 Vpp, and HD3 takes over above it as the top of the swing nears the
+edge of saturation of M6. At 1.62 V that edge is reached sooner, so keep the output within 1.0 Vpp at
+the lowest supply. With GAIN high the loop gain is halved, and the THD is 3 dB to 6 dB higher at every
+amplitude (-70.6 dB at 1.4 Vpp). The model does not cover the gain of 20 yet.
 
 ![Input noise density](plots/noise_density.png)
 
@@ -220,7 +223,7 @@ so their figures in this datasheet come from their schematic.
 | sign-off | `signoff run signoff/mautrim.toml`, SIGNOFF PASS | 0e00161 | every row at every corner at both gains, the switch bench, the 50 trim samples, the model bench at tt, the trim logic's benches and flow |
 | sign-off of the core | `signoff run signoff/mautrim_core.toml`, SIGNOFF PASS | 0e00161 | DRC, LVS, area and the core's own phase margin |
 | divider | `signoff sim signoff/mautrim.toml divider --at gain=0,1` | 8953e7a | the tap switch's on-resistance, C(INN), the input pole and the loop's crossover at both gains |
-| datasheet | `make datasheet-plots` | DATASHEET_REVISION | the curves, the trim code sweep and the THD points against amplitude |
+| datasheet | `make datasheet-plots` | 431b20a | the curves, the trim code sweep and the THD points against amplitude |
 | drift | `make drift` | 0dc2802 | three trimmed transistor samples at -40 C, 27 C and 85 C |
 | trim logic guide | the trim search guide, section "Trim logic" | | the controller's timing, from its RTL |
 

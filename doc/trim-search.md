@@ -21,7 +21,7 @@ b = 32 puts 32 units on X and 31 on A.
 | comparator threshold, at the output | -10 x 125 uV = -1.25 mV, about half a step below zero |
 
 The step and the range are those of the transistors without mismatch at tt, from the `codes` bench
-(`python3 -m mautrim.trim --codes`) in `make datasheet-plots` on revision 0dc2802, with the extracted
+(`python3 -m mautrim.trim --codes`) in `make datasheet-plots` on revision 431b20a, with the extracted
 core. The step is 258.9 uV there, and the model bench gives 261.9 uV in the same run.
 
 ## Search
