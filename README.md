@@ -253,14 +253,17 @@ crossings of the specification's ranges that no corner reaches (ss at 85 C with 
 capacitors, ff at -40 C with high ones, ff at 85 C and 1.62 V, and ss at -40 C and 1.98 V) and at two
 more that split the resistors from the capacitors (ss at 85 C with low resistors and high
 capacitors, ff at -40 C with high resistors and low capacitors). The crossings guide
-(`doc/crossings.md`) gives the method and the figures, and `make crossings` runs them again (40
-minutes on revision 20192ce). With the drawn core every crossing met every row. The worst THD was
--73.3 dB and the least phase margin 61.4 degrees, both at ff, 85 C and 1.62 V, where the first cut had
-read -69.5 dB (the change to M6 under Design mended it). The least gain margin was 11.3 dB (ff,
--40 C, high resistors, low capacitors) and the least bandwidth 8.19 MHz (ss, 85 C, low resistors,
-high capacitors), below the plan's budget of 10 MHz. The trim DAC's unit current stayed within its
-window of 20 nA to 30 nA (22.08 nA to 27.88 nA), which a narrower unit tried for the drift had left at
-four crossings.
+(`doc/crossings.md`) gives the method and the figures, and `make crossings` runs them again (45
+minutes on revision c557373). With the drawn core every crossing met every row, at both gains. The
+worst THD was -73.3 dB with GAIN low and -67.4 dB with GAIN high, and the least phase margin 61.4
+degrees, all at ff, 85 C and 1.62 V, where the first cut had read -69.5 dB (the change to M6 under
+Design mended it). The least gain margin was 11.3 dB (ff, -40 C, high resistors, low capacitors) and
+the least bandwidth 8.19 MHz (ss, 85 C, low resistors, high capacitors), below the plan's budget of
+10 MHz. The trim DAC's unit current stayed within its window of 20 nA to 30 nA (22.08 nA to
+27.88 nA), which a narrower unit tried for the drift had left at four crossings. The tap switch's
+on-resistance was at most 1.387 kOhm and the settling after a GAIN toggle at most 1.97 us. The input
+pole at a gain of 10 was 9.8 times the loop's crossover at ff, -40 C, high resistors, low
+capacitors, against the plan's 10, which `signoff/pending` lists.
 
 ## Use
 

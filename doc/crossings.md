@@ -44,7 +44,8 @@ environment that signoff gives a command. The other benches simulate whatever
 make crossings
 ```
 
-This runs `python3 -m mautrim.crossings`, which took CROSSINGS_TIME, and writes
+This runs `python3 -m mautrim.crossings`, which took 45 minutes with `-j 3` on revision c557373 (with
+another run sharing the machine), and writes
 `doc/crossings-run.md` with every figure against its row and every command. The rows shown are those
 that hold at every corner, and a gain-20 row judges only the runs with GAIN high. The plan's budgets
 are shown beside them: THD at most -70 dB at a gain of 10, Rz gm6 at least 1.5, every signal device
@@ -86,7 +87,38 @@ schematic. The full run, with its revision and every command, is in the generate
 | trim DAC unit (nA) | 20 to 30 (code sweep) | 20.78 / 22.08 | 28.19 / 27.88 | 24.34 / 23.55 | 23.79 / 25.91 | - / 22.08 | - / 27.88 |
 
 The first cut was not run at the split cases (e) and (f), nor for its gain margin, so those cells
-hold a dash.
+hold a dash. The table is from the ten-unit divider. `make crossings` on revision c557373, with the
+twenty-unit divider and its tap switches, gave the same figures within 0.1 dB and 0.1 degree, apart
+from the THD at (d), -86.3 dB, and the input noise, up to 10.92 uVrms at (a) and (e), where the
+switches add their share. Its gain-20 figures are below.
+
+### Gain of 20 and the tap switches
+
+The figures below come from `make crossings` on revision c557373, with the extracted core and the
+trim DAC and the divider on their schematic. The settling is that of the `switch` bench, whose row
+takes the slower edge (GAIN rising).
+
+| figure | limit | (a) | (b) | (c) | (d) | (e) | (f) |
+|---|---|---|---|---|---|---|---|
+| THD with GAIN high (dB) | at most -60 | -70.1 | -83.7 | -67.4 | -83.7 | -70.0 | -84.4 |
+| closed-loop gain with GAIN high | 19.6 to 20.4 | 19.856 | 19.879 | 19.824 | 19.877 | 19.854 | 19.880 |
+| input noise with GAIN high (uVrms) | at most 40 | 10.22 | 7.66 | 9.95 | 7.85 | 10.23 | 7.66 |
+| settling after a GAIN toggle (us) | at most 5 | 1.58 | 1.50 | 1.57 | 1.52 | 1.97 | 1.20 |
+| tap switch on-resistance at 0.9 V (kOhm) | at most 5 (plan) | 1.387 | 0.197 | 0.690 | 0.323 | 1.387 | 0.197 |
+| input pole over the crossover, GAIN low | at least 10 (plan) | 15.9 | 11.5 | 16.1 | 11.9 | 18.6 | 9.8 |
+| trimmed offset with GAIN high, no mismatch (uV) | | 110.7 | 113.8 | 65.4 | 91.5 | 110.7 | 113.8 |
+
+Every gain-20 row holds at every case. The worst THD with GAIN high is -67.4 dB at (c), where the
+gain-10 THD is -73.3 dB, so half the loop gain costs about 6 dB there. The on-resistance is largest at
+(a) and (e), where the pfet of the switch is slow and hot and the nfet has no overdrive, and stays far
+inside its budget.
+
+The input pole at a gain of 10 misses the plan's budget at (f), ff at -40 C with high resistors and
+low capacitors: 13.00 MHz against a crossover of 1.324 MHz, 9.8 times. High resistors raise the
+divider's resistance seen from INN to 20.4 kOhm, and low capacitors raise the crossover. The pole is
+set by that resistance and the 501 fF of INN, most of it the gate of M1, not by the switch (0.197 kOhm
+there). It takes about 6 degrees from the gain-10 loop at its crossover. The miss is listed in
+`signoff/pending`, and no attempt at mending it is recorded yet.
 
 Every block works at every crossing and meets every row there. Noise (8.4 to 10.8 uVrms), the
 closed-loop gain (9.957 to 9.971), the power-up error (at most 2.1 mV) and the supply current
