@@ -316,7 +316,11 @@ check that must catch it.
 
 All five were caught in the sign-off runs of Results.
 
-CI_TIME
+A whole CI run (`.ci/run` in a clean clone, with an empty HOME) took 10 minutes 7 seconds on this
+8-core machine, measured once on 2026-12-25 on revision e813a2a, before the gain of 20, with the drawn
+core built, checked and extracted, the trim logic taken through the stock flow, and the trim logic run
+on the transistors at every corner. The trim samples and corners run side by side. The gain-20 rows
+add one THD run a corner.
 
 ## Operating point
 
