@@ -36,17 +36,17 @@ xrd2 vss vss vss sky130_fd_pr__res_high_po w=1.41 l=42.5
 
 * gain select drive
 * INN is a gate, so the switches carry no DC current and their drive is static
-xinvp gain_n gain vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1 ps=1
-xinvn gain_n gain vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1 ps=1
+xinvp gain_n gain vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1 ps=1     $ minimum size, static drive
+xinvn gain_n gain vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1 ps=1     $ minimum size, static drive
 
 * tap switches, transmission gates with INN on the shared middle strip
 * At ss, -40 C and 1.62 V the nfet's source sits 0.9 V above its body and it barely conducts, so
 * the pfet carries the switch there; the nfet helps at the fast corners.
 * T2 to INN, on while GAIN is low
-xs2n inn gain_n t2 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=0.58 ps=6.16
-xs2p inn gain t2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
+xs2n inn gain_n t2 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=0.58 ps=6.16   $ shortest length, takes Ron to 0.2 kOhm at ff
+xs2p inn gain t2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16    $ shortest lvt length, 2.45 kOhm at ss_cold, half the 5 kOhm budget
 
 * T1 to INN, on while GAIN is high
-xs1n inn gain t1 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=0.58 ps=6.16
-xs1p inn gain_n t1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
+xs1n inn gain t1 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=0.58 ps=6.16   $ as xs2n
+xs1p inn gain_n t1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16    $ as xs2p
 .ends
