@@ -327,8 +327,9 @@ add one THD run a corner.
 Every device that carries signal current is in saturation at every corner, at rest and at both peaks
 of the 1.0 Vpp swing. The least margin is 0.100 V of VDS - Vdsat, in M6 at OUT = 1.4 V at ss_hot. The
 trim DAC's switches, its inverters and the lower devices of each unit string, and the divider's tap
-switches and their inverter, sit in triode or off by design. The figures come from `make oppoint`, which runs `signoff sim signoff/mautrim.toml op
---schematic` at every corner, so they are from the schematic. The extraction adds capacitance only,
+switches and their inverter, sit in triode or off by design. The figures come from `make oppoint` on
+revision 8953e7a, which runs `signoff sim signoff/mautrim.toml op --schematic` at every corner, so they
+are from the schematic. The extraction adds capacitance only,
 so it leaves the operating point as it is. For the peaks, a DC step on INP steers OUT to 0.4 V and
 1.4 V within 2 mV.
 
@@ -376,13 +377,13 @@ read at. The main choices:
 
 The first-stage lengths were raised for DC gain (design note "Open-loop gain 4 dB short with short
 channels"). The mirror pole, read from the impedance of X with the loop open (`signoff sim
-signoff/mautrim.toml mirror` on the extracted core), then sits at 3.95 to 5.9 times the unity-gain
-bandwidth:
+signoff/mautrim.toml mirror` on revision a2517fc, on the extracted core), then sits at 3.94 to 5.87
+times the unity-gain bandwidth of the sign-off run in Results:
 
 | corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| mirror pole (MHz) | 49.9 | 67.5 | 44.5 | 59.9 | 39.1 |
-| over the bandwidth | 4.86 | 5.88 | 5.24 | 4.56 | 3.95 |
+| mirror pole (MHz) | 49.9 | 67.5 | 44.5 | 59.8 | 39.0 |
+| over the bandwidth | 4.84 | 5.87 | 5.23 | 4.55 | 3.94 |
 
 That is below the plan's 5 times at tt, ff_cold and ff_hot, and the phase margin, which the low
 ratio costs, holds its row at every corner.
@@ -399,10 +400,11 @@ VSG is close to M4's and tracks it over temperature. The design notes "Wider M6 
 little THD" and "Phase margin taken back by Rz alone left a shelf in the loop gain" give the sizes
 that were tried first.
 
-The noise figure includes the 1 kOhm source. The divider's share, 4kT(Rf || Rg) at 18 kOhm, is about
-17 nV/rtHz of the 27.2 nV/rtHz white floor at 100 kHz, read from a copy of the tt `noise` deck of
-an earlier sign-off run on the same core and the ten-unit divider that also printed the density, so
-the poly resistors make noise in `.noise`.
+The noise figure includes the 1 kOhm source. The divider's share at a gain of 10 is 4kT times the
+18.6 kOhm that INN sees at tt (the `divider` bench on revision a2517fc, switch included), about
+17.6 nV/rtHz by hand, of the model's white floor of 26.4 nV/rtHz in the sign-off run of Results.
+That the poly resistors make noise in `.noise` shows in the same run: with GAIN high INN sees
+10.0 kOhm, and the input noise at tt falls from 9.77 uVrms to 9.02 uVrms.
 
 ### Gain switch
 
@@ -412,9 +414,11 @@ of M1, so no DC current flows through the tap switch, its on-resistance sets no 
 string is never broken. What the switch adds is its thermal noise and a pole with the capacitance of
 INN. At ss, -40 C and 1.62 V the nfet's source sits 0.9 V above its body and it barely conducts, so
 the pfet carries the switch there. The `divider` bench (`signoff sim signoff/mautrim.toml divider
---at gain=0,1`, revision 8953e7a, extracted core with the divider's schematic) gives the figures
+--at gain=0,1`, revision a2517fc, extracted core with the divider's schematic) gives the figures
 below. The on-resistance is read on a second divider with OUT and VREF both on the reference, from a
-DC current of 100 nA either way into INN. The input pole is the -3 dB point of V(INN)/V(OUT) with OUT
+DC current of 100 nA either way into INN. The same divider, driven by an AC current into INN at
+1 MHz, gives the capacitance that both switches put on INN, from the current that the on switch's
+channel does not carry. The input pole is the -3 dB point of V(INN)/V(OUT) with OUT
 driven by a current and INP at rest. The crossover is that of a copy of the amplifier whose loop is
 opened at INN, where the divider's output reaches INN through a large inductor and the AC drive
 enters through a large capacitor.
@@ -422,6 +426,7 @@ enters through a large capacitor.
 | figure | budget | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | tap switch on-resistance at 0.9 V (kOhm) | 1 at tt, 5 at worst | 0.475 | 2.453 | 1.387 | 0.197 | 0.262 |
+| both switches' capacitance on INN, GAIN low (fF) | 30 a switch | 26.9 | 22.7 | 27.3 | 26.1 | 26.9 |
 | C(INN), GAIN low (fF) | | 486 | 498 | 478 | 501 | 477 |
 | input pole, GAIN low (MHz) | | 14.19 | 11.56 | 11.66 | 17.20 | 16.90 |
 | loop crossover, GAIN low (MHz) | | 1.018 | 1.059 | 0.824 | 1.321 | 1.027 |

@@ -121,6 +121,7 @@ in the feedback path. It is compared with the crossover of the closed loop at th
 | settling after GAIN rises, to within 1 mV | OUT from 1.1 V to 1.3 V | 1.21 | 1.57 | 1.96 | us | extracted core | sign-off |
 | settling after GAIN falls, to within 1 mV | OUT from 1.3 V to 1.1 V | 0.56 | 0.73 | 0.91 | us | extracted core | sign-off |
 | tap switch on-resistance | either switch, both sides at 0.9 V | 0.20 | 0.48 | 2.45 | kOhm | schematic divider | divider |
+| capacitance of both switches on INN | GAIN low | 22.7 | 26.9 | 27.3 | fF | schematic divider | divider |
 | capacitance of INN | GAIN low, input pair, both switches and wiring | 477 | 486 | 501 | fF | extracted core, schematic divider | divider |
 | input pole | GAIN low | 11.6 | 14.2 | 17.2 | MHz | extracted core, schematic divider | divider |
 | loop crossover | GAIN low | 0.82 | 1.02 | 1.32 | MHz | extracted core, schematic divider | divider |
@@ -222,7 +223,7 @@ so their figures in this datasheet come from their schematic.
 |---|---|---|---|
 | sign-off | `signoff run signoff/mautrim.toml`, SIGNOFF PASS | 0e00161 | every row at every corner at both gains, the switch bench, the 50 trim samples, the model bench at tt, the trim logic's benches and flow |
 | sign-off of the core | `signoff run signoff/mautrim_core.toml`, SIGNOFF PASS | 0e00161 | DRC, LVS, area and the core's own phase margin |
-| divider | `signoff sim signoff/mautrim.toml divider --at gain=0,1` | 8953e7a | the tap switch's on-resistance, C(INN), the input pole and the loop's crossover at both gains |
+| divider | `signoff sim signoff/mautrim.toml divider --at gain=0,1` | a2517fc | the tap switch's on-resistance, the switches' capacitance, C(INN), the input pole and the loop's crossover at both gains |
 | datasheet | `make datasheet-plots` | 431b20a | the curves, the trim code sweep and the THD points against amplitude |
 | drift | `make drift` | 0dc2802 | three trimmed transistor samples at -40 C, 27 C and 85 C |
 | trim logic guide | the trim search guide, section "Trim logic" | | the controller's timing, from its RTL |
