@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := loop thd noise supply trim switch
+BENCHES := loop thd noise supply trim switch kick
 GDS := build/gds/mautrim_core.gds
 
 # The sign-off's command benches call python3, which must be the environment's.

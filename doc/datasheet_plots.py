@@ -13,20 +13,39 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from mautrim import model  # noqa: E402
+from mautrim import characterize, measure, model  # noqa: E402
+from mautrim.report import ReportError  # noqa: E402
 from mautrim.trim import CODE_MAX, CODE_MIN  # noqa: E402
 
 CONFIG = "signoff/mautrim.toml"
 RUNS = ROOT / "build" / "datasheet"
 PLOTS = ROOT / "doc" / "plots"
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 LOOP_CORNERS = ("tt", "ss_hot", "ff_hot")
-OUTPUT_AMPLITUDES_VPP = (0.2, 0.5, 1.0, 1.2, 1.4)
+SWING_CORNERS = ("tt", "ss_cold", "ss_hot")
+SWING_AMPLITUDES_VPP = {0: (1.15, 1.2, 1.25, 1.3), 1: (1.1, 1.15, 1.2, 1.25)}
+THD_ROWS = ("thd", "thd_ff_hot_1v62", "thd_gain20")
+
+# figures of the characterisation benches, by bench, as the datasheet gives them
+CHARACTERISTICS = {
+    "kick": ("settle_us", "kick_high_us", "kick_low_us"),
+    "slew": ("slew_up_vus", "slew_down_vus", "step_up_vus", "step_down_vus"),
+    "rejection": ("psrr_vdd_1k_db", "psrr_vdd_100k_db", "psrr_vss_1k_db", "psrr_vss_100k_db", "cmrr_1k_db",
+                  "cmrr_100k_db"),
+    "common_mode": ("cm_low_v", "cm_high_v"),
+}
+OUTPUT_AMPLITUDES_VPP = (0.2, 0.5, 1.0, 1.2, 1.4, 1.6)
 SIZE_IN = (6.0, 3.6)
 DPI = 100
+RUNS_TOGETHER = 4
+KICK_GAINS = (0, 1)
+KICK_SPAN_US = 5.0
+KICK_LIMIT_US = 3.0
 
 
 class PlotError(Exception):
@@ -166,24 +185,29 @@ def plot_thd(folder, source, parameters):
             raise PlotError(f"expected {len(OUTPUT_AMPLITUDES_VPP)} THD points for {series}, found {len(found)}")
         found.sort()
 
+    # draw the model up to the last transistor amplitude, which its fits must hold
     figure, axes = plt.subplots(figsize=SIZE_IN)
-    amplitudes = [0.1 + 0.05 * index for index in range(27)]
-    curve = model.thd_against_amplitude(parameters, amplitudes)
-    axes.plot(amplitudes, [point["thd_db"] for point in curve], label="model, THD, GAIN low, 1.8 V")
-    axes.plot(amplitudes, [point["hd2_db"] for point in curve], linewidth=0.7, linestyle="--", label="model, HD2")
-    axes.plot(amplitudes, [point["hd3_db"] for point in curve], linewidth=0.7, linestyle=":", label="model, HD3")
-    markers = (("1.8", "o", "transistors, GAIN low, 1.8 V"), ("1.62", "s", "transistors, GAIN low, 1.62 V"),
-               ("gain 20", "^", "transistors, GAIN high, 1.8 V"))
-    for series, marker, label in markers:
+    amplitudes = [0.1 + 0.05 * index for index in range(round((OUTPUT_AMPLITUDES_VPP[-1] - 0.1) / 0.05) + 1)]
+    for gain, color in zip(model.GAINS, ("C0", "C2")):
+        curve = model.thd_against_amplitude(parameters, amplitudes, gain=gain)
+        level = "low" if gain == model.GAINS[0] else "high"
+        axes.plot(amplitudes, [point["thd_db"] for point in curve], color=color, label=f"model, THD, GAIN {level}, 1.8 V")
+        axes.plot(amplitudes, [point["hd2_db"] for point in curve], color=color, linewidth=0.7, linestyle="--",
+                  label=f"model, HD2, GAIN {level}")
+        axes.plot(amplitudes, [point["hd3_db"] for point in curve], color=color, linewidth=0.7, linestyle=":",
+                  label=f"model, HD3, GAIN {level}")
+    markers = (("1.8", "o", "C0", "transistors, GAIN low, 1.8 V"), ("1.62", "s", "C1", "transistors, GAIN low, 1.62 V"),
+               ("gain 20", "^", "C2", "transistors, GAIN high, 1.8 V"))
+    for series, marker, color, label in markers:
         axes.plot([point[0] for point in points[series]], [point[1] for point in points[series]], marker,
-                  linestyle="none", label=label)
+                  color=color, linestyle="none", label=label)
     axes.axhline(-60, color="grey", linewidth=0.6, linestyle="--")
     axes.set_xlabel("output amplitude (Vpp), centred at 0.9 V")
     axes.set_ylabel("THD (dB)")
-    axes.set_ylim(-125, -35)
+    axes.set_ylim(-125, -25)
     axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=7, loc="upper left")
-    axes.set_title("THD at 10 kHz, 2 pF, tt process at 27 C (model at gain 10)", fontsize=10)
+    axes.legend(fontsize=6, loc="upper left", ncol=2)
+    axes.set_title("THD at 10 kHz, 2 pF, tt process at 27 C", fontsize=10)
     save(figure, "thd_amplitude", source)
 
 
@@ -247,6 +271,102 @@ def plot_samples(folder, source, yield_text):
     save(figure, "offset_samples", source)
 
 
+def plot_kick(folder, source):
+    figure, axes = plt.subplots(figsize=SIZE_IN)
+    for gain in KICK_GAINS:
+        path = folder / "spec" / "kick" / f"tt_gain_{gain:.1f}" / "kick_wave.txt"
+        data = read_columns(path)
+        try:
+            wave = measure.KickWave(*(np.array(data[name]) for name in measure.KICK_COLUMNS))
+            found = measure.kicks(wave)
+        except (KeyError, measure.MeasurementError) as error:
+            raise PlotError(f"{path.relative_to(ROOT)}: {error}") from None
+
+        # error of the capacitor against its final value, from each join
+        for entry in found:
+            after = (wave.time >= entry.join) & (wave.time <= entry.join + KICK_SPAN_US * 1e-6)
+            axes.semilogy((wave.time[after] - entry.join) * 1e6, np.abs(wave.sample[after] - entry.final) * 1e3,
+                          color="C0" if entry.above_vref else "C1", linestyle="-" if gain == 0 else "--",
+                          linewidth=1.0,
+                          label=f"gain {10 * (1 + gain)}, OUT {entry.final:.1f} V, {entry.settle_us:.2f} us")
+    axes.axhline(measure.KICK_BAND * 1e3, color="grey", linewidth=0.8, linestyle="--", label="0.22 mV band")
+    axes.axvline(KICK_LIMIT_US, color="grey", linewidth=0.6, linestyle="-.", label=f"{KICK_LIMIT_US:g} us limit")
+    axes.set_xlim(0, KICK_SPAN_US)
+    axes.set_ylim(1e-3, 1e3)
+    axes.set_xlabel("time after the join (us)")
+    axes.set_ylabel("|V(sample) - final| (mV)")
+    axes.grid(True, which="major", linewidth=0.3)
+    axes.legend(fontsize=7)
+    axes.set_title("Kick of a 2 pF sampling capacitor from VREF through 200 Ohm at tt", fontsize=10)
+    save(figure, "kick_settling", source)
+
+
+FIGURE = re.compile(r"^(\w+)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(?=\s|$)", re.MULTILINE | re.IGNORECASE)
+RUN_FOLDER = re.compile(r"^(" + "|".join(CORNERS) + r")_gain_([01])\.0$")
+
+
+def read_figures(folder, bench):
+    """Figures that each run of a bench printed, keyed by (corner, gain level), from its logs."""
+    found = {}
+    runs = folder / "spec" / bench
+    if not runs.is_dir():
+        raise PlotError(f"missing {runs.relative_to(ROOT)}")
+    for run in sorted(runs.iterdir()):
+        place = RUN_FOLDER.match(run.name)
+        if not place:
+            raise PlotError(f"{run.relative_to(ROOT)} is not a run at a corner and a GAIN level")
+        figures = {}
+        for log in ("run.log", "post.log"):
+            if (run / log).is_file():
+                figures.update({name: float(value) for name, value in FIGURE.findall((run / log).read_text())})
+        found[(place[1], int(place[2]))] = figures
+    return found
+
+
+def characteristics(folder, bench, names):
+    """Rows of minimum, tt and maximum over the corners of each figure at each GAIN level."""
+    figures = read_figures(folder, bench)
+    rows = []
+    for level in (0, 1):
+        for name in names:
+            values = {corner: figures.get((corner, level), {}).get(name) for corner in CORNERS}
+            missing = [corner for corner, value in values.items() if value is None]
+            if missing:
+                raise PlotError(f"{bench} printed no {name} at GAIN {level} at {', '.join(missing)}")
+            worst = {"min": min(values, key=values.get), "max": max(values, key=values.get)}
+            rows.append(f"| {name} | {10 * (1 + level)} | {values[worst['min']]:.4g} ({worst['min']}) | "
+                        f"{values['tt']:.4g} | {values[worst['max']]:.4g} ({worst['max']}) |")
+    return rows
+
+
+def swing_rows(folders):
+    """Output amplitude at -60 dB THD at 1.62 V for each corner and GAIN level of the swing runs."""
+    try:
+        groups = characterize.gather_thd_points(folders)
+        rows = []
+        for group, known in sorted(groups.items()):
+            found = characterize.swing_at_limit([(vpp, thd_db) for vpp, (thd_db, _) in known.items()])
+            rows.append(f"| swing_vpp | {group} | {found.vpp:.4f} | {found.below[1]:.2f} dB at {found.below[0]:g} Vpp, "
+                        f"{found.above[1]:.2f} dB at {found.above[0]:g} Vpp |")
+    except (measure.MeasurementError, ReportError) as error:
+        raise PlotError(f"output swing: {error}") from None
+    return rows
+
+
+def write_characteristics(source):
+    """The datasheet's characterisation figures, written to build/datasheet/characteristics.md."""
+    lines = [f"# Characteristics from {source}", "", "| figure | gain | min | tt | max |", "|---|---|---|---|---|"]
+    for bench, names in CHARACTERISTICS.items():
+        lines += characteristics(RUNS / bench, bench, names)
+    lines += ["", "| figure | place | Vpp | bracket |", "|---|---|---|---|"]
+    lines += swing_rows([RUNS / f"swing_gain{level}" for level in SWING_AMPLITUDES_VPP])
+    path = RUNS / "characteristics.md"
+    path.write_text("\n".join(lines) + "\n")
+    for line in lines:
+        log(line)
+    log(f"wrote {path.relative_to(ROOT)}")
+
+
 def model_parameters(folder):
     path = folder / "spec" / "model" / "tt" / model.FIT_FILE
     if not path.is_file():
@@ -264,7 +384,7 @@ def yield_summary(fit):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 doc/datasheet_plots.py")
     parser.add_argument("--plots-only", action="store_true", help="plot the runs already in build/datasheet")
-    parser.add_argument("-j", "--jobs", type=int, default=6, help="cores for the signoff sim runs together (default 6)")
+    parser.add_argument("-j", "--jobs", type=int, default=8, help="cores for the signoff sim runs together (default 8)")
     arguments = parser.parse_args(argv)
 
     try:
@@ -277,17 +397,26 @@ def main(argv=None):
             # The THD bench also runs its 1.62 V row at each amplitude, which clips at the largest ones,
             # and its gain-20 rows, whose THD row may miss there too.
             runs = [
+                ("thd", ["thd"], ["tt"], ["--at", f"output_vpp={amplitudes}"], ("thd_ff_hot_1v62", "thd_gain20")),
                 ("loop", ["loop"], LOOP_CORNERS, [], ()),
                 ("noise", ["noise"], ["tt"], [], ()),
                 ("codes", ["codes"], ["tt"], [], ()),
                 ("model", ["model"], ["tt"], [], ()),
-                ("thd", ["thd"], ["tt"], ["--at", f"output_vpp={amplitudes}"], ("thd_ff_hot_1v62", "thd_gain20")),
                 ("trim", ["trim"], ["tt"], [], ()),
             ]
+            # The kick row holds at both gains today, so a miss at a gain of 20 stops the plots too.
+            runs += [(bench, [bench], CORNERS, ["--at", "gain=0,1"], ()) for bench in CHARACTERISTICS]
+            # THD at 1.62 V about the -60 dB crossing of each gain, where the THD rows miss by design
+            runs += [(f"swing_gain{level}", ["thd"], SWING_CORNERS,
+                      ["--at", "vdd=1.62", "--at", "output_vpp=" + ",".join(f"{vpp:g}" for vpp in found),
+                       "--at", f"gain={level}"], THD_ROWS)
+                     for level, found in SWING_AMPLITUDES_VPP.items()]
+            runs.sort(key=lambda run: run[0] not in ("thd", "swing_gain0", "swing_gain1"))
 
             # run the benches side by side, sharing the cores
-            with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-                futures = [pool.submit(simulate, name, benches, corners, max(1, arguments.jobs // 3), extra, may_miss)
+            with concurrent.futures.ThreadPoolExecutor(max_workers=RUNS_TOGETHER) as pool:
+                futures = [pool.submit(simulate, name, benches, corners, max(1, arguments.jobs // RUNS_TOGETHER),
+                                       extra, may_miss)
                            for name, benches, corners, extra, may_miss in runs]
                 for future in futures:
                     future.result()
@@ -303,6 +432,8 @@ def main(argv=None):
         plot_thd(RUNS / "thd", source, parameters)
         plot_codes(RUNS / "codes", source, parameters)
         plot_samples(RUNS / "trim", source, yield_summary(parameters))
+        plot_kick(RUNS / "kick", source)
+        write_characteristics(source)
     except (PlotError, model.ModelError) as error:
         print(f"Error: {error}")
         return 1

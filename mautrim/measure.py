@@ -1,4 +1,4 @@
-"""THD, closed-loop gain, offset and gain switching"""
+"""THD, closed-loop gain, offset, gain switching and the sampling capacitor's kick"""
 
 import argparse
 import math
@@ -293,10 +293,115 @@ def switching(wave):
                      down_settled=down_settled)
 
 
-def _thd_command(arguments):
-    path = arguments.wave
+KICK_COLUMNS = ("time", "v(join)", "v(vref)", "v(out)", "v(sample)")
+KICK_JOINS = 2
+KICK_BAND = 0.22e-3
+LEAST_JOIN_SWING = 0.5
+LEAST_KICK = 0.1
+
+
+@dataclass(frozen=True)
+class KickWave:
+    time: np.ndarray
+    join: np.ndarray
+    vref: np.ndarray
+    out: np.ndarray
+    sample: np.ndarray
+
+
+@dataclass(frozen=True)
+class Kick:
+    join: float
+    end: float
+    final: float
+    above_vref: bool
+    settle_us: float
+
+
+@dataclass(frozen=True)
+class KickSettling:
+    high_us: float
+    low_us: float
+
+    @property
+    def settle_us(self):
+        return max(self.high_us, self.low_us)
+
+
+def read_kick_wave(path):
+    """Read a wrdata file of time, v(join), v(vref), v(out) and v(sample) with its header line."""
+    data = read_table(path, KICK_COLUMNS, 8)
+    return KickWave(*(data[:, column] for column in range(len(KICK_COLUMNS))))
+
+
+def kick_phases(wave, count=KICK_JOINS):
+    """(join, end) of each tracking phase, from a rise of v(join) to its next fall or the record's end."""
+    low, high = float(wave.join.min()), float(wave.join.max())
+    if high - low < LEAST_JOIN_SWING:
+        raise MeasurementError(f"the sampling switch never closes: v(join) stays within {low:.4f} V to {high:.4f} V")
+    edges = crossings(wave.time, wave.join, (low + high) / 2)
+    joins = [moment for moment, sign in edges if sign > 0]
+    if len(joins) != count:
+        found = ", ".join(f"{moment * 1e6:.4f} us" for moment in joins) or "none"
+        raise MeasurementError(f"expected {count} joins of the sampling capacitor, found {len(joins)} ({found})")
+
+    # end each phase where the switch opens again
+    phases = []
+    for join in joins:
+        opens = [moment for moment, sign in edges if sign < 0 and moment > join]
+        phases.append((join, opens[0] if opens else float(wave.time[-1])))
+    return phases
+
+
+def kick(wave, join, end, band=KICK_BAND, window=FINAL_WINDOW):
+    """Time from join until v(sample) stays within band of its final value; a phase that never settles fails."""
+    guard = EVENT_GUARD if end < wave.time[-1] else 0.0
+
+    # settling reads the out column, so v(sample) is passed as the out of a Waveform
+    settle, settled = settling(Waveform(wave.time, wave.out, wave.sample), join, end, guard=guard, band=band,
+                               window=window)
+    stop = end - guard
+    final = window_mean(wave.time, wave.sample, stop - window, stop)
+    vref = window_mean(wave.time, wave.vref, stop - window, stop)
+
+    # check that the capacitor arrived from elsewhere
+    phase = (wave.time >= join) & (wave.time <= stop)
+    size = float(np.max(np.abs(wave.sample[phase] - final)))
+    if size < LEAST_KICK:
+        raise MeasurementError(f"no kick at the join at {join * 1e6:.4f} us: v(sample) stays within "
+                               f"{size * 1e3:.4f} mV of its final value {final:.4f} V")
+    if not settled:
+        raise MeasurementError(f"v(sample) is still more than {band * 1e3:g} mV from its final value {final:.6f} V "
+                               f"at the end of the phase from {join * 1e6:.4f} us to {end * 1e6:.4f} us")
+    return Kick(join=join, end=end, final=final, above_vref=final > vref, settle_us=settle * 1e6)
+
+
+def kicks(wave):
+    """Every kick of the record in time order, one with OUT above VREF and one below."""
+    found = [kick(wave, join, end) for join, end in kick_phases(wave)]
+    if sorted(entry.above_vref for entry in found) != [False, True]:
+        levels = ", ".join(f"{entry.final:.4f} V" for entry in found)
+        raise MeasurementError(f"expected one kick with OUT above VREF and one below, found final values {levels}")
+    return found
+
+
+def kick_settling(wave):
+    """Settling after the kick at each level of OUT."""
+    found = kicks(wave)
+    high = next(entry for entry in found if entry.above_vref)
+    low = next(entry for entry in found if not entry.above_vref)
+    return KickSettling(high_us=high.settle_us, low_us=low.settle_us)
+
+
+def run_path(path):
+    """A file named on the command line, relative to $SIGNOFF_DIR when that is set."""
     if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], path)
+        return os.path.join(os.environ["SIGNOFF_DIR"], path)
+    return path
+
+
+def _thd_command(arguments):
+    path = run_path(arguments.wave)
     print(f"measuring {arguments.periods} periods of {arguments.freq:g} Hz in {path}", file=sys.stderr)
     result = distortion(read_wave(path), arguments.freq, arguments.periods)
     print(f"thd_db = {result.thd_db:.4f}")
@@ -304,9 +409,7 @@ def _thd_command(arguments):
 
 
 def _switch_command(arguments):
-    path = arguments.wave
-    if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], path)
+    path = run_path(arguments.wave)
     print(f"measuring the GAIN toggles in {path}", file=sys.stderr)
     result = switching(read_switch_wave(path))
 
@@ -323,6 +426,15 @@ def _switch_command(arguments):
     print(f"gain20_vv = {result.gain20_vv:.6f}")
 
 
+def _kick_command(arguments):
+    path = run_path(arguments.wave)
+    print(f"measuring the joins of the sampling capacitor in {path}", file=sys.stderr)
+    result = kick_settling(read_kick_wave(path))
+    print(f"kick_high_us = {result.high_us:.4f}")
+    print(f"kick_low_us = {result.low_us:.4f}")
+    print(f"settle_us = {result.settle_us:.4f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mautrim.measure")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -334,6 +446,9 @@ def main(argv=None):
     switch = commands.add_parser("switch", help="settling and DC gains from the switch bench's waveform")
     switch.add_argument("--wave", default="switch_wave.txt", help="wrdata file, relative to $SIGNOFF_DIR when set")
     switch.set_defaults(run=_switch_command)
+    kick_parser = commands.add_parser("kick", help="settling of the ADC's sampling capacitor from the kick bench's waveform")
+    kick_parser.add_argument("--wave", default="kick_wave.txt", help="wrdata file, relative to $SIGNOFF_DIR when set")
+    kick_parser.set_defaults(run=_kick_command)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from mautrim import model
-from mautrim.model import Fit, ModelError, Poly, Poly2
+from mautrim.model import Fit, ModelError, Poly, Poly2, Tap
 
 FREQUENCY = 10e3
 BETA = 0.1
@@ -18,28 +18,31 @@ C_C = 2.8e-12
 STEP_UV = 250.0
 
 
-def loop_fit(second=0.0, third=0.0, drift=None):
-    """A loop with a linear first stage and divider, and a stage 2 whose inverse has known terms."""
+def loop_fit(second=0.0, third=0.0, drift=None, swing=0.8):
+    """A loop with a linear first stage and divider, and a stage 2 whose inverse has known terms.
+
+    The tap of a gain of 20 feeds back half as much, with a lower noise floor.
+    """
     unit = STEP_UV * 1e-6 * abs(GM1) / 2
     return Fit(
-        corner="tt", temperature=27.0, vref=0.9,
-        beta=Poly([0.0, BETA], [-1.0, 1.0]),
+        corner="tt", temperature=27.0, vref=0.9, swing=swing,
+        taps={10: Tap(Poly.from_power([0.0, BETA]), (20e-9) ** 2, 1e3),
+              20: Tap(Poly.from_power([0.0, BETA / 2]), (18e-9) ** 2, 1.2e3)},
         stage1=Poly2([[0.0, 0.0], [GM1 * 1e-3, 0.0]], [1e-3, 0.05]),
-        stage2_inverse=Poly([0.0, 1 / A2, second / A2, third / A2], [-1.0, 1.0]),
+        stage2_inverse=Poly.from_power([0.0, 1 / A2, second / A2, third / A2]),
         g1=G1, c_a=C_A, c_c=C_C, va0=1.277, vd0=0.0,
         loop_numerator=[1e4, 0.0], loop_denominator=[1.0, 1e4 / 10.0, 0.0],
-        noise_white=(20e-9) ** 2, noise_corner=1e3,
         unit_current=unit, bit_weights=[1.0, 2.0, 4.0, 8.0, 16.0, -32.0],
         drift=drift or {27.0: {"gm1": abs(GM1), "unit_current": unit, "vos": 100e-6}},
         mismatch={"offset_sigma": 1.4e-3, "unit_sigma": 0.004},
     )
 
 
-def expected_harmonic(order, distortion_in_u):
+def expected_harmonic(order, distortion_in_u, beta=BETA):
     """Small-signal answer for a harmonic whose stage 2 term D is known: U = Y D / (A2 (-gm1 beta + s Cc) - Y)."""
     s = 1j * order * 2 * math.pi * FREQUENCY
     admittance = G1 + s * (C_A + C_C)
-    return abs(admittance * distortion_in_u / (A2 * (-GM1 * BETA + s * C_C) - admittance))
+    return abs(admittance * distortion_in_u / (A2 * (-GM1 * beta + s * C_C) - admittance))
 
 
 # distortion
@@ -55,6 +58,17 @@ def test_second_order_term_gives_its_hd2():
     assert abs(spectrum[3]) < abs(spectrum[2]) * 1e-2
 
 
+def test_second_order_term_at_the_gain_of_20():
+    print("closing the same loop at the tap of a gain of 20, which feeds back half as much")
+    amplitude = 0.5
+    second = 0.05
+    spectrum = model.harmonics(loop_fit(second=second), 2 * amplitude, FREQUENCY, gain=20)
+    expected = expected_harmonic(2, second * amplitude ** 2 / 2, beta=BETA / 2)
+    assert abs(spectrum[2]) == pytest.approx(expected, rel=0.01)
+    at_ten = abs(model.harmonics(loop_fit(second=second), 2 * amplitude, FREQUENCY)[2])
+    assert abs(spectrum[2]) / at_ten == pytest.approx(2, rel=0.05)
+
+
 def test_third_order_term_gives_its_hd3():
     print("closing a loop whose stage 2 has a known third-order term")
     amplitude = 0.5
@@ -67,9 +81,9 @@ def test_third_order_term_gives_its_hd3():
 
 def test_hd2_doubles_with_the_term_and_with_amplitude():
     print("doubling the second-order term, then the amplitude")
-    base = abs(model.harmonics(loop_fit(second=0.02), 1.0)[2])
-    assert abs(model.harmonics(loop_fit(second=0.04), 1.0)[2]) == pytest.approx(2 * base, rel=0.01)
-    assert abs(model.harmonics(loop_fit(second=0.02), 2.0)[2]) == pytest.approx(4 * base, rel=0.01)
+    base = abs(model.harmonics(loop_fit(second=0.02), 0.8)[2])
+    assert abs(model.harmonics(loop_fit(second=0.04), 0.8)[2]) == pytest.approx(2 * base, rel=0.01)
+    assert abs(model.harmonics(loop_fit(second=0.02), 1.6)[2]) == pytest.approx(4 * base, rel=0.01)
 
 
 def test_linear_loop_has_no_numerical_floor_above_minus_200_db():
@@ -106,17 +120,24 @@ def test_harmonic_balance_refuses_zero_amplitude():
         model.harmonics(loop_fit(), 0.0)
 
 
+def test_harmonic_balance_refuses_amplitudes_beyond_the_fits():
+    print("asking for 1.2 Vpp and 1.0001 Vpp of a fit that holds 1.0 Vpp")
+    fit = loop_fit(second=0.02, swing=0.5)
+    model.harmonics(fit, 1.0)
+    with pytest.raises(ModelError):
+        model.harmonics(fit, 1.2)
+    with pytest.raises(ModelError):
+        model.distortion_db(fit, 1.0001, gain=20)
+
+
+def test_a_gain_without_a_fit_is_refused():
+    with pytest.raises(ModelError):
+        model.harmonics(loop_fit(), 1.0, gain=15)
+    with pytest.raises(ModelError):
+        model.noise_rms(loop_fit(), gain=5)
+
+
 # gain
-
-def test_loop_fit_recovers_two_poles_and_a_zero():
-    print("fitting a known A(s)")
-    frequency = np.logspace(0, 8, 161)
-    s = 1j * 2 * math.pi * frequency
-    gain = -4500 * (1 - s / 2e9) / ((1 + s / (2 * math.pi * 2.2e3)) * (1 + s / (2 * math.pi * 60e6)))
-    numerator, denominator, error = model.fit_loop(frequency, gain)
-    assert error < 1e-6
-    assert numerator[0] == pytest.approx(-4500, rel=1e-9)
-
 
 def test_closed_loop_gain_of_a_finite_loop():
     fit = loop_fit()
@@ -124,27 +145,31 @@ def test_closed_loop_gain_of_a_finite_loop():
     fit.loop_denominator = [1.0, 0.0, 0.0]
     assert abs(model.closed_loop_gain(fit, FREQUENCY)) == pytest.approx(1000 / (1 + 100), rel=1e-12)
     assert model.gain_error(fit) == pytest.approx(1000 / 101 / 10 - 1, rel=1e-9)
+    print("the same loop at the tap of a gain of 20")
+    assert abs(model.closed_loop_gain(fit, FREQUENCY, 20)) == pytest.approx(1000 / (1 + 50), rel=1e-12)
+    assert model.gain_error(fit, FREQUENCY, 20) == pytest.approx(1000 / 51 / 20 - 1, rel=1e-9)
+    assert abs(model.loop_gain(fit, FREQUENCY, 20)) == pytest.approx(50, rel=1e-12)
+
+
+def test_series_from_a_power_series():
+    poly = Poly.from_power([0.1, -2.0, 0.5, 3.0])
+    x = np.linspace(-1, 1, 7)
+    assert poly(x) == pytest.approx(0.1 - 2.0 * x + 0.5 * x ** 2 + 3.0 * x ** 3, abs=1e-12)
+    assert poly.slope(0.25) == pytest.approx(-2.0 + 0.25 + 9.0 * 0.25 ** 2, rel=1e-12)
 
 
 # noise
-
-def test_noise_fit_recovers_floor_and_corner():
-    frequency = np.logspace(1, 5, 81)
-    white, corner = model.fit_noise(frequency, 4e-16 * (1 + 2500 / frequency))
-    assert white == pytest.approx(4e-16, rel=1e-9)
-    assert corner == pytest.approx(2500, rel=1e-9)
-
 
 def test_noise_integral_against_trapezoids():
     fit = loop_fit()
     frequency = np.logspace(1, 5, 200001)
     numeric = math.sqrt(np.trapezoid(model.noise_density(fit, frequency) ** 2, frequency))
     assert model.noise_rms(fit) == pytest.approx(numeric, rel=1e-6)
+    numeric = math.sqrt(np.trapezoid(model.noise_density(fit, frequency, 20) ** 2, frequency))
+    assert model.noise_rms(fit, 20) == pytest.approx(numeric, rel=1e-6)
+    assert model.noise_rms(fit, 20) < model.noise_rms(fit)
 
 
-def test_noise_fit_refuses_a_spectrum_that_is_not_positive():
-    with pytest.raises(ModelError):
-        model.fit_noise([10, 100, 1000], [1e-16, -1e-16, 1e-16])
 
 
 # offset against code
@@ -195,8 +220,40 @@ def test_trimmed_drift_of_a_known_part():
                               "vos": 100e-6 + 0.5e-6 * (temperature - 27)}
     fit = loop_fit(drift=drift)
     # slope is 0.5 uV/C less code x 250 uV x 0.1 %/C
-    assert model.trimmed_drift(fit, 8) == pytest.approx(0.5e-6 - 8 * 250e-6 * 1e-3, rel=1e-9)
+    assert model.trimmed_drift(fit, 8) == pytest.approx(abs(0.5e-6 - 8 * 250e-6 * 1e-3), rel=1e-9)
     assert model.trimmed_drift(fit, -8) == pytest.approx(0.5e-6 + 8 * 250e-6 * 1e-3, rel=1e-9)
+
+
+def test_mismatch_drift_adds_at_either_sign_of_the_code():
+    print("giving the part's own offset a spread that grows away from 27 C")
+    unit = STEP_UV * 1e-6 * abs(GM1) / 2
+    drift = {}
+    for temperature in model.TEMPERATURES:
+        drift[temperature] = {"gm1": abs(GM1), "unit_current": unit * (1 + 1e-3 * (temperature - 27)),
+                              "vos": 100e-6 + 0.5e-6 * (temperature - 27),
+                              "mismatch_sigma": 0.2e-6 * abs(temperature - 27)}
+    fit = loop_fit(drift=drift)
+    assert model.mismatch_drift(fit) == pytest.approx(0.6e-6, rel=1e-9)
+    assert model.trimmed_drift(fit, 8) == pytest.approx(abs(0.5e-6 - 2e-6) + 0.6e-6, rel=1e-9)
+    assert model.trimmed_drift(fit, -8) == pytest.approx(0.5e-6 + 2e-6 + 0.6e-6, rel=1e-9)
+    assert model.trimmed_drift(fit, 0) == pytest.approx(0.5e-6 + 0.6e-6, rel=1e-9)
+
+
+def test_mismatch_drift_takes_the_wider_side_in_both_orders():
+    unit = STEP_UV * 1e-6 * abs(GM1) / 2
+    for cold, hot in ((0.3e-6, 0.1e-6), (0.1e-6, 0.4e-6)):
+        drift = {temperature: {"gm1": abs(GM1), "unit_current": unit, "vos": 0.0,
+                               "mismatch_sigma": {-40.0: cold * 67, 27.0: 0.0, 85.0: hot * 58}[temperature]}
+                 for temperature in model.TEMPERATURES}
+        assert model.mismatch_drift(loop_fit(drift=drift)) == pytest.approx(3 * max(cold, hot), rel=1e-9)
+
+
+def test_offset_change_sigma_adds_the_devices_in_quadrature():
+    print("two devices whose shares of the offset move apart from 27 C")
+    sigma = model.offset_change_sigma({"m1": 1.0, "m3": 0.80}, {"m1": 1.0, "m3": 0.75}, {"m1": 0.5e-3, "m3": 1.2e-3})
+    assert sigma == pytest.approx(0.05 * 1.2e-3, rel=1e-12)
+    sigma = model.offset_change_sigma({"m1": 0.98, "m3": 0.70}, {"m1": 1.0, "m3": 0.75}, {"m1": 0.5e-3, "m3": 1.2e-3})
+    assert sigma == pytest.approx(math.hypot(0.02 * 0.5e-3, 0.05 * 1.2e-3), rel=1e-12)
 
 
 def test_worst_slope_is_the_steeper_side_in_both_orders():
@@ -214,8 +271,7 @@ def test_trimmed_drift_takes_the_steeper_side():
         drift = {-40.0: {"gm1": abs(GM1), "unit_current": unit, "vos": 100e-6 - cold * 67},
                  27.0: {"gm1": abs(GM1), "unit_current": unit, "vos": 100e-6},
                  85.0: {"gm1": abs(GM1), "unit_current": unit, "vos": 100e-6 + hot * 58}}
-        expected = cold if abs(cold) > abs(hot) else hot
-        assert model.trimmed_drift(loop_fit(drift=drift), 5) == pytest.approx(expected, rel=1e-9)
+        assert model.trimmed_drift(loop_fit(drift=drift), 5) == pytest.approx(max(abs(cold), abs(hot)), rel=1e-9)
 
 
 def test_yield_of_a_population_without_mismatch_in_the_dac():
@@ -255,68 +311,14 @@ def test_mismatch_sigma_from_areas():
     assert sigma["unit_sigma"] == pytest.approx(11.0 * 3.356e-3 / math.sqrt(98.3), rel=1e-12)
 
 
-# netlists and ngspice output
-
-NETLIST = """* cells
-.subckt mautrim_core inp inn out x a nb iref vdd vss
-X0 vdd x x vdd sky130_fd_pr__pfet_01v8_lvt ad=1 pd=1 as=1 ps=1 w=15.25 l=1.5
-X1 a x vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=1 pd=1 as=1 ps=1 w=15.25 l=1.5
-X2 x inn tail vss sky130_fd_pr__nfet_01v8_lvt ad=1 pd=1 as=1 ps=1 w=5.75 l=3
-X3 tail inp a vss sky130_fd_pr__nfet_01v8_lvt ad=1 pd=1 as=1 ps=1 w=5.75 l=3
-X4 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt ad=1 pd=1 as=1 ps=1 w=5.75 l=3
-.ends
-.subckt mautrim_trimdac x a nb trim0 trim1 trim2 trim3 trim4 trim5 vdd vss
-{units}
-.ends
-"""
-
-
-def dac_units(count):
-    lines = []
-    for index in range(count):
-        bit = index.bit_length() - 1 if index else 0
-        lines.append(f"xu{bit}_{index}_0 b nb s vss sky130_fd_pr__nfet_01v8 w=0.42 l=2")
-        lines.append(f"xu{bit}_{index}_1 s nb vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=19.5")
-    return "\n".join(lines)
-
-
-def test_device_areas_from_an_extracted_netlist():
-    areas = model.device_areas(NETLIST.format(units=dac_units(63)))
-    assert areas == pytest.approx({"m1": 17.25, "m2": 17.25, "m3": 22.875, "m4": 22.875, "unit": 0.84 + 19.5})
-
-
-def test_device_areas_take_the_smallest_unit():
-    print("one unit of the DAC drawn shorter than the rest")
-    units = dac_units(63).replace("xu5_40_1 s nb vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=19.5",
-                                  "xu5_40_1 s nb vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=9.5")
-    assert "l=9.5" in units
-    areas = model.device_areas(NETLIST.format(units=units))
-    assert areas["unit"] == pytest.approx(0.84 + 9.5)
-
-
-def test_device_areas_refuse_a_dac_with_missing_units():
-    with pytest.raises(ModelError):
-        model.device_areas(NETLIST.format(units=dac_units(62)))
-
-
-def test_bench_circuit_refuses_a_deck_without_its_levels(tmp_path):
-    deck = tmp_path / "plain.sp"
-    deck.write_text("* plain\nr1 a 0 1k\n.end\n")
-    with pytest.raises(ModelError):
-        model.bench_circuit(deck, "h", "n", "l")
-
-
-def test_bench_circuit_drops_control_blocks_and_inlines_fixtures():
-    text = model.bench_circuit(model.LOOP_DECK, "/h.spice", "/n.spice", "/l.spice")
-    assert ".control" not in text.lower()
-    assert "lbreak out inn" in text
-    assert "xcore inp inn out" in text
-    assert text.splitlines()[1:4] == ['.include "/h.spice"', '.include "/n.spice"', '.include "/l.spice"']
-
+# fit file
 
 def test_fit_refuses_a_garbled_file(tmp_path):
     path = tmp_path / "model.json"
     path.write_text('{"corner": "tt", "beta": ')
+    with pytest.raises(ModelError):
+        Fit.load(path)
+    path.write_text('{"corner": "tt"}')
     with pytest.raises(ModelError):
         Fit.load(path)
     with pytest.raises(ModelError):
@@ -327,63 +329,7 @@ def test_fit_round_trip(tmp_path):
     fit = loop_fit(second=0.03)
     fit.save(tmp_path / "model.json")
     again = Fit.load(tmp_path / "model.json")
-    assert model.distortion_db(again) == pytest.approx(model.distortion_db(fit), rel=1e-12)
-
-
-class FakeSpice:
-    """Stands in for ngspice and answers with the vectors it is given."""
-
-    def __init__(self, vectors, plot="dc1", printed=()):
-        self.vectors = vectors
-        self.current = plot
-        self.printed = list(printed)
-        self.commands = []
-
-    def command(self, text):
-        self.commands.append(text)
-        if text == "op":
-            self.current = "op9"
-        return self.printed
-
-    def plot(self):
-        return self.current
-
-    def vector(self, name):
-        if name not in self.vectors:
-            raise model.SimulationError(f"no vector {name}")
-        return self.vectors[name]
-
-    def value(self, name):
-        return self.vector(name)[-1]
-
-
-def test_sweep_refuses_vectors_of_unequal_length():
-    blocks = model.Blocks(FakeSpice({"a": [1.0, 1.1, 1.2], "out": [0.5, 0.9]}), 1.8)
-    with pytest.raises(ModelError):
-        blocks.sweep("va", 1.0, 1.2, 0.1, "a", "out")
-
-
-def test_missing_vector_fails():
-    blocks = model.Blocks(FakeSpice({"a": [1.0, 1.1, 1.2]}), 1.8)
-    with pytest.raises(model.SimulationError):
-        blocks.sweep("va", 1.0, 1.2, 0.1, "a", "out")
-
-
-def test_operating_point_through_the_transient_fallback_fails():
-    blocks = model.Blocks(FakeSpice({"out": [0.9]}, printed=["Note: Transient op started"]), 1.8)
-    with pytest.raises(ModelError):
-        blocks.op("out")
-
-
-def test_noise_run_refuses_a_plot_that_is_not_noise():
-    spice = FakeSpice({"inoise_total": [1e-5]}, plot="tran3")
-    spice.source = lambda path: None
-    with pytest.raises(ModelError):
-        model.run_noise(spice, "deck.sp")
-
-
-def test_bench_without_its_environment_fails(monkeypatch, capsys):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        monkeypatch.delenv(name, raising=False)
-    assert model.main([]) == 1
-    assert "Error:" in capsys.readouterr().out
+    for gain in model.GAINS:
+        assert model.distortion_db(again, gain=gain) == pytest.approx(model.distortion_db(fit, gain=gain), rel=1e-12)
+        assert model.noise_rms(again, gain) == pytest.approx(model.noise_rms(fit, gain), rel=1e-12)
+    assert again.swing == fit.swing
