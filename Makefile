@@ -70,10 +70,10 @@ oppoint: $(VENV)/installed $(GDS)
 crossings: $(VENV)/installed $(GDS)
 	$(PYTHON) -m mautrim.crossings
 
-# three trimmed samples held at their code from -40 C to 85 C, against the model's drift (outside CI)
+# twelve trimmed samples held at their code from -40 C to 85 C, against the model's drift (outside CI)
 .PHONY: drift
 drift: $(VENV)/installed $(GDS)
-	$(SIGNOFF) sim signoff/mautrim.toml drift --corner tt --samples 3 --out build/runs/drift
+	$(SIGNOFF) sim signoff/mautrim.toml drift --corner tt --samples 12 --out build/runs/drift
 
 # datasheet curves from their own signoff sim runs, written to doc/plots
 .PHONY: datasheet-plots

@@ -30,6 +30,8 @@ LOOP_CORNERS = ("tt", "ss_hot", "ff_hot")
 SWING_CORNERS = ("tt", "ss_cold", "ss_hot")
 SWING_AMPLITUDES_VPP = {0: (1.15, 1.2, 1.25, 1.3), 1: (1.1, 1.15, 1.2, 1.25)}
 THD_ROWS = ("thd", "thd_ff_hot_1v62", "thd_gain20")
+# A run that forces GAIN holds the gain rows of the other level to the wrong gain, and they miss.
+GAIN_ROWS = ("gain_tt", "gain", "gain20")
 
 # figures of the characterisation benches, by bench, as the datasheet gives them
 CHARACTERISTICS = {
@@ -409,7 +411,7 @@ def main(argv=None):
             # THD at 1.62 V about the -60 dB crossing of each gain, where the THD rows miss by design
             runs += [(f"swing_gain{level}", ["thd"], SWING_CORNERS,
                       ["--at", "vdd=1.62", "--at", "output_vpp=" + ",".join(f"{vpp:g}" for vpp in found),
-                       "--at", f"gain={level}"], THD_ROWS)
+                       "--at", f"gain={level}"], THD_ROWS + GAIN_ROWS)
                      for level, found in SWING_AMPLITUDES_VPP.items()]
             runs.sort(key=lambda run: run[0] not in ("thd", "swing_gain0", "swing_gain1"))
 

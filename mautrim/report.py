@@ -20,6 +20,7 @@ ROWS = (
     ("noise", "Input noise, 10 Hz to 100 kHz", "uVrms", "at most 40", "{:.2f}"),
     ("supply_current", "Supply current", "uA", "at most 200", "{:.1f}"),
     ("powerup_settle", "V(OUT) - V(VREF) after power-up", "mV", "at most 50", "{:.2f}"),
+    ("kick", "Sampling capacitor within 0.22 mV after its kick, slower level (own row)", "us", "at most 3", "{:.2f}"),
 )
 
 # rows of the second gain: each on the bench of its gain-10 row with GAIN high, then the switch bench
@@ -42,7 +43,7 @@ CROSSING = "ff_hot vdd=1.62"
 BENCH_OF_ROW = {"dc_gain": "loop", "ugb": "loop", "phase_margin": "loop", "gain_margin": "loop", "thd": "thd", "gain": "thd", "noise": "noise",
                 "supply_current": "supply", "powerup_settle": "supply", "thd_ff_hot_1v62": "thd",
                 "phase_margin_ff_hot_1v62": "loop", "gain20": "thd", "thd_gain20": "thd", "noise_gain20": "noise",
-                "switch": "switch", "switch_gain10": "switch", "switch_gain20": "switch"}
+                "switch": "switch", "switch_gain10": "switch", "switch_gain20": "switch", "kick": "kick"}
 EXTRACTED_CORE = re.compile(r"(?m)^\* mautrim_core, extracted\b")
 
 
