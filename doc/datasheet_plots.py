@@ -19,6 +19,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from mautrim import characterize, measure, model  # noqa: E402
+from mautrim.model_bench import FIT_FILE  # noqa: E402
 from mautrim.report import ReportError  # noqa: E402
 from mautrim.trim import CODE_MAX, CODE_MIN  # noqa: E402
 
@@ -370,7 +371,7 @@ def write_characteristics(source):
 
 
 def model_parameters(folder):
-    path = folder / "spec" / "model" / "tt" / model.FIT_FILE
+    path = folder / "spec" / "model" / "tt" / FIT_FILE
     if not path.is_file():
         raise PlotError(f"missing {path.relative_to(ROOT)}")
     return model.Fit.load(path)
