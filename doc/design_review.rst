@@ -7,9 +7,9 @@ plan took, and the test or run that now covers it. Later findings on the plan ar
 of the table in the same form. Cases D1 to D5 come from the review of the changed plan of the drawn
 core (M6 at 704 um and 1.5 um, Cc of 2.6 pF, Rz of 9 um), by a reader who had no part in it and who
 reran the benches on the extracted core. Cases G1 to G4 come from the review of the plan for the
-second gain and the drawn macro, and W1 and W5 from the review of the drawn core, the model and the
-logic. The findings W2, W3 and W4 of that review belong to the model over both gains and the drawn
-leaves, which are not built yet. They stand in ``signoff/pending`` until then.
+second gain and the drawn macro, and W1 to W6 from the review of the drawn core, the model and the
+logic. W2 and W3 were mended with the model at both gains. W4 belongs to the drawn leaves, which are
+not built yet, and stands in ``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -272,3 +272,30 @@ leaves, which are not built yet. They stand in ``signoff/pending`` until then.
      - None asked. The margin is reported.
      - Own row ``thd_gain20`` at every corner (-69.8 dB at ``ss_hot`` in the sign-off run on
        revision 0e00161), and the gain-20 THD at the four crossings in ``make crossings``.
+   * - W2
+     - The model's stage 2 and divider fits spanned OUT - VREF of 0.6 V either way, and the harmonic
+       balance went past them without a word: at 1.6 Vpp the model read -69.3 dB where the
+       transistors read -60.4 dB.
+     - Risks the datasheet's curves
+     - The fits span 0.8 V either way with a 20 mV margin, the datasheet's last amplitude of
+       1.6 Vpp. Stage 2 is a Chebyshev series of the lowest degree that follows its sweep within
+       20 nV at A, and the model refuses any amplitude beyond the swing that its fit holds. Design
+       note "Model THD beyond its fitted swing".
+     - The datasheet's THD curve against amplitude, with transistor points at 0.2 to 1.6 Vpp at both
+       gains (``make datasheet-plots`` on revision f1400ac: -59.96 dB on the model against -60.43 dB on
+       the transistors at 1.6 Vpp, gain 10); ``tests/test_model.py`` (an amplitude beyond the fit
+       raises) and ``tests/test_model_bench.py`` (the series and the swing of a known curve).
+   * - W3
+     - The model's trimmed drift held each part's own mismatch offset constant over temperature,
+       while the mirror's share of it moves with gm3/gm1, so mismatch samples drifted up to
+       0.9 uV/C beyond the model at either sign of the code.
+     - Risks the drift stretch row
+     - The model bench reads each device's share of the offset, dVos/dVth of M1 to M4, at -40 C,
+       27 C and 85 C from threshold shifts of the transistors, and adds the change at 3 sigma of the
+       kit's threshold mismatch to each side's slope. Design note "Model drift without the part's
+       own mismatch".
+     - Row ``model_drift`` of the ``model`` bench, which now prints 5.68 uV/C at code -20 (1.21 uV/C
+       of it the mismatch term) against the stretch row's 5 uV/C, listed in ``signoff/pending``;
+       ``signoff sim signoff/mautrim.toml drift --corner tt --samples 12`` on revision f1400ac, whose
+       twelve transistor samples spread from the model's drift by 0.30 uV/C (cold) and 0.14 uV/C
+       (hot) against the model's sigma of 0.40 and 0.13 uV/C; ``tests/test_model.py``.

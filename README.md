@@ -13,7 +13,7 @@ res_high_po nulling resistor in series with a cap_mim_m3_1 capacitor. A divider 
 res_high_po units sets the gain and returns to VREF. A transmission gate joins INN to the tap two
 units above VREF for a gain of 10 (GAIN low) or to the tap one unit above it for a gain of 20 (GAIN
 high). The search runs in the synthesisable controller `mautrim_trim_sar`, and a Python model fitted
-from block simulations carries the distortion, noise, offset and trim yield at a gain of 10. The
+from block simulations carries the distortion, noise, offset and trim yield at both gains. The
 datasheet (`doc/datasheet.md`) describes the macro for its user, with its pins, characteristics,
 trimming procedure and curves.
 
@@ -300,8 +300,9 @@ everything that failed is listed in `signoff/pending`, which `make test` prints.
 `make venv` (the Python environment alone), `make gds` (the drawn core), `make trim` (the production
 trim search on 50 samples), `make tables` (the gm/ID tables), `make generated` (every generated
 source), `make oppoint` (the operating point of every device), `make crossings` (the crossing runs,
-outside CI), `make layout-png` (the picture of the core), `make drift` (three trimmed samples over
-temperature, outside CI) and `make datasheet-plots` (the datasheet's curves from their own runs).
+outside CI), `make layout-png` (the picture of the core), `make drift` (twelve trimmed samples over
+temperature, outside CI) and `make datasheet-plots` (the datasheet's curves and characterisation
+figures from their own runs, outside CI).
 
 Five planted faults are patches that the sign-off applies to a copy of the project, each with the
 check that must catch it.
@@ -478,80 +479,111 @@ search guide, each with its testbench cases.
 
 ## Model
 
-`mautrim/model.py` is a behavioural model of the amplifier whose parameters are fitted from block
-runs at the sign-off's corner. The `model` bench (`python3 -m mautrim.model`) simulates the extracted
-core with the trim DAC and the divider through the sign-off's header and netlist, with node A held
-by a source so that each stage is seen on its own. It then runs the THD bench's circuit and transient
-on the transistors and compares. The fits are written to `model.json` in the bench's run folder, and
-`Fit.load` reads them back for plots (`thd_against_amplitude`, `thd_against_frequency`,
-`noise_density`, `offset_against_code`).
+`mautrim/model.py` is a behavioural model of the amplifier, written as its equations, and
+`mautrim/model_bench.py` is the bench that fits its parameters from block runs at the sign-off's
+corner. The `model` bench (`python3 -m mautrim.model_bench`) simulates the extracted core with the
+trim DAC and the divider through the sign-off's header and netlist, with node A held by a source so
+that each stage is seen on its own. Beside those fits it runs the THD bench's own circuit and
+transient on the transistors at both gains, each in a batch ngspice of its own, and compares. The
+fits are written to `model.json` in the bench's run folder, and `Fit.load` reads them back for the
+plots (`thd_against_amplitude`, `thd_against_frequency`, `noise_density`, each at a gain of 10 or 20,
+and `offset_against_code`).
 
 | part | fitted from | model |
 |---|---|---|
-| gain | AC of the loop bench's opened amplifier, DC sweep of the divider | A(s) with two poles and a zero, closed as A / (1 + beta A) |
+| gain | AC of the loop bench's opened amplifier, DC sweeps of the divider at each tap | A(s) with two poles and a zero, closed as A / (1 + beta A) with the tap's beta |
 | offset against code | DAC currents into X and A by code, first stage's zero at A | step 2 Iu / gm1, each bit's weight from its own pin |
-| noise | `.noise` of the noise bench's circuit | white floor and flicker corner, integrated from 10 Hz to 100 kHz |
-| distortion | DC sweeps of stage 1 (in vd and the common mode) and stage 2, AC of node A | harmonic balance of the loop, harmonics 2 to 10 |
-| drift | the first stage and the DAC at -40 C, 27 C and 85 C | offset at code 0 and step against temperature |
+| noise | `.noise` of the noise bench's circuit at each gain | white floor and flicker corner, integrated from 10 Hz to 100 kHz |
+| distortion | DC sweeps of stage 1 (in vd and the common mode), of stage 2 over OUT - VREF of 0.82 V either way, and of the divider at each tap, AC of node A | harmonic balance of the loop, harmonics 2 to 10, up to 1.6 Vpp |
+| drift | the first stage and the DAC at -40 C, 27 C and 85 C, and each share dVos/dVth of M1 to M4 there | offset at code 0 and step against temperature, and the part's own mismatch drift at 3 sigma |
 | trim yield | the kit's threshold mismatch over the device areas, gm3/gm1 and the DAC unit's gm/ID | 10,000 parts, seed "mautrim trim yield, ten thousand parts", `mautrim.trim.sar_search` |
 
 Stage 2's harmonics reach the output suppressed by beta gm1 A2 / |G1 + j n w (Cc + CA)|, which the
-model gives as 50.9 dB for HD2 at 10 kHz. The first stage also matters for HD2. The input common mode
-moves the tail and with it gm1, which multiplies the first stage's quadrature current into Cc. Without
-that term the model read HD2 6.7 dB low (see the design note "Model HD2 without the common mode").
+model gives as 50.9 dB for HD2 at 10 kHz and a gain of 10. The first stage also matters for HD2. The
+input common mode moves the tail and with it gm1, which multiplies the first stage's quadrature
+current into Cc. Without that term the model read HD2 6.7 dB low (see the design note "Model HD2
+without the common mode").
 
-The model works at a gain of 10 (GAIN low). Its beta is fitted from the divider with GAIN low, and
-the model at a gain of 20 is not built yet (listed in `signoff/pending`). The figures below come from
-the model bench of the sign-off run in Results (revision 0e00161), on the extracted core with the
-schematic trim DAC and divider. The bench took about 5 minutes of CPU time with other runs sharing
-the machine, 137 s of it in the transistors' THD transient.
+The model follows the tap. Its beta is fitted from the divider at each tap, so the loop gain beta A,
+the closed-loop gain, the suppression of the harmonics and the harmonic balance take the tap's
+feedback, and its noise is fitted from `.noise` at each gain, because the divider's resistance seen
+from INN changes with the tap. The distortion fits cover the whole swing that the datasheet's THD
+curve shows. Stage 2 is a Chebyshev series of V(A) against OUT over 0.82 V either way of VREF, of the
+lowest degree that follows its sweep within 20 nV at A, and the model refuses any amplitude beyond
+its fit's swing (1.6 Vpp at tt) with an error (design note "Model THD beyond its fitted swing").
 
-| figure | model | transistors, same run |
-|---|---|---|
-| THD, 1.0 Vpp at 10 kHz (dB) | -87.04 | -87.65 |
-| HD2, HD3 (dB) | -88.35, -92.98 | |
-| closed-loop gain at 10 kHz (V/V) | 9.9772 (-0.228 %) | 9.9685 |
-| trim step (uV) | 261.9 | |
-| bit weights, TRIM0 to TRIM5 (steps, TRIM5 counting negative) | 1.0009, 2.0013, 4.0017, 8.0018, 16.0002, -31.994 | |
-| input noise, 10 Hz to 100 kHz (uVrms) | 9.66 (floor 26.4 nV/rtHz, corner 3.71 kHz) | 9.77 (ngspice's integral) |
-| untrimmed offset sigma (uV) | 1438 | |
-| trim yield, uncovered parts | 100 %, 0 of 10,000 (codes -20 to +19, worst residual 138 uV) | |
-| trimmed drift at code -20 (uV/C) | 4.47 | |
+The figures below come from the model bench of the datasheet run (`make datasheet-plots` on revision
+f1400ac, `signoff sim signoff/mautrim.toml model --corner tt`), on the extracted core with the
+schematic trim DAC and divider. The bench took 5 min 17 s from start to its last figure, 268 s of CPU in the block fits and 524 s in the two
+THD transients together, with the other datasheet runs sharing the machine with the THD transients running beside
+the fits.
 
-The THD agreement of 0.61 dB meets the specification's 3 dB. The offset sigma is built from the
-kit's coefficients and exceeds the 1.12 mV of the 50 trim samples, so the population's largest
-correction (code -20, about 5.2 mV) is wider than any sample's.
+| figure | model, gain 10 | transistors, gain 10 | model, gain 20 | transistors, gain 20 |
+|---|---|---|---|---|
+| THD, 1.0 Vpp at 10 kHz (dB) | -87.06 | -87.65 | -83.31 | -83.80 |
+| HD2, HD3 (dB) | -88.38, -92.96 | | -85.79, -87.04 | |
+| closed-loop gain at 10 kHz (V/V) | 9.9772 (-0.228 %) | 9.9685 | 19.907 (-0.465 %) | 19.869 |
+| input noise, 10 Hz to 100 kHz (uVrms) | 9.66 (floor 26.4 nV/rtHz, corner 3.71 kHz) | 9.77 (ngspice's integral) | 8.92 (floor 23.6 nV/rtHz, corner 4.59 kHz) | 9.02 |
+| suppression of stage 2's HD2 (dB) | 50.9 | | 44.9 | |
+
+The THD agreement of 0.60 dB at a gain of 10 meets the specification's 3 dB, and the own row
+`model_thd_agreement_gain20` holds the 0.48 dB at 20 to the same 3 dB. Against the `thd` bench at
+larger amplitudes (the datasheet's THD curve) the model reads -76.04 dB against -76.19 dB at 1.4 Vpp
+and -59.96 dB against -60.43 dB at 1.6 Vpp with GAIN low, and -54.24 dB against -55.22 dB at
+1.6 Vpp with GAIN high.
+
+| figure | model |
+|---|---|
+| trim step (uV) | 261.9 |
+| bit weights, TRIM0 to TRIM5 (steps, TRIM5 counting negative) | 1.0009, 2.0013, 4.0017, 8.0018, 16.0002, -31.994 |
+| untrimmed offset sigma (uV) | 1438 |
+| trim yield, uncovered parts | 100 %, 0 of 10,000 (codes -20 to +19, worst residual 138 uV) |
+| trimmed drift at code -20 (uV/C) | 5.68, of which 1.21 is the part's own mismatch drift at 3 sigma |
+
+The offset sigma is built from the kit's coefficients and exceeds the 1.12 mV of the 50 trim
+samples, so the population's largest correction (code -20, about 5.2 mV) is wider than any sample's.
 
 ### Drift
 
 The drift is the larger of the two slopes from 27 C out to -40 C and to 85 C of a part trimmed at
-27 C and held at its code. The model takes the part's own mismatch offset as constant over
-temperature, so only the amplifier's offset at code 0 (+0.65 to +0.82 uV/C) and the step
-(+0.077 %/C from -40 C to 27 C, +0.066 %/C from 27 C to 85 C) move. The figure `drift_uv_per_c` is
-given at the largest correction that the population needs, which is code -20. There it reads
-4.47 uV/C, within the stretch row's 5 uV/C. At code +19 it reads 2.98 uV/C, and at code 0 0.82 uV/C.
+27 C and held at its code. Three things move. The amplifier's offset at code 0 moves by +0.65 to
++0.82 uV/C. The step moves by +0.077 %/C from -40 C to 27 C and +0.066 %/C from 27 C to 85 C,
+because the DAC's unit current falls with temperature more slowly than gm1 of the input pair
+(-0.135 %/C against -0.202 %/C cold, -0.106 %/C against -0.166 %/C hot). The part's own mismatch
+offset moves too, because the mirror's share of it is its threshold mismatch times gm3/gm1, which
+changes with temperature. The bench reads each device's share dVos/dVth from threshold shifts of its
+fingers at each temperature (M3 +0.697, +0.680 and +0.684 at -40 C, 27 C and 85 C; the pair's shares
+stay within 0.5 % of 1), and with the kit's threshold sigma over each gate area the part's own drift
+has a sigma of 0.40 uV/C on the cold side and 0.13 uV/C on the hot side. The model adds it at
+3 sigma to each side's slope, whatever the sign of the code (design note "Model drift without the
+part's own mismatch").
 
-The step moves little because the DAC's unit current falls with temperature, though more slowly than
-gm1 of the input pair (-0.135 %/C against -0.202 %/C from -40 C to 27 C, -0.106 %/C against
--0.166 %/C from 27 C to 85 C, in the same run). That comes from the unit's string of eleven long
-nfet_01v8 at 1.68/17. The unit of wide devices used first gave 5.58 uV/C at code -20, and a narrower
-unit that tracked gm1 more closely (2.27 uV/C) left its own current window at four crossings (design
-notes "Trimmed offset drift above 5 uV/C at large codes" and "Trim DAC unit current outside its window
-at four crossings").
+`drift_uv_per_c` is given at the largest correction that the population needs, code -20, where it
+reads 5.68 uV/C, of which 1.21 uV/C is the mismatch term. That is above the stretch row's 5 uV/C, so
+`signoff/pending` lists it. Without the mismatch term the model gives 4.47 uV/C there, as before.
 
-`make drift` (outside CI) trims three fixed-seed transistor samples at 27 C with the production
-search and reads their offset at -40 C and 85 C at the same code. It ran as `signoff sim
-signoff/mautrim.toml drift --corner tt --samples 3 --out build/runs/drift` on revision 0dc2802, on the
-extracted core.
+`make drift` (outside CI) trims fixed-seed transistor samples at 27 C with the production search and
+reads their offset at -40 C and 85 C at the same code. Twelve of them ran as `signoff sim
+signoff/mautrim.toml drift --corner tt --samples 12` on revision f1400ac, on the extracted core. The
+model never reads them. Their slopes differ from the model's drift at their codes without the
+mismatch term by a sigma of 0.30 uV/C on the cold side and 0.14 uV/C on the hot side, against the
+model's 0.40 and 0.13 uV/C, and every sample's worse slope lies within the model's figure at its
+code.
 
-| sample (seed) | code | -40 C (uV) | 27 C (uV) | 85 C (uV) | drift, transistors (uV/C) | drift, model at that code (uV/C) |
+| sample | code | -40 C (uV) | 27 C (uV) | 85 C (uV) | drift, transistors (uV/C) | drift, model at that code (uV/C) |
 |---|---|---|---|---|---|---|
-| 1 | -2 | -147.4 | -67.0 | -3.6 | 1.20 | 1.17 |
-| 2 | +10 | +154.1 | +41.8 | +5.3 | 1.68 | 1.26 |
-| 3 | +1 | -20.1 | +27.4 | +64.6 | 0.71 | 0.65 |
-
-The model comes within 0.06 uV/C on the two samples with small codes. Sample 2 drifts 0.42 uV/C more
-than the model, which is of the size of the mismatch's own drift that the model leaves out.
+| 1 | -2 | -146.9 | -66.7 | -3.6 | 1.20 | 2.24 |
+| 2 | +10 | +154.6 | +41.9 | +5.4 | 1.68 | 2.47 |
+| 3 | +1 | -20.1 | +27.4 | +64.5 | 0.71 | 1.67 |
+| 4 | +7 | +200.2 | +130.5 | +118.0 | 1.04 | 1.89 |
+| 5 | +0 | +31.6 | +70.5 | +117.1 | 0.80 | 1.86 |
+| 6 | -4 | -133.5 | +2.6 | +80.5 | 2.03 | 2.62 |
+| 7 | +0 | +24.8 | +55.9 | +100.3 | 0.77 | 1.86 |
+| 8 | -3 | -80.0 | +27.8 | +98.4 | 1.61 | 2.43 |
+| 9 | +4 | +62.8 | +54.2 | +65.1 | 0.19 | 1.32 |
+| 10 | +6 | +121.2 | +87.4 | +87.8 | 0.50 | 1.70 |
+| 11 | +1 | +66.3 | +103.6 | +142.6 | 0.67 | 1.67 |
+| 12 | +4 | +87.4 | +70.1 | +81.3 | 0.26 | 1.32 |
 
 ### Fault
 
@@ -569,8 +601,8 @@ design of that time, and the sign-off run of Results caught it at 32 steps again
 | `spice/` | one subcircuit a block, the levels `mautrim_core` and `mautrim`, and the trim DAC's netlist writer |
 | `layout/` | the gdstk script of the drawn core |
 | `logic/` | the trim logic `mautrim_trim_sar`, its testbench and reset test, the `logic` bench's runner, and the flow script with its configuration and SDC |
-| `benches/` | ngspice decks `loop`, `core_loop`, `mirror`, `thd`, `noise`, `supply`, `switch`, `divider` and the generated `op`, the fixtures they share (supplies, trim pins, the GAIN pin, the amplifier opened at INN, the loop measurement), and the `d_cosim` wrapper of the trim logic |
-| `mautrim/` | gm/ID tables, THD and offset measurement, the trim search and code sweep, the model, the drift run, the co-simulation bench, the trim DAC's code sweep, the crossing runs, the operating-point and results reports |
+| `benches/` | ngspice decks `loop`, `core_loop`, `mirror`, `thd`, `noise`, `supply`, `switch`, `kick`, `divider`, `slew`, `rejection`, `common_mode` and the generated `op`, the fixtures they share (supplies, trim pins, the GAIN pin, the amplifier opened at INN, the loop measurement), and the `d_cosim` wrapper of the trim logic |
+| `mautrim/` | gm/ID tables, THD, offset, switching and kick measurement, the trim search and code sweep, the model and its fitting bench, the datasheet's common-mode range and output swing, the drift run, the co-simulation bench, the trim DAC's code sweep, the crossing runs, the operating-point and results reports |
 | `signoff/` | the configurations of the amplifier and of the drawn core, the locked copies of their limits, and `pending` |
 | `tests/` | unit tests, own inputs in `cases/` (with the generator of the trim logic's cases), deliberate-bug patches in `faults/` |
 | `doc/` | the datasheet with its curves in `plots/` and their script, design review, trim search, operating point, crossings, design-failure notes, and the core's picture with its script |

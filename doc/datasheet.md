@@ -73,24 +73,39 @@ from the model. The run column names one of the runs listed under "Runs" below.
 | total harmonic distortion | 1.0 Vpp output at 10 kHz, centred at 0.9 V | | -87.7 | -75.7 | dB | extracted core | sign-off |
 | total harmonic distortion | as above, ff at 85 C and 1.62 V | | | -73.3 | dB | extracted core | sign-off |
 | total harmonic distortion | 1.2 Vpp output at 10 kHz, tt process, 27 C, 1.8 V and 1.62 V | | -84.0 | -63.5 | dB | extracted core | datasheet |
+| total harmonic distortion | 1.6 Vpp output at 10 kHz, tt process, 27 C, 1.8 V | | -60.4 | | dB | extracted core | datasheet |
+| output swing for THD of -60 dB | 10 kHz, centred at 0.9 V, VDD 1.62 V, tt, ss_cold and ss_hot | 1.21 | 1.24 | 1.29 | Vpp | extracted core | datasheet |
 | open-loop DC gain | divider and 2 pF as load | 70.5 | 73.0 | 73.5 | dB | extracted core | sign-off |
 | unity-gain bandwidth | unity-gain loop, 2 pF | 8.51 | 10.30 | 13.15 | MHz | extracted core | sign-off |
 | phase margin | unity-gain loop, 2 pF | 61.6 | 71.0 | 82.4 | deg | extracted core | sign-off |
 | gain margin | unity-gain loop, 2 pF | 11.9 | 13.7 | 13.7 | dB | extracted core | sign-off |
 | input noise | 10 Hz to 100 kHz, 1 kOhm source included | 8.0 | 9.8 | 11.4 | uVrms | extracted core, .noise | sign-off |
-| input noise density, white floor | tt | | 26.4 | | nV/rtHz | model | sign-off |
-| flicker noise corner | tt | | 3.7 | | kHz | model | sign-off |
+| input noise density, white floor | tt | | 26.4 | | nV/rtHz | model | datasheet |
+| flicker noise corner | tt | | 3.7 | | kHz | model | datasheet |
 | supply current | tt, IREF included | | 133.8 | | uA | extracted core | sign-off |
 | output settling after power-up | V(OUT) - V(VREF), 10 us supply ramp | | 1.2 | 2.7 | mV | extracted core | sign-off |
+| settling after the ADC's kick, to within 0.22 mV | 2 pF reset to VREF and joined to OUT through 200 Ohm, the slower of OUT at 1.4 V and 0.4 V | 0.47 | 0.59 | 0.70 | us | extracted core | datasheet |
+| slew rate, rising | INP stepped to VREF + 0.3 V, OUT from 0.4 V, mean slope from 0.6 V to 1.2 V | 6.14 | 6.84 | 7.66 | V/us | extracted core | datasheet |
+| slew rate, falling | INP stepped to VREF - 0.3 V, OUT from 1.4 V, mean slope from 1.2 V to 0.6 V | 5.85 | 6.56 | 7.30 | V/us | extracted core | datasheet |
+| fastest slope of a 1 V output step, rising | OUT from 0.4 V to 1.4 V | 4.03 | 4.80 | 5.81 | V/us | extracted core | datasheet |
+| fastest slope of a 1 V output step, falling | OUT from 1.4 V to 0.4 V | 4.20 | 5.05 | 6.13 | V/us | extracted core | datasheet |
+| PSRR from VDD | 1 kHz, referred to the input | 74.1 | 75.4 | 76.3 | dB | extracted core | datasheet |
+| PSRR from VDD | 100 kHz, referred to the input | 38.9 | 40.7 | 43.0 | dB | extracted core | datasheet |
+| PSRR from VSS | 1 kHz, referred to the input | 84.6 | 86.7 | 88.9 | dB | extracted core | datasheet |
+| PSRR from VSS | 100 kHz, referred to the input | 48.2 | 50.2 | 52.2 | dB | extracted core | datasheet |
+| CMRR | 1 kHz, INP and VREF moved together | 76.1 | 78.1 | 78.5 | dB | extracted core | datasheet |
+| CMRR | 100 kHz, INP and VREF moved together | 42.5 | 44.3 | 46.7 | dB | extracted core | datasheet |
+| input common-mode range, lower end | VREF with INP at VREF, the loop's rows held | 0.50 | 0.54 | 0.59 | V | extracted core | datasheet |
+| input common-mode range, upper end | as above | 1.41 | 1.60 | 1.80 | V | extracted core | datasheet |
 | untrimmed input offset | tt, 50 mismatch samples, code 0 | -1845 | 311 (mean), 1126 (sigma) | 2656 | uV | extracted core | sign-off |
 | trimmed input offset, magnitude | tt, 50 mismatch samples, production search | | | 130.5 | uV | extracted core | sign-off |
 | trimmed input offset, magnitude | tt, 3 mismatch samples, trim logic on the transistors | | | 66.7 | uV | extracted core, RTL in Icarus | sign-off |
 | trim step | tt, input-referred | | 258.9 | | uV | extracted core | datasheet |
 | trim step error | tt, worst single step | | 1.4 | | % of a step | extracted core | datasheet |
 | trimmable offset at code 0 | tt | -8.3 | | +8.0 | mV | extracted core | datasheet |
-| trimmed offset drift | trimmed at 27 C, -40 C to 85 C, at code -20 | | | 4.5 | uV/C | model | sign-off |
-| trimmed offset drift | 3 mismatch samples, -40 C to 85 C | 0.71 | | 1.68 | uV/C | extracted core | drift |
-| trim yield | 10,000 parts, within 250 uV after trim | | 100 | | % | model | sign-off |
+| trimmed offset drift | trimmed at 27 C, -40 C to 85 C, at code -20, the part's own mismatch drift at 3 sigma included | | | 5.7 | uV/C | model | datasheet |
+| trimmed offset drift | 12 mismatch samples, -40 C to 85 C | 0.19 | | 2.03 | uV/C | extracted core | drift |
+| trim yield | 10,000 parts, within 250 uV after trim | | 100 | | % | model | datasheet |
 | trim search time | 10 MHz clock, start to done | | | 38.7 | us | RTL | trim logic guide |
 
 ### Gain of 20
@@ -105,7 +120,22 @@ GAIN low, in the same run.
 | closed-loop gain, DC | GAIN high, INP stepped by 40 mV | 19.860 | 19.892 | 19.894 | V/V | extracted core | sign-off |
 | total harmonic distortion | 1.0 Vpp output at 10 kHz, centred at 0.9 V | | -83.8 | -69.8 | dB | extracted core | sign-off |
 | total harmonic distortion | 1.2 Vpp output at 10 kHz, tt process, 27 C, 1.8 V | | -79.2 | | dB | extracted core | datasheet |
+| total harmonic distortion | 1.6 Vpp output at 10 kHz, tt process, 27 C, 1.8 V | | -55.2 | | dB | extracted core | datasheet |
+| output swing for THD of -60 dB | 10 kHz, centred at 0.9 V, VDD 1.62 V, tt, ss_cold and ss_hot | 1.15 | 1.17 | 1.23 | Vpp | extracted core | datasheet |
 | input noise | 10 Hz to 100 kHz, 1 kOhm source included | 7.4 | 9.0 | 10.5 | uVrms | extracted core, .noise | sign-off |
+| input noise density, white floor | tt | | 23.6 | | nV/rtHz | model | datasheet |
+| flicker noise corner | tt | | 4.6 | | kHz | model | datasheet |
+| settling after the ADC's kick, to within 0.22 mV | as at a gain of 10 | 0.82 | 0.99 | 1.15 | us | extracted core | datasheet |
+| slew rate, rising | INP stepped to VREF + 0.3 V, as at a gain of 10 | 6.15 | 6.85 | 7.67 | V/us | extracted core | datasheet |
+| slew rate, falling | INP stepped to VREF - 0.3 V, as at a gain of 10 | 5.86 | 6.58 | 7.32 | V/us | extracted core | datasheet |
+| fastest slope of a 1 V output step, rising | OUT from 0.4 V to 1.4 V | 2.39 | 2.91 | 3.68 | V/us | extracted core | datasheet |
+| fastest slope of a 1 V output step, falling | OUT from 1.4 V to 0.4 V | 2.44 | 3.01 | 3.80 | V/us | extracted core | datasheet |
+| PSRR from VDD | 1 kHz, referred to the input | 74.1 | 75.3 | 76.3 | dB | extracted core | datasheet |
+| PSRR from VDD | 100 kHz, referred to the input | 38.7 | 40.5 | 42.8 | dB | extracted core | datasheet |
+| PSRR from VSS | 1 kHz, referred to the input | 86.2 | 88.4 | 90.8 | dB | extracted core | datasheet |
+| PSRR from VSS | 100 kHz, referred to the input | 53.6 | 55.9 | 58.1 | dB | extracted core | datasheet |
+| CMRR | 1 kHz, INP and VREF moved together | 75.7 | 77.5 | 78.1 | dB | extracted core | datasheet |
+| CMRR | 100 kHz, INP and VREF moved together | 40.4 | 42.1 | 44.4 | dB | extracted core | datasheet |
 | trimmed input offset, magnitude | tt, 50 mismatch samples, code found with GAIN low | | | 130.1 | uV | extracted core | sign-off |
 
 ### Gain switching
@@ -128,6 +158,40 @@ in the feedback path. It is compared with the crossover of the closed loop at th
 | input pole over the loop crossover | GAIN low | 10.9 | 13.9 | | | extracted core, schematic divider | divider |
 | input pole | GAIN high | 17.6 | 22.8 | 28.6 | MHz | extracted core, schematic divider | divider |
 | input pole over the loop crossover | GAIN high | 33.2 | 44.8 | | | extracted core, schematic divider | divider |
+
+### Driving an ADC
+
+The ADC resets its 2 pF sampling capacitor to VREF and, at the start of each tracking phase, joins it
+to OUT through its sampling switch. OUT moves toward VREF at once, and the loop then recharges the
+capacitor. The `kick` bench models the sampling network as 2 pF reset to VREF and joined to OUT
+through 200 Ohm, with 5 ns edges and 100 fF left on OUT for the route to the ADC. Its figure is the
+time from the join until the capacitor stays within 0.22 mV of its final value (half an LSB of a
+12-bit ADC over 1.8 V), the slower of OUT at 1.4 V and at 0.4 V. The Miller capacitor holds OUT
+while the charge is shared, so the loop has only a few mV left to settle, and it does so without
+ringing (see the curve below). The own row `kick` holds the figure at a gain of 10 to 3 us at every
+corner, which suits a 100 kS/s converter that tracks for a third of its cycle. With GAIN high the
+closed loop is half as fast, and the figure is about 1.7 times as long.
+
+The slew rate is measured with INP driven 0.3 V past VREF, so that the whole tail current of the
+first stage charges the Miller capacitor, and is the mean slope of OUT from 0.6 V to 1.2 V. A 1 V
+output step that the sensor asks for does not slew at either gain, because it leaves the input pair
+nearly linear, and OUT then moves at the loop's own rate (the fastest-slope rows).
+
+PSRR and CMRR are referred to the input, as the gain from INP to OUT over the gain from the supply or
+the common mode to OUT. The divider returns to VREF, so OUT follows VREF by design, and the
+common-mode gain is that of V(OUT) - V(VREF) per volt of INP and VREF moved together. Both fall with
+the loop gain above a few kHz.
+
+The input common-mode range is the range of VREF, with INP at VREF and OUT resting there, over which
+the specification's open-loop DC gain (62 dB), unity-gain bandwidth (7 MHz) and phase margin
+(55 degrees) still hold. The bandwidth sets the lower end, where the tail device leaves saturation,
+and the DC gain sets the upper end, where OUT nears VDD. Over every corner the range is 0.59 V to
+1.41 V, narrowest at 1.62 V.
+
+The output swing is the largest output amplitude at 10 kHz, centred at 0.9 V, at which THD is still
+at most -60 dB with VDD at 1.62 V, interpolated in dB between `thd` runs 0.05 Vpp apart. It is
+1.21 Vpp or more at a gain of 10 and 1.15 Vpp or more at 20, against the 1.0 Vpp of the
+specification.
 
 ## Trimming
 
@@ -185,12 +249,20 @@ marks 55 degrees of phase margin.
 ![THD against output amplitude](plots/thd_amplitude.png)
 
 THD at 10 kHz against the output amplitude on the tt process at 27 C. The lines are the model's THD,
-HD2 and HD3 at a gain of 10 and 1.8 V, and the points are the transistors' THD from the THD bench at
-0.2, 0.5, 1.0, 1.2 and 1.4 Vpp: with GAIN low at 1.8 V and at 1.62 V, and with GAIN high at 1.8 V.
-HD2 sets the THD up to about 1.2 Vpp, and HD3 takes over above it as the top of the swing nears the
-edge of saturation of M6. At 1.62 V that edge is reached sooner, so keep the output within 1.0 Vpp at
-the lowest supply. With GAIN high the loop gain is halved, and the THD is 3 dB to 6 dB higher at every
-amplitude (-70.6 dB at 1.4 Vpp). The model does not cover the gain of 20 yet.
+HD2 and HD3 at 1.8 V with GAIN low and high, and the points are the transistors' THD from the THD
+bench at 0.2, 0.5, 1.0, 1.2, 1.4 and 1.6 Vpp: with GAIN low at 1.8 V and at 1.62 V, and with GAIN
+high at 1.8 V. The model's fits cover the whole curve, and it refuses larger amplitudes. HD2 sets the
+THD up to about 1.2 Vpp, and HD3 takes over above it as the top of the swing nears the edge of
+saturation of M6. At 1.6 Vpp the model reads -60.0 dB against the transistors' -60.4 dB with GAIN
+low, and -54.2 dB against -55.2 dB with GAIN high. At 1.62 V that edge is reached sooner, so keep the
+output within the swing for -60 dB given above. With GAIN high the loop gain is halved, and the THD
+is 3 dB to 6 dB higher at every amplitude.
+
+![Settling after the ADC's kick](plots/kick_settling.png)
+
+The voltage on the 2 pF sampling capacitor against its final value after it is joined to OUT through
+200 Ohm, at tt, with OUT at 1.4 V and at 0.4 V and GAIN low and high. The dashed line marks the
+0.22 mV band, and the dash-dot line the 3 us of the `kick` row.
 
 ![Input noise density](plots/noise_density.png)
 
@@ -224,9 +296,14 @@ so their figures in this datasheet come from their schematic.
 | sign-off | `signoff run signoff/mautrim.toml`, SIGNOFF PASS | 0e00161 | every row at every corner at both gains, the switch bench, the 50 trim samples, the model bench at tt, the trim logic's benches and flow |
 | sign-off of the core | `signoff run signoff/mautrim_core.toml`, SIGNOFF PASS | 0e00161 | DRC, LVS, area and the core's own phase margin |
 | divider | `signoff sim signoff/mautrim.toml divider --at gain=0,1` | a2517fc | the tap switch's on-resistance, the switches' capacitance, C(INN), the input pole and the loop's crossover at both gains |
-| datasheet | `make datasheet-plots` | 431b20a | the curves, the trim code sweep and the THD points against amplitude |
-| drift | `make drift` | 0dc2802 | three trimmed transistor samples at -40 C, 27 C and 85 C |
+| datasheet | `make datasheet-plots` | f1400ac | the curves, the trim code sweep, the model bench at tt at both gains, the THD points against amplitude, the `kick`, `slew`, `rejection` and `common_mode` benches at every corner at both gains, and the `thd` bench at 1.62 V about the -60 dB crossing of each gain at tt, ss_cold and ss_hot |
+| drift | `make drift` | f1400ac | twelve trimmed transistor samples at -40 C, 27 C and 85 C |
 | trim logic guide | the trim search guide, section "Trim logic" | | the controller's timing, from its RTL |
+
+The datasheet run on revision f1400ac stopped before its plots, because its runs of the `thd` bench
+at 1.62 V with GAIN forced held the gain rows of the other level to the wrong gain. The script was
+mended to pass those rows (revision 805c485) and the fit file's name (3c3e8ad), and the curves and
+figures were drawn from the same runs with `python3 doc/datasheet_plots.py --plots-only`.
 
 The figures were read from each run's own output (`build/signoff/mautrim/spec/values.csv` and the
 benches' logs). The trim DAC and the divider are not drawn yet, so every transistor figure uses
