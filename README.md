@@ -46,7 +46,7 @@ The port order of the top cell `mautrim` is the order of this table.
 ## Results
 
 Every figure below is from the run `signoff run signoff/mautrim.toml` of 2026-12-25 on revision
-0e00161, as written to `build/signoff/mautrim/spec/values.csv` and printed by `python3 -m
+0deef53, made by `.ci/run` in a clean clone, as written to `build/signoff/mautrim/spec/values.csv` and printed by `python3 -m
 mautrim.report`. The core (bias, both stages, Cc and Rz) is the drawn layout, extracted by Magic with
 its wiring capacitance, and the trim DAC and the divider with its tap switches are their schematic
 with the top level's estimated wire loads. In the netlist column, "extracted core" names that
@@ -66,10 +66,13 @@ The datasheet (`doc/datasheet.md`) gathers these figures for the user of the mac
 | Input noise, 10 Hz to 100 kHz | at most 40 | uVrms | extracted core | 9.77 | 8.69 | 11.39 | 8.02 | 10.63 |
 | Supply current | at most 200 | uA | extracted core | 133.8 |  |  |  |  |
 | V(OUT) - V(VREF) after power-up | at most 50 | mV | extracted core | 1.20 | 0.39 | 1.11 | 1.14 | 2.71 |
+| Sampling capacitor within 0.22 mV after its kick, slower level (own row) | at most 3 | us | extracted core | 0.59 | 0.55 | 0.70 | 0.47 | 0.60 |
 
 The corners are those of the sign-off: tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 C and 85 C,
 high resistors and capacitors), ff_cold and ff_hot (1.98 V, -40 C and 85 C, low resistors and
-capacitors). GAIN is low in these rows. The supply current includes the 10 uA of IREF, which the bench
+capacitors). GAIN is low in these rows. The kick row's `kick` bench joins the ADC's 2 pF sampling
+capacitor, reset to VREF, to OUT through 200 Ohm with OUT at 1.4 V and at 0.4 V, and takes the slower
+of the two (the datasheet's section "Driving an ADC"). The supply current includes the 10 uA of IREF, which the bench
 feeds from VDD. The input noise comes from `.noise` on the same netlist.
 
 The rows of the gain of 20 are the project's own. The first three run the `thd` and `noise` benches
@@ -110,9 +113,10 @@ detail.
 
 | row | limit | figure | netlist |
 |---|---|---|---|
-| Model THD against the transistors' THD | at most 3 dB | 0.61 dB (model -87.04 dB, transistors -87.65 dB) | model; extracted core |
-| Model THD, stretch | at most -70 dB | -87.04 dB | model |
-| Trimmed offset drift on the model, stretch | at most 5 uV/C | 4.47 uV/C at code -20 | model |
+| Model THD against the transistors' THD | at most 3 dB | 0.60 dB (model -87.06 dB, transistors -87.65 dB) | model; extracted core |
+| Model THD against the transistors' THD, GAIN high (own row) | at most 3 dB | 0.48 dB (model -83.31 dB, transistors -83.80 dB) | model; extracted core |
+| Model THD, stretch | at most -70 dB | -87.06 dB | model |
+| Trimmed offset drift on the model, stretch | at most 5 uV/C | 5.68 uV/C at code -20, not met (listed in `signoff/pending`) | model |
 | Largest trim bit weight error (own row) | at most 0.25 steps | 0.0065 steps | model, from the extracted core and the DAC's schematic |
 | Trim logic testbench failures | at most 0 | 0 | RTL |
 | Unknown outputs after reset | at most 0 | 0 | RTL |
@@ -217,7 +221,7 @@ tries other codes or ends on another code.
 | 2 | +10 | 41.9 |
 | 3 | +1 | 27.4 |
 
-These figures come from the sign-off run of the Results above (revision 0e00161), with the extracted
+These figures come from the sign-off run of the Results above (revision 0deef53), with the extracted
 core, the schematic of the trim DAC and the divider, GAIN low, and `logic/mautrim_trim_sar.sv` as it
 is. The three samples end on the same codes and offsets as samples 1 to 3 of the trim bench above.
 Each run took 70 s to 236 s of ngspice CPU time (printed by the bench, with other runs sharing the
@@ -317,11 +321,12 @@ check that must catch it.
 
 All five were caught in the sign-off runs of Results.
 
-A whole CI run (`.ci/run` in a clean clone, with an empty HOME) took 10 minutes 7 seconds on this
-8-core machine, measured once on 2026-12-25 on revision e813a2a, before the gain of 20, with the drawn
-core built, checked and extracted, the trim logic taken through the stock flow, and the trim logic run
-on the transistors at every corner. The trim samples and corners run side by side. The gain-20 rows
-add one THD run a corner.
+A whole CI run (`.ci/run` in a clean clone, with an empty HOME) took 16 minutes 21 seconds (981 s)
+on this 8-core machine, measured once on 2026-12-25 on revision 0deef53, with nothing else running.
+It built the drawn core, checked and extracted it, took the trim logic through the stock flow, ran
+the 407 unit tests (1 min 37 s), and ran both sign-off configurations: the spec check of
+`signoff/mautrim.toml` took 727 s, with the trim samples and corners side by side, and its four
+planted faults 96 s.
 
 ## Operating point
 
@@ -459,7 +464,7 @@ The figures below are from the run `signoff sim signoff/mautrim.toml logic flow 
 build/runs/logic_flow_3` of 2026-12-25, which took 84 s, almost all of it in the flow. The `logic`
 figures come from RTL simulation against the linear model of the amplifier in the testbench. The
 `flow` figures come from the routed layout, with the wiring extracted by OpenROAD. The sign-off run
-of Results (revision 0e00161), with the six start timing cases added to the testbench, gave the same
+of Results (revision 0deef53), with the six start timing cases added to the testbench, gave the same
 five figures.
 
 | row | limit | figure |
@@ -514,9 +519,9 @@ its fit's swing (1.6 Vpp at tt) with an error (design note "Model THD beyond its
 
 The figures below come from the model bench of the datasheet run (`make datasheet-plots` on revision
 f1400ac, `signoff sim signoff/mautrim.toml model --corner tt`), on the extracted core with the
-schematic trim DAC and divider. The bench took 5 min 17 s from start to its last figure, 268 s of CPU in the block fits and 524 s in the two
-THD transients together, with the other datasheet runs sharing the machine with the THD transients running beside
-the fits.
+schematic trim DAC and divider. The bench took 5 min 17 s from its start to its last figure while the
+other datasheet runs shared the machine, with 268 s of CPU in the block fits and 524 s in the two THD
+transients beside them.
 
 | figure | model, gain 10 | transistors, gain 10 | model, gain 20 | transistors, gain 20 |
 |---|---|---|---|---|
@@ -553,7 +558,7 @@ because the DAC's unit current falls with temperature more slowly than gm1 of th
 offset moves too, because the mirror's share of it is its threshold mismatch times gm3/gm1, which
 changes with temperature. The bench reads each device's share dVos/dVth from threshold shifts of its
 fingers at each temperature (M3 +0.697, +0.680 and +0.684 at -40 C, 27 C and 85 C; the pair's shares
-stay within 0.5 % of 1), and with the kit's threshold sigma over each gate area the part's own drift
+stay within 0.7 % of 1), and with the kit's threshold sigma over each gate area the part's own drift
 has a sigma of 0.40 uV/C on the cold side and 0.13 uV/C on the hot side. The model adds it at
 3 sigma to each side's slope, whatever the sign of the code (design note "Model drift without the
 part's own mismatch").

@@ -293,8 +293,8 @@ so their figures in this datasheet come from their schematic.
 
 | run | command | revision | what it gives |
 |---|---|---|---|
-| sign-off | `signoff run signoff/mautrim.toml`, SIGNOFF PASS | 0e00161 | every row at every corner at both gains, the switch bench, the 50 trim samples, the model bench at tt, the trim logic's benches and flow |
-| sign-off of the core | `signoff run signoff/mautrim_core.toml`, SIGNOFF PASS | 0e00161 | DRC, LVS, area and the core's own phase margin |
+| sign-off | `signoff run signoff/mautrim.toml` in `.ci/run`, SIGNOFF PASS | 0deef53 | every row at every corner at both gains, the switch and kick benches, the 50 trim samples, the model bench at tt, the trim logic's benches and flow |
+| sign-off of the core | `signoff run signoff/mautrim_core.toml` in `.ci/run`, SIGNOFF PASS | 0deef53 | DRC, LVS, area and the core's own phase margin |
 | divider | `signoff sim signoff/mautrim.toml divider --at gain=0,1` | a2517fc | the tap switch's on-resistance, the switches' capacitance, C(INN), the input pole and the loop's crossover at both gains |
 | datasheet | `make datasheet-plots` | f1400ac | the curves, the trim code sweep, the model bench at tt at both gains, the THD points against amplitude, the `kick`, `slew`, `rejection` and `common_mode` benches at every corner at both gains, and the `thd` bench at 1.62 V about the -60 dB crossing of each gain at tt, ss_cold and ss_hot |
 | drift | `make drift` | f1400ac | twelve trimmed transistor samples at -40 C, 27 C and 85 C |
