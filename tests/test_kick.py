@@ -1,19 +1,14 @@
 """Sampling capacitor kick measurement tests"""
 
 import math
-import os
-import re
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from mautrim.measure import (KickWave, MeasurementError, kick, kick_phases, kick_settling, kicks,
                              read_kick_wave)
+from wave_records import GARBLES, edge_shape, figures, garble, run_measure, time_grid, write_record
 
-ROOT = Path(__file__).resolve().parents[1]
 HEADER = " time                v(join)             v(vref)             v(out)              v(sample)          "
 VREF = 0.9
 OUT_HIGH = 1.4
@@ -26,28 +21,14 @@ OPEN = 60e-6
 END = 80e-6
 
 
-def time_grid(seed, events):
-    """Random steps of 2 ns to 20 ns, with the corners of every edge on the grid as breakpoints."""
-    rng = np.random.default_rng(seed)
-    steps = rng.uniform(2e-9, 20e-9, int((END - START) / 10e-9))
-    time = START + np.concatenate([[0.0], np.cumsum(steps)])
-    corners = [moment + sign * EDGE / 2 for moment in events for sign in (-1, 1)]
-    return np.unique(np.concatenate([time[time < END], corners, [END]]))
-
-
-def edge_shape(time, moment):
-    """0 before an edge of EDGE centred on moment, 1 after it, linear between."""
-    return np.clip((time - moment) / EDGE + 0.5, 0.0, 1.0)
-
-
 def kick_record(tau_high=0.2e-6, tau_low=0.3e-6, first="high", reset=True, seed=1):
     """A record of the kick bench in which v(sample) settles exponentially after each join.
 
     The capacitor starts from VREF (or from its final value when reset is False) and heads for the
     level of OUT in that phase, with the time constant of that level.
     """
-    time = time_grid(seed, JOINS + (OPEN,))
-    join = edge_shape(time, JOINS[0]) - edge_shape(time, OPEN) + edge_shape(time, JOINS[1])
+    time = time_grid(seed, JOINS + (OPEN,), START, END, EDGE)
+    join = edge_shape(time, JOINS[0], EDGE) - edge_shape(time, OPEN, EDGE) + edge_shape(time, JOINS[1], EDGE)
     levels = [(OUT_HIGH, tau_high), (OUT_LOW, tau_low)]
     if first == "low":
         levels.reverse()
@@ -68,28 +49,13 @@ def expected_settle_us(tau, level, band=BAND):
 
 
 def write_kick_wave(path, wave, header=HEADER):
-    """Write the layout of ngspice's wrdata with wr_singlescale, wr_vecnames and numdgt 12."""
-    with open(path, "w") as wave_file:
-        wave_file.write(header + "\n")
-        for row in zip(wave.time, wave.join, wave.vref, wave.out, wave.sample):
-            wave_file.write("".join(f" {value: .12e}" for value in row) + " \n")
-    return path
+    return write_record(path, header, (wave.time, wave.join, wave.vref, wave.out, wave.sample))
 
 
 def replace(wave, **columns):
     fields = {name: getattr(wave, name) for name in ("time", "join", "vref", "out", "sample")}
     fields.update(columns)
     return KickWave(**fields)
-
-
-def run_command(folder, *options):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, "-m", "mautrim.measure", "kick", *options], cwd=ROOT,
-                          env=environment, capture_output=True, text=True, timeout=120)
-
-
-def figures(stdout):
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", stdout)}
 
 
 # settling after each join
@@ -183,7 +149,7 @@ def test_switch_that_never_closes_fails():
 
 @pytest.mark.parametrize("change, count", [
     (lambda time, join: np.where(time > 65e-6, 0.0, join), 1),
-    (lambda time, join: join + edge_shape(time, 44e-6) - edge_shape(time, 46e-6), 3),
+    (lambda time, join: join + edge_shape(time, 44e-6, EDGE) - edge_shape(time, 46e-6, EDGE), 3),
 ], ids=["one_join", "three_joins"])
 def test_wrong_number_of_joins_fails(change, count):
     wave = kick_record(seed=10)
@@ -196,26 +162,17 @@ def test_wrong_number_of_joins_fails(change, count):
 
 def test_missing_column_fails(tmp_path):
     wave = kick_record(seed=11)
-    path = tmp_path / "kick_wave.txt"
-    with open(path, "w") as wave_file:
-        wave_file.write(" time  v(join)  v(vref)  v(out)\n")
-        for row in zip(wave.time, wave.join, wave.vref, wave.out):
-            wave_file.write("".join(f" {value: .12e}" for value in row) + "\n")
+    path = write_record(tmp_path / "kick_wave.txt", " time  v(join)  v(vref)  v(out)",
+                        (wave.time, wave.join, wave.vref, wave.out))
     with pytest.raises(MeasurementError, match="header") as failure:
         read_kick_wave(path)
     print(f"no v(sample): {failure.value}")
 
 
-@pytest.mark.parametrize("garble, message", [
-    (lambda line: line.replace("e-", "q-", 1), "not a number"),
-    (lambda line: line[:len(line) // 2], "fields"),
-    (lambda line: re.sub(r"\S+\s*$", "nan", line), "non-finite"),
-], ids=["letter", "cut", "nan"])
-def test_garbled_line_fails(tmp_path, garble, message):
-    path = write_kick_wave(tmp_path / "kick_wave.txt", kick_record(seed=12))
-    lines = path.read_text().splitlines()
-    lines[700] = garble(lines[700])
-    path.write_text("\n".join(lines) + "\n")
+@pytest.mark.parametrize("kind", GARBLES)
+def test_garbled_line_fails(tmp_path, kind):
+    change, message = GARBLES[kind]
+    path = garble(write_kick_wave(tmp_path / "kick_wave.txt", kick_record(seed=12)), 700, change)
     with pytest.raises(MeasurementError, match=message) as failure:
         read_kick_wave(path)
     print(f"garbled line 701: {failure.value}")
@@ -257,7 +214,7 @@ def test_missing_file_fails(tmp_path):
 
 def test_command_prints_the_three_figures(tmp_path):
     write_kick_wave(tmp_path / "kick_wave.txt", kick_record(tau_high=0.3e-6, tau_low=0.2e-6, first="low", seed=15))
-    result = run_command(tmp_path)
+    result = run_measure(tmp_path, "kick")
     print(result.stdout.strip())
     assert result.returncode == 0, result.stdout + result.stderr
     lines = result.stdout.strip().split("\n")
@@ -270,7 +227,7 @@ def test_command_prints_the_three_figures(tmp_path):
 
 def test_command_fails_on_an_unsettled_kick(tmp_path):
     write_kick_wave(tmp_path / "kick_wave.txt", kick_record(tau_low=5e-6, seed=16))
-    result = run_command(tmp_path)
+    result = run_measure(tmp_path, "kick")
     print(result.stdout.strip())
     assert result.returncode != 0
     assert result.stdout.startswith("Error: ")
@@ -278,7 +235,7 @@ def test_command_fails_on_an_unsettled_kick(tmp_path):
 
 
 def test_command_fails_on_a_missing_file(tmp_path):
-    result = run_command(tmp_path)
+    result = run_measure(tmp_path, "kick")
     print(result.stdout.strip())
     assert result.returncode != 0
     assert result.stdout.startswith("Error: ")

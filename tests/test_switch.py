@@ -1,18 +1,14 @@
 """Gain switching measurement tests"""
 
 import math
-import os
 import re
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from mautrim.measure import MeasurementError, SwitchWave, read_switch_wave, switching
+from wave_records import GARBLES, edge_shape, figures, garble, run_measure, time_grid, write_record
 
-ROOT = Path(__file__).resolve().parents[1]
 HEADER = " time                v(gain)             v(inp)              v(vref)             v(out)             "
 VDD = 1.8
 VREF = 0.9
@@ -23,31 +19,17 @@ EVENTS = {"inp_up": 40e-6, "gain_up": 50e-6, "inp_down": 60e-6, "inp_back": 70e-
 END = 90e-6
 
 
-def time_grid(seed=1):
-    """Random steps of 2 ns to 20 ns, with the corners of every edge on the grid as breakpoints."""
-    rng = np.random.default_rng(seed)
-    steps = rng.uniform(2e-9, 20e-9, int(END / 10e-9))
-    time = np.concatenate([[0.0], np.cumsum(steps)])
-    corners = [moment + sign * EDGE / 2 for moment in EVENTS.values() for sign in (-1, 1)]
-    return np.unique(np.concatenate([time[time < END], corners, [END]]))
-
-
-def edge_shape(time, moment):
-    """0 before an edge of EDGE centred on moment, 1 after it, linear between."""
-    return np.clip((time - moment) / EDGE + 0.5, 0.0, 1.0)
-
-
 def switch_record(tau_up=0.4e-6, tau_down=0.25e-6, tau_inp=0.3e-6, gain10=9.97, gain20=19.89,
                   offset=3e-3, seed=1):
     """A record of the switch bench in which OUT settles exponentially after every event.
 
     OUT heads for VREF + gain (INP - VREF + offset), with the time constant of the event.
     """
-    time = time_grid(seed)
-    inp_shape = (edge_shape(time, EVENTS["inp_up"]) - edge_shape(time, EVENTS["inp_down"])
-                 + edge_shape(time, EVENTS["inp_back"]))
+    time = time_grid(seed, EVENTS.values(), 0.0, END, EDGE)
+    inp_shape = (edge_shape(time, EVENTS["inp_up"], EDGE) - edge_shape(time, EVENTS["inp_down"], EDGE)
+                 + edge_shape(time, EVENTS["inp_back"], EDGE))
     inp = VREF - STEP + 2 * STEP * inp_shape
-    gain = VDD * (edge_shape(time, EVENTS["gain_up"]) - edge_shape(time, EVENTS["gain_down"]))
+    gain = VDD * (edge_shape(time, EVENTS["gain_up"], EDGE) - edge_shape(time, EVENTS["gain_down"], EDGE))
 
     # settle OUT phase by phase
     phases = [(0.0, -STEP, gain10, tau_inp), (EVENTS["inp_up"], STEP, gain10, tau_inp),
@@ -68,22 +50,7 @@ def expected_settle_us(tau, step):
 
 
 def write_switch_wave(path, wave, header=HEADER):
-    """Write the layout of ngspice's wrdata with wr_singlescale, wr_vecnames and numdgt 12."""
-    with open(path, "w") as wave_file:
-        wave_file.write(header + "\n")
-        for row in zip(wave.time, wave.gain, wave.inp, wave.vref, wave.out):
-            wave_file.write("".join(f" {value: .12e}" for value in row) + " \n")
-    return path
-
-
-def run_command(folder, *options):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, "-m", "mautrim.measure", "switch", *options], cwd=ROOT,
-                          env=environment, capture_output=True, text=True, timeout=120)
-
-
-def figures(stdout):
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", stdout)}
+    return write_record(path, header, (wave.time, wave.gain, wave.inp, wave.vref, wave.out))
 
 
 # settling after the toggles
@@ -169,25 +136,17 @@ def test_gain_that_never_falls_fails():
 
 def test_missing_column_fails(tmp_path):
     wave = switch_record(seed=9)
-    path = tmp_path / "switch_wave.txt"
-    with open(path, "w") as wave_file:
-        wave_file.write(" time  v(gain)  v(inp)  v(out)\n")
-        for row in zip(wave.time, wave.gain, wave.inp, wave.out):
-            wave_file.write("".join(f" {value: .12e}" for value in row) + "\n")
+    path = write_record(tmp_path / "switch_wave.txt", " time  v(gain)  v(inp)  v(out)",
+                        (wave.time, wave.gain, wave.inp, wave.out))
     with pytest.raises(MeasurementError, match="header") as failure:
         read_switch_wave(path)
     print(f"no v(vref): {failure.value}")
 
 
-@pytest.mark.parametrize("garble, message", [
-    (lambda line: line.replace("e-", "q-", 1), "not a number"),
-    (lambda line: line[:len(line) // 2], "fields"),
-], ids=["letter", "cut"])
-def test_garbled_line_fails(tmp_path, garble, message):
-    path = write_switch_wave(tmp_path / "switch_wave.txt", switch_record(seed=10))
-    lines = path.read_text().splitlines()
-    lines[500] = garble(lines[500])
-    path.write_text("\n".join(lines) + "\n")
+@pytest.mark.parametrize("kind", GARBLES)
+def test_garbled_line_fails(tmp_path, kind):
+    change, message = GARBLES[kind]
+    path = garble(write_switch_wave(tmp_path / "switch_wave.txt", switch_record(seed=10)), 500, change)
     with pytest.raises(MeasurementError, match=message) as failure:
         read_switch_wave(path)
     print(f"garbled line 501: {failure.value}")
@@ -228,7 +187,7 @@ def test_missing_file_fails(tmp_path):
 
 def test_command_prints_the_five_figures(tmp_path):
     write_switch_wave(tmp_path / "switch_wave.txt", switch_record(tau_up=0.5e-6, tau_down=0.3e-6, seed=13))
-    result = run_command(tmp_path)
+    result = run_measure(tmp_path, "switch")
     print(result.stdout.strip())
     assert result.returncode == 0, result.stdout + result.stderr
     lines = result.stdout.strip().split("\n")
@@ -245,7 +204,7 @@ def test_command_prints_the_five_figures(tmp_path):
 
 def test_command_notes_an_unsettled_phase(tmp_path):
     write_switch_wave(tmp_path / "switch_wave.txt", switch_record(tau_down=8e-6, seed=14))
-    result = run_command(tmp_path)
+    result = run_measure(tmp_path, "switch")
     print(result.stdout.strip())
     assert result.returncode == 0, result.stdout + result.stderr
     assert re.search(r"(?m)^note: .*falling edge of GAIN", result.stdout)
@@ -255,7 +214,7 @@ def test_command_notes_an_unsettled_phase(tmp_path):
 
 
 def test_command_fails_on_a_missing_file(tmp_path):
-    result = run_command(tmp_path)
+    result = run_measure(tmp_path, "switch")
     print(result.stdout.strip())
     assert result.returncode != 0
     assert result.stdout.startswith("Error: ")

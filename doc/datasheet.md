@@ -162,13 +162,13 @@ in the feedback path. It is compared with the crossover of the closed loop at th
 ### Driving an ADC
 
 The ADC resets its 2 pF sampling capacitor to VREF and, at the start of each tracking phase, joins it
-to OUT through its sampling switch. OUT moves toward VREF at once, and the loop then recharges the
-capacitor. The `kick` bench models the sampling network as 2 pF reset to VREF and joined to OUT
+to OUT through its sampling switch. The capacitor and OUT share their charge at once, and the loop
+then recharges the capacitor. The `kick` bench models the sampling network as 2 pF reset to VREF and joined to OUT
 through 200 Ohm, with 5 ns edges and 100 fF left on OUT for the route to the ADC. Its figure is the
 time from the join until the capacitor stays within 0.22 mV of its final value (half an LSB of a
 12-bit ADC over 1.8 V), the slower of OUT at 1.4 V and at 0.4 V. The Miller capacitor holds OUT
-while the charge is shared, so the loop has only a few mV left to settle, and it does so without
-ringing (see the curve below). The own row `kick` holds the figure at a gain of 10 to 3 us at every
+while the charge is shared, so the capacitor starts within about 10 mV of its final value, and the
+loop settles it without ringing (see the curve below). The own row `kick` holds the figure at a gain of 10 to 3 us at every
 corner, which suits a 100 kS/s converter that tracks for a third of its cycle. With GAIN high the
 closed loop is half as fast, and the figure is about 1.7 times as long.
 

@@ -1,18 +1,17 @@
 # Model THD beyond its fitted swing
 
 The model's stage 2 and divider were fitted over OUT - VREF of 0.6 V either way, and the harmonic
-balance evaluated those polynomials wherever the output wave went. At 1.6 Vpp, tt and a gain of 10,
-the model read -69.3 dB where the `thd` bench on the transistors read -60.4 dB, 8.9 dB optimistic,
-with nothing printed. The datasheet's THD curve then ran past the fit, and within 1.4 Vpp the model
-still agreed within 1.2 dB.
+balance evaluated those polynomials wherever the output wave went. The review of the drawn core, the
+model and the logic found that at 1.6 Vpp, tt and a gain of 10, the model read -69.3 dB where the
+`thd` bench on the transistors read -60.4 dB, 8.9 dB optimistic, with nothing printed, while within
+1.4 Vpp it agreed within 1.2 dB.
 
 ## Cause
 
 A polynomial fitted over a span says nothing of the curve outside it. Near 1.6 Vpp the top of the
-swing reaches within 0.1 V of VDD, where M6 leaves saturation and V(A) must fall by tens of mV more
-for each mV of OUT. The degree-9 fit over 0.6 V continued the gentle curvature of the middle, so it
-missed the compression that sets HD3 at the largest amplitudes. The same fit also carried its curvature at rest
-3.7 % high, and its third derivative 20 % off, against a fit of high degree.
+swing reaches within 0.1 V of VDD, where M6 leaves saturation and V(A) must move many times
+further for each mV of OUT than in the middle. The degree-9 fit over 0.6 V continued the gentle
+curvature of the middle, so it missed the compression that sets HD3 at the largest amplitudes.
 
 ## Fix
 

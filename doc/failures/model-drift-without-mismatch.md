@@ -1,8 +1,8 @@
 # Model drift without the part's own mismatch
 
 The model's trimmed drift took each part's mismatch offset as constant over temperature, so only the
-amplifier's offset at code 0 and the trim step moved. Without mismatch the transistors agreed with
-it (4.39 uV/C against the model's 4.47 uV/C at code -20), but on mismatch samples the untrimmed
+amplifier's offset at code 0 and the trim step moved. The review of the drawn core, the model and
+the logic found that without mismatch the transistors agreed with it (4.39 uV/C against the model's 4.47 uV/C at code -20), but on mismatch samples the untrimmed
 offset drifted by up to 0.9 uV/C of its own on the cold side, at either sign of the code. A part
 that needs code -20 could then pass the stretch row's 5 uV/C on the model and miss it in silicon.
 
