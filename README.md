@@ -291,12 +291,12 @@ benches. `.ci/run` also installs make, patch and git where they are missing, and
 Two commands cover normal work:
 
 ```
-make          # the whole amplifier at typical: loop, thd, noise, supply, switch and the 50 trim samples
+make          # the whole amplifier at typical: loop, thd, noise, supply, switch, kick and the 50 trim samples
 make test     # unit tests, signoff run on each configuration, then signoff/pending
 ```
 
-On a fresh clone with an empty HOME, `make` took 4 minutes 40 seconds on this 8-core machine on
-revision 57609a3, with the environment and the GDS made on the way, and every row that it ran was
+On a fresh clone with an empty HOME, `make` took 3 minutes 49 seconds on this 8-core machine on
+revision cdafff6, with the environment and the GDS made on the way, and every row that it ran was
 met.
 
 `make test` ends with the sign-off's own verdict and the open list. SIGNOFF OPEN means that
@@ -321,12 +321,13 @@ check that must catch it.
 
 All five were caught in the sign-off runs of Results.
 
-A whole CI run (`.ci/run` in a clean clone, with an empty HOME) took 16 minutes 21 seconds (981 s)
-on this 8-core machine, measured once on 2026-12-25 on revision 0deef53, with nothing else running.
+A whole CI run (`.ci/run` in a clean clone, with an empty HOME) took 18 minutes 23 seconds (1103 s)
+on this 8-core machine, measured once on 2026-12-26 on revision cdafff6, with nothing else running.
 It built the drawn core, checked and extracted it, took the trim logic through the stock flow, ran
-the 407 unit tests (1 min 37 s), and ran both sign-off configurations: the spec check of
-`signoff/mautrim.toml` took 727 s, with the trim samples and corners side by side, and its four
-planted faults 96 s.
+the 408 unit tests (1 min 18 s), and ran both sign-off configurations: the spec check of
+`signoff/mautrim.toml` took 851 s, with the trim samples and corners side by side, and its four
+planted faults 113 s. The figures of Results come from the CI run on revision 0deef53, which took
+981 s and gave the same verdicts; the commits since then changed tests and documents only.
 
 ## Operating point
 
