@@ -26,11 +26,11 @@ $(VENV)/installed: requirements.txt
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	@touch $@
 
-# drawn core, written to build/gds
+# drawn cells, each written to build/gds by its script in layout/
 gds: $(GDS)
 
-$(GDS): layout/mautrim_core.py $(VENV)/installed
-	$(PYTHON) layout/mautrim_core.py
+build/gds/%.gds: layout/%.py layout/drawing.py $(VENV)/installed
+	$(PYTHON) layout/$*.py
 
 # picture of the drawn core for the README
 .PHONY: layout-png
