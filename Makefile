@@ -70,6 +70,11 @@ oppoint: $(VENV)/installed $(GDS)
 crossings: $(VENV)/installed $(GDS)
 	$(PYTHON) -m mautrim.crossings
 
+# trim DAC unit shapes at the trim temperature, written to doc/trimdac-unit-sweep.md (outside CI)
+.PHONY: unit-sweep
+unit-sweep: $(VENV)/installed
+	$(PYTHON) -m mautrim.unit_sweep
+
 # twelve trimmed samples held at their code from -40 C to 85 C, against the model's drift (outside CI)
 .PHONY: drift
 drift: $(VENV)/installed $(GDS)

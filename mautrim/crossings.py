@@ -463,7 +463,7 @@ def trimdac_sweep(crossing, op_run, supply):
     span = (rows[-1][1] - rows[-1][2]) - (rows[0][1] - rows[0][2])
     figures = {"unit_na": span / (2 * (len(rows) - 1)) * 1e9, "sweep": "passes"}
     try:
-        check_sweep(rows)
+        check_sweep(rows, window=False)
     except SweepError as failure:
         figures["sweep"] = f"missed: {failure}"
     return figures, [command]

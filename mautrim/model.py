@@ -393,10 +393,13 @@ def trim_population(fit, draws=YIELD_DRAWS, seed=YIELD_SEED):
             "code_max": int(max(codes)), "residual_max": float(np.max(np.abs(residuals)))}
 
 
-def mismatch_sigma(areas, gm1, gm3, unit_gm_over_id):
-    """Sigma of the input offset and of one DAC unit from the kit's threshold mismatch and the device areas."""
+def mismatch_sigma(areas, gm1, gm3, unit_sigma):
+    """Sigma of the input offset from the kit's threshold mismatch and the device areas, with the DAC unit's.
+
+    The unit's sigma is measured on the unit itself, because the kit raises a narrow device's threshold
+    mismatch well above what its area alone gives.
+    """
     pair = PELGROM_V_UM["nfet_01v8_lvt"] * math.sqrt(1 / areas["m1"] + 1 / areas["m2"])
     mirror = PELGROM_V_UM["pfet_01v8_lvt"] * math.sqrt(1 / areas["m3"] + 1 / areas["m4"])
-    unit = unit_gm_over_id * PELGROM_V_UM["nfet_01v8"] / math.sqrt(areas["unit"])
-    return {"offset_sigma": math.hypot(pair, mirror * gm3 / gm1), "unit_sigma": unit, "pair_sigma": pair,
-            "mirror_sigma": mirror * gm3 / gm1, "gm3": gm3, "unit_gm_over_id": unit_gm_over_id}
+    return {"offset_sigma": math.hypot(pair, mirror * gm3 / gm1), "unit_sigma": unit_sigma, "pair_sigma": pair,
+            "mirror_sigma": mirror * gm3 / gm1, "gm3": gm3}

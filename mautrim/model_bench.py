@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 from numpy.polynomial import Polynomial
 
-from mautrim import model
+from mautrim import model, unit_sweep
 from mautrim.measure import MeasurementError, distortion, read_wave
 from mautrim.model import (GAINS, PELGROM_V_UM, SIGNAL_FREQUENCY, TEMPERATURES, TRIM_TEMPERATURE, Fit,
                            ModelError, Poly, Poly2, Tap)
@@ -27,6 +27,7 @@ SUPPLIES = ROOT / "benches" / "supplies_dc.spice"
 THD_DECK = ROOT / "benches" / "thd.sp"
 LOOP_DECK = ROOT / "benches" / "loop.sp"
 NOISE_DECK = ROOT / "benches" / "noise.sp"
+DAC_SCHEMATIC = ROOT / "spice" / "mautrim_trimdac.spice"
 THD_WAVE = "thd_wave.txt"
 FIT_FILE = "model.json"
 
@@ -166,19 +167,31 @@ def device_groups(netlist_text):
 
 
 def device_areas(netlist_text):
-    """Gate areas in um^2 of the pair, the mirror and one DAC unit, from the sign-off's netlist."""
-    areas = {key: sum(area for _, _, area in fingers) for key, fingers in device_groups(netlist_text).items()}
-    units = {}
-    for line in subcircuit_body(netlist_text, "mautrim_trimdac").splitlines():
-        match = DEVICE.match(line)
-        unit = re.match(r"xu(\d+)_(\d+)_\d+$", match[1].lower()) if match else None
-        if unit and match[3].lower() == "nb":
-            units.setdefault(unit.groups(), 0.0)
-            units[unit.groups()] += _size(match[7], "w") * _size(match[7], "l")
-    if len(units) != (1 << BITS) - 1:
-        raise ModelError(f"found {len(units)} DAC units in the netlist, expected {(1 << BITS) - 1}")
-    areas["unit"] = min(units.values())
-    return areas
+    """Gate areas in um^2 of the pair and the mirror, from the sign-off's netlist."""
+    return {key: sum(area for _, _, area in fingers) for key, fingers in device_groups(netlist_text).items()}
+
+
+def unit_sigma(header, folder):
+    """Relative sigma of one DAC unit from mismatch runs of the schematic's unit at the header's corner.
+
+    The drawn DAC matches its schematic in LVS, and its extraction renames the unit's devices, so the
+    unit's shape is read from the schematic.
+    """
+    try:
+        shape = unit_sweep.schematic_unit(DAC_SCHEMATIC.read_text())
+        runs = []
+        for seed in unit_sweep.SEEDS:
+            deck = unit_sweep.deck_text(f"trim DAC unit, {unit_sweep.UNITS} units, mismatch seed {seed}",
+                                        unit_sweep.mismatch_header(Path(header).read_text(), seed), [shape],
+                                        unit_sweep.UNITS)
+            _, (currents, _) = unit_sweep.run((f"unit_seed{seed}", deck, unit_sweep.UNITS, [shape]), folder)
+            runs.append(currents[shape.name])
+    except (unit_sweep.SweepError, OSError) as error:
+        raise ModelError(f"unit mismatch run: {error}") from None
+    sigma = unit_sweep.pooled_sigma(runs)
+    report(f"DAC unit ({shape.describe()}) sigma {sigma * 100:.3f} % over {len(runs)} runs of "
+           f"{unit_sweep.UNITS} units")
+    return sigma
 
 
 def threshold_sigmas(groups):
@@ -484,16 +497,10 @@ def run_stages(blocks, vref, result):
     blocks.spice.command("alter @vo[acmag] = 0")
     blocks.spice.command("alter rhold = 1e12")
 
-    # mirror gm and the DAC unit's gm/ID from a small step of its gate line
+    # mirror gm
     result["gm3"] = blocks.mirror_gm()
-    blocks.set("vprobenb", -1e-3)
-    high = sum(blocks.op("vprobex#branch", "vprobea#branch"))
-    blocks.set("vprobenb", 1e-3)
-    low = sum(blocks.op("vprobex#branch", "vprobea#branch"))
-    blocks.set("vprobenb", 0.0)
-    result["unit_gm_over_id"] = (high - low) / 2e-3 / result["unit_total"]
     report(f"G1 {result['g1'] * 1e6:.3f} uS, Cc {result['c_c'] * 1e12:.3f} pF, CA {result['c_a'] * 1e12:.3f} pF, "
-           f"gm3 {result['gm3'] * 1e6:.2f} uS, unit gm/ID {result['unit_gm_over_id']:.2f} /V")
+           f"gm3 {result['gm3'] * 1e6:.2f} uS")
 
 
 def run_drift(blocks, corner_temperature, vref, groups):
@@ -686,7 +693,7 @@ def run_bench(part):
             loop_numerator=numerator, loop_denominator=denominator,
             unit_current=measured["unit_current"], bit_weights=measured["bit_weights"], drift=drift,
             mismatch=model.mismatch_sigma(device_areas(netlist_text), measured["gm1"], measured["gm3"],
-                                          measured["unit_gm_over_id"]),
+                                          unit_sigma(header, folder)),
         )
         fit.save(folder / FIT_FILE)
         report(f"fit written to {folder / FIT_FILE}")

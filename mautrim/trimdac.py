@@ -96,7 +96,9 @@ def parse_sweep(text):
     return [(code, *rows[code]) for code in CODES]
 
 
-def check_sweep(rows):
+def check_sweep(rows, window=True):
+    """The sweep's checks. The unit's window holds at the trim temperature only, so a run at another
+    temperature leaves it out and reports the unit's current."""
     codes = [row[0] for row in rows]
     if codes != CODES:
         raise SweepError("rows must hold every code once, in order")
@@ -117,7 +119,7 @@ def check_sweep(rows):
 
     # check the unit from the full-scale swing
     unit = (difference[31] - difference[-32]) / (2 * UNITS)
-    if not UNIT_MIN <= unit <= UNIT_MAX:
+    if window and not UNIT_MIN <= unit <= UNIT_MAX:
         raise SweepError(f"unit current {unit * 1e9:.2f} nA")
 
     # check that code 0 sits half a step above the crossing

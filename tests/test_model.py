@@ -303,12 +303,12 @@ def test_yield_repeats_with_its_seed():
 
 
 def test_mismatch_sigma_from_areas():
-    areas = {"m1": 138.0, "m2": 138.0, "m3": 91.5, "m4": 91.5, "unit": 98.3}
-    sigma = model.mismatch_sigma(areas, 186e-6, 140e-6, 11.0)
+    areas = {"m1": 138.0, "m2": 138.0, "m3": 91.5, "m4": 91.5}
+    sigma = model.mismatch_sigma(areas, 186e-6, 140e-6, 0.0071)
     pair = 5.456e-3 * math.sqrt(2 / 138)
     mirror = 10.89e-3 * math.sqrt(2 / 91.5) * 140 / 186
     assert sigma["offset_sigma"] == pytest.approx(math.hypot(pair, mirror), rel=1e-12)
-    assert sigma["unit_sigma"] == pytest.approx(11.0 * 3.356e-3 / math.sqrt(98.3), rel=1e-12)
+    assert sigma["unit_sigma"] == 0.0071
 
 
 # fit file

@@ -44,38 +44,18 @@ X2 x inn tail vss sky130_fd_pr__nfet_01v8_lvt ad=1 pd=1 as=1 ps=1 w=5.75 l=3
 X3 tail inp a vss sky130_fd_pr__nfet_01v8_lvt ad=1 pd=1 as=1 ps=1 w=5.75 l=3
 X4 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt ad=1 pd=1 as=1 ps=1 w=5.75 l=3
 .ends
-.subckt mautrim_trimdac x a nb trim0 trim1 trim2 trim3 trim4 trim5 vdd vss
-{units}
-.ends
 """
 
 
-def dac_units(count):
-    lines = []
-    for index in range(count):
-        bit = index.bit_length() - 1 if index else 0
-        lines.append(f"xu{bit}_{index}_0 b nb s vss sky130_fd_pr__nfet_01v8 w=0.42 l=2")
-        lines.append(f"xu{bit}_{index}_1 s nb vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=19.5")
-    return "\n".join(lines)
-
-
 def test_device_areas_from_an_extracted_netlist():
-    areas = model_bench.device_areas(NETLIST.format(units=dac_units(63)))
-    assert areas == pytest.approx({"m1": 17.25, "m2": 17.25, "m3": 22.875, "m4": 22.875, "unit": 0.84 + 19.5})
+    areas = model_bench.device_areas(NETLIST)
+    assert areas == pytest.approx({"m1": 17.25, "m2": 17.25, "m3": 22.875, "m4": 22.875})
 
 
-def test_device_areas_take_the_smallest_unit():
-    print("one unit of the DAC drawn shorter than the rest")
-    units = dac_units(63).replace("xu5_40_1 s nb vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=19.5",
-                                  "xu5_40_1 s nb vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=9.5")
-    assert "l=9.5" in units
-    areas = model_bench.device_areas(NETLIST.format(units=units))
-    assert areas["unit"] == pytest.approx(0.84 + 9.5)
-
-
-def test_device_areas_refuse_a_dac_with_missing_units():
+def test_device_areas_refuse_a_netlist_without_the_mirror():
+    netlist = NETLIST.replace("X1 a x vdd vdd", "X1 a a vdd vdd")
     with pytest.raises(ModelError):
-        model_bench.device_areas(NETLIST.format(units=dac_units(62)))
+        model_bench.device_areas(netlist)
 
 
 def test_bench_circuit_refuses_a_deck_without_its_levels(tmp_path):
@@ -155,7 +135,7 @@ def test_bench_without_its_environment_fails(monkeypatch, capsys):
 # whole swing and mismatch drift
 
 def test_device_groups_name_each_finger_of_the_drawn_core():
-    groups = model_bench.device_groups(NETLIST.format(units=dac_units(63)))
+    groups = model_bench.device_groups(NETLIST)
     assert groups["m1"] == [("m.xcore.x2.msky130_fd_pr__nfet_01v8_lvt", "nfet_01v8_lvt", pytest.approx(17.25))]
     assert groups["m4"][0][0] == "m.xcore.x1.msky130_fd_pr__pfet_01v8_lvt"
     assert [len(fingers) for fingers in groups.values()] == [1, 1, 1, 1]
@@ -177,7 +157,7 @@ xm4 a x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=61 l=1.5 nf=4
 
 
 def test_device_groups_refuse_a_netlist_without_the_mirror():
-    netlist = NETLIST.format(units="").replace("X0 vdd x x", "X0 vdd x y").replace("X1 a x vdd", "X1 a y vdd")
+    netlist = NETLIST.replace("X0 vdd x x", "X0 vdd x y").replace("X1 a x vdd", "X1 a y vdd")
     with pytest.raises(ModelError):
         model_bench.device_groups(netlist)
 

@@ -70,3 +70,18 @@ def test_missing_ngspice_fails(monkeypatch):
     monkeypatch.setattr(shutil, "which", lambda name: None)
     with pytest.raises(SweepError):
         run_sweep("tt", 27, 1.8, 1.28)
+
+
+@pytest.mark.parametrize("unit", [17e-9, 35e-9])
+def test_unit_outside_the_window_fails_at_the_trim_temperature_only(unit):
+    rows = parse_sweep(ideal_output(unit))
+    with pytest.raises(SweepError):
+        check_sweep(rows)
+    summary = check_sweep(rows, window=False)
+    assert summary["unit_na"] == pytest.approx(unit * 1e9, rel=1e-4)
+
+
+def test_other_checks_hold_outside_the_window():
+    rows = [(code, ia, ix) for code, ix, ia in parse_sweep(ideal_output(35e-9))]
+    with pytest.raises(SweepError):
+        check_sweep(rows, window=False)
