@@ -255,7 +255,8 @@ def chosen(table):
 
 def revision():
     done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--", "spice", "mautrim/unit_sweep.py"], cwd=ROOT,
+    sources = [str(path.relative_to(ROOT)) for path in CELLS] + ["mautrim/unit_sweep.py"]
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", *sources], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
     return done.stdout.strip() + (" with uncommitted changes" if dirty else "") if done.returncode == 0 else "unknown"
 
