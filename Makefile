@@ -6,7 +6,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := loop thd noise supply trim switch kick
-GDS := build/gds/mautrim_core.gds
+GDS := build/gds/mautrim_core.gds build/gds/mautrim_trimdac.gds build/gds/mautrim_divider.gds
 
 # The sign-off's command benches call python3, which must be the environment's.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -31,6 +31,9 @@ gds: $(GDS)
 
 build/gds/%.gds: layout/%.py layout/drawing.py $(VENV)/installed
 	$(PYTHON) layout/$*.py
+
+# the DAC's drawing reads its unit from the netlist writer
+build/gds/mautrim_trimdac.gds: spice/mautrim_trimdac.py
 
 # picture of the drawn core for the README
 .PHONY: layout-png

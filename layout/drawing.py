@@ -215,6 +215,50 @@ class Drawing:
         self.cuts("via3", x + 0.5, y + 0.5, x + size - 0.5, y + size - 0.5, 0.2, 1.8)
         self.box("met4", x + 0.3, y + 0.3, x + size - 0.3, y + size - 0.3)
 
+    def gate_contact(self, x, y):
+        """Poly pad contacted up to met1, for a gate too short to hold a licon of its own."""
+        self.square("poly", x, y, 0.33)
+        self.square("npc", x, y, 0.37)
+        self.square("licon", x, y, 0.17)
+        self.square("li", x, y, 0.33)
+        self.square("mcon", x, y, 0.17)
+        self.square("met1", x, y, 0.29)
+
+    def resistor_row(self, x, y, width, length, count, space=0.48):
+        """Row of equal vertical res_high_po units, the first centred on x, bodies from y to y + length.
+
+        The units share one rpm and one p-tap ring. Returns their centres, the met1 span of the
+        bottom and top heads, and the ring.
+        """
+        head = 2.08
+        half = width / 2
+        poly_bottom, poly_top = y - head, y + length + head
+        centers = [snap(x + k * (width + space)) for k in range(count)]
+        slots = [0.0] if width < 1.0 else [-0.355, 0.355]
+
+        # draw the bodies and contact their heads
+        for center in centers:
+            self.box("poly", center - half, poly_bottom, center + half, poly_top)
+            self.box("polyres", center - half, y, center + half, y + length)
+            self.box("npc", center - half - 0.095, poly_bottom - 0.095, center + half + 0.095, poly_top + 0.095)
+            for start, sign in ((y, -1), (y + length, 1)):
+                for slot in slots:
+                    self.box("licon", center + slot - 0.095, start, center + slot + 0.095, start + sign * 2.0)
+                self.box("li", center - half, start - sign * 0.08, center + half, start + sign * head)
+                low, high = sorted((start + sign * 0.01, start + sign * 2.0))
+                self.cuts("mcon", center - half + 0.05, low, center + half - 0.05, high, 0.17, 0.19)
+                self.box("met1", center - half + 0.05, start - sign * 0.055, center + half - 0.05,
+                         start + sign * (head - 0.03))
+
+        # mark the row and surround it with a ring 0.6 um from the poly
+        self.box("rpm", centers[0] - half - 0.2, poly_bottom - 0.2, centers[-1] + half + 0.2, poly_top + 0.2)
+        gap = 0.6 + RING
+        ring = (centers[0] - half - gap, poly_bottom - gap, centers[-1] + half + gap, poly_top + gap)
+        self.tap_ring(*ring, "p")
+        self.box("psdm", ring[0] - 0.125, ring[1] - 0.125, ring[2] + 0.125, ring[3] + 0.125)
+        heads = {"bottom": (y - head + 0.03, y + 0.055), "top": (y + length - 0.055, y + length + head - 0.03)}
+        return {"centers": centers, "heads": heads, "ring": ring}
+
     def write(self):
         """Write the cell to build/gds/NAME.gds and return the path."""
         path = BUILD / f"{self.name}.gds"

@@ -39,14 +39,16 @@ xrd2 vss vss vss sky130_fd_pr__res_high_po w=1.41 l=42.5
 xinvp gain_n gain vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1 ps=1     $ minimum size, static drive
 xinvn gain_n gain vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1 ps=1     $ minimum size, static drive
 
-* tap switches, transmission gates with INN on the shared middle strip
+* tap switches, transmission gates drawn as one pfet row and one nfet row of T2, INN and T1 strips
+* Each switch is one finger, and INN is the middle strip that the two switches of a row share, so
+* each takes half of its area.
 * At ss, -40 C and 1.62 V the nfet's source sits 0.9 V above its body and it barely conducts, so
 * the pfet carries the switch there; the nfet helps at the fast corners.
 * T2 to INN, on while GAIN is low
-xs2n inn gain_n t2 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=0.58 ps=6.16   $ shortest length, takes Ron to 0.2 kOhm at ff
-xs2p inn gain t2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16    $ shortest lvt length, 2.45 kOhm at ss_cold, half the 5 kOhm budget
+xs2n inn gain_n t2 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.725 as=1.45 pd=0.29 ps=5.58   $ shortest length, takes Ron to 0.2 kOhm at ff
+xs2p inn gain t2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=1.45 as=2.9 pd=0.29 ps=10.58    $ shortest lvt length, 2.45 kOhm at ss_cold, half the 5 kOhm budget
 
 * T1 to INN, on while GAIN is high
-xs1n inn gain t1 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=0.58 ps=6.16   $ as xs2n
-xs1p inn gain_n t1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16    $ as xs2p
+xs1n inn gain t1 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.725 as=1.45 pd=0.29 ps=5.58   $ as xs2n
+xs1p inn gain_n t1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=1.45 as=2.9 pd=0.29 ps=10.58    $ as xs2p
 .ends

@@ -5,19 +5,35 @@ import pathlib
 OUTPUT = pathlib.Path(__file__).with_name("mautrim_trimdac.spice")
 BITS = 6
 
-# unit: one string of wide long devices from the bit line to vss
-DEVICE = (1.68, 17)
-STRINGS = 1
-STRING_LENGTH = 11
+# unit: strings of narrow long devices in parallel, from the bit line to vss
+DEVICE = (0.42, 18)
+STRINGS = 2
+STRING_LENGTH = 5
+
+# drawn string: diffusion at each contacted end and between series gates, in um
+# The gap between gates holds a p-tap between columns of the drawn array, so it is wider than
+# the poly spacing.
+END_DIFFUSION = 0.29
+GATE_GAP = 0.56
+DUMMY_STRINGS = 2
 
 
 def junction(width):
     return f"ad={0.29 * width:.4g} as={0.29 * width:.4g} pd={0.58 + width:.4g} ps={0.58 + width:.4g}"
 
 
-def mos(name, drain, gate, source, bulk, model, width, length, note):
+def series_junction(width, position):
+    """Junctions of one device of a drawn string, which shares each gap with its neighbour."""
+    end_area, end_perimeter = END_DIFFUSION * width, 2 * END_DIFFUSION + width
+    gap_area, gap_perimeter = GATE_GAP * width / 2, GATE_GAP
+    drain = (end_area, end_perimeter) if position == 0 else (gap_area, gap_perimeter)
+    source = (end_area, end_perimeter) if position == STRING_LENGTH - 1 else (gap_area, gap_perimeter)
+    return f"ad={drain[0]:.4g} as={source[0]:.4g} pd={drain[1]:.4g} ps={source[1]:.4g}"
+
+
+def mos(name, drain, gate, source, bulk, model, width, length, note, junctions=None):
     return (f"{name:<10} {drain:<9} {gate:<8} {source:<9} {bulk:<4} sky130_fd_pr__{model:<13} "
-            f"w={width:<4} l={length:<4} {junction(width):<42} $ {note}")
+            f"w={width:<4} l={length:<4} {junctions or junction(width):<42} $ {note}")
 
 
 def netlist():
@@ -51,12 +67,12 @@ def netlist():
     lines += [
         "",
         "* unit sinks",
-        "* A unit is one string of eleven nfet_01v8 at 1.68/17, every gate on NB. At this width the unit",
-        "* follows the 8 um bias diode from ss to ff, which keeps it inside 20 nA to 30 nA at every corner,",
-        "* and its current still falls with temperature close enough to gm1 of the input pair to hold the",
-        "* trim step's drift. Narrower devices track gm1 better but move far more between ss and ff. Keep",
-        "* L below 20 um: the kit's longer bins fail to load. Device k of string s (k = 0 on the bit line)",
-        "* is index k times the string count plus s, so the top device, the one in saturation, is index 0.",
+        f"* A unit is {STRINGS} string{'s' if STRINGS > 1 else ''} of {STRING_LENGTH} nfet_01v8 at {DEVICE[0]:g}/{DEVICE[1]:g} in parallel, every gate on NB,",
+        "* the smallest shape that holds the unit window at 27 C, the drift and a sigma of 1 % in the sweep",
+        "* of unit shapes (Trim DAC unit shapes). Keep L below 20 um: the kit's longer bins fail to load.",
+        "* Device k of string s (k = 0 on the bit line) is index k times the string",
+        "* count plus s, so the top device, the one in saturation, is index 0. Neighbours in a string share",
+        "* the uncontacted diffusion between their gates, and each takes half of it as its junction.",
     ]
     for bit in range(BITS):
         count = 2 ** bit
@@ -70,7 +86,22 @@ def netlist():
                     note = ("top of the string, in saturation" if position == 0
                             else "sets the unit current and its matching")
                     lines.append(mos(f"xu{bit}_{unit}_{STRINGS * position + string}", nodes[position], "nb",
-                                     nodes[position + 1], "vss", "nfet_01v8", width, length, note))
+                                     nodes[position + 1], "vss", "nfet_01v8", width, length, note,
+                                     series_junction(width, position)))
+
+    lines += [
+        "",
+        "* dummy strings",
+        "* One string at each end of the drawn array, tied to VSS at both ends so that it carries no",
+        "* current. Its gates are the array's, on NB.",
+    ]
+    for dummy in range(DUMMY_STRINGS):
+        nodes = ["vss"] + [f"sd{dummy}_{position}" for position in range(1, STRING_LENGTH)] + ["vss"]
+        for position in range(STRING_LENGTH):
+            width, length = DEVICE
+            lines.append(mos(f"xdummy{dummy}_{position}", nodes[position], "nb", nodes[position + 1], "vss",
+                             "nfet_01v8", width, length, "dummy, end of the array",
+                             series_junction(width, position)))
     lines += ["", ".ends"]
     return "\n".join(lines) + "\n"
 
