@@ -4,6 +4,7 @@ Each cell script makes one Drawing, draws into it and writes it. The shapes are 
 Magic's full DRC, the KLayout deck and LVS in the drawn core.
 """
 
+import json
 import pathlib
 
 import gdstk
@@ -31,6 +32,9 @@ CUTS = {
 }
 METALS = ["li", "met1", "met2", "met3", "met4"]
 
+# datatype of a metal's pin shapes, which Magic reads as the area of the label over them
+PIN = 16
+
 BUILD = pathlib.Path(__file__).resolve().parent.parent / "build" / "gds"
 
 
@@ -49,6 +53,7 @@ class Drawing:
         self.name = name
         self.library = gdstk.Library("mautrim", unit=1e-6, precision=1e-9)
         self.cell = self.library.new_cell(name)
+        self.marks = []
 
     def box(self, layer, x0, y0, x1, y1):
         number, datatype = LAYERS[layer]
@@ -68,6 +73,13 @@ class Drawing:
     def label(self, text, layer, x, y):
         number, _ = LAYERS[layer]
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=5))
+
+    def pin(self, text, layer, x0, y0, x1, y1):
+        """Port label with its pin rectangle over metal already drawn, so that the port has an area."""
+        number, _ = LAYERS[layer]
+        self.cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
+                                      (snap(max(x0, x1)), snap(max(y0, y1))), layer=number, datatype=PIN))
+        self.cell.add(gdstk.Label(text, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=number, texttype=5))
 
     def cuts(self, layer, x0, y0, x1, y1, size, space):
         pitch = size + space
@@ -259,10 +271,15 @@ class Drawing:
         heads = {"bottom": (y - head + 0.03, y + 0.055), "top": (y + length - 0.055, y + length + head - 0.03)}
         return {"centers": centers, "heads": heads, "ring": ring}
 
+    def mark(self, text, x, y):
+        """Name a device or group at (x, y) for the cell's picture; the GDS does not hold it."""
+        self.marks.append({"text": text, "x": snap(x), "y": snap(y)})
+
     def write(self):
-        """Write the cell to build/gds/NAME.gds and return the path."""
+        """Write the cell to build/gds/NAME.gds, and its marks beside it, and return the path."""
         path = BUILD / f"{self.name}.gds"
         path.parent.mkdir(parents=True, exist_ok=True)
         self.library.write_gds(path)
+        path.with_suffix(".marks.json").write_text(json.dumps(self.marks, indent=1) + "\n")
         print(f"wrote {path}")
         return path

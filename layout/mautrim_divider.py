@@ -183,6 +183,13 @@ gain_y = 0.7
 wire("met3", gain_line, gain_y, right_edge - 0.25, gain_y, 0.5)
 wire("met3", gain_line, gain_y, gain_line, min(lines[gain_line]), 0.5)
 
+# name the units and switches for the picture
+unit_y = (heads["bottom"][1] + heads["top"][0]) / 2
+for place, unit in enumerate(order):
+    drawing.mark("D" if unit == "dummy" else unit[1:], centers[place], unit_y + (3 if place % 2 else -3))
+drawing.mark("TG", (well_left + well_right) / 2, (tg_p["top"] + nfet_y) / 2 + 4)
+drawing.mark("INV", (well_left + well_right) / 2, inverter_n["bottom"] - 1.6)
+
 # label the ports on the edges
 label("INN", "met2", well_left + 0.2, inn_y)
 label("VDD", "met1", well_left + 0.2, (bar[1] + bar[3]) / 2)

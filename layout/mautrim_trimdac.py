@@ -21,6 +21,13 @@ DUMMIES = netlist.DUMMY_STRINGS // 2
 
 DIFF_SPACE = 0.27
 PITCH = WIDTH + DIFF_SPACE
+
+# dummy rows above and below the array, a short column under each string column
+# The band is 1 um long, about the range of the poly's optical proximity, so the end gates see an
+# edge like the inner ones do. Each micron of band adds about 185 um^2 over the two rows.
+DUMMY_LENGTH = 1.0
+DUMMY_ROW = 2 * END + DUMMY_LENGTH
+
 TAP = 0.41
 ISLAND = 2 * DIFF_SPACE + TAP
 
@@ -36,9 +43,12 @@ CELL = 3.1
 INVERTER_X = 1.75
 TRIM_X = 2.8
 
+# pin rectangles of the signal ports, in from the cell's edge
+PIN_LENGTH = 0.5
+
 drawing = Drawing("mautrim_trimdac")
-box, square, wire, label, cuts, stack = (drawing.box, drawing.square, drawing.wire, drawing.label,
-                                         drawing.cuts, drawing.stack)
+box, square, wire, pin, cuts, stack = (drawing.box, drawing.square, drawing.wire, drawing.pin,
+                                       drawing.cuts, drawing.stack)
 
 
 def trailing_zeros(number):
@@ -86,24 +96,42 @@ ring_right = last_right + 0.3 + RING
 active_x = column_x[DUMMIES:DUMMIES + count]
 centre = sum(left + WIDTH / 2 for left in active_x) / count
 
-# place the strings and their gates
-bottom = RING + DIFF_SPACE
+# place the dummy rows, the strings and their gates
+low_row = RING + DIFF_SPACE
+bottom = low_row + DUMMY_ROW + DIFF_SPACE
 top = bottom + 2 * END + STRING_LENGTH * LENGTH + (STRING_LENGTH - 1) * GAP
+high_row = top + DIFF_SPACE
 gate_top = [top - END - position * (LENGTH + GAP) for position in range(STRING_LENGTH)]
-ring_top = top + DIFF_SPACE + RING
+ring_top = high_row + DUMMY_ROW + DIFF_SPACE + RING
 track_y = {bit: snap(top - END - 0.7 - 0.6 * (BITS - 1 - bit)) for bit in range(BITS)}
 
 print(f"drawing {count} strings and {2 * DUMMIES} dummies in {len(column_x)} columns, "
       f"{len(island_x)} p-tap island columns")
+print(f"dummy rows: {len(column_x)} columns of {WIDTH:g}/{DUMMY_LENGTH:g} above and below, "
+      f"bands {DIFF_SPACE + 2 * END:.2f} um from the end gates")
 
 # draw the columns
-# Every column sees the same gates and contacts above and below it, so dummies are needed only at
-# the two ends of the array.
 for left in column_x:
     box("diff", left, bottom, left + WIDTH, top)
     for y in (bottom + 0.06, top - 0.23):
         box("licon", left + WIDTH / 2 - 0.085, y, left + WIDTH / 2 + 0.085, y + 0.17)
     box("li", left + WIDTH / 2 - 0.085, top - 0.32, left + WIDTH / 2 + 0.085, top + 0.04)
+
+# draw the dummy rows, every terminal on VSS
+# The bit line sits on each string's top, so the rows cannot share the strings' end diffusion and
+# stand one diffusion space beyond it, at both ends alike.
+for row in (low_row, high_row):
+    for left in column_x:
+        box("diff", left, row, left + WIDTH, row + DUMMY_ROW)
+        for y in (row + 0.06, row + DUMMY_ROW - 0.23):
+            box("licon", left + WIDTH / 2 - 0.085, y, left + WIDTH / 2 + 0.085, y + 0.17)
+    band = row + END + DUMMY_LENGTH / 2
+    box("poly", poly_left, row + END, last_right + 0.2, row + END + DUMMY_LENGTH)
+
+    # tie the band to the ring's left side
+    square("licon", nb_x, band, 0.17)
+    box("npc", nb_x - 0.185, band - 0.185, nb_x + 0.185, band + 0.185)
+    box("li", ring_left, band - 0.085, nb_x + 0.165, band + 0.085)
 
 # draw the gates, one poly band a position, contacted to NB at the left
 for gate in gate_top:
@@ -141,12 +169,18 @@ for x in island_x:
 print("drawing the ring")
 drawing.tap_ring(ring_left, 0.0, ring_right, ring_top, "p")
 
-# tie every string's bottom to the ring's bottom side
-box("li", column_x[0] - 0.1, 0.0, last_right + 0.1, bottom + 0.31)
+# tie the dummy rows' outer ends to the ring's bottom and top sides
+box("li", column_x[0] - 0.1, 0.0, last_right + 0.1, low_row + 0.31)
+box("li", column_x[0] - 0.1, high_row + DUMMY_ROW - 0.31, last_right + 0.1, ring_top)
 
-# tie the dummies' tops to the ring's top side
+# tie every string's bottom and the lower row's inner ends to the ring's right side
+# The strip stops short of NB's contact column on the left, which reaches down to this level.
+box("li", column_x[0] - 0.1, low_row + DUMMY_ROW - 0.31, ring_right, bottom + 0.31)
+
+# tie the upper row's inner ends to both sides, and the dummy strings' tops to them
+box("li", ring_left, high_row + 0.02, ring_right, high_row + 0.31)
 for left in column_x[:DUMMIES] + column_x[DUMMIES + count:]:
-    box("li", left + WIDTH / 2 - 0.085, top - 0.31, left + WIDTH / 2 + 0.085, ring_top - RING + 0.1)
+    box("li", left + WIDTH / 2 - 0.085, top - 0.31, left + WIDTH / 2 + 0.085, high_row + 0.1)
 
 # place the switch and inverter cells above the array's centre
 print("drawing the switches and inverters")
@@ -288,14 +322,23 @@ square("via1", nb_x, nb_y, 0.15)
 wire("met2", left_edge + 0.2, nb_y, nb_x, nb_y, TRACK)
 box("met2", left_edge, nb_y - 0.2, nb_x, nb_y + 0.2)
 
-# label the ports on the edges
-label("X", "met3", centre - 0.45, top_edge - 0.2)
-label("A", "met3", centre + 0.45, top_edge - 0.2)
-label("NB", "met2", left_edge + 0.1, nb_y)
-label("VSS", "met1", ring_left + RING / 2, 2.0)
-label("VDD", "met1", right_edge - 0.2, (ntap_bottom + ntap_top) / 2)
+# take the ring's left side out to the left edge for VSS
+box("met1", left_edge, 0.0, ring_left + RING, ring_top)
+
+# name the parts for the picture
+drawing.mark("unit array, 126 strings", centre, (bottom + top) / 2)
+drawing.mark("dummy row", centre / 2, low_row + DUMMY_ROW / 2)
+drawing.mark("dummy row", centre / 2, high_row + DUMMY_ROW / 2)
+drawing.mark("switches and inverters", cell_x[0] - 14, row_y + 1.2)
+
+# label the ports over their pin rectangles on the edges
+pin("X", "met3", centre - 0.6, top_edge - PIN_LENGTH, centre - 0.3, top_edge)
+pin("A", "met3", centre + 0.3, top_edge - PIN_LENGTH, centre + 0.6, top_edge)
+pin("NB", "met2", left_edge, nb_y - 0.2, left_edge + PIN_LENGTH, nb_y + 0.2)
+pin("VSS", "met1", left_edge, 0.0, ring_left + RING, ring_top)
+pin("VDD", "met1", well_right, ntap_bottom, right_edge, ntap_top)
 for bit, (_, trim_x) in legs.items():
-    label(f"TRIM{bit}", "met3", trim_x, bottom_edge + 0.1)
+    pin(f"TRIM{bit}", "met3", trim_x - 0.15, bottom_edge, trim_x + 0.15, bottom_edge + PIN_LENGTH)
 
 # report each bit's centroid and the outline
 print(f"array centre at x = {centre:.3f} um")

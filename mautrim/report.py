@@ -44,7 +44,7 @@ BENCH_OF_ROW = {"dc_gain": "loop", "ugb": "loop", "phase_margin": "loop", "gain_
                 "supply_current": "supply", "powerup_settle": "supply", "thd_ff_hot_1v62": "thd",
                 "phase_margin_ff_hot_1v62": "loop", "gain20": "thd", "thd_gain20": "thd", "noise_gain20": "noise",
                 "switch": "switch", "switch_gain10": "switch", "switch_gain20": "switch", "kick": "kick"}
-EXTRACTED_CORE = re.compile(r"(?m)^\* mautrim_core, extracted\b")
+LEAVES = {"mautrim_core": "core", "mautrim_trimdac": "DAC", "mautrim_divider": "divider"}
 
 
 class ReportError(Exception):
@@ -52,10 +52,11 @@ class ReportError(Exception):
 
 
 def netlist_kind(run_folder):
-    """"extracted core" or "schematic", from the cells that signoff wrote for one run.
+    """The netlist of one run, from the cells that signoff wrote for it.
 
-    The trim DAC and the divider stay schematic, so the sign-off's own table calls a run with the
-    drawn core schematic too.
+    "extracted leaves" when the core, the trim DAC and the divider were all extracted, "extracted
+    core" (or another list) when some were, and "schematic" when none was, which the sign-off's own
+    table calls a run that holds any schematic leaf.
     """
     cells = run_folder / "cells.spice"
     if not cells.is_file():
@@ -63,7 +64,10 @@ def netlist_kind(run_folder):
     text = cells.read_text()
     if not re.search(r"(?im)^\.subckt\s+mautrim_core\b", text):
         raise ReportError(f"{cells} holds no mautrim_core")
-    return "extracted core" if EXTRACTED_CORE.search(text) else "schematic"
+    extracted = [name for cell, name in LEAVES.items() if re.search(rf"(?m)^\* {cell}, extracted\b", text)]
+    if len(extracted) == len(LEAVES):
+        return "extracted leaves"
+    return "extracted " + " and ".join(extracted) if extracted else "schematic"
 
 
 def run_name(where):
