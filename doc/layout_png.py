@@ -111,13 +111,31 @@ def picture(cell, name, width_px):
     for mark in marks:
         axes.text(mark["x"], mark["y"], mark["text"], ha="center", va="center", fontsize=9, weight="bold",
                   bbox={"boxstyle": "round,pad=0.2", "facecolor": "white", "alpha": 0.85, "linewidth": 0})
-    # keep each port's name inside the picture, against the edge that it sits on
+    # keep each port's name inside the picture, against the edge that it sits on, and spread the
+    # names along their edge where pins sit closer than a name's height
     edge = 0.05 * min(box.width(), box.height())
+    spacing = 14 * box.width() / width_px
+    placed = []
     for text, x, y in labels:
         horizontal = "left" if x - box.left < edge else "right" if box.right - x < edge else "center"
         vertical = "bottom" if y - box.bottom < edge else "top" if box.top - y < edge else "center"
+        placed.append([text, x, y, x, y, horizontal, vertical])
+    groups = {}
+    for item in placed:
+        if item[5] != "center":
+            groups.setdefault((item[5], item[6]), (4, []))[1].append(item)
+        elif item[6] != "center":
+            groups.setdefault((item[5], item[6]), (3, []))[1].append(item)
+    for index, items in groups.values():
+        items.sort(key=lambda item: item[index])
+        for previous, item in zip(items, items[1:]):
+            item[index] = max(item[index], previous[index] + spacing)
+    for text, x, y, label_x, label_y, horizontal, vertical in placed:
         upright = horizontal == "center" and vertical != "center"
-        axes.text(x, y, text, ha=horizontal, va=vertical, rotation=90 if upright else 0, fontsize=8, color="white",
+        if (label_x, label_y) != (x, y):
+            axes.plot([x, label_x], [y, label_y], color="#1f4e9e", linewidth=0.8)
+        axes.text(label_x, label_y, text, ha=horizontal, va=vertical, rotation=90 if upright else 0, fontsize=8,
+                  color="white",
                   bbox={"boxstyle": "round,pad=0.15", "facecolor": "#1f4e9e", "alpha": 0.9, "linewidth": 0})
     target = ROOT / "doc" / name
     figure.savefig(target, dpi=dpi)

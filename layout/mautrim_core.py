@@ -9,6 +9,12 @@ M6_FINGERS = 32
 M6_FINGER_WIDTH = 22.0
 M6_LENGTH = 1.5
 
+# mirror drains by finger pair, M3 on x and M4 on a
+# The order is a common centroid in which each device takes one end of the row, so that the
+# well edge and the diffusion's length move M3 and M4 alike.
+MIRROR_ORDER = ["x", "a", "a", "x", "a", "x", "x", "a"]
+MIRROR_FINGER_WIDTH = 7.625
+
 drawing = Drawing("mautrim_core")
 box, square, wire, label, cuts, stack = (drawing.box, drawing.square, drawing.wire, drawing.label,
                                          drawing.cuts, drawing.stack)
@@ -68,14 +74,16 @@ upper = finger_row(pair_x, upper_y, pair_length, pair_width, upper_gates, pair_s
                    lvt=True, gate_tracks={"bottom": pair_channel}, strip_tracks=upper_tracks, offset=-0.7)
 pair_ring = (pair_x - 1.0 - RING, pair_bottom, upper["right"] + 1.0 + RING, upper["top"] + 0.8 + RING)
 tap_ring(*pair_ring, "p", shared_bottom=True)
-x_line = pair_ring[0] - 1.0
 a_line = pair_ring[2] + 1.0
 
-# mirror: M3 M4 M4 M3 with VDD dummies, in its own well
+# mirror: MIRROR_ORDER with VDD dummies, in its own well
 print("drawing the mirror")
-mirror_length, mirror_width = 1.5, 15.25
-mirror_gates = ["vdd"] + ["x"] * 8 + ["vdd"]
-mirror_strips = ["vdd", "vdd", "x", "vdd", "a", "vdd", "a", "vdd", "x", "vdd", "vdd"]
+mirror_length, mirror_width = 1.5, MIRROR_FINGER_WIDTH
+mirror_gates = ["vdd"] + ["x"] * (2 * len(MIRROR_ORDER)) + ["vdd"]
+mirror_strips = ["vdd", "vdd"]
+for drain in MIRROR_ORDER:
+    mirror_strips += [drain, "vdd"]
+mirror_strips.append("vdd")
 mirror_x = center - (len(mirror_gates) * mirror_length + len(mirror_strips) * STRIP) / 2
 mirror_bottom = pair_ring[3] + 1.5
 mirror_y = mirror_bottom + RING + 2.8
@@ -147,19 +155,23 @@ for y in (nb_tracks["tail"], lower_tracks["tail"], upper_tracks["tail"]):
     stack(tail_x, y, "met2", "met3")
 wire("met3", tail_x, nb_tracks["tail"], tail_x, upper_tracks["tail"], 0.5)
 
-# run X out to the left and A out to the right, alike
+# run the pair's drain tracks across both rows
 for tracks in (lower_tracks, upper_tracks):
-    wire("met2", pair_x, tracks["tail"], upper["right"], tracks["tail"], TRACK)
-    wire("met2", x_line, tracks["x"], upper["right"], tracks["x"], TRACK)
-    wire("met2", pair_x, tracks["a"], a_line, tracks["a"], TRACK)
-    stack(x_line, tracks["x"], "met2", "met3")
-    stack(a_line, tracks["a"], "met2", "met3")
-wire("met2", x_line, mirror_channel[0], mirror["right"], mirror_channel[0], TRACK)
+    for net in ("tail", "x", "a"):
+        wire("met2", pair_x, tracks[net], upper["right"], tracks[net], TRACK)
+wire("met2", mirror["left"], mirror_channel[0], mirror["right"], mirror_channel[0], TRACK)
 wire("met2", mirror["left"], mirror_channel[1], a_line, mirror_channel[1], TRACK)
-stack(x_line, mirror_channel[0], "met2", "met3")
-stack(a_line, mirror_channel[1], "met2", "met3")
-wire("met3", x_line, lower_tracks["x"], x_line, top_edge, 0.5)
-wire("met3", a_line, lower_tracks["a"], a_line, top_edge, 0.5)
+
+# take X and A down to the bottom edge as a pair of equal risers
+# The risers stand over the gate left of the pair's middle strip, clear of the tail riser on the
+# right, so that the rows below and above cross both alike.
+riser_middle = center - (pair_length + STRIP) / 2
+riser = {"x": riser_middle - 0.6, "a": riser_middle + 0.6}
+for net, y in zip(("x", "a"), mirror_channel):
+    for tracks in (lower_tracks, upper_tracks):
+        stack(riser[net], tracks[net], "met2", "met3")
+    stack(riser[net], y, "met2", "met3")
+    box("met3", riser[net] - 0.25, 0.0, riser[net] + 0.25, y + 0.25)
 
 # run INP and INN out to the left edge
 for y in pair_channel.values():
@@ -175,7 +187,9 @@ a_route = max(cc_y + cc_size + 1.5, m6_top_channel)
 a_left = m6_ring[0] - 1.0
 a_right = m6_ring[2] + 1.0
 wire("met2", a_line, a_route, a_left, a_route, TRACK)
+stack(a_line, mirror_channel[1], "met2", "met3")
 stack(a_line, a_route, "met2", "met3")
+wire("met3", a_line, mirror_channel[1], a_line, a_route, 0.5)
 stack(rz_x, rz["ends"][1], "met1", "met2")
 wire("met2", rz_x, rz["ends"][1], rz_x, a_route, TRACK)
 
@@ -222,6 +236,18 @@ for x0, x1 in ((mirror_ring[0], mirror_ring[2]), (m6_ring[0], m6_ring[2])):
     cuts("via1", x0 + 0.3, rail - 0.1, x1 - 0.3, rail + 0.1, 0.15, 0.5)
 box("met1", rz["ring"][0], nb_ring[3] - RING, rz["ring"][0] + RING, rz["ring"][1] + RING)
 
+# name the devices for the picture
+nb_middle = (nb["bottom"] + nb["top"]) / 2
+drawing.mark("M7", (nb["left"] + center) / 2 - 4, nb_middle)
+drawing.mark("M5a M0 M5b", center, nb_middle)
+drawing.mark("M7", (nb["right"] + center) / 2 + 4, nb_middle)
+drawing.mark("M1 M2 pair", center, (lower["top"] + upper["bottom"]) / 2)
+drawing.mark("M3 M4 mirror", center, (mirror["bottom"] + mirror["top"]) / 2)
+drawing.mark("Rz", rz_x, cc_y + cc_size - rz_length / 2 - 3.5)
+drawing.mark("Cc", cc_x + cc_size / 2, cc_y + cc_size / 2)
+drawing.mark("M6", (m6["left"] + m6["right"]) / 2, (m6["bottom"] + m6["top"]) / 2)
+drawing.mark("R0", r0_x, r0_bottom + 14)
+
 # label the ports on the edges
 label("VSS", "met1", nb_ring[0] + 2.0, RING / 2)
 label("VDD", "met2", mirror_ring[0] + 1.0, rail)
@@ -229,8 +255,8 @@ label("INP", "met2", 0.2, pair_channel["inp"])
 label("INN", "met2", 0.2, pair_channel["inn"])
 label("NB", "met2", 0.2, nb_channel[0])
 label("IREF", "met2", 0.2, nb_channel[1])
-label("X", "met3", x_line, top_edge - 0.3)
-label("A", "met3", a_line, top_edge - 0.3)
+label("X", "met3", riser["x"], 0.25)
+label("A", "met3", riser["a"], 0.25)
 label("OUT", "met2", right_edge - 0.2, m6_out)
 
 drawing.write()
