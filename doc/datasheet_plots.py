@@ -152,7 +152,7 @@ def plot_loop(folder, source):
     gain_axes.legend(fontsize=8)
     gain_axes.grid(True, which="both", linewidth=0.3)
     phase_axes.grid(True, which="both", linewidth=0.3)
-    gain_axes.set_title("Unity-gain loop, 2 pF, extracted core", fontsize=10)
+    gain_axes.set_title("Unity-gain loop, 2 pF, extracted leaves", fontsize=10)
     save(figure, "loop_gain", source)
 
 
@@ -267,7 +267,7 @@ def plot_samples(folder, source, yield_text):
     axes.set_ylabel("input offset (uV)")
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=8)
-    title = f"Offset of {len(samples)} mismatch samples at tt, extracted core"
+    title = f"Offset of {len(samples)} mismatch samples at tt, extracted leaves"
     if yield_text:
         title += f"\n{yield_text}"
     axes.set_title(title, fontsize=10)

@@ -82,3 +82,9 @@ sigma budget and the headroom, so no second or third attempt was made.
 With this unit, `make crossings` on revision 20192ce met every row and budget at all six cases
 (unit 22.08 nA to 27.88 nA), `signoff run signoff/mautrim.toml` on revision 0dc2802 met every row,
 and `make drift` on the same revision gave 0.71 uV/C to 1.68 uV/C on its three samples.
+
+## Later
+
+The window that this note held at every corner counted temperature twice, and the wide unit has been
+replaced by the narrow one again (see Trim DAC unit four times too large). The code sweep now holds
+the window at 27 C only, and the crossings report the unit's current.
