@@ -8,8 +8,9 @@ of the table in the same form. Cases D1 to D5 come from the review of the change
 core (M6 at 704 um and 1.5 um, Cc of 2.6 pF, Rz of 9 um), by a reader who had no part in it and who
 reran the benches on the extracted core. Cases G1 to G4 come from the review of the plan for the
 second gain and the drawn macro, and W1 to W6 from the review of the drawn core, the model and the
-logic. W2 and W3 were mended with the model at both gains. W4 belongs to the drawn leaves, which are
-not built yet, and stands in ``signoff/pending`` until then.
+logic. W2 and W3 were mended with the model at both gains, and W4 when the leaves were drawn. Cases
+T6 to T8 come from the review of the second gain's plan for the DAC's unit and drawn area, by a
+reader who had no part in that change.
 
 .. list-table::
    :header-rows: 1
@@ -220,10 +221,14 @@ not built yet, and stands in ``signoff/pending`` until then.
        unit window of 20 nA to 30 nA at four crossings, while a unit that follows IREF alone moves
        the step about +0.2 %/C and misses the drift row.
      - Risks the trim rows, once the DAC is drawn
-     - The DAC keeps its strings, and the unit width is swept at the corners and crossings before
-       it is drawn, within 10,000 um^2.
-     - Not built yet: ``trimdac_drawn`` in ``signoff/pending``. Until then the DAC is its schematic
-       with the unit of eleven 1.68/17 devices.
+     - The DAC keeps its strings on NB, and the unit's shape is swept before it is drawn, within
+       10,000 um^2 (see T6 for the window's temperature).
+     - The sweep of unit shapes (``make unit-sweep`` on revision 6a3580f, document "Trim DAC unit
+       shapes"); own row ``trimdac_area`` of ``signoff/mautrim_trimdac.toml`` (9,574 um^2); rows
+       ``offset_trimmed`` and ``trim_covers`` on the 50 samples (at most 143.9 uV, every sample
+       covered), ``model_bit_weights`` (0.0036 steps) and the stretch row ``model_drift``
+       (3.49 uV/C at code -19), all in ``signoff run signoff/mautrim.toml`` on revision 4e25ad8,
+       on the extracted leaves.
    * - G3
      - The trim bench run with GAIN high would search at a gain of 20 with the comparator's
        threshold still at -1.25 mV at the output, which moves the residual window to -64 uV to
@@ -299,3 +304,57 @@ not built yet, and stands in ``signoff/pending`` until then.
        ``signoff sim signoff/mautrim.toml drift --corner tt --samples 12`` on revision f1400ac, whose
        twelve transistor samples spread from the model's drift by 0.30 uV/C (cold) and 0.14 uV/C
        (hot) against the model's sigma of 0.40 and 0.13 uV/C; ``tests/test_model.py``.
+   * - T6
+     - The unit window of 20 nA to 30 nA was held at the extremes of process and temperature
+       together, although production trims once at 27 C. It chose one string of eleven 1.68/17
+       devices, 314 um^2 of gate a unit and an estimated 30,000 um^2 drawn, whose Iu/gm1 moved
+       +0.069 %/C against +0.026 %/C for the narrow unit and whose trimmed drift on the model was
+       5.68 uV/C against the stretch row's 5 uV/C.
+     - Risks the macro's area and the drift
+     - The window is judged at 27 C over ss, tt and ff at 1.62 V and 1.98 V, the coefficient of
+       Iu/gm1 at tt from -40 C to 85 C, and the smallest shape that holds both with a sigma of 1 % or
+       less is the unit: two strings of five 0.42/18 (21.55 nA to 28.91 nA, +0.026 %/C, 0.71 %).
+       The code sweep keeps its window at 27 C, and the crossings report the unit's current with
+       the sweep's other checks. Design note "Trim DAC unit four times too large".
+     - ``mautrim/unit_sweep.py`` (``make unit-sweep``, document "Trim DAC unit shapes") and
+       ``tests/test_unit_sweep.py``; ``tests/test_trimdac.py`` (a unit outside the window fails at
+       27 C only); own row ``trimdac_step`` of ``signoff/mautrim_trimdac.toml`` (49.69 nA at tt,
+       42.77 nA to 57.24 nA over the five corners at 27 C, on the extracted DAC).
+   * - T7
+     - The unit's sigma from gm/ID and the kit's mismatch over its area left out the kit's factor
+       for a narrow device, about 1.55 at 0.42/18, so the smallest-shape rule would have passed a
+       single string of three 0.42/15 at 0.82 % that the kit gives 1.35 %.
+     - Risks the trim rows' margin
+     - The unit's sigma comes from mismatch runs of 63 units at once, four fixed seeds, in the
+       sweep and in the model, whose trim population draws its units with it.
+     - The sweep's sigma column; the ``model`` bench, which prints ``unit_sigma_pct`` 0.70 % at tt
+       from the unit of the DAC's schematic, with the trim yield of 100 % and the worst residual of
+       170.7 uV on the model; ``tests/test_unit_sweep.py`` (the unit's shape read from the
+       schematic, the mismatch header, the pooled sigma).
+   * - T8
+     - The drawn DAC was estimated at 7,500 um^2, below the bare strings' own 7,900 um^2 at the
+       kit's diffusion pitch, and the macro's floorplan could not hold it.
+     - Risks the area rows
+     - The DAC is drawn before the floorplan: one diffusion column a string at a 0.69 um pitch
+       under five shared poly bands, the bits spread so that each has its centroid at the array's
+       centre, dummy strings at both ends and dummy rows above and below, the switches and
+       inverters above the centre, X and A leaving at the top edge as a pair.
+     - ``signoff run signoff/mautrim_trimdac.toml``: DRC in Magic and KLayout, LVS, own rows
+       ``trimdac_area`` (9,574.0 um^2, 92.65 um x 103.33 um) and ``trimdac_step``, and the planted
+       fault ``trimdac_unit_on_wrong_bit`` caught by LVS; the divider's own configuration with
+       ``divider_area`` (2,341.1 um^2) and ``divider_ratio``.
+   * - W4
+     - M3 held all four end positions of the mirror row (4.4 um to 6.2 um from the n-well's edge
+       against 8.0 um to 9.8 um for M4), and A carried 166 fF of wiring, 81 fF of it to VDD and
+       52 fF to OUT, which was taken for its route over Cc.
+     - Risks offset and PSRR
+     - The mirror is 16 fingers in the order x a a x a x x a by drain pair, so each device holds one
+       end and both share the centroid. X and A leave the core at its bottom edge as two equal risers
+       1.2 um apart, and A reaches Rz and M6 without crossing the VDD rail. Extraction of cut copies
+       showed that 131 fF of A's wiring is the fringe of M6's own gates to its strips, which scales
+       with M6's width, and that the route carries 5.6 fF. Design note "Mirror row ends held by one
+       device".
+     - ``tests/test_layout.py`` (equal end gates and centroids, the old order refused); the core's
+       own sign-off (phase margin 70.6 degrees at tt and 61.5 at ff_hot against 70.8 and 61.6
+       before); rows ``phase_margin`` (70.7 degrees at tt), ``thd`` (-87.7 dB at tt) and
+       ``offset_trimmed`` (at most 143.9 uV) on revision 4e25ad8; PSRR in the datasheet.

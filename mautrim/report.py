@@ -120,22 +120,37 @@ def crossing_table(folder, values):
     return lines
 
 
-def core_table(folder):
-    """Phase margin of the drawn core alone at every corner, and its area and wiring from the sign-off's figures."""
+# each drawn leaf's own configuration: its folder, its rows (name, words, limit, unit, format) and its
+# corners in order
+BLOCKS = (
+    ("mautrim_core", "Core", (("core_phase_margin", "Phase margin of the core alone, unity gain, divider and 2 pF",
+                               "at least 55", "deg", "{:.1f}"),), CORNERS),
+    ("mautrim_trimdac", "Trim DAC", (("trimdac_step", "Step between codes 0 and 1 at the DAC's output (own row)",
+                                      "40 to 60", "nA", "{:.2f}"),),
+     ("tt", "ss_1v62", "ss_1v98", "ff_1v62", "ff_1v98")),
+    ("mautrim_divider", "Divider", (("divider_ratio", "Ratio from OUT to INN at a gain of 10 (own row)",
+                                     "0.0995 to 0.1005", "V/V", "{:.5f}"),), CORNERS),
+)
+
+
+def block_table(folder, cell, words, rows, corners):
+    """A drawn leaf's rows at every corner of its own configuration, with its area and wiring."""
     values = read_values(folder)
     report = folder / "report.json"
     if not report.is_file():
         raise ReportError(f"no {report}: run signoff first")
     figures = json.loads(report.read_text()).get("figures", {})
-    missing = [name for name in ("mautrim_core.area_um2", "mautrim_core.wiring_fF") if name not in figures]
-    if missing or "core_phase_margin" not in values:
-        raise ReportError(f"{folder} lacks {', '.join(missing) or 'the row core_phase_margin'}")
-    margins = values["core_phase_margin"]
-    lines = ["| row | limit | unit | " + " | ".join(CORNERS) + " |", "|---|---|---|" + "---|" * len(CORNERS)]
-    lines.append("| Phase margin of the core alone, unity gain, divider and 2 pF | at least 55 | deg | "
-                 + " | ".join(f"{margins[corner]:.1f}" if corner in margins else "" for corner in CORNERS) + " |")
-    lines += ["", f"Core area {figures['mautrim_core.area_um2']:.1f} um^2, wiring capacitance "
-                  f"{figures['mautrim_core.wiring_fF']:.1f} fF."]
+    missing = [name for name in (f"{cell}.area_um2", f"{cell}.wiring_fF") if name not in figures]
+    missing += [name for name, *_ in rows if name not in values]
+    if missing:
+        raise ReportError(f"{folder} lacks {', '.join(missing)}")
+    lines = ["| row | limit | unit | " + " | ".join(corners) + " |", "|---|---|---|" + "---|" * len(corners)]
+    for name, about, limit, unit, form in rows:
+        lines.append(f"| {about} | {limit} | {unit} | "
+                     + " | ".join(form.format(values[name][corner]) if corner in values[name] else ""
+                                  for corner in corners) + " |")
+    lines += ["", f"{words} area {figures[f'{cell}.area_um2']:.1f} um^2, wiring capacitance "
+                  f"{figures[f'{cell}.wiring_fF']:.1f} fF."]
     return lines
 
 
@@ -178,14 +193,15 @@ def sample_table(folder, values):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mautrim.report")
     parser.add_argument("--run", default="build/signoff/mautrim", help="folder of a signoff run")
-    parser.add_argument("--core", default="build/signoff/mautrim_core", help="folder of the core's signoff run")
+    parser.add_argument("--blocks", default="build/signoff",
+                        help="folder that holds each drawn leaf's signoff run, by the leaf's name")
     arguments = parser.parse_args(argv)
     folder = ROOT / arguments.run
     try:
         values = read_values(folder)
         tables = [corner_table(folder, values), corner_table(folder, values, GAIN20_ROWS), crossing_table(folder, values),
-                  sample_table(folder, values),
-                  core_table(ROOT / arguments.core)]
+                  sample_table(folder, values)]
+        tables += [block_table(ROOT / arguments.blocks / block[0], *block) for block in BLOCKS]
         print("\n\n".join("\n".join(table) for table in tables))
     except ReportError as error:
         print(f"Error: {error}", file=sys.stderr)
