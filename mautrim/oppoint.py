@@ -1,6 +1,7 @@
 """Operating point of every device"""
 
 import argparse
+import importlib.util
 import math
 import pathlib
 import re
@@ -22,10 +23,15 @@ SWING_V = 0.5
 STEER_TOLERANCE_V = 2e-3
 POINT_NAMES = {0: "at rest", -1: "OUT = 0.4 V", 1: "OUT = 1.4 V"}
 
-# Devices that are meant to sit in triode or off: the trim DAC's switches and inverters, the lower
-# devices of each unit string, which only the string's top device (index 0) holds in saturation,
-# and the divider's tap switches and their inverter, which carry no DC current.
-SWITCHING = re.compile(r"^xdut\.(xtrim\.(xsw|xinv|xu\d+_\d+_[1-9]\d*\b)|xdiv\.(xs|xinv))")
+# Devices that are meant to sit in triode or off: the trim DAC's switches and inverters, its dummy
+# strings, the lower devices of each unit string, which only the strings' top devices (indices 0 to
+# STRINGS - 1 in the DAC's netlist writer) hold in saturation, and the divider's tap switches and their
+# inverter, which carry no DC current.
+_writer = importlib.util.spec_from_file_location("mautrim_trimdac_writer", ROOT / "spice" / "mautrim_trimdac.py")
+_module = importlib.util.module_from_spec(_writer)
+_writer.loader.exec_module(_module)
+TOP_DEVICES = "|".join(str(index) for index in range(_module.STRINGS))
+SWITCHING = re.compile(rf"^xdut\.(xtrim\.(xsw|xinv|xdummy|xu\d+_\d+_(?!(?:{TOP_DEVICES})\b)\d+\b)|xdiv\.(xs|xinv))")
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 DEVICE_LINE = re.compile(rf"device (-?\d+) (\S+) (\S+) ({NUMBER}) ({NUMBER}) ({NUMBER}) ({NUMBER})")

@@ -2,6 +2,7 @@
 
 import pytest
 
+from mautrim import oppoint
 from mautrim.oppoint import OpError, least_margins, parse_log, parse_offsets
 
 DEVICES = [
@@ -129,3 +130,13 @@ def test_offsets_in_the_wrong_order_fail():
     with pytest.raises(OpError):
         parse_offsets("offset plot op11 code0 3.69e-04 code_minus1 1.23e-04\n")
 
+
+
+@pytest.mark.parametrize("name, left_out", [
+    ("xdut.xtrim.xu0_0_0", False), ("xdut.xtrim.xu5_31_1", False), ("xdut.xtrim.xu0_0_2", True),
+    ("xdut.xtrim.xu5_31_9", True), ("xdut.xtrim.xdummy1_0", True), ("xdut.xtrim.xswa3", True),
+    ("xdut.xdiv.xs2p", True), ("xdut.xcore.xota.xm4", False), ("xdut.xcore.xcs.xm6", False),
+])
+def test_only_devices_off_by_design_leave_the_least_margins(name, left_out):
+    print(f"{name} left out: {left_out}")
+    assert bool(oppoint.SWITCHING.match(name)) == left_out
