@@ -203,16 +203,8 @@ class Drawing:
         self.box("rpm", x - rpm_half, poly_bottom - 0.2, x + rpm_half, poly_top + 0.2)
 
         # contact the heads with licon slots that abut the marker
-        slots = [0.0] if width < 1.0 else [-0.355, 0.355]
-        ends = []
-        for start, sign in ((y, -1), (y + length, 1)):
-            for slot in slots:
-                self.box("licon", x + slot - 0.095, start, x + slot + 0.095, start + sign * 2.0)
-            self.box("li", x - half, start - sign * 0.08, x + half, start + sign * head)
-            low, high = sorted((start + sign * 0.01, start + sign * 2.0))
-            self.cuts("mcon", x - half + 0.05, low, x + half - 0.05, high, 0.17, 0.19)
-            self.box("met1", x - half + 0.05, start - sign * 0.055, x + half - 0.05, start + sign * (head - 0.03))
-            ends.append(start + sign * 1.0)
+        self.resistor_heads(x, y, width, length)
+        ends = [y - 1.0, y + length + 1.0]
 
         # surround it with a ring 0.6 um from the poly
         gap = 0.6 + RING
@@ -220,6 +212,19 @@ class Drawing:
         self.tap_ring(*ring, "p", shared_bottom)
         self.box("psdm", ring[0] - 0.125, ring[1] - 0.125, ring[2] + 0.125, ring[3] + 0.125)
         return {"ends": ends, "ring": ring}
+
+    def resistor_heads(self, x, y, width, length):
+        """Licon slots, li, mcon and met1 on both heads of a res_high_po body on x from y to y + length."""
+        head = 2.08
+        half = width / 2
+        slots = [0.0] if width < 1.0 else [-0.355, 0.355]
+        for start, sign in ((y, -1), (y + length, 1)):
+            for slot in slots:
+                self.box("licon", x + slot - 0.095, start, x + slot + 0.095, start + sign * 2.0)
+            self.box("li", x - half, start - sign * 0.08, x + half, start + sign * head)
+            low, high = sorted((start + sign * 0.01, start + sign * 2.0))
+            self.cuts("mcon", x - half + 0.05, low, x + half - 0.05, high, 0.17, 0.19)
+            self.box("met1", x - half + 0.05, start - sign * 0.055, x + half - 0.05, start + sign * (head - 0.03))
 
     def mim(self, x, y, size):
         self.box("capm", x, y, x + size, y + size)
@@ -246,21 +251,13 @@ class Drawing:
         half = width / 2
         poly_bottom, poly_top = y - head, y + length + head
         centers = [snap(x + k * (width + space)) for k in range(count)]
-        slots = [0.0] if width < 1.0 else [-0.355, 0.355]
 
         # draw the bodies and contact their heads
         for center in centers:
             self.box("poly", center - half, poly_bottom, center + half, poly_top)
             self.box("polyres", center - half, y, center + half, y + length)
             self.box("npc", center - half - 0.095, poly_bottom - 0.095, center + half + 0.095, poly_top + 0.095)
-            for start, sign in ((y, -1), (y + length, 1)):
-                for slot in slots:
-                    self.box("licon", center + slot - 0.095, start, center + slot + 0.095, start + sign * 2.0)
-                self.box("li", center - half, start - sign * 0.08, center + half, start + sign * head)
-                low, high = sorted((start + sign * 0.01, start + sign * 2.0))
-                self.cuts("mcon", center - half + 0.05, low, center + half - 0.05, high, 0.17, 0.19)
-                self.box("met1", center - half + 0.05, start - sign * 0.055, center + half - 0.05,
-                         start + sign * (head - 0.03))
+            self.resistor_heads(center, y, width, length)
 
         # mark the row and surround it with a ring 0.6 um from the poly
         self.box("rpm", centers[0] - half - 0.2, poly_bottom - 0.2, centers[-1] + half + 0.2, poly_top + 0.2)

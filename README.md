@@ -45,28 +45,28 @@ The port order of the top cell `mautrim` is the order of this table.
 
 ## Results
 
-Every figure below is from the run `signoff run signoff/mautrim.toml` of 2026-12-25 on revision
-0deef53, made by `.ci/run` in a clean clone, as written to `build/signoff/mautrim/spec/values.csv` and printed by `python3 -m
-mautrim.report`. The core (bias, both stages, Cc and Rz) is the drawn layout, extracted by Magic with
-its wiring capacitance, and the trim DAC and the divider with its tap switches are their schematic
-with the top level's estimated wire loads. In the netlist column, "extracted core" names that
-netlist. The sign-off's own table calls these rows "met on the schematic", because part of each
-netlist is schematic. Each row is the specification's unless it says otherwise. The verdict of that
-run was SIGNOFF PASS, with every row met and the four planted faults of that configuration caught.
-The datasheet (`doc/datasheet.md`) gathers these figures for the user of the macro, with its curves.
+Every figure below is from the run `signoff run signoff/mautrim.toml` of 2026-12-26 on revision
+4e25ad8, as written to `build/signoff/mautrim/spec/values.csv` and printed by `python3 -m
+mautrim.report`. The core (bias, both stages, Cc and Rz), the trim DAC and the divider with its tap
+switches are each a drawn layout, extracted by Magic with its wiring capacitance, and the top level
+between them carries its estimated wire loads until the top cell is drawn. In the netlist column,
+"extracted leaves" names that netlist. Each row is the specification's unless it says otherwise. The
+verdict of that run was SIGNOFF PASS, with every row met and the four planted faults of that
+configuration caught. The datasheet (`doc/datasheet.md`) gathers these figures for the user of the
+macro, with its curves.
 
 | row | limit | unit | netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
-| Open-loop DC gain | at least 62 | dB | extracted core | 73.0 | 72.8 | 72.8 | 73.5 | 70.5 |
-| Unity-gain bandwidth, 2 pF | at least 7 | MHz | extracted core | 10.30 | 11.50 | 8.51 | 13.15 | 9.91 |
-| Phase margin, unity gain, 2 pF | at least 55 | deg | extracted core | 71.0 | 82.4 | 76.2 | 66.3 | 61.6 |
-| Gain margin, unity gain, 2 pF (own row) | at least 10 | dB | extracted core | 13.7 | 11.9 | 13.6 | 13.2 | 13.6 |
-| THD, 1.0 Vpp at 10 kHz | at most -60 | dB | extracted core | -87.7 | -81.2 | -75.7 | -87.6 | -81.4 |
-| Closed-loop gain at 10 kHz | 9.8 to 10.2 | V/V | extracted core | 9.9685 | 9.9686 | 9.9678 | 9.9683 | 9.9602 |
-| Input noise, 10 Hz to 100 kHz | at most 40 | uVrms | extracted core | 9.77 | 8.69 | 11.39 | 8.02 | 10.63 |
-| Supply current | at most 200 | uA | extracted core | 133.8 |  |  |  |  |
-| V(OUT) - V(VREF) after power-up | at most 50 | mV | extracted core | 1.20 | 0.39 | 1.11 | 1.14 | 2.71 |
-| Sampling capacitor within 0.22 mV after its kick, slower level (own row) | at most 3 | us | extracted core | 0.59 | 0.55 | 0.70 | 0.47 | 0.60 |
+| Open-loop DC gain | at least 62 | dB | extracted leaves | 73.0 | 72.9 | 72.8 | 73.5 | 70.5 |
+| Unity-gain bandwidth, 2 pF | at least 7 | MHz | extracted leaves | 10.24 | 11.43 | 8.46 | 13.08 | 9.86 |
+| Phase margin, unity gain, 2 pF | at least 55 | deg | extracted leaves | 70.7 | 82.0 | 75.9 | 66.1 | 61.5 |
+| Gain margin, unity gain, 2 pF (own row) | at least 10 | dB | extracted leaves | 13.8 | 12.0 | 13.8 | 13.3 | 13.7 |
+| THD, 1.0 Vpp at 10 kHz | at most -60 | dB | extracted leaves | -87.7 | -81.2 | -75.7 | -87.6 | -81.3 |
+| Closed-loop gain at 10 kHz | 9.8 to 10.2 | V/V | extracted leaves | 9.9685 | 9.9686 | 9.9679 | 9.9682 | 9.9599 |
+| Input noise, 10 Hz to 100 kHz | at most 40 | uVrms | extracted leaves | 9.77 | 8.69 | 11.37 | 8.04 | 10.64 |
+| Supply current | at most 200 | uA | extracted leaves | 133.9 |  |  |  |  |
+| V(OUT) - V(VREF) after power-up | at most 50 | mV | extracted leaves | 1.29 | 0.60 | 1.36 | 1.09 | 2.70 |
+| Sampling capacitor within 0.22 mV after its kick, slower level (own row) | at most 3 | us | extracted leaves | 0.59 | 0.54 | 0.70 | 0.47 | 0.60 |
 
 The corners are those of the sign-off: tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 C and 85 C,
 high resistors and capacitors), ff_cold and ff_hot (1.98 V, -40 C and 85 C, low resistors and
@@ -84,12 +84,12 @@ each level of GAIN and gives the DC gain from the difference, so that the offset
 
 | row | limit | unit | netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
-| Closed-loop gain at 10 kHz, GAIN high | 19.6 to 20.4 | V/V | extracted core | 19.8693 | 19.8695 | 19.8653 | 19.8693 | 19.8357 |
-| THD, 1.0 Vpp at 10 kHz, GAIN high | at most -60 | dB | extracted core | -83.8 | -75.9 | -69.8 | -83.4 | -75.8 |
-| Input noise, 10 Hz to 100 kHz, GAIN high | at most 40 | uVrms | extracted core | 9.02 | 7.97 | 10.49 | 7.43 | 9.90 |
-| OUT within 1 mV after GAIN toggles, slower way | at most 5 | us | extracted core | 1.57 | 1.51 | 1.96 | 1.21 | 1.55 |
-| DC closed-loop gain, GAIN low | 9.8 to 10.2 | V/V | extracted core | 9.9738 | 9.9739 | 9.9741 | 9.9741 | 9.9661 |
-| DC closed-loop gain, GAIN high | 19.6 to 20.4 | V/V | extracted core | 19.8919 | 19.8911 | 19.8896 | 19.8938 | 19.8605 |
+| Closed-loop gain at 10 kHz, GAIN high | 19.6 to 20.4 | V/V | extracted leaves | 19.8692 | 19.8696 | 19.8657 | 19.8688 | 19.8349 |
+| THD, 1.0 Vpp at 10 kHz, GAIN high | at most -60 | dB | extracted leaves | -83.8 | -75.9 | -69.8 | -83.3 | -75.7 |
+| Input noise, 10 Hz to 100 kHz, GAIN high | at most 40 | uVrms | extracted leaves | 9.02 | 7.96 | 10.47 | 7.45 | 9.91 |
+| OUT within 1 mV after GAIN toggles, slower way | at most 5 | us | extracted leaves | 1.57 | 1.51 | 1.96 | 1.21 | 1.55 |
+| DC closed-loop gain, GAIN low | 9.8 to 10.2 | V/V | extracted leaves | 9.9737 | 9.9739 | 9.9740 | 9.9740 | 9.9658 |
+| DC closed-loop gain, GAIN high | 19.6 to 20.4 | V/V | extracted leaves | 19.8918 | 19.8913 | 19.8899 | 19.8933 | 19.8596 |
 
 The gain of 20 gives up 6 dB of loop gain, which shows as 4 dB to 6 dB of THD and as twice the gain
 error (-0.65 % at tt against -0.32 % at 10). Its input noise is lower than at 10, because the divider's
@@ -104,8 +104,8 @@ below). Its THD is held to the plan's budget of -70 dB rather than the specifica
 
 | row | limit | unit | netlist | ff, 85 C, 1.62 V |
 |---|---|---|---|---|
-| THD, 1.0 Vpp at 10 kHz | at most -70 (plan) | dB | extracted core | -73.3 |
-| Phase margin, unity gain, 2 pF | at least 55 | deg | extracted core | 61.4 |
+| THD, 1.0 Vpp at 10 kHz | at most -70 (plan) | dB | extracted leaves | -73.3 |
+| Phase margin, unity gain, 2 pF | at least 55 | deg | extracted leaves | 61.3 |
 
 The model, the trim logic and the logic on the transistors have rows at tt, except `cosim_done`,
 which runs at every corner. The Model, Trim logic and Trim logic on the amplifier sections give the
@@ -113,78 +113,101 @@ detail.
 
 | row | limit | figure | netlist |
 |---|---|---|---|
-| Model THD against the transistors' THD | at most 3 dB | 0.60 dB (model -87.06 dB, transistors -87.65 dB) | model; extracted core |
-| Model THD against the transistors' THD, GAIN high (own row) | at most 3 dB | 0.48 dB (model -83.31 dB, transistors -83.80 dB) | model; extracted core |
-| Model THD, stretch | at most -70 dB | -87.06 dB | model |
-| Trimmed offset drift on the model, stretch | at most 5 uV/C | 5.68 uV/C at code -20, not met (listed in `signoff/pending`) | model |
-| Largest trim bit weight error (own row) | at most 0.25 steps | 0.0065 steps | model, from the extracted core and the DAC's schematic |
+| Model THD against the transistors' THD | at most 3 dB | 0.61 dB (model -87.05 dB, transistors -87.66 dB) | model; extracted leaves |
+| Model THD against the transistors' THD, GAIN high (own row) | at most 3 dB | 0.51 dB (model -83.31 dB, transistors -83.81 dB) | model; extracted leaves |
+| Model THD, stretch | at most -70 dB | -87.05 dB | model |
+| Trimmed offset drift on the model, stretch | at most 5 uV/C | 3.49 uV/C at code -19 | model |
+| Largest trim bit weight error (own row) | at most 0.25 steps | 0.0036 steps | model, from the extracted leaves |
 | Trim logic testbench failures | at most 0 | 0 | RTL |
 | Unknown outputs after reset | at most 0 | 0 | RTL |
 | Routing and antenna violations, stock flow | at most 0 | 0 | routed layout |
 | Worst setup or hold slack, slow and fast Liberty | at least 0 ns | 0.354 ns and 0.189 ns | routed layout |
-| Done after the search on the transistors (own row) | at least 1 | 1 at every corner | extracted core, RTL in Icarus |
-| Trimmed offset after the logic's search, 3 samples (own row) | at most 250 uV | at most 66.7 uV | extracted core, RTL in Icarus |
+| Done after the search on the transistors (own row) | at least 1 | 1 at every corner | extracted leaves, RTL in Icarus |
+| Trimmed offset after the logic's search, 3 samples (own row) | at most 250 uV | at most 119.9 uV | extracted leaves, RTL in Icarus |
 
-The drawn core has its own configuration, `signoff/mautrim_core.toml`, whose run on the same
-revision ended in SIGNOFF PASS: zero errors in Magic's full rules and the kit's KLayout deck, an LVS
-match in netgen, and the row below on the extracted core alone (the core in unity-gain feedback,
-loaded by the divider's schematic and 2 pF, with no trim DAC).
+Each drawn leaf has its own configuration of kind `analog`, whose runs on the same revision ended
+in SIGNOFF PASS: zero errors in Magic's full rules and the kit's KLayout deck, an LVS match in
+netgen, a planted layout fault caught by LVS, and one row on the extracted leaf alone.
+`signoff/mautrim_core.toml` runs the core in unity-gain feedback, loaded by the divider's schematic
+and 2 pF, with no trim DAC, at the specification's corners.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the core alone, unity gain, divider and 2 pF | at least 55 | deg | 70.8 | 82.0 | 75.8 | 66.4 | 61.6 |
+| Phase margin of the core alone, unity gain, divider and 2 pF | at least 55 | deg | 70.6 | 81.9 | 75.6 | 66.3 | 61.5 |
 
-The core's area is 8156.8 um^2 (165.5 um x 49.3 um) and its extracted wiring capacitance 732.2 fF,
+The core's area is 8145.3 um^2 (165.5 um x 49.2 um) and its extracted wiring capacitance 783.8 fF,
 both from that run's figures `mautrim_core.area_um2` and `mautrim_core.wiring_fF`.
+
+`signoff/mautrim_trimdac.toml` runs the DAC alone, its NB made by the bias cell from 10 uA and X and A
+held 0.52 V below the supply, where the mirror holds them. The part is trimmed once, at 27 C, so its
+corners are ss, tt and ff at 1.62 V and 1.98 V, all at 27 C, and its row is the step of I(X) - I(A)
+between codes 0 and 1 (two units, so 40 nA to 60 nA holds each unit within 20 nA to 30 nA). Its own
+area row allows 10,000 um^2.
+
+| row | limit | unit | tt | ss_1v62 | ss_1v98 | ff_1v62 | ff_1v98 |
+|---|---|---|---|---|---|---|---|
+| Step between codes 0 and 1 at the DAC's output (own row) | 40 to 60 | nA | 49.69 | 42.77 | 42.82 | 57.14 | 57.24 |
+
+The DAC is 92.65 um x 103.33 um.
+
+`signoff/mautrim_divider.toml` runs the divider alone at the specification's corners: OUT driven
+0.5 V either side of VREF with GAIN low, and the ratio of INN's step to OUT's. Its own area row
+allows 3,000 um^2.
+
+| row | limit | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| Ratio from OUT to INN at a gain of 10 (own row) | 0.0995 to 0.1005 | V/V | 0.10005 | 0.10004 | 0.10004 | 0.10005 | 0.10005 |
+
+The divider is 47.84 um x 48.93 um. The ratio reads 40 to 53 ppm above 0.1 because of the bench's
+10 Ohm in series with VREF: OUT's 1 V step drives about 5 uA through the string and moves VREF by about
+50 uV, and INN takes 0.9 times that on top of a tenth of OUT's step.
 
 ### Trim
 
-The trim rows run 50 fixed-seed mismatch samples at tt on the extracted core, one ngspice instance a
+The trim rows run 50 fixed-seed mismatch samples at tt on the extracted leaves, one ngspice instance a
 sample. The untrimmed offset is the offset at code 0. Magic writes each finger of a device as its own
 transistor, so every finger takes its own mismatch draw, and the samples are not the same draws as
-the schematic's of the same seeds. Their sigma agrees with the schematic's 1.13 mV.
+the schematic's of the same seeds.
 
-Over the 50 samples the untrimmed offset had a mean of 311 uV and a sigma of 1126 uV, from -1845 uV
-to 2656 uV. The trimmed offset was at most 130.5 uV (limit 250 uV), and the range covered the offset
+Over the 50 samples the untrimmed offset had a mean of -158 uV and a sigma of 1288 uV, from -2576 uV
+to 2574 uV. The trimmed offset was at most 143.9 uV (limit 250 uV), and the range covered the offset
 in every sample. With GAIN then raised in the same run, at the code that the search found with GAIN
-low, the trimmed offset was at most 130.1 uV (own row, limit 250 uV). The offset is at the input and
-the switch carries no DC current, so the code found at 10 holds at 20 within 0.6 uV on every sample.
+low, the trimmed offset was at most 143.8 uV (own row, limit 250 uV). The offset is at the input and
+the switch carries no DC current, so the code found at 10 holds at 20 within 0.8 uV on every sample.
 
 | sample | untrimmed (uV) | code | trimmed (uV) | at 20 (uV) | sample | untrimmed (uV) | code | trimmed (uV) | at 20 (uV) |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | -588 | -2 | 66.7 | 66.8 | 26 | 1337 | +5 | 53.5 | 53.3 |
-| 2 | 2656 | +10 | 41.9 | 41.7 | 27 | -345 | -1 | 83.3 | 83.1 |
-| 3 | 283 | +1 | 27.4 | 27.2 | 28 | -260 | -1 | 12.8 | 12.7 |
-| 4 | 1922 | +7 | 130.5 | 130.1 | 29 | 935 | +4 | 94.7 | 94.2 |
-| 5 | 71 | +0 | 70.5 | 70.3 | 30 | -1845 | -7 | 43.3 | 43.0 |
-| 6 | -1032 | -4 | 2.6 | 2.6 | 31 | -144 | -1 | 103.6 | 103.5 |
-| 7 | 56 | +0 | 55.9 | 55.5 | 32 | 699 | +3 | 79.9 | 79.6 |
-| 8 | -740 | -3 | 27.8 | 27.8 | 33 | -1157 | -4 | 118.2 | 118.0 |
-| 9 | 1086 | +4 | 54.2 | 54.2 | 34 | -390 | -2 | 125.2 | 124.8 |
-| 10 | 1655 | +6 | 87.4 | 87.2 | 35 | -627 | -2 | 112.8 | 112.3 |
-| 11 | 362 | +1 | 103.6 | 103.3 | 36 | 90 | +0 | 89.7 | 89.2 |
-| 12 | 1109 | +4 | 70.1 | 70.1 | 37 | 862 | +3 | 87.2 | 87.0 |
-| 13 | -509 | -2 | 10.0 | 10.0 | 38 | 1174 | +4 | 120.6 | 120.7 |
-| 14 | -106 | +0 | 106.3 | 105.7 | 39 | 576 | +2 | 61.8 | 61.6 |
-| 15 | 1416 | +5 | 112.6 | 112.4 | 40 | -439 | -2 | 69.6 | 69.3 |
-| 16 | -155 | -1 | 88.9 | 88.4 | 41 | 2054 | +8 | 18.8 | 18.7 |
-| 17 | 605 | +2 | 87.4 | 86.9 | 42 | 461 | +2 | 49.4 | 49.3 |
-| 18 | 256 | +1 | 5.6 | 5.5 | 43 | 1578 | +6 | 21.9 | 21.8 |
-| 19 | -432 | -2 | 81.3 | 81.1 | 44 | 2518 | +10 | 87.4 | 87.0 |
-| 20 | -404 | -2 | 102.4 | 102.0 | 45 | -1703 | -7 | 90.8 | 90.6 |
-| 21 | -323 | -1 | 75.5 | 75.4 | 46 | -1149 | -4 | 114.9 | 114.9 |
-| 22 | 2623 | +10 | 14.4 | 14.3 | 47 | -1305 | -5 | 14.9 | 14.9 |
-| 23 | -90 | +0 | 89.8 | 89.5 | 48 | 1017 | +4 | 12.8 | 12.7 |
-| 24 | 2572 | +10 | 9.3 | 9.3 | 49 | -414 | -2 | 93.4 | 93.4 |
-| 25 | 379 | +1 | 122.8 | 122.7 | 50 | -630 | -2 | 106.6 | 106.1 |
+| 1 | 722 | +3 | 81.7 | 81.6 | 26 | -2313 | -9 | 86.8 | 86.5 |
+| 2 | 148 | +1 | 119.9 | 119.7 | 27 | 387 | +1 | 123.1 | 122.6 |
+| 3 | 288 | +1 | 18.8 | 18.7 | 28 | -742 | -3 | 57.0 | 56.9 |
+| 4 | -1977 | -8 | 136.2 | 136.1 | 29 | -471 | -2 | 69.9 | 69.6 |
+| 5 | 2 | +0 | 1.9 | 1.9 | 30 | -647 | -2 | 110.8 | 110.6 |
+| 6 | -654 | -2 | 122.5 | 121.9 | 31 | -441 | -2 | 86.1 | 85.7 |
+| 7 | 1227 | +5 | 84.3 | 84.2 | 32 | -1347 | -5 | 22.6 | 22.5 |
+| 8 | 240 | +1 | 25.4 | 25.4 | 33 | -471 | -2 | 77.6 | 77.3 |
+| 9 | 538 | +2 | 14.7 | 14.7 | 34 | -230 | -1 | 29.0 | 29.0 |
+| 10 | 2243 | +8 | 125.5 | 124.9 | 35 | -1189 | -5 | 134.9 | 134.7 |
+| 11 | -1769 | -7 | 78.9 | 78.7 | 36 | -358 | -1 | 85.4 | 84.9 |
+| 12 | 2475 | +9 | 101.6 | 101.2 | 37 | -2093 | -8 | 23.8 | 23.8 |
+| 13 | -43 | +0 | 43.0 | 42.9 | 38 | 1008 | +4 | 56.1 | 56.0 |
+| 14 | 18 | +0 | 18.2 | 18.1 | 39 | -1483 | -6 | 103.4 | 102.6 |
+| 15 | -404 | -2 | 131.9 | 131.7 | 40 | -1845 | -7 | 14.3 | 14.2 |
+| 16 | 1612 | +6 | 22.2 | 22.1 | 41 | -279 | -1 | 23.0 | 22.9 |
+| 17 | -1214 | -5 | 93.2 | 92.9 | 42 | 600 | +2 | 65.1 | 64.8 |
+| 18 | 1261 | +5 | 77.8 | 77.7 | 43 | 1190 | +4 | 126.1 | 125.4 |
+| 19 | -2170 | -8 | 67.1 | 66.9 | 44 | -928 | -3 | 112.8 | 112.3 |
+| 20 | 2574 | +10 | 78.5 | 78.2 | 45 | -576 | -2 | 54.9 | 54.8 |
+| 21 | -42 | +0 | 42.4 | 42.2 | 46 | -237 | -1 | 16.0 | 16.0 |
+| 22 | -2576 | -10 | 113.4 | 113.1 | 47 | 1158 | +4 | 87.9 | 87.9 |
+| 23 | -1935 | -7 | 81.2 | 80.9 | 48 | -1356 | -5 | 31.4 | 31.4 |
+| 24 | 1833 | +7 | 25.0 | 24.9 | 49 | 404 | +1 | 139.7 | 139.3 |
+| 25 | 1533 | +6 | 52.1 | 52.1 | 50 | 412 | +1 | 143.9 | 143.8 |
 
-The untrimmed sigma of 1.12 mV is below the 2 mV that the trim range was set for, so the range
-(offsets of -8.3 mV to +8.0 mV at code 0, from the `codes` bench at tt in the datasheet's run) covers
-more than 7 sigma. The amplifier's own offset, with no mismatch and without the half step that code 0
-leaves, is +0.25 mV at tt and +0.16 mV to +0.41 mV over the corners (the midpoint of codes 0 and -1
-in `make oppoint` on revision 20192ce, on the schematic), because M6 runs 16 % below the mirror's current density. At
-code 0 the two give +120 uV at tt, and the samples' mean of +311 uV lies 1.2 standard errors
-(159 uV) above it.
+The untrimmed sigma of 1.29 mV is below the 2 mV that the trim range was set for, so the range
+(offsets of about -8.3 mV to +8.0 mV at code 0) covers more than 6 sigma. The amplifier's own offset
+at code 0, with no mismatch, is +130 uV at tt in the model bench of the same run, and the samples'
+mean of -158 uV lies 1.6 standard errors (182 uV) below it. The worst trimmed offset is half a step
+(135 uV) and a little of the DAC's error at the code that the search ended on.
 
 ### Trim logic on the amplifier
 
@@ -212,43 +235,65 @@ tries other codes or ends on another code.
 | row | limit | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | done after the search (own row) | at least 1 | | 1 | 1 | 1 | 1 | 1 |
-| code without mismatch | | | 0 | 0 | 0 | 0 | +1 |
-| trimmed offset without mismatch | | uV | 120.3 | 38.6 | 111.1 | 114.1 | 3.5 |
+| code without mismatch | | | 0 | 0 | +1 | 0 | +1 |
+| trimmed offset without mismatch | | uV | 129.3 | 59.6 | 95.9 | 108.7 | 40.5 |
 
 | sample at tt (own row, at most 250 uV) | code | trimmed (uV) |
 |---|---|---|
-| 1 | -2 | 66.7 |
-| 2 | +10 | 41.9 |
-| 3 | +1 | 27.4 |
+| 1 | +3 | 81.7 |
+| 2 | +1 | 119.9 |
+| 3 | +1 | 18.8 |
 
-These figures come from the sign-off run of the Results above (revision 0deef53), with the extracted
-core, the schematic of the trim DAC and the divider, GAIN low, and `logic/mautrim_trim_sar.sv` as it
-is. The three samples end on the same codes and offsets as samples 1 to 3 of the trim bench above.
-Each run took 70 s to 236 s of ngspice CPU time (printed by the bench, with other runs sharing the
-machine).
+These figures come from the sign-off run of the Results above (revision 4e25ad8), on the extracted
+leaves, GAIN low, and `logic/mautrim_trim_sar.sv` as it is. The three samples end on the same codes
+and offsets as samples 1 to 3 of the trim bench above. Each run took 152 s to 241 s of ngspice CPU
+time (printed by the bench, with other runs sharing the machine).
 Most of that time goes into the clock's edges, which hold the time step of the whole circuit short. Run one corner with
 `signoff sim signoff/mautrim.toml cosim --corner tt --samples 0`.
 
 ## Layout
 
-![The drawn core](doc/layout.png)
+Each leaf is drawn by one gdstk script in `layout/`, with the shapes of `layout/drawing.py`, and
+written to `build/gds/` by `make gds`. The pictures are made from those GDS files by
+`doc/layout_png.py` (`make layout-png`), with the drawing layers only, each device or group named in
+white and each port in blue.
 
-`layout/mautrim_core.py` draws the core with gdstk into one cell, written to
-`build/gds/mautrim_core.gds` by `make gds`. The picture is made from that GDS by
-`doc/layout_png.py` (`make layout-png`) and shows the drawing layers only.
+![The drawn core](doc/layout_core.png)
 
-| block | placement |
+| block of the core | placement |
 |---|---|
 | bias, tail and sink | one row of 13 equal nfet_01v8 units (M7a to M7e, M5a, M0, M5b, M7f to M7j) with a dummy at each end, along the bottom, so that 1 : 2 : 10 is set by count |
-| bias filter resistor | xr0, standing on the left end of that row |
+| bias filter resistor | xr0 (R0), standing on the left end of that row |
 | input pair | two rows, ABBA over BAAB, 8 fingers a device at L = 3 um, a dummy at each row end, centred on M0 in a substrate ring |
-| mirror | M3 M4 M4 M3 with dummies, in its own n-well and n-tap ring, centred over the pair; X and A leave on mirror-image tracks |
+| mirror | 16 fingers of 7.625/1.5, M3 M4 M4 M3 M4 M3 M3 M4 by drain pair, with dummies, in its own n-well and n-tap ring over the pair, so that each device holds one end of the row and both share the centroid |
+| X and A | two equal met3 risers 1.2 um apart from the mirror's channel down to the bottom edge, where the trim DAC will sit |
 | Rz and Cc | Rz beside the 36 um x 36 um MIM, whose met3 bottom plate is OUT and whose top plate is reached from Rz on met4 |
 | M6 | 32 fingers of 22 um in its own n-well and n-tap ring, at the far corner from the pair, its gate fed from A above and below the row |
 
-Every port is labelled on metal at an edge: INP, INN, NB and IREF on met2 at the left, X and A on met3
-at the top, VDD on the met2 rail along the top, OUT on met2 at the right and VSS on met1 along the
-bottom.
+The core's ports are labelled on metal at its edges: INP, INN, NB and IREF on met2 at the left, X and
+A on met3 at the bottom, VDD on the met2 rail along the top, OUT on met2 at the right and VSS on met1
+along the bottom.
+
+![The drawn trim DAC](doc/layout_trimdac.png)
+
+The trim DAC is one array of 128 vertical diffusion columns of 0.42 um at a 0.69 um pitch, 126 unit
+strings and a dummy string at each end, under five poly bands of 18 um that every column shares, all
+on NB. Each string's top is contacted to its bit line on met2 above the array and its bottom to VSS,
+with no contact between its series gates. The strings are ordered so that every bit has its centroid
+at the array's centre (bit 5 on every other column, bit 4 on every fourth, and so on). A dummy row of
+0.42/1 devices, every terminal on VSS, runs above and below the array, and p-tap islands in the gaps
+between the bands keep every diffusion within 15 um of a tap. The six switch pairs and inverters sit
+in a row above the array's centre, X and A leave at the top edge as a pair 0.9 um apart, NB and VSS
+at the left, VDD at the right and TRIM0 to TRIM5 at the bottom, each labelled over a pin rectangle.
+
+![The drawn divider](doc/layout_divider.png)
+
+The divider is one row of the twenty res_high_po units (1.41/42.5) with a dummy at each end, in one
+rpm and one p-tap ring. R19 and R20, the two units next to VREF, take the two middle places, so that
+a gradient along the row moves the ratio least, and neighbours are joined head to head on met1. The
+two transmission-gate tap switches and the GAIN inverter stand at the left end, facing the input pair
+in the macro, with INN on the shared middle strip of each switch row. INN and VDD leave at the left,
+VREF, OUT and GAIN at the right and VSS at the bottom.
 
 ## Crossings
 
@@ -274,7 +319,7 @@ capacitors, against the plan's 10, which `signoff/pending` lists.
 You need the tools below on PATH. `make` and `make test` set up the rest themselves on a fresh clone:
 they make a Python virtual environment in `build/venv` from `requirements.txt` (gdstk for the layout,
 pytest, NumPy, matplotlib and KLayout's module for the pictures) with the `python3` on PATH, draw the
-core's GDS into `build/gds/`, and put the environment first on PATH for the sign-off's command
+GDS of the core, the trim DAC and the divider into `build/gds/`, and put the environment first on PATH for the sign-off's command
 benches. `.ci/run` also installs make, patch and git where they are missing, and then calls
 `make generated` and `make test`.
 
@@ -301,25 +346,29 @@ met.
 
 `make test` ends with the sign-off's own verdict and the open list. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`, which `make test` prints. Other targets are
-`make venv` (the Python environment alone), `make gds` (the drawn core), `make trim` (the production
+`make venv` (the Python environment alone), `make gds` (the drawn leaves), `make trim` (the production
 trim search on 50 samples), `make tables` (the gm/ID tables), `make generated` (every generated
 source), `make oppoint` (the operating point of every device), `make crossings` (the crossing runs,
-outside CI), `make layout-png` (the picture of the core), `make drift` (twelve trimmed samples over
-temperature, outside CI) and `make datasheet-plots` (the datasheet's curves and characterisation
-figures from their own runs, outside CI).
+outside CI), `make layout-png` (the pictures of the drawn leaves), `make unit-sweep` (the trim DAC's
+unit shapes, outside CI), `make drift` (twelve trimmed samples over temperature, outside CI) and
+`make datasheet-plots` (the datasheet's curves and characterisation figures from their own runs,
+outside CI).
 
-Five planted faults are patches that the sign-off applies to a copy of the project, each with the
-check that must catch it.
+Seven planted faults are patches that the sign-off applies to a copy of the project, each with the
+check that must catch it. The design faults change the schematic and the drawing alike, so that
+LVS still matches and the row must see them; the slips of drawing leave the schematic as it is.
 
 | fault | configuration | slip | caught by |
 |---|---|---|---|
 | `no_nulling_resistor` | `signoff/mautrim.toml` | Rz left out of the schematic and the drawn core | the phase-margin row (47.4 degrees at ff_hot) |
-| `gain_decode_swapped` | `signoff/mautrim.toml` | the gate drives of the divider's two tap switches exchanged, so GAIN low selects a gain of 20 | the own row `switch_gain10` (19.86 to 19.89 V/V at every corner) |
-| `pair_drain_on_a` | `signoff/mautrim_core.toml` | one drain strip of M1 taken to A's track in the drawing | LVS (M1 and M2 unmatched) |
-| `bit4_steered_as_sign` | `signoff/mautrim.toml` | the trim DAC's bit 4 steered like the sign bit, which moves the model's bit 4 weight from +16 to -16 steps | the own row `model_bit_weights` (32 steps) |
+| `gain_decode_swapped` | `signoff/mautrim.toml` | the gate drives of the divider's two tap switches exchanged in the schematic and the drawn divider, so GAIN low selects a gain of 20 | the own row `switch_gain10` (19.86 to 19.89 V/V at every corner) |
+| `bit4_steered_as_sign` | `signoff/mautrim.toml` | the trim DAC's bit 4 steered like the sign bit in its netlist writer and its drawing, which moves the model's bit 4 weight from +16 to -16 steps | the own row `model_bit_weights` (32 steps) |
 | `start_as_level` | `signoff/mautrim.toml` | the trim logic taking start as a level while idle | the `logic_bench` row (22 failures) |
+| `pair_drain_on_a` | `signoff/mautrim_core.toml` | one drain strip of M1 taken to A's track in the drawing | LVS (M1 and M2 unmatched) |
+| `trimdac_unit_on_wrong_bit` | `signoff/mautrim_trimdac.toml` | both strings of one bit-4 unit joined to the bit-3 line in the drawing | LVS (the bit lines hold 30 and 18 devices against 32 and 16) |
+| `divider_tap_from_wrong_unit` | `signoff/mautrim_divider.toml` | the gain-10 tap T2 taken from one unit higher up the string in the drawing | LVS (the merged resistors' lengths differ) |
 
-All five were caught in the sign-off runs of Results.
+All seven were caught in the sign-off runs of Results.
 
 A whole CI run (`.ci/run` in a clean clone, with an empty HOME) took 18 minutes 23 seconds (1103 s)
 on this 8-core machine, measured once on 2026-12-26 on revision cdafff6, with nothing else running.
@@ -333,9 +382,9 @@ planted faults 113 s. The figures of Results come from the CI run on revision 0d
 
 Every device that carries signal current is in saturation at every corner, at rest and at both peaks
 of the 1.0 Vpp swing. The least margin is 0.100 V of VDS - Vdsat, in M6 at OUT = 1.4 V at ss_hot. The
-trim DAC's switches, its inverters and the lower devices of each unit string, and the divider's tap
-switches and their inverter, sit in triode or off by design. The figures come from `make oppoint` on
-revision 8953e7a, which runs `signoff sim signoff/mautrim.toml op --schematic` at every corner, so they
+trim DAC's switches, its inverters, its dummy strings and the lower devices of each unit string, and
+the divider's tap switches and their inverter, sit in triode or off by design. The figures come from
+`make oppoint` on revision 809eb6d, which runs `signoff sim signoff/mautrim.toml op --schematic` at every corner, so they
 are from the schematic. The extraction adds capacitance only,
 so it leaves the operating point as it is. For the peaks, a DC step on INP steers OUT to 0.4 V and
 1.4 V within 2 mV.
@@ -346,18 +395,18 @@ so it leaves the operating point as it is. For the peaks, a DC step on INP steer
 | ss_cold | +0.193 | xcore.xota.xm5a | +0.150 | xcore.xota.xm5a | +0.135 | xcore.xcs.xm6 | 4.69 |
 | ss_hot | +0.204 | xcore.xota.xm5a | +0.162 | xcore.xota.xm5a | +0.100 | xcore.xcs.xm6 | 3.60 |
 | ff_cold | +0.230 | xcore.xota.xm5a | +0.188 | xcore.xota.xm5a | +0.273 | xcore.xota.xm5a | 3.38 |
-| ff_hot | +0.201 | xcore.xota.xm4 | +0.192 | xcore.xota.xm4 | +0.210 | xcore.xota.xm4 | 2.62 |
+| ff_hot | +0.201 | xcore.xota.xm4 | +0.191 | xcore.xota.xm4 | +0.210 | xcore.xota.xm4 | 2.62 |
 
-The device table holds the core at tt, at rest. Every device, the trim DAC's 717 among them, is in
+The device table holds the core at tt, at rest. Every device, the trim DAC's 664 among them, is in
 the operating-point report (`doc/operating-point.md`).
 
 | device | model | ID (uA) | gm/ID (1/V) | VDS (V) | Vdsat (V) | VDS - Vdsat (V) |
 |---|---|---|---|---|---|---|
 | bias M0 | nfet_01v8 | 10.11 | 13.2 | 0.696 | 0.135 | +0.560 |
-| ota M1 | nfet_01v8_lvt | 9.823 | 19.2 | 0.906 | 0.079 | +0.827 |
+| ota M1 | nfet_01v8_lvt | 9.823 | 19.2 | 0.905 | 0.079 | +0.827 |
 | ota M2 | nfet_01v8_lvt | 9.82 | 19.2 | 0.922 | 0.079 | +0.843 |
-| ota M3 | pfet_01v8_lvt | 10.6 | 13.7 | 0.540 | 0.112 | +0.428 |
-| ota M4 | pfet_01v8_lvt | 10.58 | 13.8 | 0.523 | 0.112 | +0.411 |
+| ota M3 | pfet_01v8_lvt | 10.62 | 13.7 | 0.540 | 0.112 | +0.428 |
+| ota M4 | pfet_01v8_lvt | 10.6 | 13.8 | 0.523 | 0.112 | +0.411 |
 | ota M5a, M5b | nfet_01v8 | 9.821 each | 13.2 | 0.354 | 0.135 | +0.219 |
 | cs M6 | pfet_01v8_lvt | 102.5 | 14.2 | 0.899 | 0.102 | +0.796 |
 | cs M7a to M7j | nfet_01v8 | 10.25 each | 13.1 | 0.901 | 0.135 | +0.766 |
@@ -380,17 +429,17 @@ read at. The main choices:
 | compensation | Cc about 2.6 pF (36 um x 36 um MIM), Rz about 2.35 kOhm of res_high_po (1.41 um x 9 um) |
 | divider | twenty units of about 10 kOhm res_high_po (1.41 um x 42.5 um), a dummy at each end, taps T2 and T1 two and one units above VREF |
 | gain switch | a transmission gate from each tap to INN, nfet_01v8_lvt 5/0.15 and pfet_01v8_lvt 10/0.35 with INN on the shared middle strip, one minimum inverter from GAIN |
-| trim DAC | 63 unit sinks of about 24 nA, each one string of eleven nfet_01v8 at 1.68/17 on NB, steered by nfet_01v8_lvt switches |
+| trim DAC | 63 unit sinks of about 25 nA, each two strings of five nfet_01v8 at 0.42/18 on NB, the smallest shape in the sweep of unit shapes (document "Trim DAC unit shapes") that holds 20 nA to 30 nA at 27 C over process and supply, Iu/gm1 within 0.075 %/C and a sigma of 1 %, steered by nfet_01v8_lvt switches |
 
 The first-stage lengths were raised for DC gain (design note "Open-loop gain 4 dB short with short
 channels"). The mirror pole, read from the impedance of X with the loop open (`signoff sim
-signoff/mautrim.toml mirror` on revision a2517fc, on the extracted core), then sits at 3.94 to 5.87
+signoff/mautrim.toml mirror` on revision 76e27eb, on the extracted leaves), then sits at 3.91 to 5.77
 times the unity-gain bandwidth of the sign-off run in Results:
 
 | corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| mirror pole (MHz) | 49.9 | 67.5 | 44.5 | 59.8 | 39.0 |
-| over the bandwidth | 4.84 | 5.87 | 5.23 | 4.55 | 3.94 |
+| mirror pole (MHz) | 49.0 | 65.9 | 43.4 | 59.0 | 38.5 |
+| over the bandwidth | 4.78 | 5.77 | 5.13 | 4.51 | 3.91 |
 
 That is below the plan's 5 times at tt, ff_cold and ff_hot, and the phase margin, which the low
 ratio costs, holds its row at every corner.
@@ -408,7 +457,7 @@ little THD" and "Phase margin taken back by Rz alone left a shelf in the loop ga
 that were tried first.
 
 The noise figure includes the 1 kOhm source. The divider's share at a gain of 10 is 4kT times the
-18.6 kOhm that INN sees at tt (the `divider` bench on revision a2517fc, switch included), about
+18.6 kOhm that INN sees at tt (the `divider` bench on revision 76e27eb, switch included), about
 17.6 nV/rtHz by hand, of the model's white floor of 26.4 nV/rtHz in the sign-off run of Results.
 That the poly resistors make noise in `.noise` shows in the same run: with GAIN high INN sees
 10.0 kOhm, and the input noise at tt falls from 9.77 uVrms to 9.02 uVrms.
@@ -421,8 +470,7 @@ of M1, so no DC current flows through the tap switch, its on-resistance sets no 
 string is never broken. What the switch adds is its thermal noise and a pole with the capacitance of
 INN. At ss, -40 C and 1.62 V the nfet's source sits 0.9 V above its body and it barely conducts, so
 the pfet carries the switch there. The `divider` bench (`signoff sim signoff/mautrim.toml divider
---at gain=0,1`, revision a2517fc, extracted core with the divider's schematic) gives the figures
-below. The on-resistance is read on a second divider with OUT and VREF both on the reference, from a
+--at gain=0,1`, revision 76e27eb, on the extracted leaves) gives the figures below. The on-resistance is read on a second divider with OUT and VREF both on the reference, from a
 DC current of 100 nA either way into INN. The same divider, driven by an AC current into INN at
 1 MHz, gives the capacitance that both switches put on INN, from the current that the on switch's
 channel does not carry. The input pole is the -3 dB point of V(INN)/V(OUT) with OUT
@@ -432,17 +480,17 @@ enters through a large capacitor.
 
 | figure | budget | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| tap switch on-resistance at 0.9 V (kOhm) | 1 at tt, 5 at worst | 0.475 | 2.453 | 1.387 | 0.197 | 0.262 |
-| both switches' capacitance on INN, GAIN low (fF) | 30 a switch | 26.9 | 22.7 | 27.3 | 26.1 | 26.9 |
-| C(INN), GAIN low (fF) | | 486 | 498 | 478 | 501 | 477 |
-| input pole, GAIN low (MHz) | | 14.19 | 11.56 | 11.66 | 17.20 | 16.90 |
-| loop crossover, GAIN low (MHz) | | 1.018 | 1.059 | 0.824 | 1.321 | 1.027 |
-| input pole over the crossover, GAIN low | at least 10 | 13.9 | 10.9 | 14.1 | 13.0 | 16.5 |
-| input pole, GAIN high (MHz) | | 22.83 | 17.59 | 18.00 | 28.64 | 27.98 |
-| input pole over the crossover, GAIN high | | 44.8 | 33.2 | 43.7 | 43.3 | 54.4 |
+| tap switch on-resistance at 0.9 V (kOhm) | 1 at tt, 5 at worst | 0.444 | 2.321 | 1.313 | 0.186 | 0.249 |
+| both switches' capacitance on INN, GAIN low (fF) | 30 a switch | 29.2 | 24.9 | 29.8 | 28.5 | 29.4 |
+| C(INN), GAIN low (fF) | | 489 | 500 | 481 | 504 | 480 |
+| input pole, GAIN low (MHz) | | 13.41 | 11.05 | 11.04 | 16.29 | 15.92 |
+| loop crossover, GAIN low (MHz) | | 1.017 | 1.058 | 0.823 | 1.319 | 1.026 |
+| input pole over the crossover, GAIN low | at least 10 | 13.2 | 10.4 | 13.4 | 12.3 | 15.5 |
+| input pole, GAIN high (MHz) | | 20.62 | 16.28 | 16.39 | 25.85 | 25.06 |
+| input pole over the crossover, GAIN high | | 40.5 | 30.7 | 39.8 | 39.1 | 48.8 |
 
-The closed-loop -3 dB bandwidth at a gain of 10 lies about 15 % above the crossover (1.22 MHz at
-ss_cold), so against it the input pole would sit only 9.5 times higher there. The budget is set
+The closed-loop -3 dB bandwidth at a gain of 10 lies about 15 % above the crossover (1.23 MHz at
+ss_cold), so against it the input pole would sit only 9.0 times higher there. The budget is set
 against the crossover, which sets the phase that the pole takes from the loop (about 5 degrees at
 ss_cold). The four crossings are in the crossings guide.
 
@@ -598,20 +646,22 @@ writer steer bit 4 as it steers the sign bit. The `model_dac` bench, which fits 
 stage alone, then reads a bit 4 weight of -16 steps, and the own row `model_bit_weights` (at most a
 quarter step from each two's complement weight, at tt) must fail. On a patched copy of the project,
 `signoff sim signoff/mautrim.toml model_dac --corner tt` read 32.0 steps against 0.014 steps on the
-design of that time, and the sign-off run of Results caught it at 32 steps against 0.0065 on the design.
+design of that time, and the sign-off run of Results caught it at 32 steps against 0.0036 on the design.
+The patch changes the netlist writer, the netlist and the drawn DAC alike, so that the extracted DAC
+carries the fault and its own LVS still matches.
 
 ## Files
 
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a block, the levels `mautrim_core` and `mautrim`, and the trim DAC's netlist writer |
-| `layout/` | the gdstk script of the drawn core |
+| `layout/` | one gdstk script a drawn leaf (core, trim DAC, divider) and their shared shapes |
 | `logic/` | the trim logic `mautrim_trim_sar`, its testbench and reset test, the `logic` bench's runner, and the flow script with its configuration and SDC |
-| `benches/` | ngspice decks `loop`, `core_loop`, `mirror`, `thd`, `noise`, `supply`, `switch`, `kick`, `divider`, `slew`, `rejection`, `common_mode` and the generated `op`, the fixtures they share (supplies, trim pins, the GAIN pin, the amplifier opened at INN, the loop measurement), and the `d_cosim` wrapper of the trim logic |
-| `mautrim/` | gm/ID tables, THD, offset, switching and kick measurement, the trim search and code sweep, the model and its fitting bench, the datasheet's common-mode range and output swing, the drift run, the co-simulation bench, the trim DAC's code sweep, the crossing runs, the operating-point and results reports |
-| `signoff/` | the configurations of the amplifier and of the drawn core, the locked copies of their limits, and `pending` |
+| `benches/` | ngspice decks `loop`, `core_loop`, `mirror`, `thd`, `noise`, `supply`, `switch`, `kick`, `divider`, `slew`, `rejection`, `common_mode`, `trimdac_step`, `divider_ratio` and the generated `op`, the fixtures they share (supplies, trim pins, the GAIN pin, the amplifier opened at INN, the loop measurement), and the `d_cosim` wrapper of the trim logic |
+| `mautrim/` | gm/ID tables, THD, offset, switching and kick measurement, the trim search and code sweep, the model and its fitting bench, the datasheet's common-mode range and output swing, the drift run, the co-simulation bench, the trim DAC's code sweep and unit sweep, the crossing runs, the operating-point and results reports |
+| `signoff/` | the configurations of the amplifier and of the drawn core, trim DAC and divider, the locked copies of the amplifier's and the core's limits, the corners of the other drawn leaves, and `pending` |
 | `tests/` | unit tests, own inputs in `cases/` (with the generator of the trim logic's cases), deliberate-bug patches in `faults/` |
-| `doc/` | the datasheet with its curves in `plots/` and their script, design review, trim search, operating point, crossings, design-failure notes, and the core's picture with its script |
+| `doc/` | the datasheet with its curves in `plots/` and their script, design review, trim search, operating point, crossings, design-failure notes, the trim DAC's unit sweep, and the drawn leaves' pictures with their script |
 
 The locked limits in `signoff/mautrim.limits.toml` and `signoff/mautrim_core.limits.toml` are exact
 copies of the project's lock and are never edited. `signoff run` compares them.

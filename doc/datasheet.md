@@ -63,48 +63,48 @@ the sensor's source impedance is 1 kOhm and the trim code is 0. Minimum and maxi
 five sign-off corners, which pair the process with the supply and temperature extremes (tt at 1.8 V
 and 27 C; ss at 1.62 V with high resistors and capacitors, and ff at 1.98 V with low ones, each at
 -40 C and 85 C). Typical is tt. The source column says whether a figure comes from the drawn and
-extracted core (with the trim DAC and the divider on their schematic), from the schematic alone, or
-from the model. The run column names one of the runs listed under "Runs" below.
+extracted leaves (the core, the trim DAC and the divider, each extracted by Magic, with the top
+level's estimated wire loads between them), from the schematic alone, or from the model. The run column names one of the runs listed under "Runs" below.
 
 | parameter | conditions | min | typ | max | unit | source | run |
 |---|---|---|---|---|---|---|---|
-| closed-loop gain | 10 kHz, 1.0 Vpp output | 9.960 | 9.969 | 9.969 | V/V | extracted core | sign-off |
-| closed-loop gain, DC | GAIN low, INP stepped by 40 mV | 9.966 | 9.974 | 9.974 | V/V | extracted core | sign-off |
-| total harmonic distortion | 1.0 Vpp output at 10 kHz, centred at 0.9 V | | -87.7 | -75.7 | dB | extracted core | sign-off |
-| total harmonic distortion | as above, ff at 85 C and 1.62 V | | | -73.3 | dB | extracted core | sign-off |
-| total harmonic distortion | 1.2 Vpp output at 10 kHz, tt process, 27 C, 1.8 V and 1.62 V | | -84.0 | -63.5 | dB | extracted core | datasheet |
-| total harmonic distortion | 1.6 Vpp output at 10 kHz, tt process, 27 C, 1.8 V | | -60.4 | | dB | extracted core | datasheet |
-| output swing for THD of -60 dB | 10 kHz, centred at 0.9 V, VDD 1.62 V, tt, ss_cold and ss_hot | 1.21 | 1.24 | 1.29 | Vpp | extracted core | datasheet |
-| open-loop DC gain | divider and 2 pF as load | 70.5 | 73.0 | 73.5 | dB | extracted core | sign-off |
-| unity-gain bandwidth | unity-gain loop, 2 pF | 8.51 | 10.30 | 13.15 | MHz | extracted core | sign-off |
-| phase margin | unity-gain loop, 2 pF | 61.6 | 71.0 | 82.4 | deg | extracted core | sign-off |
-| gain margin | unity-gain loop, 2 pF | 11.9 | 13.7 | 13.7 | dB | extracted core | sign-off |
-| input noise | 10 Hz to 100 kHz, 1 kOhm source included | 8.0 | 9.8 | 11.4 | uVrms | extracted core, .noise | sign-off |
+| closed-loop gain | 10 kHz, 1.0 Vpp output | 9.960 | 9.969 | 9.969 | V/V | extracted leaves | sign-off |
+| closed-loop gain, DC | GAIN low, INP stepped by 40 mV | 9.966 | 9.974 | 9.974 | V/V | extracted leaves | sign-off |
+| total harmonic distortion | 1.0 Vpp output at 10 kHz, centred at 0.9 V | | -87.7 | -75.7 | dB | extracted leaves | sign-off |
+| total harmonic distortion | as above, ff at 85 C and 1.62 V | | | -73.3 | dB | extracted leaves | sign-off |
+| total harmonic distortion | 1.2 Vpp output at 10 kHz, tt process, 27 C, 1.8 V and 1.62 V | | -84.0 | -63.5 | dB | extracted leaves | datasheet |
+| total harmonic distortion | 1.6 Vpp output at 10 kHz, tt process, 27 C, 1.8 V | | -60.4 | | dB | extracted leaves | datasheet |
+| output swing for THD of -60 dB | 10 kHz, centred at 0.9 V, VDD 1.62 V, tt, ss_cold and ss_hot | 1.21 | 1.24 | 1.29 | Vpp | extracted leaves | datasheet |
+| open-loop DC gain | divider and 2 pF as load | 70.5 | 73.0 | 73.5 | dB | extracted leaves | sign-off |
+| unity-gain bandwidth | unity-gain loop, 2 pF | 8.46 | 10.24 | 13.08 | MHz | extracted leaves | sign-off |
+| phase margin | unity-gain loop, 2 pF | 61.5 | 70.7 | 82.0 | deg | extracted leaves | sign-off |
+| gain margin | unity-gain loop, 2 pF | 12.0 | 13.8 | 13.8 | dB | extracted leaves | sign-off |
+| input noise | 10 Hz to 100 kHz, 1 kOhm source included | 8.0 | 9.8 | 11.4 | uVrms | extracted leaves, .noise | sign-off |
 | input noise density, white floor | tt | | 26.4 | | nV/rtHz | model | datasheet |
 | flicker noise corner | tt | | 3.7 | | kHz | model | datasheet |
-| supply current | tt, IREF included | | 133.8 | | uA | extracted core | sign-off |
-| output settling after power-up | V(OUT) - V(VREF), 10 us supply ramp | | 1.2 | 2.7 | mV | extracted core | sign-off |
-| settling after the ADC's kick, to within 0.22 mV | 2 pF reset to VREF and joined to OUT through 200 Ohm, the slower of OUT at 1.4 V and 0.4 V | 0.47 | 0.59 | 0.70 | us | extracted core | datasheet |
-| slew rate, rising | INP stepped to VREF + 0.3 V, OUT from 0.4 V, mean slope from 0.6 V to 1.2 V | 6.14 | 6.84 | 7.66 | V/us | extracted core | datasheet |
-| slew rate, falling | INP stepped to VREF - 0.3 V, OUT from 1.4 V, mean slope from 1.2 V to 0.6 V | 5.85 | 6.56 | 7.30 | V/us | extracted core | datasheet |
-| fastest slope of a 1 V output step, rising | OUT from 0.4 V to 1.4 V | 4.03 | 4.80 | 5.81 | V/us | extracted core | datasheet |
-| fastest slope of a 1 V output step, falling | OUT from 1.4 V to 0.4 V | 4.20 | 5.05 | 6.13 | V/us | extracted core | datasheet |
-| PSRR from VDD | 1 kHz, referred to the input | 74.1 | 75.4 | 76.3 | dB | extracted core | datasheet |
-| PSRR from VDD | 100 kHz, referred to the input | 38.9 | 40.7 | 43.0 | dB | extracted core | datasheet |
-| PSRR from VSS | 1 kHz, referred to the input | 84.6 | 86.7 | 88.9 | dB | extracted core | datasheet |
-| PSRR from VSS | 100 kHz, referred to the input | 48.2 | 50.2 | 52.2 | dB | extracted core | datasheet |
-| CMRR | 1 kHz, INP and VREF moved together | 76.1 | 78.1 | 78.5 | dB | extracted core | datasheet |
-| CMRR | 100 kHz, INP and VREF moved together | 42.5 | 44.3 | 46.7 | dB | extracted core | datasheet |
-| input common-mode range, lower end | VREF with INP at VREF, the loop's rows held | 0.50 | 0.54 | 0.59 | V | extracted core | datasheet |
-| input common-mode range, upper end | as above | 1.41 | 1.60 | 1.80 | V | extracted core | datasheet |
-| untrimmed input offset | tt, 50 mismatch samples, code 0 | -1845 | 311 (mean), 1126 (sigma) | 2656 | uV | extracted core | sign-off |
-| trimmed input offset, magnitude | tt, 50 mismatch samples, production search | | | 130.5 | uV | extracted core | sign-off |
-| trimmed input offset, magnitude | tt, 3 mismatch samples, trim logic on the transistors | | | 66.7 | uV | extracted core, RTL in Icarus | sign-off |
-| trim step | tt, input-referred | | 258.9 | | uV | extracted core | datasheet |
-| trim step error | tt, worst single step | | 1.4 | | % of a step | extracted core | datasheet |
-| trimmable offset at code 0 | tt | -8.3 | | +8.0 | mV | extracted core | datasheet |
+| supply current | tt, IREF included | | 133.9 | | uA | extracted leaves | sign-off |
+| output settling after power-up | V(OUT) - V(VREF), 10 us supply ramp | | 1.3 | 2.7 | mV | extracted leaves | sign-off |
+| settling after the ADC's kick, to within 0.22 mV | 2 pF reset to VREF and joined to OUT through 200 Ohm, the slower of OUT at 1.4 V and 0.4 V | 0.47 | 0.59 | 0.70 | us | extracted leaves | datasheet |
+| slew rate, rising | INP stepped to VREF + 0.3 V, OUT from 0.4 V, mean slope from 0.6 V to 1.2 V | 6.14 | 6.84 | 7.66 | V/us | extracted leaves | datasheet |
+| slew rate, falling | INP stepped to VREF - 0.3 V, OUT from 1.4 V, mean slope from 1.2 V to 0.6 V | 5.85 | 6.56 | 7.30 | V/us | extracted leaves | datasheet |
+| fastest slope of a 1 V output step, rising | OUT from 0.4 V to 1.4 V | 4.03 | 4.80 | 5.81 | V/us | extracted leaves | datasheet |
+| fastest slope of a 1 V output step, falling | OUT from 1.4 V to 0.4 V | 4.20 | 5.05 | 6.13 | V/us | extracted leaves | datasheet |
+| PSRR from VDD | 1 kHz, referred to the input | 74.1 | 75.4 | 76.3 | dB | extracted leaves | datasheet |
+| PSRR from VDD | 100 kHz, referred to the input | 38.9 | 40.7 | 43.0 | dB | extracted leaves | datasheet |
+| PSRR from VSS | 1 kHz, referred to the input | 84.6 | 86.7 | 88.9 | dB | extracted leaves | datasheet |
+| PSRR from VSS | 100 kHz, referred to the input | 48.2 | 50.2 | 52.2 | dB | extracted leaves | datasheet |
+| CMRR | 1 kHz, INP and VREF moved together | 76.1 | 78.1 | 78.5 | dB | extracted leaves | datasheet |
+| CMRR | 100 kHz, INP and VREF moved together | 42.5 | 44.3 | 46.7 | dB | extracted leaves | datasheet |
+| input common-mode range, lower end | VREF with INP at VREF, the loop's rows held | 0.50 | 0.54 | 0.59 | V | extracted leaves | datasheet |
+| input common-mode range, upper end | as above | 1.41 | 1.60 | 1.80 | V | extracted leaves | datasheet |
+| untrimmed input offset | tt, 50 mismatch samples, code 0 | -2576 | -158 (mean), 1288 (sigma) | 2574 | uV | extracted leaves | sign-off |
+| trimmed input offset, magnitude | tt, 50 mismatch samples, production search | | | 143.9 | uV | extracted leaves | sign-off |
+| trimmed input offset, magnitude | tt, 3 mismatch samples, trim logic on the transistors | | | 119.9 | uV | extracted leaves, RTL in Icarus | sign-off |
+| trim step | tt, input-referred | | 258.9 | | uV | extracted leaves | datasheet |
+| trim step error | tt, worst single step | | 1.4 | | % of a step | extracted leaves | datasheet |
+| trimmable offset at code 0 | tt | -8.3 | | +8.0 | mV | extracted leaves | datasheet |
 | trimmed offset drift | trimmed at 27 C, -40 C to 85 C, at code -20, the part's own mismatch drift at 3 sigma included | | | 5.7 | uV/C | model | datasheet |
-| trimmed offset drift | 12 mismatch samples, -40 C to 85 C | 0.19 | | 2.03 | uV/C | extracted core | drift |
+| trimmed offset drift | 12 mismatch samples, -40 C to 85 C | 0.48 | | 1.98 | uV/C | extracted leaves | drift |
 | trim yield | 10,000 parts, within 250 uV after trim | | 100 | | % | model | datasheet |
 | trim search time | 10 MHz clock, start to done | | | 38.7 | us | RTL | trim logic guide |
 
@@ -116,27 +116,27 @@ GAIN low, in the same run.
 
 | parameter | conditions | min | typ | max | unit | source | run |
 |---|---|---|---|---|---|---|---|
-| closed-loop gain | 10 kHz, 1.0 Vpp output | 19.836 | 19.869 | 19.870 | V/V | extracted core | sign-off |
-| closed-loop gain, DC | GAIN high, INP stepped by 40 mV | 19.860 | 19.892 | 19.894 | V/V | extracted core | sign-off |
-| total harmonic distortion | 1.0 Vpp output at 10 kHz, centred at 0.9 V | | -83.8 | -69.8 | dB | extracted core | sign-off |
-| total harmonic distortion | 1.2 Vpp output at 10 kHz, tt process, 27 C, 1.8 V | | -79.2 | | dB | extracted core | datasheet |
-| total harmonic distortion | 1.6 Vpp output at 10 kHz, tt process, 27 C, 1.8 V | | -55.2 | | dB | extracted core | datasheet |
-| output swing for THD of -60 dB | 10 kHz, centred at 0.9 V, VDD 1.62 V, tt, ss_cold and ss_hot | 1.15 | 1.17 | 1.23 | Vpp | extracted core | datasheet |
-| input noise | 10 Hz to 100 kHz, 1 kOhm source included | 7.4 | 9.0 | 10.5 | uVrms | extracted core, .noise | sign-off |
+| closed-loop gain | 10 kHz, 1.0 Vpp output | 19.835 | 19.869 | 19.870 | V/V | extracted leaves | sign-off |
+| closed-loop gain, DC | GAIN high, INP stepped by 40 mV | 19.860 | 19.892 | 19.893 | V/V | extracted leaves | sign-off |
+| total harmonic distortion | 1.0 Vpp output at 10 kHz, centred at 0.9 V | | -83.8 | -69.8 | dB | extracted leaves | sign-off |
+| total harmonic distortion | 1.2 Vpp output at 10 kHz, tt process, 27 C, 1.8 V | | -79.2 | | dB | extracted leaves | datasheet |
+| total harmonic distortion | 1.6 Vpp output at 10 kHz, tt process, 27 C, 1.8 V | | -55.2 | | dB | extracted leaves | datasheet |
+| output swing for THD of -60 dB | 10 kHz, centred at 0.9 V, VDD 1.62 V, tt, ss_cold and ss_hot | 1.15 | 1.17 | 1.23 | Vpp | extracted leaves | datasheet |
+| input noise | 10 Hz to 100 kHz, 1 kOhm source included | 7.5 | 9.0 | 10.5 | uVrms | extracted leaves, .noise | sign-off |
 | input noise density, white floor | tt | | 23.6 | | nV/rtHz | model | datasheet |
 | flicker noise corner | tt | | 4.6 | | kHz | model | datasheet |
-| settling after the ADC's kick, to within 0.22 mV | as at a gain of 10 | 0.82 | 0.99 | 1.15 | us | extracted core | datasheet |
-| slew rate, rising | INP stepped to VREF + 0.3 V, as at a gain of 10 | 6.15 | 6.85 | 7.67 | V/us | extracted core | datasheet |
-| slew rate, falling | INP stepped to VREF - 0.3 V, as at a gain of 10 | 5.86 | 6.58 | 7.32 | V/us | extracted core | datasheet |
-| fastest slope of a 1 V output step, rising | OUT from 0.4 V to 1.4 V | 2.39 | 2.91 | 3.68 | V/us | extracted core | datasheet |
-| fastest slope of a 1 V output step, falling | OUT from 1.4 V to 0.4 V | 2.44 | 3.01 | 3.80 | V/us | extracted core | datasheet |
-| PSRR from VDD | 1 kHz, referred to the input | 74.1 | 75.3 | 76.3 | dB | extracted core | datasheet |
-| PSRR from VDD | 100 kHz, referred to the input | 38.7 | 40.5 | 42.8 | dB | extracted core | datasheet |
-| PSRR from VSS | 1 kHz, referred to the input | 86.2 | 88.4 | 90.8 | dB | extracted core | datasheet |
-| PSRR from VSS | 100 kHz, referred to the input | 53.6 | 55.9 | 58.1 | dB | extracted core | datasheet |
-| CMRR | 1 kHz, INP and VREF moved together | 75.7 | 77.5 | 78.1 | dB | extracted core | datasheet |
-| CMRR | 100 kHz, INP and VREF moved together | 40.4 | 42.1 | 44.4 | dB | extracted core | datasheet |
-| trimmed input offset, magnitude | tt, 50 mismatch samples, code found with GAIN low | | | 130.1 | uV | extracted core | sign-off |
+| settling after the ADC's kick, to within 0.22 mV | as at a gain of 10 | 0.82 | 0.99 | 1.15 | us | extracted leaves | datasheet |
+| slew rate, rising | INP stepped to VREF + 0.3 V, as at a gain of 10 | 6.15 | 6.85 | 7.67 | V/us | extracted leaves | datasheet |
+| slew rate, falling | INP stepped to VREF - 0.3 V, as at a gain of 10 | 5.86 | 6.58 | 7.32 | V/us | extracted leaves | datasheet |
+| fastest slope of a 1 V output step, rising | OUT from 0.4 V to 1.4 V | 2.39 | 2.91 | 3.68 | V/us | extracted leaves | datasheet |
+| fastest slope of a 1 V output step, falling | OUT from 1.4 V to 0.4 V | 2.44 | 3.01 | 3.80 | V/us | extracted leaves | datasheet |
+| PSRR from VDD | 1 kHz, referred to the input | 74.1 | 75.3 | 76.3 | dB | extracted leaves | datasheet |
+| PSRR from VDD | 100 kHz, referred to the input | 38.7 | 40.5 | 42.8 | dB | extracted leaves | datasheet |
+| PSRR from VSS | 1 kHz, referred to the input | 86.2 | 88.4 | 90.8 | dB | extracted leaves | datasheet |
+| PSRR from VSS | 100 kHz, referred to the input | 53.6 | 55.9 | 58.1 | dB | extracted leaves | datasheet |
+| CMRR | 1 kHz, INP and VREF moved together | 75.7 | 77.5 | 78.1 | dB | extracted leaves | datasheet |
+| CMRR | 100 kHz, INP and VREF moved together | 40.4 | 42.1 | 44.4 | dB | extracted leaves | datasheet |
+| trimmed input offset, magnitude | tt, 50 mismatch samples, code found with GAIN low | | | 143.8 | uV | extracted leaves | sign-off |
 
 ### Gain switching
 
@@ -148,16 +148,16 @@ in the feedback path. It is compared with the crossover of the closed loop at th
 
 | parameter | conditions | min | typ | max | unit | source | run |
 |---|---|---|---|---|---|---|---|
-| settling after GAIN rises, to within 1 mV | OUT from 1.1 V to 1.3 V | 1.21 | 1.57 | 1.96 | us | extracted core | sign-off |
-| settling after GAIN falls, to within 1 mV | OUT from 1.3 V to 1.1 V | 0.56 | 0.73 | 0.91 | us | extracted core | sign-off |
-| tap switch on-resistance | either switch, both sides at 0.9 V | 0.20 | 0.48 | 2.45 | kOhm | schematic divider | divider |
-| capacitance of both switches on INN | GAIN low | 22.7 | 26.9 | 27.3 | fF | schematic divider | divider |
-| capacitance of INN | GAIN low, input pair, both switches and wiring | 477 | 486 | 501 | fF | extracted core, schematic divider | divider |
-| input pole | GAIN low | 11.6 | 14.2 | 17.2 | MHz | extracted core, schematic divider | divider |
-| loop crossover | GAIN low | 0.82 | 1.02 | 1.32 | MHz | extracted core, schematic divider | divider |
-| input pole over the loop crossover | GAIN low | 10.9 | 13.9 | | | extracted core, schematic divider | divider |
-| input pole | GAIN high | 17.6 | 22.8 | 28.6 | MHz | extracted core, schematic divider | divider |
-| input pole over the loop crossover | GAIN high | 33.2 | 44.8 | | | extracted core, schematic divider | divider |
+| settling after GAIN rises, to within 1 mV | OUT from 1.1 V to 1.3 V | 1.21 | 1.57 | 1.96 | us | extracted leaves | sign-off |
+| settling after GAIN falls, to within 1 mV | OUT from 1.3 V to 1.1 V | 0.55 | 0.73 | 0.91 | us | extracted leaves | sign-off |
+| tap switch on-resistance | either switch, both sides at 0.9 V | 0.19 | 0.44 | 2.32 | kOhm | extracted leaves | divider |
+| capacitance of both switches on INN | GAIN low | 24.9 | 29.2 | 29.8 | fF | extracted leaves | divider |
+| capacitance of INN | GAIN low, input pair, both switches and wiring | 480 | 489 | 504 | fF | extracted leaves | divider |
+| input pole | GAIN low | 11.0 | 13.4 | 16.3 | MHz | extracted leaves | divider |
+| loop crossover | GAIN low | 0.82 | 1.02 | 1.32 | MHz | extracted leaves | divider |
+| input pole over the loop crossover | GAIN low | 10.4 | 13.2 | | | extracted leaves | divider |
+| input pole | GAIN high | 16.3 | 20.6 | 25.8 | MHz | extracted leaves | divider |
+| input pole over the loop crossover | GAIN high | 30.7 | 40.5 | | | extracted leaves | divider |
 
 ### Driving an ADC
 
@@ -220,7 +220,7 @@ edge of start or reset, so a tester may hold start high for the whole test.
 
 The offset is referred to the input, and the tap switch carries no DC current, so the code found with
 GAIN low holds with GAIN high. On the 50 mismatch samples of the sign-off run the trimmed offset with
-GAIN high was at most 130.1 uV, within 0.6 uV of each sample's offset with GAIN low. Keep GAIN low
+GAIN high was at most 143.8 uV, within 0.8 uV of each sample's offset with GAIN low. Keep GAIN low
 while the search runs, because the comparator's threshold is set for a gain of 10.
 
 The search ends on the code nearest to the offset, so the residual is within half a step plus the
@@ -232,7 +232,7 @@ The search has been run on the transistors with the controller's RTL in the loop
 Icarus runs `mautrim_trim_sar` inside ngspice, the trim pins are driven through 1 kOhm with 2 ns
 edges, and a comparator outside the macro feeds cmp. In the sign-off run done rose at all five
 corners, and the three mismatch samples at tt ended on the same codes as the production search
-(-2, +10 and +1), with 66.7 uV, 41.9 uV and 27.4 uV left.
+(+3, +1 and +1), with 81.7 uV, 119.9 uV and 18.8 uV left.
 
 ## Curves
 
@@ -281,13 +281,28 @@ model's trim yield over 10,000 parts in the title. The dashed lines mark the 250
 
 ## Layout
 
-![The drawn core](layout.png)
+![The drawn core](layout_core.png)
 
-The core (bias, both stages, Cc and Rz) is drawn in one cell of 165.5 um x 49.3 um (8156.8 um^2).
-The input pair is a common centroid in two rows with dummies, the mirror is interdigitated in its own
-n-well, and the bias, tail and sink devices sit in one row of equal units. Every port is labelled on
-metal at an edge of the cell. The trim DAC and the divider with its tap switches are not drawn yet,
-so their figures in this datasheet come from their schematic.
+The core (bias, both stages, Cc and Rz) is drawn in one cell of 165.5 um x 49.2 um (8145.3 um^2).
+The input pair is a common centroid in two rows with dummies, and the mirror is a common centroid in
+its own n-well in which M3 and M4 each hold one end of the row. The bias, tail and sink devices sit
+in one row of equal units. X and A leave at the bottom edge as an equal pair, towards the trim DAC.
+
+![The drawn trim DAC](layout_trimdac.png)
+
+The trim DAC is drawn in one cell of 92.65 um x 103.33 um (9574.0 um^2): 126 unit strings and two
+dummy strings as diffusion columns under five shared poly bands, each bit's strings spread so that
+its centroid is the array's centre, a dummy row above and below, and the switches and inverters
+above the array.
+
+![The drawn divider](layout_divider.png)
+
+The divider is drawn in one cell of 47.84 um x 48.93 um (2341.1 um^2): one row of the twenty units
+with a dummy at each end and the two units next to VREF in the middle, and the tap switches and the
+GAIN inverter at its left end.
+
+Every port of each cell is labelled on metal at an edge. The top cell that joins them is not drawn
+yet, so the top level's estimated wire loads stand in for its routing.
 
 ## Runs
 
