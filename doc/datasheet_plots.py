@@ -83,7 +83,7 @@ def simulate(name, benches, corners, jobs, extra=(), may_miss=()):
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     output = result.stdout + result.stderr
     (RUNS / f"{name}.log").write_text(output)
-    statuses = re.findall(r"^row (\S+), (\w+) on the", output, re.MULTILINE)
+    statuses = re.findall(r"^row (\S+), (\w+)\b", output, re.MULTILINE)
     unexpected = [f"{row} {status}" for row, status in statuses
                   if status not in ("met", "measured") and not (status == "missed" and row in may_miss)]
     tolerated = (result.returncode == 1 and not unexpected
