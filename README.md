@@ -513,7 +513,7 @@ The figures below are from the run `signoff sim signoff/mautrim.toml logic flow 
 build/runs/logic_flow_3` of 2026-12-25, which took 84 s, almost all of it in the flow. The `logic`
 figures come from RTL simulation against the linear model of the amplifier in the testbench. The
 `flow` figures come from the routed layout, with the wiring extracted by OpenROAD. The sign-off run
-of Results (revision 0deef53), with the six start timing cases added to the testbench, gave the same
+of Results (revision 4e25ad8), with the six start timing cases in the testbench, gave the same
 five figures.
 
 | row | limit | figure |
@@ -535,8 +535,8 @@ search guide, each with its testbench cases.
 
 `mautrim/model.py` is a behavioural model of the amplifier, written as its equations, and
 `mautrim/model_bench.py` is the bench that fits its parameters from block runs at the sign-off's
-corner. The `model` bench (`python3 -m mautrim.model_bench`) simulates the extracted core with the
-trim DAC and the divider through the sign-off's header and netlist, with node A held by a source so
+corner. The `model` bench (`python3 -m mautrim.model_bench`) simulates the extracted leaves through
+the sign-off's header and netlist, with node A held by a source so
 that each stage is seen on its own. Beside those fits it runs the THD bench's own circuit and
 transient on the transistors at both gains, each in a batch ngspice of its own, and compares. The
 fits are written to `model.json` in the bench's run folder, and `Fit.load` reads them back for the
@@ -550,7 +550,7 @@ and `offset_against_code`).
 | noise | `.noise` of the noise bench's circuit at each gain | white floor and flicker corner, integrated from 10 Hz to 100 kHz |
 | distortion | DC sweeps of stage 1 (in vd and the common mode), of stage 2 over OUT - VREF of 0.82 V either way, and of the divider at each tap, AC of node A | harmonic balance of the loop, harmonics 2 to 10, up to 1.6 Vpp |
 | drift | the first stage and the DAC at -40 C, 27 C and 85 C, and each share dVos/dVth of M1 to M4 there | offset at code 0 and step against temperature, and the part's own mismatch drift at 3 sigma |
-| trim yield | the kit's threshold mismatch over the device areas, gm3/gm1 and the DAC unit's gm/ID | 10,000 parts, seed "mautrim trim yield, ten thousand parts", `mautrim.trim.sar_search` |
+| trim yield | the kit's threshold mismatch over the pair's and the mirror's areas with gm3/gm1, and the DAC unit's sigma from four mismatch runs of 63 units of the DAC's schematic unit | 10,000 parts, seed "mautrim trim yield, ten thousand parts", `mautrim.trim.sar_search` |
 
 Stage 2's harmonics reach the output suppressed by beta gm1 A2 / |G1 + j n w (Cc + CA)|, which the
 model gives as 50.9 dB for HD2 at 10 kHz and a gain of 10. The first stage also matters for HD2. The
@@ -567,77 +567,83 @@ lowest degree that follows its sweep within 20 nV at A, and the model refuses an
 its fit's swing (1.6 Vpp at tt) with an error (design note "Model THD beyond its fitted swing").
 
 The figures below come from the model bench of the datasheet run (`make datasheet-plots` on revision
-f1400ac, `signoff sim signoff/mautrim.toml model --corner tt`), on the extracted core with the
-schematic trim DAC and divider. The bench took 5 min 17 s from its start to its last figure while the
-other datasheet runs shared the machine, with 268 s of CPU in the block fits and 524 s in the two THD
-transients beside them.
+76e27eb, `signoff sim signoff/mautrim.toml model --corner tt`), on the extracted leaves. The sign-off
+run of Results printed the same figures. The bench used 381 s of CPU in the block fits and 857 s in
+the two THD transients beside them, while the other datasheet runs and `make crossings` shared the
+machine.
 
 | figure | model, gain 10 | transistors, gain 10 | model, gain 20 | transistors, gain 20 |
 |---|---|---|---|---|
-| THD, 1.0 Vpp at 10 kHz (dB) | -87.06 | -87.65 | -83.31 | -83.80 |
-| HD2, HD3 (dB) | -88.38, -92.96 | | -85.79, -87.04 | |
+| THD, 1.0 Vpp at 10 kHz (dB) | -87.05 | -87.66 | -83.31 | -83.81 |
+| HD2, HD3 (dB) | -88.37, -92.95 | | -85.79, -87.03 | |
 | closed-loop gain at 10 kHz (V/V) | 9.9772 (-0.228 %) | 9.9685 | 19.907 (-0.465 %) | 19.869 |
-| input noise, 10 Hz to 100 kHz (uVrms) | 9.66 (floor 26.4 nV/rtHz, corner 3.71 kHz) | 9.77 (ngspice's integral) | 8.92 (floor 23.6 nV/rtHz, corner 4.59 kHz) | 9.02 |
+| input noise, 10 Hz to 100 kHz (uVrms) | 9.66 (floor 26.4 nV/rtHz, corner 3.71 kHz) | 9.77 (ngspice's integral) | 8.92 (floor 23.6 nV/rtHz, corner 4.60 kHz) | 9.02 |
 | suppression of stage 2's HD2 (dB) | 50.9 | | 44.9 | |
 
-The THD agreement of 0.60 dB at a gain of 10 meets the specification's 3 dB, and the own row
-`model_thd_agreement_gain20` holds the 0.48 dB at 20 to the same 3 dB. Against the `thd` bench at
-larger amplitudes (the datasheet's THD curve) the model reads -76.04 dB against -76.19 dB at 1.4 Vpp
-and -59.96 dB against -60.43 dB at 1.6 Vpp with GAIN low, and -54.24 dB against -55.22 dB at
+The THD agreement of 0.61 dB at a gain of 10 meets the specification's 3 dB, and the own row
+`model_thd_agreement_gain20` holds the 0.51 dB at 20 to the same 3 dB. Against the `thd` bench at
+larger amplitudes (the datasheet's THD curve) the model reads -76.03 dB against -76.18 dB at 1.4 Vpp
+and -59.95 dB against -60.42 dB at 1.6 Vpp with GAIN low, and -54.23 dB against -55.20 dB at
 1.6 Vpp with GAIN high.
 
 | figure | model |
 |---|---|
-| trim step (uV) | 261.9 |
-| bit weights, TRIM0 to TRIM5 (steps, TRIM5 counting negative) | 1.0009, 2.0013, 4.0017, 8.0018, 16.0002, -31.994 |
-| untrimmed offset sigma (uV) | 1438 |
-| trim yield, uncovered parts | 100 %, 0 of 10,000 (codes -20 to +19, worst residual 138 uV) |
-| trimmed drift at code -20 (uV/C) | 5.68, of which 1.21 is the part's own mismatch drift at 3 sigma |
+| trim step (uV) | 269.2 |
+| bit weights, TRIM0 to TRIM5 (steps, TRIM5 counting negative) | 1.0005, 2.0007, 4.0009, 8.0009, 16.0000, -31.996 |
+| DAC unit sigma (%) | 0.70 |
+| untrimmed offset sigma (uV) | 1440 |
+| trim yield, uncovered parts | 100 %, 0 of 10,000 (codes -19 to +19, worst residual 171 uV) |
+| trimmed drift at code -19 (uV/C) | 3.49, of which 1.32 is the part's own mismatch drift at 3 sigma |
 
-The offset sigma is built from the kit's coefficients and exceeds the 1.12 mV of the 50 trim
-samples, so the population's largest correction (code -20, about 5.2 mV) is wider than any sample's.
+The offset sigma is built from the kit's coefficients and exceeds the 1.29 mV of the 50 trim
+samples, so the population's largest correction (code -19, about 5.1 mV) is wider than any sample's.
+The unit's sigma is measured, not taken from its area: the kit raises a 0.42 um device's threshold
+mismatch about 1.55 times above its area's share, which the formula from gm/ID missed (design
+review case T7).
 
 ### Drift
 
 The drift is the larger of the two slopes from 27 C out to -40 C and to 85 C of a part trimmed at
-27 C and held at its code. Three things move. The amplifier's offset at code 0 moves by +0.65 to
-+0.82 uV/C. The step moves by +0.077 %/C from -40 C to 27 C and +0.066 %/C from 27 C to 85 C,
-because the DAC's unit current falls with temperature more slowly than gm1 of the input pair
-(-0.135 %/C against -0.202 %/C cold, -0.106 %/C against -0.166 %/C hot). The part's own mismatch
-offset moves too, because the mirror's share of it is its threshold mismatch times gm3/gm1, which
-changes with temperature. The bench reads each device's share dVos/dVth from threshold shifts of its
-fingers at each temperature (M3 +0.697, +0.680 and +0.684 at -40 C, 27 C and 85 C; the pair's shares
-stay within 0.7 % of 1), and with the kit's threshold sigma over each gate area the part's own drift
-has a sigma of 0.40 uV/C on the cold side and 0.13 uV/C on the hot side. The model adds it at
+27 C and held at its code. Three things move. The amplifier's offset at code 0 moves by +0.67 to
++0.85 uV/C. The step moves by +0.029 %/C from -40 C to 27 C and +0.028 %/C from 27 C to 85 C,
+because the DAC's unit current falls with temperature a little more slowly than gm1 of the input
+pair (-0.176 %/C against -0.202 %/C cold, -0.140 %/C against -0.166 %/C hot). The part's own
+mismatch offset moves too, because the mirror's share of it is its threshold mismatch times gm3/gm1,
+which changes with temperature. The bench reads each device's share dVos/dVth from threshold shifts
+of its fingers at each temperature (M3 +0.700, +0.681 and +0.684 at -40 C, 27 C and 85 C; the pair's
+shares stay within 0.7 % of 1), and with the kit's threshold sigma over each gate area the part's own
+drift has a sigma of 0.44 uV/C on the cold side and 0.11 uV/C on the hot side. The model adds it at
 3 sigma to each side's slope, whatever the sign of the code (design note "Model drift without the
 part's own mismatch").
 
-`drift_uv_per_c` is given at the largest correction that the population needs, code -20, where it
-reads 5.68 uV/C, of which 1.21 uV/C is the mismatch term. That is above the stretch row's 5 uV/C, so
-`signoff/pending` lists it. Without the mismatch term the model gives 4.47 uV/C there, as before.
+`drift_uv_per_c` is given at the largest correction that the population needs, code -19, where it
+reads 3.49 uV/C, of which 1.32 uV/C is the mismatch term, within the stretch row's 5 uV/C. With the
+unit of eleven 1.68/17 devices that came before, the same figure was 5.68 uV/C at code -20 (design
+note "Trim DAC unit four times too large").
 
 `make drift` (outside CI) trims fixed-seed transistor samples at 27 C with the production search and
 reads their offset at -40 C and 85 C at the same code. Twelve of them ran as `signoff sim
-signoff/mautrim.toml drift --corner tt --samples 12` on revision f1400ac, on the extracted core. The
-model never reads them. Their slopes differ from the model's drift at their codes without the
-mismatch term by a sigma of 0.30 uV/C on the cold side and 0.14 uV/C on the hot side, against the
-model's 0.40 and 0.13 uV/C, and every sample's worse slope lies within the model's figure at its
+signoff/mautrim.toml drift --corner tt --samples 12` on revision 76e27eb, on the extracted leaves. The
+model never reads them. `python3 -m mautrim.drift --against-model RUN FIT` compares them with the
+datasheet run's model: their slopes differ from the model's drift at their codes without the
+mismatch term by a sigma of 0.38 uV/C on the cold side and 0.14 uV/C on the hot side, against the
+model's 0.44 and 0.11 uV/C, and every sample's worse slope lies within the model's figure at its
 code.
 
 | sample | code | -40 C (uV) | 27 C (uV) | 85 C (uV) | drift, transistors (uV/C) | drift, model at that code (uV/C) |
 |---|---|---|---|---|---|---|
-| 1 | -2 | -146.9 | -66.7 | -3.6 | 1.20 | 2.24 |
-| 2 | +10 | +154.6 | +41.9 | +5.4 | 1.68 | 2.47 |
-| 3 | +1 | -20.1 | +27.4 | +64.5 | 0.71 | 1.67 |
-| 4 | +7 | +200.2 | +130.5 | +118.0 | 1.04 | 1.89 |
-| 5 | +0 | +31.6 | +70.5 | +117.1 | 0.80 | 1.86 |
-| 6 | -4 | -133.5 | +2.6 | +80.5 | 2.03 | 2.62 |
-| 7 | +0 | +24.8 | +55.9 | +100.3 | 0.77 | 1.86 |
-| 8 | -3 | -80.0 | +27.8 | +98.4 | 1.61 | 2.43 |
-| 9 | +4 | +62.8 | +54.2 | +65.1 | 0.19 | 1.32 |
-| 10 | +6 | +121.2 | +87.4 | +87.8 | 0.50 | 1.70 |
-| 11 | +1 | +66.3 | +103.6 | +142.6 | 0.67 | 1.67 |
-| 12 | +4 | +87.4 | +70.1 | +81.3 | 0.26 | 1.32 |
+| 1 | +3 | -95.9 | -81.7 | -43.2 | 0.66 | 1.75 |
+| 2 | +1 | -179.0 | -119.9 | -73.3 | 0.88 | 1.91 |
+| 3 | +1 | -0.0 | +18.8 | +61.1 | 0.73 | 1.91 |
+| 4 | -8 | +3.6 | +136.2 | +209.0 | 1.98 | 2.62 |
+| 5 | +0 | -64.9 | +1.9 | +51.7 | 1.00 | 1.99 |
+| 6 | -2 | -158.5 | -122.5 | -71.6 | 0.88 | 2.14 |
+| 7 | +5 | -88.9 | -84.3 | -48.7 | 0.61 | 1.59 |
+| 8 | +1 | -79.8 | -25.4 | +22.5 | 0.83 | 1.91 |
+| 9 | +2 | -4.7 | +14.7 | +54.8 | 0.69 | 1.83 |
+| 10 | +8 | +142.7 | +125.5 | +153.2 | 0.48 | 1.35 |
+| 11 | -7 | -34.6 | +78.9 | +145.7 | 1.69 | 2.54 |
+| 12 | +9 | +148.5 | +101.6 | +123.8 | 0.70 | 1.36 |
 
 ### Fault
 

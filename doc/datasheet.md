@@ -72,8 +72,8 @@ level's estimated wire loads between them), from the schematic alone, or from th
 | closed-loop gain, DC | GAIN low, INP stepped by 40 mV | 9.966 | 9.974 | 9.974 | V/V | extracted leaves | sign-off |
 | total harmonic distortion | 1.0 Vpp output at 10 kHz, centred at 0.9 V | | -87.7 | -75.7 | dB | extracted leaves | sign-off |
 | total harmonic distortion | as above, ff at 85 C and 1.62 V | | | -73.3 | dB | extracted leaves | sign-off |
-| total harmonic distortion | 1.2 Vpp output at 10 kHz, tt process, 27 C, 1.8 V and 1.62 V | | -84.0 | -63.5 | dB | extracted leaves | datasheet |
-| total harmonic distortion | 1.6 Vpp output at 10 kHz, tt process, 27 C, 1.8 V | | -60.4 | | dB | extracted leaves | datasheet |
+| total harmonic distortion | 1.2 Vpp output at 10 kHz, tt process, 27 C, 1.8 V and 1.62 V |  | -84.0 | -63.5 | dB | extracted leaves | datasheet |
+| total harmonic distortion | 1.6 Vpp output at 10 kHz, tt process, 27 C, 1.8 V |  | -60.4 |  | dB | extracted leaves | datasheet |
 | output swing for THD of -60 dB | 10 kHz, centred at 0.9 V, VDD 1.62 V, tt, ss_cold and ss_hot | 1.21 | 1.24 | 1.29 | Vpp | extracted leaves | datasheet |
 | open-loop DC gain | divider and 2 pF as load | 70.5 | 73.0 | 73.5 | dB | extracted leaves | sign-off |
 | unity-gain bandwidth | unity-gain loop, 2 pF | 8.46 | 10.24 | 13.08 | MHz | extracted leaves | sign-off |
@@ -85,25 +85,25 @@ level's estimated wire loads between them), from the schematic alone, or from th
 | supply current | tt, IREF included | | 133.9 | | uA | extracted leaves | sign-off |
 | output settling after power-up | V(OUT) - V(VREF), 10 us supply ramp | | 1.3 | 2.7 | mV | extracted leaves | sign-off |
 | settling after the ADC's kick, to within 0.22 mV | 2 pF reset to VREF and joined to OUT through 200 Ohm, the slower of OUT at 1.4 V and 0.4 V | 0.47 | 0.59 | 0.70 | us | extracted leaves | datasheet |
-| slew rate, rising | INP stepped to VREF + 0.3 V, OUT from 0.4 V, mean slope from 0.6 V to 1.2 V | 6.14 | 6.84 | 7.66 | V/us | extracted leaves | datasheet |
-| slew rate, falling | INP stepped to VREF - 0.3 V, OUT from 1.4 V, mean slope from 1.2 V to 0.6 V | 5.85 | 6.56 | 7.30 | V/us | extracted leaves | datasheet |
-| fastest slope of a 1 V output step, rising | OUT from 0.4 V to 1.4 V | 4.03 | 4.80 | 5.81 | V/us | extracted leaves | datasheet |
-| fastest slope of a 1 V output step, falling | OUT from 1.4 V to 0.4 V | 4.20 | 5.05 | 6.13 | V/us | extracted leaves | datasheet |
+| slew rate, rising | INP stepped to VREF + 0.3 V, OUT from 0.4 V, mean slope from 0.6 V to 1.2 V | 6.17 | 6.88 | 7.72 | V/us | extracted leaves | datasheet |
+| slew rate, falling | INP stepped to VREF - 0.3 V, OUT from 1.4 V, mean slope from 1.2 V to 0.6 V | 5.79 | 6.50 | 7.23 | V/us | extracted leaves | datasheet |
+| fastest slope of a 1 V output step, rising | OUT from 0.4 V to 1.4 V | 4.04 | 4.81 | 5.83 | V/us | extracted leaves | datasheet |
+| fastest slope of a 1 V output step, falling | OUT from 1.4 V to 0.4 V | 4.18 | 5.02 | 6.09 | V/us | extracted leaves | datasheet |
 | PSRR from VDD | 1 kHz, referred to the input | 74.1 | 75.4 | 76.3 | dB | extracted leaves | datasheet |
 | PSRR from VDD | 100 kHz, referred to the input | 38.9 | 40.7 | 43.0 | dB | extracted leaves | datasheet |
-| PSRR from VSS | 1 kHz, referred to the input | 84.6 | 86.7 | 88.9 | dB | extracted leaves | datasheet |
-| PSRR from VSS | 100 kHz, referred to the input | 48.2 | 50.2 | 52.2 | dB | extracted leaves | datasheet |
-| CMRR | 1 kHz, INP and VREF moved together | 76.1 | 78.1 | 78.5 | dB | extracted leaves | datasheet |
-| CMRR | 100 kHz, INP and VREF moved together | 42.5 | 44.3 | 46.7 | dB | extracted leaves | datasheet |
+| PSRR from VSS | 1 kHz, referred to the input | 84.3 | 86.3 | 88.3 | dB | extracted leaves | datasheet |
+| PSRR from VSS | 100 kHz, referred to the input | 47.5 | 49.4 | 51.4 | dB | extracted leaves | datasheet |
+| CMRR | 1 kHz, INP and VREF moved together | 76.1 | 78.2 | 78.7 | dB | extracted leaves | datasheet |
+| CMRR | 100 kHz, INP and VREF moved together | 42.9 | 44.7 | 47.1 | dB | extracted leaves | datasheet |
 | input common-mode range, lower end | VREF with INP at VREF, the loop's rows held | 0.50 | 0.54 | 0.59 | V | extracted leaves | datasheet |
 | input common-mode range, upper end | as above | 1.41 | 1.60 | 1.80 | V | extracted leaves | datasheet |
 | untrimmed input offset | tt, 50 mismatch samples, code 0 | -2576 | -158 (mean), 1288 (sigma) | 2574 | uV | extracted leaves | sign-off |
 | trimmed input offset, magnitude | tt, 50 mismatch samples, production search | | | 143.9 | uV | extracted leaves | sign-off |
 | trimmed input offset, magnitude | tt, 3 mismatch samples, trim logic on the transistors | | | 119.9 | uV | extracted leaves, RTL in Icarus | sign-off |
-| trim step | tt, input-referred | | 258.9 | | uV | extracted leaves | datasheet |
-| trim step error | tt, worst single step | | 1.4 | | % of a step | extracted leaves | datasheet |
-| trimmable offset at code 0 | tt | -8.3 | | +8.0 | mV | extracted leaves | datasheet |
-| trimmed offset drift | trimmed at 27 C, -40 C to 85 C, at code -20, the part's own mismatch drift at 3 sigma included | | | 5.7 | uV/C | model | datasheet |
+| trim step | tt, input-referred |  | 266.1 |  | uV | extracted leaves | datasheet |
+| trim step error | tt, worst single step |  | 0.8 |  | % of a step | extracted leaves | datasheet |
+| trimmable offset at code 0 | tt | -8.5 |  | +8.3 | mV | extracted leaves | datasheet |
+| trimmed offset drift | trimmed at 27 C, -40 C to 85 C, at code -19, the part's own mismatch drift at 3 sigma included | | | 3.5 | uV/C | model | datasheet |
 | trimmed offset drift | 12 mismatch samples, -40 C to 85 C | 0.48 | | 1.98 | uV/C | extracted leaves | drift |
 | trim yield | 10,000 parts, within 250 uV after trim | | 100 | | % | model | datasheet |
 | trim search time | 10 MHz clock, start to done | | | 38.7 | us | RTL | trim logic guide |
@@ -119,23 +119,23 @@ GAIN low, in the same run.
 | closed-loop gain | 10 kHz, 1.0 Vpp output | 19.835 | 19.869 | 19.870 | V/V | extracted leaves | sign-off |
 | closed-loop gain, DC | GAIN high, INP stepped by 40 mV | 19.860 | 19.892 | 19.893 | V/V | extracted leaves | sign-off |
 | total harmonic distortion | 1.0 Vpp output at 10 kHz, centred at 0.9 V | | -83.8 | -69.8 | dB | extracted leaves | sign-off |
-| total harmonic distortion | 1.2 Vpp output at 10 kHz, tt process, 27 C, 1.8 V | | -79.2 | | dB | extracted leaves | datasheet |
-| total harmonic distortion | 1.6 Vpp output at 10 kHz, tt process, 27 C, 1.8 V | | -55.2 | | dB | extracted leaves | datasheet |
+| total harmonic distortion | 1.2 Vpp output at 10 kHz, tt process, 27 C, 1.8 V |  | -79.2 |  | dB | extracted leaves | datasheet |
+| total harmonic distortion | 1.6 Vpp output at 10 kHz, tt process, 27 C, 1.8 V |  | -55.2 |  | dB | extracted leaves | datasheet |
 | output swing for THD of -60 dB | 10 kHz, centred at 0.9 V, VDD 1.62 V, tt, ss_cold and ss_hot | 1.15 | 1.17 | 1.23 | Vpp | extracted leaves | datasheet |
 | input noise | 10 Hz to 100 kHz, 1 kOhm source included | 7.5 | 9.0 | 10.5 | uVrms | extracted leaves, .noise | sign-off |
 | input noise density, white floor | tt | | 23.6 | | nV/rtHz | model | datasheet |
 | flicker noise corner | tt | | 4.6 | | kHz | model | datasheet |
-| settling after the ADC's kick, to within 0.22 mV | as at a gain of 10 | 0.82 | 0.99 | 1.15 | us | extracted leaves | datasheet |
-| slew rate, rising | INP stepped to VREF + 0.3 V, as at a gain of 10 | 6.15 | 6.85 | 7.67 | V/us | extracted leaves | datasheet |
-| slew rate, falling | INP stepped to VREF - 0.3 V, as at a gain of 10 | 5.86 | 6.58 | 7.32 | V/us | extracted leaves | datasheet |
-| fastest slope of a 1 V output step, rising | OUT from 0.4 V to 1.4 V | 2.39 | 2.91 | 3.68 | V/us | extracted leaves | datasheet |
-| fastest slope of a 1 V output step, falling | OUT from 1.4 V to 0.4 V | 2.44 | 3.01 | 3.80 | V/us | extracted leaves | datasheet |
-| PSRR from VDD | 1 kHz, referred to the input | 74.1 | 75.3 | 76.3 | dB | extracted leaves | datasheet |
+| settling after the ADC's kick, to within 0.22 mV | as at a gain of 10 | 0.81 | 0.99 | 1.15 | us | extracted leaves | datasheet |
+| slew rate, rising | INP stepped to VREF + 0.3 V, as at a gain of 10 | 6.18 | 6.90 | 7.73 | V/us | extracted leaves | datasheet |
+| slew rate, falling | INP stepped to VREF - 0.3 V, as at a gain of 10 | 5.81 | 6.52 | 7.25 | V/us | extracted leaves | datasheet |
+| fastest slope of a 1 V output step, rising | OUT from 0.4 V to 1.4 V | 2.39 | 2.91 | 3.67 | V/us | extracted leaves | datasheet |
+| fastest slope of a 1 V output step, falling | OUT from 1.4 V to 0.4 V | 2.42 | 2.99 | 3.77 | V/us | extracted leaves | datasheet |
+| PSRR from VDD | 1 kHz, referred to the input | 74.0 | 75.3 | 76.3 | dB | extracted leaves | datasheet |
 | PSRR from VDD | 100 kHz, referred to the input | 38.7 | 40.5 | 42.8 | dB | extracted leaves | datasheet |
-| PSRR from VSS | 1 kHz, referred to the input | 86.2 | 88.4 | 90.8 | dB | extracted leaves | datasheet |
-| PSRR from VSS | 100 kHz, referred to the input | 53.6 | 55.9 | 58.1 | dB | extracted leaves | datasheet |
-| CMRR | 1 kHz, INP and VREF moved together | 75.7 | 77.5 | 78.1 | dB | extracted leaves | datasheet |
-| CMRR | 100 kHz, INP and VREF moved together | 40.4 | 42.1 | 44.4 | dB | extracted leaves | datasheet |
+| PSRR from VSS | 1 kHz, referred to the input | 86.2 | 88.2 | 90.2 | dB | extracted leaves | datasheet |
+| PSRR from VSS | 100 kHz, referred to the input | 52.8 | 54.9 | 57.0 | dB | extracted leaves | datasheet |
+| CMRR | 1 kHz, INP and VREF moved together | 75.8 | 77.6 | 78.2 | dB | extracted leaves | datasheet |
+| CMRR | 100 kHz, INP and VREF moved together | 40.5 | 42.3 | 44.6 | dB | extracted leaves | datasheet |
 | trimmed input offset, magnitude | tt, 50 mismatch samples, code found with GAIN low | | | 143.8 | uV | extracted leaves | sign-off |
 
 ### Gain switching
@@ -225,8 +225,8 @@ while the search runs, because the comparator's threshold is set for a gain of 1
 
 The search ends on the code nearest to the offset, so the residual is within half a step plus the
 DAC's error. A search that ends at -32 or +31 with more than a step of residual is out of range.
-The trim DAC's step is about 259 uV at the input, and the range covers offsets of about -8.3 mV to
-+8.0 mV at code 0.
+The trim DAC's step is about 266 uV at the input, and the range covers offsets of about -8.5 mV to
++8.3 mV at code 0.
 
 The search has been run on the transistors with the controller's RTL in the loop (the `cosim` bench).
 Icarus runs `mautrim_trim_sar` inside ngspice, the trim pins are driven through 1 kOhm with 2 ns
@@ -237,8 +237,8 @@ corners, and the three mismatch samples at tt ended on the same codes as the pro
 ## Curves
 
 Each curve is drawn by `doc/datasheet_plots.py` (`make datasheet-plots`) from its own `signoff
-sim` runs, the "datasheet" runs below. The transistor curves use the extracted core with the trim DAC
-and the divider on their schematic, with GAIN low unless a curve says otherwise.
+sim` runs, the "datasheet" runs below. The transistor curves use the extracted leaves, with GAIN low
+unless a curve says otherwise.
 
 ![Loop gain and phase](plots/loop_gain.png)
 
@@ -253,7 +253,7 @@ HD2 and HD3 at 1.8 V with GAIN low and high, and the points are the transistors'
 bench at 0.2, 0.5, 1.0, 1.2, 1.4 and 1.6 Vpp: with GAIN low at 1.8 V and at 1.62 V, and with GAIN
 high at 1.8 V. The model's fits cover the whole curve, and it refuses larger amplitudes. HD2 sets the
 THD up to about 1.2 Vpp, and HD3 takes over above it as the top of the swing nears the edge of
-saturation of M6. At 1.6 Vpp the model reads -60.0 dB against the transistors' -60.4 dB with GAIN
+saturation of M6. At 1.6 Vpp the model reads -59.9 dB against the transistors' -60.4 dB with GAIN
 low, and -54.2 dB against -55.2 dB with GAIN high. At 1.62 V that edge is reached sooner, so keep the
 output within the swing for -60 dB given above. With GAIN high the loop gain is halved, and the THD
 is 3 dB to 6 dB higher at every amplitude.
@@ -308,18 +308,18 @@ yet, so the top level's estimated wire loads stand in for its routing.
 
 | run | command | revision | what it gives |
 |---|---|---|---|
-| sign-off | `signoff run signoff/mautrim.toml` in `.ci/run`, SIGNOFF PASS | 0deef53 | every row at every corner at both gains, the switch and kick benches, the 50 trim samples, the model bench at tt, the trim logic's benches and flow |
-| sign-off of the core | `signoff run signoff/mautrim_core.toml` in `.ci/run`, SIGNOFF PASS | 0deef53 | DRC, LVS, area and the core's own phase margin |
-| divider | `signoff sim signoff/mautrim.toml divider --at gain=0,1` | a2517fc | the tap switch's on-resistance, the switches' capacitance, C(INN), the input pole and the loop's crossover at both gains |
-| datasheet | `make datasheet-plots` | f1400ac | the curves, the trim code sweep, the model bench at tt at both gains, the THD points against amplitude, the `kick`, `slew`, `rejection` and `common_mode` benches at every corner at both gains, and the `thd` bench at 1.62 V about the -60 dB crossing of each gain at tt, ss_cold and ss_hot |
-| drift | `make drift` | f1400ac | twelve trimmed transistor samples at -40 C, 27 C and 85 C |
+| sign-off | `signoff run signoff/mautrim.toml`, SIGNOFF PASS | 4e25ad8 | every row at every corner at both gains, the switch and kick benches, the 50 trim samples, the model bench at tt, the trim logic's benches and flow |
+| sign-off of the leaves | `signoff run` of `signoff/mautrim_core.toml`, `mautrim_trimdac.toml` and `mautrim_divider.toml`, each SIGNOFF PASS | 4e25ad8 | DRC, LVS, area and each leaf's own row |
+| divider | `signoff sim signoff/mautrim.toml divider --at gain=0,1` | 76e27eb | the tap switch's on-resistance, the switches' capacitance, C(INN), the input pole and the loop's crossover at both gains |
+| datasheet | `make datasheet-plots` | 76e27eb | the curves, the trim code sweep, the model bench at tt at both gains, the THD points against amplitude, the `kick`, `slew`, `rejection` and `common_mode` benches at every corner at both gains, and the `thd` bench at 1.62 V about the -60 dB crossing of each gain at tt, ss_cold and ss_hot |
+| drift | `make drift` | 76e27eb | twelve trimmed transistor samples at -40 C, 27 C and 85 C |
 | trim logic guide | the trim search guide, section "Trim logic" | | the controller's timing, from its RTL |
 
-The datasheet run on revision f1400ac stopped before its plots, because its runs of the `thd` bench
-at 1.62 V with GAIN forced held the gain rows of the other level to the wrong gain. The script was
-mended to pass those rows (revision 805c485) and the fit file's name (3c3e8ad), and the curves and
-figures were drawn from the same runs with `python3 doc/datasheet_plots.py --plots-only`.
+The datasheet run on revision 76e27eb finished every simulation but stopped before its plots,
+because its check of each run's rows read a wording that the sign-off uses only while a leaf is
+schematic. The check was mended (revision 5164bc4), and the curves and figures were drawn from the
+same runs with `python3 doc/datasheet_plots.py --plots-only`.
 
 The figures were read from each run's own output (`build/signoff/mautrim/spec/values.csv` and the
-benches' logs). The trim DAC and the divider are not drawn yet, so every transistor figure uses
-their schematic, and the top level's estimated wire loads stand in for their wiring.
+benches' logs). Every transistor figure uses the extracted leaves, with the top level's estimated
+wire loads standing in for the wiring between them until the top cell is drawn.
