@@ -21,6 +21,7 @@ CONFIG = "signoff/mautrim.toml"
 RUN_DIR = ROOT / "build" / "crossings"
 REPORT = ROOT / "doc" / "crossings-run.md"
 PARALLEL_RUNS = 3
+CROSSINGS_TOGETHER = 3
 
 # A bench's run holds every row's own combination of parameters (the thd bench runs at both gains
 # and at 1.62 V), so each signoff sim runs its combinations side by side.
@@ -639,10 +640,14 @@ def main(argv=None):
             if unknown:
                 raise CrossingError(f"no bench or run {sorted(unknown)[0]}")
         name = revision()
-        results = {}
         for crossing in chosen:
             log(f"({crossing.label}) {crossing.about}")
-            results[crossing.name] = run_crossing(crossing, plans, benches, corners, arguments.jobs)
+
+        # run the crossings side by side, because each ends on one long THD transient
+        with concurrent.futures.ThreadPoolExecutor(max_workers=CROSSINGS_TOGETHER) as pool:
+            futures = {crossing.name: pool.submit(run_crossing, crossing, plans, benches, corners, arguments.jobs)
+                       for crossing in chosen}
+            results = {crossing_name: future.result() for crossing_name, future in futures.items()}
         if len(chosen) != len(CROSSINGS) or len(plans) != len(BENCHES):
             log("a partial run writes no report")
             return 0 if all(not run.error for runs in results.values() for run in runs.values()) else 1
