@@ -302,17 +302,21 @@ crossings of the specification's ranges that no corner reaches (ss at 85 C with 
 capacitors, ff at -40 C with high ones, ff at 85 C and 1.62 V, and ss at -40 C and 1.98 V) and at two
 more that split the resistors from the capacitors (ss at 85 C with low resistors and high
 capacitors, ff at -40 C with high resistors and low capacitors). The crossings guide
-(`doc/crossings.md`) gives the method and the figures, and `make crossings` runs them again (45
-minutes on revision c557373). With the drawn core every crossing met every row, at both gains. The
-worst THD was -73.3 dB with GAIN low and -67.4 dB with GAIN high, and the least phase margin 61.4
-degrees, all at ff, 85 C and 1.62 V, where the first cut had read -69.5 dB (the change to M6 under
-Design mended it). The least gain margin was 11.3 dB (ff, -40 C, high resistors, low capacitors) and
-the least bandwidth 8.19 MHz (ss, 85 C, low resistors, high capacitors), below the plan's budget of
-10 MHz. The trim DAC's unit current stayed within its window of 20 nA to 30 nA (22.08 nA to
-27.88 nA), which a narrower unit tried for the drift had left at four crossings. The tap switch's
-on-resistance was at most 1.387 kOhm and the settling after a GAIN toggle at most 1.97 us. The input
-pole at a gain of 10 was 9.8 times the loop's crossover at ff, -40 C, high resistors, low
-capacitors, against the plan's 10, which `signoff/pending` lists.
+(`doc/crossings.md`) gives the method and the figures, and `make crossings` runs them again (29
+minutes on revision 4677e75, three crossings side by side, with other runs sharing the machine). On
+that revision, with the drawn core, trim DAC and divider extracted and the op and trim DAC benches on
+the schematic, every crossing met every row, at both gains. The worst THD was -73.3 dB with GAIN low
+and -67.3 dB with GAIN high, and the least phase margin 61.3 degrees, all at ff, 85 C and 1.62 V,
+where the first cut had read -69.5 dB (the change to M6 under Design mended it). The least gain
+margin was 11.5 dB (ff, -40 C, high resistors, low capacitors) and the least bandwidth 8.15 MHz (ss,
+85 C, low resistors, high capacitors), below the plan's budget of 10 MHz. The trim DAC's code sweep
+passed at every crossing, with a unit current of 19.57 nA to 32.31 nA; production trims at 27 C, so
+the window of 20 nA to 30 nA bounds the unit only there (design note "Trim DAC unit four times too
+large"). The tap switch's
+on-resistance was at most 1.313 kOhm and the settling after a GAIN toggle at most 1.97 us. The input
+pole at a gain of 10 was 9.3 times the loop's crossover at ff, -40 C, high resistors, low capacitors
+(12.32 MHz against 1.322 MHz, with 20.40 kOhm and 504 fF at INN), against the plan's 10, which
+`signoff/pending` lists.
 
 ## Use
 
@@ -448,10 +452,10 @@ M6 has the mirror's length of 1.5 um. At the top of the swing, with 1.62 V, only
 it, and its output conductance there set the worst THD of the first cut (-69.5 dB at ff, 85 C and
 1.62 V). At 1.5 um its gm/gds is about 90 against about 60 at 1 um (the gm/ID tables at gm/ID 14).
 The wider gate on A is paid for with Cc of 2.6 pF and Rz of 9 um. On the extracted core, in the
-sign-off run and `make crossings`, they hold the phase margin at 61.4 degrees or more and the gain
-margin at 11.3 dB or more over the corners and crossings, and cost about 20 % of the bandwidth.
-ss_hot gives 8.51 MHz and the crossing with low resistors and high capacitors 8.19 MHz, against the
-plan's budget of 10 MHz (the row is 7 MHz). M6 runs 16 % below the mirror's current density, so its
+sign-off run of Results (revision 4e25ad8) and `make crossings` (revision 4677e75), they hold the
+phase margin at 61.3 degrees or more and the gain margin at 11.5 dB or more over the corners and
+crossings, and cost about 20 % of the bandwidth. ss_hot gives 8.46 MHz and the crossing with low
+resistors and high capacitors 8.15 MHz, against the plan's budget of 10 MHz (the row is 7 MHz). M6 runs 16 % below the mirror's current density, so its
 VSG is close to M4's and tracks it over temperature. The design notes "Wider M6 at L = 1 um bought
 little THD" and "Phase margin taken back by Rz alone left a shelf in the loop gain" give the sizes
 that were tried first.

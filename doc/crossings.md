@@ -22,7 +22,7 @@ the least gain margin.
 | block | bench | figures |
 |---|---|---|
 | bias, first stage, second stage, compensation | `op`, always on the schematic | least VDS - Vdsat at rest, at OUT = 0.4 V and at OUT = 1.4 V, with the device that sets it, and Rz gm6 |
-| trim DAC | `tests/cases/trimdac_codes.sp` under the same run header, X and A held at the mirror's level from the op run | unit current, and the checks of the code sweep test (steps rise, sum constant, code 0 half a step up) |
+| trim DAC | `tests/cases/trimdac_codes.sp` under the same run header, X and A held at the mirror's level from the op run | unit current, and the checks of the code sweep test (steps rise, sum constant, code 0 half a step up, top device saturated) |
 | divider | `thd`, `divider` at both levels of GAIN | closed-loop gain at 10 kHz, tap switch on-resistance at 0.9 V, resistance seen from INN, C(INN), input pole and the loop's crossover |
 | gain switch | `switch` | settling after each edge of GAIN, DC gain at each level |
 | power-up | `supply` | V(OUT) - V(VREF) after the supply ramp, supply current |
@@ -30,13 +30,13 @@ the least gain margin.
 | trim | `trim` without mismatch | offset at code 0, the code found, the trimmed offset at both gains |
 
 The op bench stays on the schematic because its device probes need the schematic's names, and the
-extraction adds capacitance only, which leaves the operating point alone. The trim DAC and the
-divider are schematic in every configuration. A run with GAIN high passes `--at gain=1`, as the
+extraction adds capacitance only, which leaves the operating point alone. The trim DAC's code sweep
+runs on the DAC's schematic for the same reason. A run with GAIN high passes `--at gain=1`, as the
 gain-20 rows do, and the trim command runs with `--samples 0`, so it has no mismatch. At the passive
 crossings the trim command runs again on a copy of its header with the passives swapped, in the
 environment that signoff gives a command. The other benches simulate whatever
-`signoff/mautrim.toml` lists, so once the core has its layout key they run on the extracted core
-(build the GDS with `make gds` first). The report records the netlist of every run.
+`signoff/mautrim.toml` lists, so they run on the extracted core, trim DAC and divider (build the GDS
+with `make gds` first). The report records the netlist of every run.
 
 ## Running
 
@@ -44,8 +44,8 @@ environment that signoff gives a command. The other benches simulate whatever
 make crossings
 ```
 
-This runs `python3 -m mautrim.crossings`, which took 45 minutes with `-j 3` on revision c557373 (with
-another run sharing the machine), and writes
+This runs `python3 -m mautrim.crossings`, which took 29 minutes on revision 4677e75, three crossings
+side by side with `-j 3` each (with other runs sharing the machine), and writes
 `doc/crossings-run.md` with every figure against its row and every command. The rows shown are those
 that hold at every corner, and a gain-20 row judges only the runs with GAIN high. The plan's budgets
 are shown beside them: THD at most -70 dB at a gain of 10, Rz gm6 at least 1.5, every signal device
@@ -70,68 +70,69 @@ be read in its place.
 
 The table compares the first cut with the present design. The first cut's figures come from
 `make crossings` on the schematic, run on a copy of revision 4950b5f's circuit. The present ones come
-from `make crossings` on revision 20192ce, with the drawn core and the trim DAC unit of eleven
-nfet_01v8 at 1.68/17, so the `loop`, `thd`, `noise` and `supply` benches ran on
-the extracted core with the trim DAC and the divider on their schematic, and the op bench on the
-schematic. The full run, with its revision and every command, is in the generated report "Crossing runs".
+from `make crossings` on revision 4677e75, with the drawn core, trim DAC and divider, so the `loop`,
+`thd`, `noise`, `supply`, `switch`, `divider` and `trim` runs were on the extracted leaves with the
+top level's estimated wire loads between them, and the op bench and the DAC's code sweep on the
+schematic. The full run, with its revision and every command, is in the generated report "Crossing
+runs".
 
 | figure | limit | (a) | (b) | (c) | (d) | (e) | (f) |
 |---|---|---|---|---|---|---|---|
-| THD (dB) | at most -60 (plan -70) | -71.7 / -75.9 | -90.8 / -87.1 | -69.5 / -73.3 | -90.5 / -87.0 | - / -75.8 | - / -88.5 |
-| phase margin (deg) | at least 55 | 62.6 / 63.5 | 78.3 / 80.3 | 61.0 / 61.4 | 80.0 / 82.6 | - / 71.5 | - / 71.0 |
-| gain margin (dB) | at least 10 (own row) | - / 13.9 | - / 11.9 | - / 13.6 | - / 11.9 | - / 15.5 | - / 11.3 |
-| DC gain (dB) | at least 62 | 70.2 / 72.7 | 71.1 / 73.5 | 68.2 / 70.3 | 71.0 / 73.3 | - / 72.7 | - / 73.5 |
-| bandwidth (MHz) | at least 7 | 13.23 / 9.92 | 14.59 / 11.53 | 13.19 / 9.90 | 14.55 / 11.47 | - / 8.19 | - / 13.98 |
+| THD (dB) | at most -60 (plan -70) | -71.7 / -75.9 | -90.8 / -87.0 | -69.5 / -73.3 | -90.5 / -86.4 | - / -75.8 | - / -88.3 |
+| phase margin (deg) | at least 55 | 62.6 / 63.2 | 78.3 / 80.0 | 61.0 / 61.3 | 80.0 / 82.3 | - / 71.2 | - / 70.8 |
+| gain margin (dB) | at least 10 (own row) | - / 14.0 | - / 12.0 | - / 13.7 | - / 12.0 | - / 15.6 | - / 11.5 |
+| DC gain (dB) | at least 62 | 70.2 / 72.8 | 71.1 / 73.4 | 68.2 / 70.2 | 71.0 / 73.3 | - / 72.8 | - / 73.4 |
+| bandwidth (MHz) | at least 7 | 13.23 / 9.87 | 14.59 / 11.47 | 13.19 / 9.84 | 14.55 / 11.41 | - / 8.15 | - / 13.90 |
 | least margin at OUT = 1.4 V (V) | above 0 | 0.091 / 0.100 (M6) | 0.273 / 0.273 (M5a) | 0.080 / 0.089 (M6) | 0.237 / 0.237 (M5a) | - / 0.100 (M6) | - / 0.273 (M5a) |
 | Rz gm6 | at least 1.5 | 2.11 / 2.70 | 3.58 / 4.50 | 2.06 / 2.63 | 3.70 / 4.66 | - / 2.70 | - / 4.50 |
-| trim DAC unit (nA) | 20 to 30 (code sweep) | 20.78 / 22.08 | 28.19 / 27.88 | 24.34 / 23.55 | 23.79 / 25.91 | - / 22.08 | - / 27.88 |
+| trim DAC unit (nA) | none here (20 to 30 at 27 C) | 20.78 / 19.57 | 28.19 / 32.31 | 24.34 / 26.62 | 23.79 / 25.00 | - / 19.57 | - / 32.31 |
 
 The first cut was not run at the split cases (e) and (f), nor for its gain margin, so those cells
-hold a dash. The table is from the ten-unit divider. `make crossings` on revision c557373, with the
-twenty-unit divider and its tap switches, gave the same figures within 0.1 dB and 0.1 degree, apart
-from the THD at (d), -86.3 dB, and the input noise, up to 10.92 uVrms at (a) and (e), where the
-switches add their share. Its gain-20 figures are below.
+hold a dash. The first cut's DAC unit was eleven devices of 1.68/17, and the present one is two
+strings of five 0.42/18.
 
 ### Gain of 20 and the tap switches
 
-The figures below come from `make crossings` on revision c557373, with the extracted core and the
-trim DAC and the divider on their schematic. The settling is that of the `switch` bench, whose row
-takes the slower edge (GAIN rising).
+The figures below come from the same run on revision 4677e75. The settling is that of the `switch`
+bench, whose row takes the slower edge (GAIN rising).
 
 | figure | limit | (a) | (b) | (c) | (d) | (e) | (f) |
 |---|---|---|---|---|---|---|---|
-| THD with GAIN high (dB) | at most -60 | -70.1 | -83.7 | -67.4 | -83.7 | -70.0 | -84.4 |
-| closed-loop gain with GAIN high | 19.6 to 20.4 | 19.856 | 19.879 | 19.824 | 19.877 | 19.854 | 19.880 |
-| input noise with GAIN high (uVrms) | at most 40 | 10.22 | 7.66 | 9.95 | 7.85 | 10.23 | 7.66 |
+| THD with GAIN high (dB) | at most -60 | -70.0 | -83.6 | -67.3 | -83.8 | -69.9 | -84.4 |
+| closed-loop gain with GAIN high | 19.6 to 20.4 | 19.856 | 19.879 | 19.823 | 19.877 | 19.854 | 19.880 |
+| input noise with GAIN high (uVrms) | at most 40 | 10.20 | 7.68 | 9.97 | 7.85 | 10.20 | 7.68 |
 | settling after a GAIN toggle (us) | at most 5 | 1.58 | 1.50 | 1.57 | 1.52 | 1.97 | 1.20 |
-| tap switch on-resistance at 0.9 V (kOhm) | at most 5 (plan) | 1.387 | 0.197 | 0.690 | 0.323 | 1.387 | 0.197 |
-| input pole over the crossover, GAIN low | at least 10 (plan) | 15.9 | 11.5 | 16.1 | 11.9 | 18.6 | 9.8 |
-| trimmed offset with GAIN high, no mismatch (uV) | | 110.7 | 113.8 | 65.4 | 91.5 | 110.7 | 113.8 |
+| tap switch on-resistance at 0.9 V (kOhm) | at most 5 (plan) | 1.313 | 0.186 | 0.663 | 0.300 | 1.313 | 0.186 |
+| input pole over the crossover, GAIN low | at least 10 (plan) | 15.1 | 10.9 | 15.2 | 11.2 | 17.6 | 9.3 |
+| trimmed offset with GAIN high, no mismatch (uV) | | 95.7 | 108.4 | 102.7 | 119.7 | 95.7 | 108.4 |
 
-Every gain-20 row holds at every case. The worst THD with GAIN high is -67.4 dB at (c), where the
+Every gain-20 row holds at every case. The worst THD with GAIN high is -67.3 dB at (c), where the
 gain-10 THD is -73.3 dB, so half the loop gain costs about 6 dB there. The on-resistance is largest at
 (a) and (e), where the pfet of the switch is slow and hot and the nfet has no overdrive, and stays far
 inside its budget.
 
 The input pole at a gain of 10 misses the plan's budget at (f), ff at -40 C with high resistors and
-low capacitors: 13.00 MHz against a crossover of 1.324 MHz, 9.8 times. High resistors raise the
-divider's resistance seen from INN to 20.4 kOhm, and low capacitors raise the crossover. The pole is
-set by that resistance and the 501 fF of INN, most of it the gate of M1, not by the switch (0.197 kOhm
-there). It takes about 6 degrees from the gain-10 loop at its crossover. The miss is listed in
-`signoff/pending`, and no attempt at mending it is recorded yet.
+low capacitors: 12.32 MHz against a crossover of 1.322 MHz, 9.3 times. High resistors raise the
+divider's resistance seen from INN to 20.40 kOhm, and low capacitors raise the crossover. The pole is
+set by that resistance and the 504 fF of INN, most of it the gate of M1, not by the switch (0.186 kOhm
+there). The drawn divider's extraction and the top level's wire load on INN take the ratio from the
+9.8 of the schematic divider (revision c557373) to 9.3. The miss is listed in `signoff/pending`, and
+no attempt at mending it is recorded yet.
 
-Every block works at every crossing and meets every row there. Noise (8.4 to 10.8 uVrms), the
-closed-loop gain (9.957 to 9.971), the power-up error (at most 2.1 mV) and the supply current
-(133 to 135 uA) stay where they were. The trim DAC's code sweep passes at all six, with a unit of
-22.08 nA at (a) and (e), where the hot slow transistors sink least, up to 27.88 nA at (b) and (f).
+Every block works at every crossing and meets every row there. Noise (8.44 to 10.90 uVrms), the
+closed-loop gain (9.957 to 9.971), the power-up error (at most 2.06 mV) and the supply current
+(133.3 to 134.5 uA) stay where they were. The trim DAC's code sweep passes at all six. Its unit
+current runs from 19.57 nA at (a) and (e), where the hot slow transistors sink least, to 32.31 nA at
+(b) and (f). Production trims each part once at 27 C, so the window of 20 nA to 30 nA bounds the unit
+only at 27 C over process and supply, where the unit sweep gave 21.55 nA to 28.91 nA (document "Trim
+DAC unit shapes"); what the unit does with temperature after the trim is the drift of the
+correction, which the drift figure judges (design note "Trim DAC unit four times too large"). Before
+that, the window was judged here at every case: the same unit missed it at four cases (revision
+1720e89) and was replaced by eleven wider devices (design note "Trim DAC unit current outside its
+window at four crossings"), which the unit sweep then showed to be four times larger than needed.
 
-A trim DAC unit of two narrow strings (0.42/18), tried for the trimmed drift (design review case V1),
-missed the sweep's window of 20 nA to 30 nA at four cases (19.57 nA and 32.31 nA, `make crossings` on
-revision 1720e89), because its current moved with both temperature and process. The unit of eleven
-wider devices replaced it (design note "Trim DAC unit current outside its window at four crossings").
-
-The least bandwidth, 8.19 MHz at (e), meets the row of 7 MHz but misses the plan's budget of 10 MHz
-at the slow corner by 18 %. That is the price of the compensation described below.
+The least bandwidth, 8.15 MHz at (e), meets the row of 7 MHz but misses the plan's budget of 10 MHz
+at the slow corner by 19 %. That is the price of the compensation described below.
 
 Case (c) is kept as two rows of the project's own in `signoff/mautrim.toml`: `thd_ff_hot_1v62`, which
 holds THD to the plan's -70 dB at `ff_hot` with VDD at 1.62 V, and `phase_margin_ff_hot_1v62`, which
@@ -144,7 +145,7 @@ resistor and capacitor corners. They are run only here.
 With the first cut, case (c) read -69.5 dB, above the plan's -70 dB, with M6 only 0.080 V above Vdsat
 at OUT = 1.4 V. M6 now has the mirror's length of 1.5 um and is 704 um wide in 32 fingers of 22 um, so
 its output conductance stays low with only 0.22 V across it. Cc went to 36 um x 36 um and Rz to 9 um
-to hold the phase margin, at the cost of about 20 % of the bandwidth. Case (c) now reads -73.3 dB on the extracted core and
-is still the worst THD of the corners and crossings. The design notes "Wider M6 at L = 1 um bought
+to hold the phase margin, at the cost of about 20 % of the bandwidth. Case (c) now reads -73.3 dB on the extracted
+leaves (revision 4677e75) and is still the worst THD of the corners and crossings. The design notes "Wider M6 at L = 1 um bought
 little THD" and "Phase margin taken back by Rz alone left a shelf in the loop gain" give the sizes
 that were tried first.
