@@ -4,7 +4,7 @@ SYSTEM_PYTHON ?= python3
 SIGNOFF ?= signoff
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 BENCHES := loop thd noise supply trim switch kick
 GDS := build/gds/mautrim_core.gds build/gds/mautrim_trimdac.gds build/gds/mautrim_divider.gds
 
