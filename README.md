@@ -344,9 +344,9 @@ make          # the whole amplifier at typical: loop, thd, noise, supply, switch
 make test     # unit tests, signoff run on each configuration, then signoff/pending
 ```
 
-On a fresh clone with an empty HOME, `make` took 3 minutes 49 seconds on this 8-core machine on
-revision cdafff6, with the environment and the GDS made on the way, and every row that it ran was
-met.
+On a fresh clone with an empty HOME, `make` took 6 minutes 53 seconds on this 8-core machine on
+revision 8c8d4ab, with the environment and the GDS of the three leaves made on the way, and every row
+that it ran was met, on the extracted leaves.
 
 `make test` ends with the sign-off's own verdict and the open list. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`, which `make test` prints. Other targets are
@@ -374,13 +374,13 @@ LVS still matches and the row must see them; the slips of drawing leave the sche
 
 All seven were caught in the sign-off runs of Results.
 
-A whole CI run (`.ci/run` in a clean clone, with an empty HOME) took 18 minutes 23 seconds (1103 s)
-on this 8-core machine, measured once on 2026-12-26 on revision cdafff6, with nothing else running.
-It built the drawn core, checked and extracted it, took the trim logic through the stock flow, ran
-the 408 unit tests (1 min 18 s), and ran both sign-off configurations: the spec check of
-`signoff/mautrim.toml` took 851 s, with the trim samples and corners side by side, and its four
-planted faults 113 s. The figures of Results come from the CI run on revision 0deef53, which took
-981 s and gave the same verdicts; the commits since then changed tests and documents only.
+A whole CI run (`.ci/run` in a clean clone, with an empty HOME) took 21 minutes 34 seconds (1294 s)
+on this 8-core machine, measured once on 2026-12-26 on revision 8c8d4ab, with nothing else running.
+It built the three drawn leaves, checked and extracted them, took the trim logic through the stock
+flow, ran the 458 unit tests (56 s), and ran the four sign-off configurations: the spec check of
+`signoff/mautrim.toml` took 1006 s, with the trim samples and corners side by side, and its four
+planted faults 176 s; the core's, the divider's and the trim DAC's own configurations took under
+10 s each. Every configuration ended in SIGNOFF PASS.
 
 ## Operating point
 
