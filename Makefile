@@ -2,16 +2,20 @@
 
 SYSTEM_PYTHON ?= python3
 SIGNOFF ?= signoff
+PDK_ROOT ?= /opt/pdk
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 BENCHES := loop thd noise supply trim switch kick
 GDS := build/gds/mautrim_core.gds build/gds/mautrim_trimdac.gds build/gds/mautrim_divider.gds
+MACRO := build/gds/mautrim.gds
+LEF := build/lef/mautrim.lef
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # The sign-off's command benches call python3, which must be the environment's.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test trim tables generated oppoint gds venv
+.PHONY: all test trim tables generated oppoint gds venv lef routed
 
 # whole amplifier at typical, with the 50 trim samples
 all: $(VENV)/installed $(GDS)
@@ -26,8 +30,8 @@ $(VENV)/installed: requirements.txt
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	@touch $@
 
-# drawn cells, each written to build/gds by its script in layout/
-gds: $(GDS)
+# drawn cells, each written to build/gds by its script in layout/, and the top cell around them
+gds: $(GDS) $(MACRO)
 
 build/gds/%.gds: layout/%.py layout/drawing.py $(VENV)/installed
 	$(PYTHON) layout/$*.py
@@ -35,13 +39,31 @@ build/gds/%.gds: layout/%.py layout/drawing.py $(VENV)/installed
 # the DAC's drawing reads its unit from the netlist writer
 build/gds/mautrim_trimdac.gds: spice/mautrim_trimdac.py
 
+# the top cell places the drawn leaves
+$(MACRO): $(GDS)
+
+# LEF abstract of the top cell, written by Magic from its layout
+lef: $(LEF)
+
+$(LEF): $(MACRO) layout/lef.tcl
+	@mkdir -p $(dir $@)
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/lef.tcl > build/lef/magic.log 2>&1 || { cat build/lef/magic.log; exit 1; }
+	@grep -q "^END mautrim" $@ || { echo "error: Magic wrote no complete LEF for mautrim"; exit 1; }
+
+# routed top level: the drawn top's routing capacitance between the leaves, from the extractions
+# of the top and its leaves, written to spice/mautrim_routed.spice
+routed: $(VENV)/installed $(GDS) $(MACRO)
+	$(SIGNOFF) extract signoff/mautrim.toml mautrim_core mautrim_trimdac mautrim_divider
+	$(SIGNOFF) extract signoff/mautrim_macro.toml mautrim
+	$(PYTHON) -m mautrim.routing
+
 # picture of the drawn core for the README
 .PHONY: layout-png
-layout-png: $(GDS)
+layout-png: $(GDS) $(MACRO)
 	$(PYTHON) doc/layout_png.py
 
 # unit tests, then every sign-off configuration and the list of what is still open
-test: $(VENV)/installed $(GDS)
+test: $(VENV)/installed $(GDS) $(MACRO) $(LEF)
 	$(PYTHON) -m pytest -v tests
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
@@ -58,11 +80,12 @@ trim: $(VENV)/installed $(GDS)
 tables: $(VENV)/installed
 	$(PYTHON) -m mautrim.gmid
 
-# every generated source: gm/ID tables, trim DAC netlist, op deck, trim SAR cases
+# every generated source: gm/ID tables, trim DAC netlist, op deck, trim SAR cases, routed top
 generated: tables
 	$(PYTHON) spice/mautrim_trimdac.py
 	$(PYTHON) -m mautrim.oppoint deck
 	$(PYTHON) tests/cases/trim_sar_cases.py
+	$(MAKE) routed
 
 # operating point of every device, written to doc/operating-point.md
 oppoint: $(VENV)/installed $(GDS)

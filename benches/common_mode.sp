@@ -1,7 +1,7 @@
 * mautrim input common-mode range, loop gain and phase margin against VREF
 
 .include ../spice/mautrim_core.spice
-.include ../spice/mautrim.spice
+.include ../spice/mautrim_routed.spice
 
 .include supplies_dc.spice
 

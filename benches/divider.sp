@@ -1,7 +1,7 @@
 * mautrim divider: tap switch on-resistance, capacitance and input pole
 
 .include ../spice/mautrim_core.spice
-.include ../spice/mautrim.spice
+.include ../spice/mautrim_routed.spice
 
 .include supplies_dc.spice
 

@@ -1,7 +1,7 @@
 * mautrim kick of the ADC's sampling capacitor, OUT at 1.4 V and at 0.4 V
 
 .include ../spice/mautrim_core.spice
-.include ../spice/mautrim.spice
+.include ../spice/mautrim_routed.spice
 
 .include supplies_ramp.spice
 

@@ -1,7 +1,7 @@
 * mautrim loop gain, unity-gain feedback broken at INN
 
 .include ../spice/mautrim_core.spice
-.include ../spice/mautrim.spice
+.include ../spice/mautrim_routed.spice
 
 .include supplies_dc.spice
 

@@ -13,5 +13,5 @@ xdiv out tap vref gain vdd 0 mautrim_divider
 .include gain_pin.spice
 cload out 0 2p
 
-* wire loads between the blocks, as in the top level
-xwires x a nb out inn vref trim0 trim1 trim2 trim3 trim4 trim5 gain 0 mautrim_wires
+* the drawn top's routing between the blocks, as in the routed top level, INN's on the core's side
+xrouting vdd 0 inp vref out iref trim0 trim1 trim2 trim3 trim4 trim5 gain inn x a nb mautrim_routing

@@ -1,7 +1,7 @@
 * mautrim mirror pole, impedance of X with the loop open
 
 .include ../spice/mautrim_core.spice
-.include ../spice/mautrim.spice
+.include ../spice/mautrim_routed.spice
 
 .include supplies_dc.spice
 

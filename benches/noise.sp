@@ -1,7 +1,7 @@
 * mautrim input-referred noise, 10 Hz to 100 kHz
 
 .include ../spice/mautrim_core.spice
-.include ../spice/mautrim.spice
+.include ../spice/mautrim_routed.spice
 
 .include supplies_dc.spice
 

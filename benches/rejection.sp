@@ -1,7 +1,7 @@
 * mautrim supply and common-mode rejection at 1 kHz and 100 kHz
 
 .include ../spice/mautrim_core.spice
-.include ../spice/mautrim.spice
+.include ../spice/mautrim_routed.spice
 
 * supplies at their levels, VSS on its own source so that it can carry a signal
 * IREF is fed from VDD with 10 MOhm beside it, as the macro sees it in use

@@ -1,7 +1,7 @@
 * mautrim slew rate and 1 V output steps between 0.4 V and 1.4 V
 
 .include ../spice/mautrim_core.spice
-.include ../spice/mautrim.spice
+.include ../spice/mautrim_routed.spice
 
 .include supplies_dc.spice
 

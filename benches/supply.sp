@@ -1,7 +1,7 @@
 * mautrim supply current and power-up
 
 .include ../spice/mautrim_core.spice
-.include ../spice/mautrim.spice
+.include ../spice/mautrim_routed.spice
 
 .include supplies_ramp.spice
 

@@ -1,7 +1,7 @@
 * mautrim gain switching, GAIN toggled both ways at a fixed input
 
 .include ../spice/mautrim_core.spice
-.include ../spice/mautrim.spice
+.include ../spice/mautrim_routed.spice
 
 .include supplies_ramp.spice
 

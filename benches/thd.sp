@@ -1,7 +1,7 @@
 * mautrim distortion and closed-loop gain, 1.0 Vpp output at 10 kHz
 
 .include ../spice/mautrim_core.spice
-.include ../spice/mautrim.spice
+.include ../spice/mautrim_routed.spice
 
 .include supplies_ramp.spice
 
@@ -19,14 +19,16 @@ rsig sigsrc inp 1k
 xdut vdd 0 inp vref out iref trim0 trim1 trim2 trim3 trim4 trim5 gain mautrim
 cload out 0 2p
 
-* Tolerances sit 20 dB under the harmonics of a -85 dB part (about 30 uV), and the step is
-* held to a 4000th of a period so that the post script's resampling adds no floor of its own.
+* Tolerances sit 20 dB under the harmonics of a -85 dB part (about 30 uV), and the step is held
+* to a 2000th of a period, the plan's floor rule: the linear copy of the floor test reads below
+* -110 dB with it, the measurement tests resample grids this coarse below -130 dB, and at tt the
+* transistors read -87.664 dB with steps of 25 ns and 50 ns alike.
 .options reltol=1e-6 vntol=1e-9 abstol=1e-14
 .save v(inp) v(out)
 
 .control
 set num_threads=1
-tran 25n 500u 90u 25n
+tran 50n 500u 90u 50n
 set wr_singlescale
 set wr_vecnames
 set numdgt=12

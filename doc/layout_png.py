@@ -26,6 +26,7 @@ CELLS = (
     ("mautrim_core", "layout_core.png", 1000),
     ("mautrim_trimdac", "layout_trimdac.png", 700),
     ("mautrim_divider", "layout_divider.png", 600),
+    ("mautrim", "layout_macro.png", 900),
 )
 RENDER_SCALE = 2
 

@@ -22,7 +22,7 @@ from mautrim.trim import BITS, TrimError, defined_subcircuits, readable_file, re
 
 ROOT = Path(__file__).resolve().parents[1]
 CORE_LEVEL = ROOT / "spice" / "mautrim_core.spice"
-TOP_LEVEL = ROOT / "spice" / "mautrim.spice"
+TOP_LEVEL = ROOT / "spice" / "mautrim_routed.spice"
 SUPPLIES = ROOT / "benches" / "supplies_dc.spice"
 THD_DECK = ROOT / "benches" / "thd.sp"
 LOOP_DECK = ROOT / "benches" / "loop.sp"
@@ -295,7 +295,7 @@ def stage_deck(header, netlist, levels, supplies):
         "xcore inp inn out x a nb iref vdd vss mautrim_core",
         f"xtrim dacx daca dacnb {pins} vdd vss mautrim_trimdac",
         "xdiv out tap vref gain vdd vss mautrim_divider",
-        f"xwires x a nb out inn vref {pins} gain vss mautrim_wires",
+        f"xrouting vdd vss inp vref out iref {pins} gain inn x a nb mautrim_routing",
         "cload out 0 2p",
         "",
         "* divider alone",

@@ -52,22 +52,37 @@ class ReportError(Exception):
 
 
 def netlist_kind(run_folder):
-    """The netlist of one run, from the cells that signoff wrote for it.
+    """The netlist of one run, from the cells that signoff wrote for it and the deck or levels it ran.
 
     "extracted leaves" when the core, the trim DAC and the divider were all extracted, "extracted
     core" (or another list) when some were, and "schematic" when none was, which the sign-off's own
-    table calls a run that holds any schematic leaf.
+    table calls a run that holds any schematic leaf. ", drawn routing" follows when the run's top
+    level carried the drawn top's routing between the leaves. "flat extracted macro" names a run of
+    the drawn top extracted whole.
     """
     cells = run_folder / "cells.spice"
     if not cells.is_file():
         raise ReportError(f"no {cells}: cannot tell whether the run was schematic or extracted")
     text = cells.read_text()
+    if re.search(r"(?m)^\* mautrim, extracted\b", text):
+        return "flat extracted macro"
     if not re.search(r"(?im)^\.subckt\s+mautrim_core\b", text):
         raise ReportError(f"{cells} holds no mautrim_core")
     extracted = [name for cell, name in LEAVES.items() if re.search(rf"(?m)^\* {cell}, extracted\b", text)]
     if len(extracted) == len(LEAVES):
-        return "extracted leaves"
-    return "extracted " + " and ".join(extracted) if extracted else "schematic"
+        kind = "extracted leaves"
+    else:
+        kind = "extracted " + " and ".join(extracted) if extracted else "schematic"
+    return kind + ", drawn routing" if routed(run_folder) else kind
+
+
+def routed(run_folder):
+    """Whether the run's deck, or the levels that its command wrote, held the drawn top's routing."""
+    for name in ("run.sp", "levels.spice"):
+        path = run_folder / name
+        if path.is_file() and re.search(r"(?im)^\.subckt\s+mautrim_routing\b", path.read_text()):
+            return True
+    return False
 
 
 def run_name(where):
@@ -123,13 +138,18 @@ def crossing_table(folder, values):
 # each drawn leaf's own configuration: its folder, its rows (name, words, limit, unit, format) and its
 # corners in order
 BLOCKS = (
-    ("mautrim_core", "Core", (("core_phase_margin", "Phase margin of the core alone, unity gain, divider and 2 pF",
-                               "at least 55", "deg", "{:.1f}"),), CORNERS),
-    ("mautrim_trimdac", "Trim DAC", (("trimdac_step", "Step between codes 0 and 1 at the DAC's output (own row)",
-                                      "40 to 60", "nA", "{:.2f}"),),
+    ("mautrim_core", "mautrim_core", "Core",
+     (("core_phase_margin", "Phase margin of the core alone, unity gain, divider and 2 pF", "at least 55", "deg",
+       "{:.1f}"),), CORNERS),
+    ("mautrim_trimdac", "mautrim_trimdac", "Trim DAC",
+     (("trimdac_step", "Step between codes 0 and 1 at the DAC's output (own row)", "40 to 60", "nA", "{:.2f}"),),
      ("tt", "ss_1v62", "ss_1v98", "ff_1v62", "ff_1v98")),
-    ("mautrim_divider", "Divider", (("divider_ratio", "Ratio from OUT to INN at a gain of 10 (own row)",
-                                     "0.0995 to 0.1005", "V/V", "{:.5f}"),), CORNERS),
+    ("mautrim_divider", "mautrim_divider", "Divider",
+     (("divider_ratio", "Ratio from OUT to INN at a gain of 10 (own row)", "0.0995 to 0.1005", "V/V", "{:.5f}"),),
+     CORNERS),
+    ("mautrim_macro", "mautrim", "Macro",
+     (("macro_thd", "THD, 1.0 Vpp at 10 kHz, gain of 10, flat extracted macro (own row)", "at most -60", "dB",
+       "{:.1f}"),), CORNERS),
 )
 
 
@@ -194,14 +214,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mautrim.report")
     parser.add_argument("--run", default="build/signoff/mautrim", help="folder of a signoff run")
     parser.add_argument("--blocks", default="build/signoff",
-                        help="folder that holds each drawn leaf's signoff run, by the leaf's name")
+                        help="folder that holds the signoff run of each drawn cell's own configuration, by its name")
     arguments = parser.parse_args(argv)
     folder = ROOT / arguments.run
     try:
         values = read_values(folder)
         tables = [corner_table(folder, values), corner_table(folder, values, GAIN20_ROWS), crossing_table(folder, values),
                   sample_table(folder, values)]
-        tables += [block_table(ROOT / arguments.blocks / block[0], *block) for block in BLOCKS]
+        tables += [block_table(ROOT / arguments.blocks / config, *block) for config, *block in BLOCKS]
         print("\n\n".join("\n".join(table) for table in tables))
     except ReportError as error:
         print(f"Error: {error}", file=sys.stderr)

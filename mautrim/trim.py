@@ -17,7 +17,7 @@ STEP_OUT = DIVIDER_GAIN * 250e-6
 THRESHOLD_OUT = -DIVIDER_GAIN * 125e-6
 
 CORE_LEVEL = "spice/mautrim_core.spice"
-TOP_LEVEL = "spice/mautrim.spice"
+TOP_LEVEL = "spice/mautrim_routed.spice"
 SUPPLIES = "benches/supplies_dc.spice"
 
 

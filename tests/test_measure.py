@@ -20,10 +20,21 @@ PERIOD = 1 / FREQUENCY
 OMEGA = 2 * math.pi * FREQUENCY
 
 
+def deck_steps():
+    """Steps a period at the thd deck's largest step, read from its tran line."""
+    tran = re.search(r"(?m)^tran\s+(\d+)n\s", (ROOT / "benches" / "thd.sp").read_text())
+    assert tran, "the thd deck has no tran line with its step in ns"
+    return round(PERIOD / (int(tran[1]) * 1e-9))
+
+
+# the grids below step no coarser than the thd deck does
+DECK_STEPS = deck_steps()
+
+
 def random_grid(periods=4.6, seed=1):
-    """Random steps between a 20th of and a whole 4000th of a period."""
+    """Random steps between a 20th of and a whole step of the thd deck."""
     rng = np.random.default_rng(seed)
-    steps = rng.uniform(0.05, 1.0, int(periods * 4000 * 3)) * PERIOD / 4000
+    steps = rng.uniform(0.05, 1.0, int(periods * DECK_STEPS * 3)) * PERIOD / DECK_STEPS
     time = np.concatenate([[0.0], np.cumsum(steps)])
     return time[time <= periods * PERIOD]
 
@@ -32,7 +43,7 @@ def curvature_grid(periods=4.6):
     """Steps that shrink and grow with the signal's phase, as ngspice's step control does."""
     time = [0.0]
     while time[-1] < periods * PERIOD:
-        time.append(time[-1] + PERIOD / 4000 * (0.2 + 0.8 * abs(math.cos(OMEGA * time[-1]))))
+        time.append(time[-1] + PERIOD / DECK_STEPS * (0.2 + 0.8 * abs(math.cos(OMEGA * time[-1]))))
     return np.array(time)
 
 

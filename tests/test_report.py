@@ -25,6 +25,18 @@ def test_netlist_kind_names_the_extracted_leaves(tmp_path, cells, kind):
     assert netlist_kind(tmp_path) == kind
 
 
+@pytest.mark.parametrize("deck", ["run.sp", "levels.spice"])
+def test_netlist_kind_names_the_drawn_routing(tmp_path, deck):
+    (tmp_path / "cells.spice").write_text(CORE + DAC + DIVIDER)
+    (tmp_path / deck).write_text(".subckt mautrim_routing vdd vss x a\nc0 x vss 1f\n.ends\n")
+    assert netlist_kind(tmp_path) == "extracted leaves, drawn routing"
+
+
+def test_netlist_kind_names_the_flat_macro(tmp_path):
+    (tmp_path / "cells.spice").write_text("* mautrim, extracted by Magic\n.subckt mautrim vdd vss\n.ends\n")
+    assert netlist_kind(tmp_path) == "flat extracted macro"
+
+
 def test_netlist_kind_refuses_a_run_without_cells(tmp_path):
     with pytest.raises(ReportError):
         netlist_kind(tmp_path)

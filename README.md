@@ -43,6 +43,32 @@ The port order of the top cell `mautrim` is the order of this table.
 | TRIM0 to TRIM5 | input | static CMOS levels, two's complement trim code from -32 to +31 |
 | GAIN | input | static CMOS level: low selects a gain of 10, high a gain of 20 |
 
+On the drawn macro each pin is a rectangle of metal, read from the LEF abstract that Magic writes
+(`make lef`, `build/lef/mautrim.lef`) by `doc/pin_table.py`, in um from the lower left corner. Each
+rectangle is the pin's metal on its layer as Magic took it from the label, from the edge in through
+the leaf's own port metal (the trim lines run up the DAC's array to its switches).
+VSS is the outer ring's vertical sides and VDD the inner ring's, each over the whole height.
+
+Macro 177.22 um by 164.46 um.
+
+| pin | direction | use | layer | edge | centre along the edge (um) | rectangle (um) |
+|---|---|---|---|---|---|---|
+| VSS | inout | ground | met4 | left | 82.23 | 0.00, 0.00 to 1.60, 164.46 |
+| VSS | inout | ground | met4 | right | 82.23 | 175.62, 0.00 to 177.22, 164.46 |
+| VDD | inout | power | met4 | left, 2.00 in | 82.23 | 2.00, 2.00 to 3.60, 162.46 |
+| VDD | inout | power | met4 | right, 2.00 in | 82.23 | 173.62, 2.00 to 175.22, 162.46 |
+| IREF | input | signal | met2 | left | 118.21 | 0.00, 118.01 to 8.56, 118.41 |
+| INP | input | signal | met2 | left | 128.88 | 0.00, 128.68 to 6.17, 129.08 |
+| TRIM0 | input | signal | met3 | bottom | 47.17 | 47.02, 0.00 to 47.32, 103.08 |
+| TRIM1 | input | signal | met3 | bottom | 50.27 | 50.12, 0.00 to 50.42, 103.08 |
+| TRIM2 | input | signal | met3 | bottom | 53.37 | 53.22, 0.00 to 53.52, 103.08 |
+| TRIM3 | input | signal | met3 | bottom | 56.47 | 56.32, 0.00 to 56.62, 103.08 |
+| TRIM4 | input | signal | met3 | bottom | 59.57 | 59.42, 0.00 to 59.72, 103.08 |
+| TRIM5 | input | signal | met3 | bottom | 62.67 | 62.52, 0.00 to 62.82, 103.08 |
+| OUT | output | signal | met2 | right | 142.80 | 173.21, 142.59 to 177.22, 143.00 |
+| VREF | input | signal | met2 | right | 105.72 | 151.76, 105.52 to 177.22, 105.92 |
+| GAIN | input | signal | met3 | right | 59.23 | 125.53, 58.98 to 177.22, 59.48 |
+
 ## Results
 
 Every figure below is from the run `signoff run signoff/mautrim.toml` of 2026-12-26 on revision
@@ -253,10 +279,56 @@ Most of that time goes into the clock's edges, which hold the time step of the w
 
 ## Layout
 
-Each leaf is drawn by one gdstk script in `layout/`, with the shapes of `layout/drawing.py`, and
-written to `build/gds/` by `make gds`. The pictures are made from those GDS files by
-`doc/layout_png.py` (`make layout-png`), with the drawing layers only, each device or group named in
-white and each port in blue.
+Each cell is drawn by one gdstk script in `layout/`, with the shapes of `layout/drawing.py`, and
+written to `build/gds/` by `make gds`: the three leaves, then the top cell `mautrim` around them. The
+pictures are made from those GDS files by `doc/layout_png.py` (`make layout-png`), with the drawing
+layers only, each device, group or block named in white and each port in blue.
+
+### The macro
+
+![The drawn macro](doc/layout_macro.png)
+
+`layout/mautrim.py` places the drawn leaves from their own outlines and port labels: the core along
+the top, the trim DAC flush left under it, below the mirror, and the divider flush right under stage
+2, its top level with the DAC's. A VSS ring runs outside a VDD ring, each with all four sides on met4
+1.6 um wide and 0.4 um apart, and each whole vertical side is its net's pin, so that the chip's met4
+and met5 straps reach it. The leaves' supplies join the rings on met1 and met2 through via stacks,
+under the inner ring where they reach the outer one: the core's VDD rail up to the top side, its VSS
+strip and the DAC's VSS column to the left side, the divider's VSS strip down to the bottom side, and
+the DAC's and the divider's VDD down a met2 trunk between them to the bottom side.
+
+The nets between the leaves run on fixed tracks. X and A drop from the core's risers on met3 and turn
+across the 4 um gap as a staircase, X below A, so that they stay side by side, never cross and run the
+same length, to the DAC's pins 0.9 um apart. NB runs down the left channel to the DAC's left edge.
+INN rises from the divider's switches beside the divider, crosses on met4 over the DAC's switch row
+and rises in the left channel to the core. OUT leaves the core's right edge straight to its pin and
+drops down the right channel to the divider's top. Pins are placed by function: INP and IREF on the
+left beside the input pair and the bias (INP takes a 2.2 um jog on met1 to stand 10 um from IREF),
+TRIM0 to TRIM5 under the DAC, and VREF, OUT and GAIN on the right by the divider, at least 10 um
+apart. The port order holds for the netlist and the LEF's pin list, not for the pins' places.
+
+The drawn top's routing against the plan's budgets, as `make routed` read it from the extractions and
+wrote it in the header of `spice/mautrim_routed.spice` (CI regenerates that file and fails if it
+differs, and `tests/test_routing.py` holds the budgets):
+
+| net | routing of the drawn top (fF) | plan's budget |
+|---|---|---|
+| X | 2.18 | 30 fF or less, within 5 fF of A |
+| A | 3.31 | 30 fF or less, within 5 fF of X |
+| INN | 16.65, none of it to OUT | 20 fF or less, none to OUT |
+| OUT | 5.61 | 40 fF or less |
+| NB | 6.89 | 40 fF or less |
+
+Each figure is the flat extraction of the drawn top less the leaves' own extractions, with what a top
+net gains towards a net inside a leaf put to VSS (`mautrim/routing.py`). INN's 16.65 fF is mostly its
+own track to the substrate over about 200 um: the divider sits under stage 2, away from the input
+pair, so INN is the longest signal net of the macro, not the shortest that the plan aimed at. In the
+gap between the core and the DAC its track read 0.04 fF to Cc's bottom plate on OUT, so it crosses
+4 um lower, over the DAC's switch row, where it reads none. The macro is 177.22 um x 164.46 um,
+29,145.6 um^2, over the plan's 25,000 um^2, which `signoff/pending` lists with the three floorplans
+of the design note "Drawn macro over its area budget".
+
+### The leaves
 
 ![The drawn core](doc/layout_core.png)
 
@@ -664,14 +736,14 @@ carries the fault and its own LVS still matches.
 
 | folder | contents |
 |---|---|
-| `spice/` | one subcircuit a block, the levels `mautrim_core` and `mautrim`, and the trim DAC's netlist writer |
-| `layout/` | one gdstk script a drawn leaf (core, trim DAC, divider) and their shared shapes |
+| `spice/` | one subcircuit a block, the levels `mautrim_core` and `mautrim` (the schematic that LVS compares), the generated routed top `mautrim_routed.spice` that the benches include, and the trim DAC's netlist writer |
+| `layout/` | one gdstk script a drawn cell (core, trim DAC, divider and the top cell `mautrim`), their shared shapes, and the Magic script that writes the macro's LEF |
 | `logic/` | the trim logic `mautrim_trim_sar`, its testbench and reset test, the `logic` bench's runner, and the flow script with its configuration and SDC |
 | `benches/` | ngspice decks `loop`, `core_loop`, `mirror`, `thd`, `noise`, `supply`, `switch`, `kick`, `divider`, `slew`, `rejection`, `common_mode`, `trimdac_step`, `divider_ratio` and the generated `op`, the fixtures they share (supplies, trim pins, the GAIN pin, the amplifier opened at INN, the loop measurement), and the `d_cosim` wrapper of the trim logic |
-| `mautrim/` | gm/ID tables, THD, offset, switching and kick measurement, the trim search and code sweep, the model and its fitting bench, the datasheet's common-mode range and output swing, the drift run, the co-simulation bench, the trim DAC's code sweep and unit sweep, the crossing runs, the operating-point and results reports |
-| `signoff/` | the configurations of the amplifier and of the drawn core, trim DAC and divider, the locked copies of the amplifier's and the core's limits, the corners of the other drawn leaves, and `pending` |
+| `mautrim/` | gm/ID tables, THD, offset, switching and kick measurement, the trim search and code sweep, the model and its fitting bench, the datasheet's common-mode range and output swing, the drift run, the co-simulation bench, the trim DAC's code sweep and unit sweep, the crossing runs, the routed top's generator, the operating-point and results reports |
+| `signoff/` | the configurations of the amplifier, of the drawn core, trim DAC and divider, and of the drawn macro, the locked copies of the amplifier's and the core's limits, the corners of the other drawn cells, and `pending` |
 | `tests/` | unit tests, own inputs in `cases/` (with the generator of the trim logic's cases), deliberate-bug patches in `faults/` |
-| `doc/` | the datasheet with its curves in `plots/` and their script, design review, trim search, operating point, crossings, design-failure notes, the trim DAC's unit sweep, and the drawn leaves' pictures with their script |
+| `doc/` | the datasheet with its curves in `plots/` and their script, design review, trim search, operating point, crossings, design-failure notes, the trim DAC's unit sweep, the drawn cells' pictures with their script, and the script that reads the pin table from the LEF |
 
 The locked limits in `signoff/mautrim.limits.toml` and `signoff/mautrim_core.limits.toml` are exact
 copies of the project's lock and are never edited. `signoff run` compares them.

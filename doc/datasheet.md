@@ -44,6 +44,32 @@ first stage.
 | TRIM0 to TRIM5 | input | trim code in two's complement, TRIM5 the sign. CMOS levels to VDD and VSS, static once trimmed. |
 | GAIN | input | gain select, low for 10 and high for 20. A CMOS level to VDD and VSS, held low while the trim search runs. |
 
+Each pin of the drawn macro is a rectangle of metal at its edge, as the LEF abstract gives it
+(`make lef`, read by `doc/pin_table.py`), in um from the macro's lower left corner. VSS is the outer
+ring's two vertical sides and VDD the inner ring's, on met4 over the whole height, so that a chip's
+met4 and met5 power straps reach them. Signal pins sit by function: INP and IREF on the left, TRIM0
+to TRIM5 at the bottom, and VREF, OUT and GAIN on the right, at least 10 um apart.
+
+Macro 177.22 um by 164.46 um.
+
+| pin | direction | use | layer | edge | centre along the edge (um) | rectangle (um) |
+|---|---|---|---|---|---|---|
+| VSS | inout | ground | met4 | left | 82.23 | 0.00, 0.00 to 1.60, 164.46 |
+| VSS | inout | ground | met4 | right | 82.23 | 175.62, 0.00 to 177.22, 164.46 |
+| VDD | inout | power | met4 | left, 2.00 in | 82.23 | 2.00, 2.00 to 3.60, 162.46 |
+| VDD | inout | power | met4 | right, 2.00 in | 82.23 | 173.62, 2.00 to 175.22, 162.46 |
+| IREF | input | signal | met2 | left | 118.21 | 0.00, 118.01 to 8.56, 118.41 |
+| INP | input | signal | met2 | left | 128.88 | 0.00, 128.68 to 6.17, 129.08 |
+| TRIM0 | input | signal | met3 | bottom | 47.17 | 47.02, 0.00 to 47.32, 103.08 |
+| TRIM1 | input | signal | met3 | bottom | 50.27 | 50.12, 0.00 to 50.42, 103.08 |
+| TRIM2 | input | signal | met3 | bottom | 53.37 | 53.22, 0.00 to 53.52, 103.08 |
+| TRIM3 | input | signal | met3 | bottom | 56.47 | 56.32, 0.00 to 56.62, 103.08 |
+| TRIM4 | input | signal | met3 | bottom | 59.57 | 59.42, 0.00 to 59.72, 103.08 |
+| TRIM5 | input | signal | met3 | bottom | 62.67 | 62.52, 0.00 to 62.82, 103.08 |
+| OUT | output | signal | met2 | right | 142.80 | 173.21, 142.59 to 177.22, 143.00 |
+| VREF | input | signal | met2 | right | 105.72 | 151.76, 105.52 to 177.22, 105.92 |
+| GAIN | input | signal | met3 | right | 59.23 | 125.53, 58.98 to 177.22, 59.48 |
+
 ## Operating conditions
 
 | parameter | min | typ | max | unit |
@@ -281,6 +307,15 @@ model's trim yield over 10,000 parts in the title. The dashed lines mark the 250
 
 ## Layout
 
+![The drawn macro](layout_macro.png)
+
+The macro is 177.22 um x 164.46 um (29,145.6 um^2), with a VSS ring outside a VDD ring on met4. The
+core runs along the top, the trim DAC sits under the core's mirror and the divider under its second
+stage. X and A run to the DAC as an equal pair of met3 tracks (2.18 fF and 3.31 fF of routing), INN
+crosses on met4 to the core's left edge (16.65 fF, none of it to OUT), and OUT drops from the core's
+right edge to the divider's top (5.61 fF), as the extraction of the drawn top gives them
+(`spice/mautrim_routed.spice`).
+
 ![The drawn core](layout_core.png)
 
 The core (bias, both stages, Cc and Rz) is drawn in one cell of 165.5 um x 49.2 um (8145.3 um^2).
@@ -301,8 +336,9 @@ The divider is drawn in one cell of 47.84 um x 48.93 um (2341.1 um^2): one row o
 with a dummy at each end and the two units next to VREF in the middle, and the tap switches and the
 GAIN inverter at its left end.
 
-Every port of each cell is labelled on metal at an edge. The top cell that joins them is not drawn
-yet, so the top level's estimated wire loads stand in for its routing.
+Every port of each cell is labelled on metal at an edge. The top cell joins them on fixed tracks, and
+its extracted routing capacitance joins the extracted leaves in every figure of the sign-off run
+below.
 
 ## Runs
 
