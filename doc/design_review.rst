@@ -10,7 +10,8 @@ reran the benches on the extracted core. Cases G1 to G4 come from the review of 
 second gain and the drawn macro, and W1 to W6 from the review of the drawn core, the model and the
 logic. W2 and W3 were mended with the model at both gains, and W4 when the leaves were drawn. Cases
 T6 to T8 come from the review of the second gain's plan for the DAC's unit and drawn area, by a
-reader who had no part in that change.
+reader who had no part in that change, and T1 to T5, F2 and F7 from the review of the top cell's plan
+and of the open list and the sign-off's time.
 
 .. list-table::
    :header-rows: 1
@@ -118,8 +119,9 @@ reader who had no part in that change.
        top level's wire loads between them (20 fF on X, A and NB, 24 fF on OUT). Adding them moved
        the phase margin at ``ff_hot`` from 61.7 to 61.2 degrees.
      - Minor, ``phase_margin``
-     - The ``loop`` bench carries the same wire loads as the top level.
-     - ``loop`` bench at ``ff_hot``.
+     - The ``loop`` bench carries the same wire loads as the top level: since the top cell is
+       drawn, the same routing instance of the drawn top, INN's on the core's side of the break.
+     - ``loop`` bench at ``ff_hot`` (61.8 degrees on revision cdb800b, with the drawn routing).
    * - P4
      - At the crossing ff, 85 C, 1.62 V with low resistors and capacitors, THD was -69.5 dB against
        the plan's worst-corner budget of -70 dB (the row is -60 dB).
@@ -211,11 +213,12 @@ reader who had no part in that change.
        a flat macro.
      - Blocks the loop rows, once the top is drawn
      - ``signoff/mautrim.toml`` keeps the core, the trim DAC and the divider as its listed leaves,
-       and the top level between them carries the wire loads. The drawn top gets its own
-       configuration later.
-     - Both configurations in CI, with the README's results naming the netlist of every row. The
-       drawn top and its configuration are not built yet and stand in ``signoff/pending``
-       (``top_cell``, ``top_lef``).
+       and the top level between them carries the drawn top's routing (see T1). The drawn top has
+       its own configuration.
+     - Both configurations in CI, with the README's results naming the netlist of every row
+       ("extracted leaves, drawn routing" in ``signoff/mautrim.toml``, "flat extracted macro" in
+       ``signoff/mautrim_macro.toml``, whose row ``macro_thd`` runs the ``thd`` deck on the flat
+       extraction of the drawn top).
    * - G2
      - A trim DAC squeezed into 4,000 um^2 can keep its strings only at W = 0.42 um, which left the
        unit window of 20 nA to 30 nA at four crossings, while a unit that follows IREF alone moves
@@ -358,3 +361,80 @@ reader who had no part in that change.
        own sign-off (phase margin 70.6 degrees at tt and 61.5 at ff_hot against 70.8 and 61.6
        before); rows ``phase_margin`` (70.7 degrees at tt), ``thd`` (-87.7 dB at tt) and
        ``offset_trimmed`` (at most 143.9 uV) on revision 4e25ad8; PSRR in the datasheet.
+   * - T1
+     - The decks simulate ``mautrim`` from ``spice/mautrim.spice``, and the macro's LVS compares the
+       drawn top with the same file, so routing capacitors in it fail LVS as ideal elements, and
+       without them no row sees the routing.
+     - Blocks the macro's LVS
+     - ``spice/mautrim.spice`` holds the instances and no capacitor, for LVS. ``make routed``
+       (``mautrim/routing.py``) writes ``spice/mautrim_routed.spice`` from it and from the
+       extractions of the drawn top and its leaves: the same ``mautrim`` plus one instance
+       ``xrouting`` of the capacitance that the top adds between the leaves' nets, pair by pair.
+       Every deck and command bench includes the routed top.
+     - ``tests/test_routing.py``: the routed top less ``xrouting`` is the schematic line for line, a
+       copy with X and A swapped, a stray capacitor, the routing left out or a resistor in it is
+       refused, the arithmetic on a known case, and the plan's routing budgets on the committed file
+       (X 2.18 fF, A 3.31 fF, INN 16.65 fF with none to OUT, OUT 5.61 fF, NB 6.89 fF). CI
+       regenerates the routed top and fails if it differs; LVS of ``signoff/mautrim_macro.toml``
+       matches 713 devices and 13 ports.
+   * - T2
+     - The floorplan assumed a 9,000 um^2 DAC and a width under the core's, and a larger DAC takes
+       the macro past 25,000 um^2.
+     - Risks the area rows
+     - ``layout/mautrim.py`` places the leaves from their drawn outlines and port labels and counts
+       the ring, the channels and the pins. The drawn DAC holds its own budget but is 103.3 um
+       tall, so the macro is 177.22 um x 164.46 um, 29,145.6 um^2.
+     - Own row ``macro_area`` of ``signoff/mautrim_macro.toml``, open in ``signoff/pending`` with
+       three floorplans recorded in the design note "Drawn macro over its area budget" (30,442.9,
+       29,503.5 and 29,145.6 um^2).
+   * - T3
+     - The THD floor test runs a linear copy, which reads the same at any tolerance, so a looser
+       tolerance on the ``thd`` deck would go unseen.
+     - Risks ``thd`` and the model's agreement
+     - The tolerances stay (reltol 1e-6). The deck's largest step goes from a 4000th to a 2000th of a
+       period, the plan's floor rule, which the linear copy does see through the resampling.
+     - ``tests/test_thd_floor.py`` (linear copy below -110 dB) and ``tests/test_measure.py``, whose
+       grids now step as coarsely as the deck and still read below -130 dB. On the transistors,
+       ``signoff sim signoff/mautrim.toml thd --corner tt`` with the 25 ns deck on the circuit
+       committed as revision cdb800b gave -87.6642 dB, and copies of its run deck in ngspice gave
+       -87.6642 dB with 50 ns steps (2 min 52 s on one core, against 4 min 05 s at 25 ns for a
+       record cut to 430 us) and -87.6646 dB with reltol 1e-5; at ss_hot, -75.653 dB with 50 ns
+       (``signoff sim ... --corner ss_hot``) and -75.667 dB with 25 ns on a copy.
+   * - T4
+     - A VDD or VSS rectangle on met1 or met2 is never joined by the stock power grid, which reaches
+       a macro only through its met4 and met5 straps.
+     - Blocks use in a chip
+     - VSS is an outer ring and VDD an inner one, all sides met4 1.6 um wide, and each whole
+       vertical side is its net's pin, marked ground or power in the LEF that Magic writes
+       (``make lef``).
+     - The ``lef`` check of ``signoff/mautrim_macro.toml``; the pin table read from the LEF by
+       ``doc/pin_table.py`` in the README and the datasheet, which ``tests/test_pin_table.py``
+       compares with the LEF.
+   * - T5
+     - Pins placed round the edge in the port order put OUT on INP's side, or send IREF and the trim
+       lines past the tap switches.
+     - Minor
+     - Pins are placed by function: INP and IREF left, TRIM0 to TRIM5 under the DAC, VREF, OUT and
+       GAIN right, at least 10 um apart (INP takes a 2.2 um jog to stand 10.67 um from IREF). The
+       port order holds for the netlist and the LEF's pin list.
+     - The pin table from the LEF in the README and the datasheet (``tests/test_pin_table.py``);
+       LVS of the macro by port name; the planted fault ``trim_tracks_crossed`` (TRIM0's and
+       TRIM1's pins on each other's tracks) caught by LVS.
+   * - F2
+     - ``signoff/pending`` opened by saying that every part was built, above parts not built, and
+       listed the input pole's miss but not the bandwidth or the mirror pole against the plan.
+     - Minor, honesty of the list
+     - The header says what is true, and every missed budget of the plan stands in the list with its
+       figure and run: the bandwidth and DC gain against the typical and slow-corner budgets, the
+       mirror pole against 5 times the bandwidth, the input pole against 10 times the crossover, and
+       the macro's area.
+     - ``signoff/pending``, which ``make test`` prints and the verdict reads.
+   * - F7
+     - The ``thd`` runs dominate the sign-off, and the drawn leaves and the macro's own THD runs push
+       ``.ci/run`` towards 30 minutes.
+     - Risks CI
+     - The ``thd`` deck's largest step is a 2000th of a period (see T3), which cut a THD run by about
+       40 % with the same figures; no corner, sample or row was dropped.
+     - The README's times of each configuration and of ``.ci/run`` on a clean clone, with its
+       revision.
+

@@ -72,27 +72,27 @@ Macro 177.22 um by 164.46 um.
 ## Results
 
 Every figure below is from the run `signoff run signoff/mautrim.toml` of 2026-12-26 on revision
-4e25ad8, as written to `build/signoff/mautrim/spec/values.csv` and printed by `python3 -m
+cdb800b, as written to `build/signoff/mautrim/spec/values.csv` and printed by `python3 -m
 mautrim.report`. The core (bias, both stages, Cc and Rz), the trim DAC and the divider with its tap
 switches are each a drawn layout, extracted by Magic with its wiring capacitance, and the top level
-between them carries its estimated wire loads until the top cell is drawn. In the netlist column,
-"extracted leaves" names that netlist. Each row is the specification's unless it says otherwise. The
-verdict of that run was SIGNOFF PASS, with every row met and the four planted faults of that
-configuration caught. The datasheet (`doc/datasheet.md`) gathers these figures for the user of the
+between them carries the routing capacitance of the drawn top cell, taken from its own extraction
+(`spice/mautrim_routed.spice`, see Layout). In the netlist column, "extracted leaves, drawn routing"
+names that netlist. Each row is the specification's unless it says otherwise. The verdict of that
+run was SIGNOFF PASS, with every row met and the four planted faults of that configuration caught. The datasheet (`doc/datasheet.md`) gathers these figures for the user of the
 macro, with its curves.
 
 | row | limit | unit | netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
-| Open-loop DC gain | at least 62 | dB | extracted leaves | 73.0 | 72.9 | 72.8 | 73.5 | 70.5 |
-| Unity-gain bandwidth, 2 pF | at least 7 | MHz | extracted leaves | 10.24 | 11.43 | 8.46 | 13.08 | 9.86 |
-| Phase margin, unity gain, 2 pF | at least 55 | deg | extracted leaves | 70.7 | 82.0 | 75.9 | 66.1 | 61.5 |
-| Gain margin, unity gain, 2 pF (own row) | at least 10 | dB | extracted leaves | 13.8 | 12.0 | 13.8 | 13.3 | 13.7 |
-| THD, 1.0 Vpp at 10 kHz | at most -60 | dB | extracted leaves | -87.7 | -81.2 | -75.7 | -87.6 | -81.3 |
-| Closed-loop gain at 10 kHz | 9.8 to 10.2 | V/V | extracted leaves | 9.9685 | 9.9686 | 9.9679 | 9.9682 | 9.9599 |
-| Input noise, 10 Hz to 100 kHz | at most 40 | uVrms | extracted leaves | 9.77 | 8.69 | 11.37 | 8.04 | 10.64 |
-| Supply current | at most 200 | uA | extracted leaves | 133.9 |  |  |  |  |
-| V(OUT) - V(VREF) after power-up | at most 50 | mV | extracted leaves | 1.29 | 0.60 | 1.36 | 1.09 | 2.70 |
-| Sampling capacitor within 0.22 mV after its kick, slower level (own row) | at most 3 | us | extracted leaves | 0.59 | 0.54 | 0.70 | 0.47 | 0.60 |
+| Open-loop DC gain | at least 62 | dB | extracted leaves, drawn routing | 73.0 | 72.9 | 72.8 | 73.5 | 70.5 |
+| Unity-gain bandwidth, 2 pF | at least 7 | MHz | extracted leaves, drawn routing | 10.26 | 11.45 | 8.47 | 13.11 | 9.88 |
+| Phase margin, unity gain, 2 pF | at least 55 | deg | extracted leaves, drawn routing | 71.1 | 82.4 | 76.2 | 66.5 | 61.8 |
+| Gain margin, unity gain, 2 pF (own row) | at least 10 | dB | extracted leaves, drawn routing | 13.7 | 11.9 | 13.7 | 13.2 | 13.7 |
+| THD, 1.0 Vpp at 10 kHz | at most -60 | dB | extracted leaves, drawn routing | -87.7 | -81.2 | -75.7 | -87.6 | -81.3 |
+| Closed-loop gain at 10 kHz | 9.8 to 10.2 | V/V | extracted leaves, drawn routing | 9.9685 | 9.9686 | 9.9679 | 9.9682 | 9.9599 |
+| Input noise, 10 Hz to 100 kHz | at most 40 | uVrms | extracted leaves, drawn routing | 9.77 | 8.69 | 11.37 | 8.04 | 10.64 |
+| Supply current | at most 200 | uA | extracted leaves, drawn routing | 133.9 |  |  |  |  |
+| V(OUT) - V(VREF) after power-up | at most 50 | mV | extracted leaves, drawn routing | 1.29 | 0.60 | 1.36 | 1.09 | 2.70 |
+| Sampling capacitor within 0.22 mV after its kick, slower level (own row) | at most 3 | us | extracted leaves, drawn routing | 0.59 | 0.54 | 0.70 | 0.47 | 0.60 |
 
 The corners are those of the sign-off: tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 C and 85 C,
 high resistors and capacitors), ff_cold and ff_hot (1.98 V, -40 C and 85 C, low resistors and
@@ -110,12 +110,12 @@ each level of GAIN and gives the DC gain from the difference, so that the offset
 
 | row | limit | unit | netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
-| Closed-loop gain at 10 kHz, GAIN high | 19.6 to 20.4 | V/V | extracted leaves | 19.8692 | 19.8696 | 19.8657 | 19.8688 | 19.8349 |
-| THD, 1.0 Vpp at 10 kHz, GAIN high | at most -60 | dB | extracted leaves | -83.8 | -75.9 | -69.8 | -83.3 | -75.7 |
-| Input noise, 10 Hz to 100 kHz, GAIN high | at most 40 | uVrms | extracted leaves | 9.02 | 7.96 | 10.47 | 7.45 | 9.91 |
-| OUT within 1 mV after GAIN toggles, slower way | at most 5 | us | extracted leaves | 1.57 | 1.51 | 1.96 | 1.21 | 1.55 |
-| DC closed-loop gain, GAIN low | 9.8 to 10.2 | V/V | extracted leaves | 9.9737 | 9.9739 | 9.9740 | 9.9740 | 9.9658 |
-| DC closed-loop gain, GAIN high | 19.6 to 20.4 | V/V | extracted leaves | 19.8918 | 19.8913 | 19.8899 | 19.8933 | 19.8596 |
+| Closed-loop gain at 10 kHz, GAIN high | 19.6 to 20.4 | V/V | extracted leaves, drawn routing | 19.8692 | 19.8696 | 19.8657 | 19.8688 | 19.8349 |
+| THD, 1.0 Vpp at 10 kHz, GAIN high | at most -60 | dB | extracted leaves, drawn routing | -83.8 | -75.9 | -69.8 | -83.4 | -75.7 |
+| Input noise, 10 Hz to 100 kHz, GAIN high | at most 40 | uVrms | extracted leaves, drawn routing | 9.02 | 7.96 | 10.47 | 7.45 | 9.91 |
+| OUT within 1 mV after GAIN toggles, slower way | at most 5 | us | extracted leaves, drawn routing | 1.57 | 1.51 | 1.96 | 1.21 | 1.55 |
+| DC closed-loop gain, GAIN low | 9.8 to 10.2 | V/V | extracted leaves, drawn routing | 9.9737 | 9.9739 | 9.9740 | 9.9740 | 9.9658 |
+| DC closed-loop gain, GAIN high | 19.6 to 20.4 | V/V | extracted leaves, drawn routing | 19.8918 | 19.8913 | 19.8899 | 19.8933 | 19.8596 |
 
 The gain of 20 gives up 6 dB of loop gain, which shows as 4 dB to 6 dB of THD and as twice the gain
 error (-0.65 % at tt against -0.32 % at 10). Its input noise is lower than at 10, because the divider's
@@ -130,8 +130,8 @@ below). Its THD is held to the plan's budget of -70 dB rather than the specifica
 
 | row | limit | unit | netlist | ff, 85 C, 1.62 V |
 |---|---|---|---|---|
-| THD, 1.0 Vpp at 10 kHz | at most -70 (plan) | dB | extracted leaves | -73.3 |
-| Phase margin, unity gain, 2 pF | at least 55 | deg | extracted leaves | 61.3 |
+| THD, 1.0 Vpp at 10 kHz | at most -70 (plan) | dB | extracted leaves, drawn routing | -73.3 |
+| Phase margin, unity gain, 2 pF | at least 55 | deg | extracted leaves, drawn routing | 61.6 |
 
 The model, the trim logic and the logic on the transistors have rows at tt, except `cosim_done`,
 which runs at every corner. The Model, Trim logic and Trim logic on the amplifier sections give the
@@ -139,21 +139,22 @@ detail.
 
 | row | limit | figure | netlist |
 |---|---|---|---|
-| Model THD against the transistors' THD | at most 3 dB | 0.61 dB (model -87.05 dB, transistors -87.66 dB) | model; extracted leaves |
-| Model THD against the transistors' THD, GAIN high (own row) | at most 3 dB | 0.51 dB (model -83.31 dB, transistors -83.81 dB) | model; extracted leaves |
+| Model THD against the transistors' THD | at most 3 dB | 0.61 dB (model -87.05 dB, transistors -87.66 dB) | model; extracted leaves, drawn routing |
+| Model THD against the transistors' THD, GAIN high (own row) | at most 3 dB | 0.51 dB (model -83.31 dB, transistors -83.81 dB) | model; extracted leaves, drawn routing |
 | Model THD, stretch | at most -70 dB | -87.05 dB | model |
 | Trimmed offset drift on the model, stretch | at most 5 uV/C | 3.49 uV/C at code -19 | model |
-| Largest trim bit weight error (own row) | at most 0.25 steps | 0.0036 steps | model, from the extracted leaves |
+| Largest trim bit weight error (own row) | at most 0.25 steps | 0.0036 steps | model, from the extracted leaves, drawn routing |
 | Trim logic testbench failures | at most 0 | 0 | RTL |
 | Unknown outputs after reset | at most 0 | 0 | RTL |
 | Routing and antenna violations, stock flow | at most 0 | 0 | routed layout |
 | Worst setup or hold slack, slow and fast Liberty | at least 0 ns | 0.354 ns and 0.189 ns | routed layout |
-| Done after the search on the transistors (own row) | at least 1 | 1 at every corner | extracted leaves, RTL in Icarus |
-| Trimmed offset after the logic's search, 3 samples (own row) | at most 250 uV | at most 119.9 uV | extracted leaves, RTL in Icarus |
+| Done after the search on the transistors (own row) | at least 1 | 1 at every corner | extracted leaves, drawn routing, RTL in Icarus |
+| Trimmed offset after the logic's search, 3 samples (own row) | at most 250 uV | at most 119.9 uV | extracted leaves, drawn routing, RTL in Icarus |
 
 Each drawn leaf has its own configuration of kind `analog`, whose runs on the same revision ended
 in SIGNOFF PASS: zero errors in Magic's full rules and the kit's KLayout deck, an LVS match in
-netgen, a planted layout fault caught by LVS, and one row on the extracted leaf alone.
+netgen, a planted layout fault caught by LVS, and one row on the extracted leaf alone. The drawn
+macro has one too, whose run ended in SIGNOFF OPEN, with only its area row open (below).
 `signoff/mautrim_core.toml` runs the core in unity-gain feedback, loaded by the divider's schematic
 and 2 pF, with no trim DAC, at the specification's corners.
 
@@ -187,6 +188,20 @@ allows 3,000 um^2.
 The divider is 47.84 um x 48.93 um. The ratio reads 40 to 53 ppm above 0.1 because of the bench's
 10 Ohm in series with VREF: OUT's 1 V step drives about 5 uA through the string and moves VREF by about
 50 uV, and INN takes 0.9 times that on top of a tenth of OUT's step.
+
+`signoff/mautrim_macro.toml` judges the drawn top cell `mautrim` whole: DRC in both decks, LVS against
+`spice/mautrim.spice` (713 devices and 13 ports), the `lef` check on the LEF that Magic writes from
+it, and the `thd` deck on its flat extraction at the specification's corners, where INN, X and A are
+inner nets. The flat figures match those of the leaves with the drawn routing above to 0.1 dB.
+
+| row | limit | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| THD, 1.0 Vpp at 10 kHz, gain of 10, flat extracted macro (own row) | at most -60 | dB | -87.7 | -81.2 | -75.7 | -87.6 | -81.3 |
+| Area of the drawn macro, ring and pins included (own row) | at most 25,000 | um^2 | 29,145.6 | | | | |
+
+The macro is 177.22 um x 164.46 um, and its flat extraction holds 1612.9 fF of wiring capacitance.
+Its area row misses the plan's budget by 17 % and stands in `signoff/pending` (design note "Drawn
+macro over its area budget").
 
 ### Trim
 
@@ -270,10 +285,11 @@ tries other codes or ends on another code.
 | 2 | +1 | 119.9 |
 | 3 | +1 | 18.8 |
 
-These figures come from the sign-off run of the Results above (revision 4e25ad8), on the extracted
-leaves, GAIN low, and `logic/mautrim_trim_sar.sv` as it is. The three samples end on the same codes
-and offsets as samples 1 to 3 of the trim bench above. Each run took 152 s to 241 s of ngspice CPU
-time (printed by the bench, with other runs sharing the machine).
+These figures come from the sign-off run of the Results above (revision cdb800b), on the extracted
+leaves with the drawn routing, GAIN low, and `logic/mautrim_trim_sar.sv` as it is. The three samples
+end on the same codes and offsets as samples 1 to 3 of the trim bench above. Each sample's run took
+227 s to 265 s of ngspice CPU time (printed by the bench, with the datasheet run sharing the
+machine).
 Most of that time goes into the clock's edges, which hold the time step of the whole circuit short. Run one corner with
 `signoff sim signoff/mautrim.toml cosim --corner tt --samples 0`.
 
@@ -395,9 +411,10 @@ pole at a gain of 10 was 9.3 times the loop's crossover at ff, -40 C, high resis
 You need the tools below on PATH. `make` and `make test` set up the rest themselves on a fresh clone:
 they make a Python virtual environment in `build/venv` from `requirements.txt` (gdstk for the layout,
 pytest, NumPy, matplotlib and KLayout's module for the pictures) with the `python3` on PATH, draw the
-GDS of the core, the trim DAC and the divider into `build/gds/`, and put the environment first on PATH for the sign-off's command
-benches. `.ci/run` also installs make, patch and git where they are missing, and then calls
-`make generated` and `make test`.
+GDS of the core, the trim DAC and the divider into `build/gds/`, and put the environment first on
+PATH for the sign-off's command benches. `make test` also draws the top cell and writes its LEF.
+`.ci/run` also installs make, patch and git where they are missing, and then calls `make generated`
+(which regenerates the routed top from fresh extractions) and `make test`.
 
 | tool | use |
 |---|---|
@@ -408,6 +425,7 @@ benches. `.ci/run` also installs make, patch and git where they are missing, and
 | Icarus Verilog 13 | the trim logic's testbench and reset test, and the RTL inside ngspice through `d_cosim` |
 | Verilator 5 | the lint of the trim logic (`verilator --lint-only -Wall`), run by the tests |
 | OpenROAD flow scripts at `$FLOW_HOME`, with Yosys and OpenROAD | the trim logic's stock flow on sky130hd |
+| Magic, with the kit's `sky130A.magicrc` | the macro's LEF abstract (`make lef`); the sign-off runs it too, with netgen and KLayout, for DRC, LVS and extraction |
 
 Two commands cover normal work:
 
@@ -422,15 +440,17 @@ that it ran was met, on the extracted leaves.
 
 `make test` ends with the sign-off's own verdict and the open list. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`, which `make test` prints. Other targets are
-`make venv` (the Python environment alone), `make gds` (the drawn leaves), `make trim` (the production
+`make venv` (the Python environment alone), `make gds` (the drawn leaves and the top cell), `make lef`
+(the macro's LEF abstract, written by Magic into `build/lef/`), `make routed` (the routed top from the
+extractions of the drawn top and its leaves), `make trim` (the production
 trim search on 50 samples), `make tables` (the gm/ID tables), `make generated` (every generated
 source), `make oppoint` (the operating point of every device), `make crossings` (the crossing runs,
-outside CI), `make layout-png` (the pictures of the drawn leaves), `make unit-sweep` (the trim DAC's
+outside CI), `make layout-png` (the pictures of the drawn cells), `make unit-sweep` (the trim DAC's
 unit shapes, outside CI), `make drift` (twelve trimmed samples over temperature, outside CI) and
 `make datasheet-plots` (the datasheet's curves and characterisation figures from their own runs,
 outside CI).
 
-Seven planted faults are patches that the sign-off applies to a copy of the project, each with the
+Eight planted faults are patches that the sign-off applies to a copy of the project, each with the
 check that must catch it. The design faults change the schematic and the drawing alike, so that
 LVS still matches and the row must see them; the slips of drawing leave the schematic as it is.
 
@@ -443,8 +463,9 @@ LVS still matches and the row must see them; the slips of drawing leave the sche
 | `pair_drain_on_a` | `signoff/mautrim_core.toml` | one drain strip of M1 taken to A's track in the drawing | LVS (M1 and M2 unmatched) |
 | `trimdac_unit_on_wrong_bit` | `signoff/mautrim_trimdac.toml` | both strings of one bit-4 unit joined to the bit-3 line in the drawing | LVS (the bit lines hold 30 and 18 devices against 32 and 16) |
 | `divider_tap_from_wrong_unit` | `signoff/mautrim_divider.toml` | the gain-10 tap T2 taken from one unit higher up the string in the drawing | LVS (the merged resistors' lengths differ) |
+| `trim_tracks_crossed` | `signoff/mautrim_macro.toml` | the pins TRIM0 and TRIM1 on each other's tracks in the drawn top, so TRIM0 drives the DAC's bit 1 | LVS (the DAC's bit 0 and bit 1 nets wired differently) |
 
-All seven were caught in the sign-off runs of Results.
+All eight were caught in the sign-off runs of Results.
 
 A whole CI run (`.ci/run` in a clean clone, with an empty HOME) took 21 minutes 34 seconds (1294 s)
 on this 8-core machine, measured once on 2026-12-26 on revision 8c8d4ab, with nothing else running.
@@ -509,13 +530,13 @@ read at. The main choices:
 
 The first-stage lengths were raised for DC gain (design note "Open-loop gain 4 dB short with short
 channels"). The mirror pole, read from the impedance of X with the loop open (`signoff sim
-signoff/mautrim.toml mirror` on revision 76e27eb, on the extracted leaves), then sits at 3.91 to 5.77
-times the unity-gain bandwidth of the sign-off run in Results:
+signoff/mautrim.toml mirror` on revision cdb800b, on the extracted leaves with the drawn routing),
+then sits at 4.01 to 5.95 times the unity-gain bandwidth of the sign-off run in Results:
 
 | corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| mirror pole (MHz) | 49.0 | 65.9 | 43.4 | 59.0 | 38.5 |
-| over the bandwidth | 4.78 | 5.77 | 5.13 | 4.51 | 3.91 |
+| mirror pole (MHz) | 50.4 | 68.1 | 44.7 | 60.9 | 39.6 |
+| over the bandwidth | 4.92 | 5.95 | 5.28 | 4.64 | 4.01 |
 
 That is below the plan's 5 times at tt, ff_cold and ff_hot, and the phase margin, which the low
 ratio costs, holds its row at every corner.
@@ -524,16 +545,16 @@ M6 has the mirror's length of 1.5 um. At the top of the swing, with 1.62 V, only
 it, and its output conductance there set the worst THD of the first cut (-69.5 dB at ff, 85 C and
 1.62 V). At 1.5 um its gm/gds is about 90 against about 60 at 1 um (the gm/ID tables at gm/ID 14).
 The wider gate on A is paid for with Cc of 2.6 pF and Rz of 9 um. On the extracted core, in the
-sign-off run of Results (revision 4e25ad8) and `make crossings` (revision 4677e75), they hold the
+sign-off run of Results (revision cdb800b) and `make crossings` (revision 4677e75), they hold the
 phase margin at 61.3 degrees or more and the gain margin at 11.5 dB or more over the corners and
-crossings, and cost about 20 % of the bandwidth. ss_hot gives 8.46 MHz and the crossing with low
+crossings, and cost about 20 % of the bandwidth. ss_hot gives 8.47 MHz and the crossing with low
 resistors and high capacitors 8.15 MHz, against the plan's budget of 10 MHz (the row is 7 MHz). M6 runs 16 % below the mirror's current density, so its
 VSG is close to M4's and tracks it over temperature. The design notes "Wider M6 at L = 1 um bought
 little THD" and "Phase margin taken back by Rz alone left a shelf in the loop gain" give the sizes
 that were tried first.
 
 The noise figure includes the 1 kOhm source. The divider's share at a gain of 10 is 4kT times the
-18.6 kOhm that INN sees at tt (the `divider` bench on revision 76e27eb, switch included), about
+18.6 kOhm that INN sees at tt (the `divider` bench on revision cdb800b, switch included), about
 17.6 nV/rtHz by hand, of the model's white floor of 26.4 nV/rtHz in the sign-off run of Results.
 That the poly resistors make noise in `.noise` shows in the same run: with GAIN high INN sees
 10.0 kOhm, and the input noise at tt falls from 9.77 uVrms to 9.02 uVrms.
@@ -546,7 +567,8 @@ of M1, so no DC current flows through the tap switch, its on-resistance sets no 
 string is never broken. What the switch adds is its thermal noise and a pole with the capacitance of
 INN. At ss, -40 C and 1.62 V the nfet's source sits 0.9 V above its body and it barely conducts, so
 the pfet carries the switch there. The `divider` bench (`signoff sim signoff/mautrim.toml divider
---at gain=0,1`, revision 76e27eb, on the extracted leaves) gives the figures below. The on-resistance is read on a second divider with OUT and VREF both on the reference, from a
+--at gain=0,1`, revision cdb800b, on the extracted leaves with the drawn routing) gives the figures
+below. The on-resistance is read on a second divider with OUT and VREF both on the reference, from a
 DC current of 100 nA either way into INN. The same divider, driven by an AC current into INN at
 1 MHz, gives the capacitance that both switches put on INN, from the current that the on switch's
 channel does not carry. The input pole is the -3 dB point of V(INN)/V(OUT) with OUT
@@ -558,12 +580,12 @@ enters through a large capacitor.
 |---|---|---|---|---|---|---|
 | tap switch on-resistance at 0.9 V (kOhm) | 1 at tt, 5 at worst | 0.444 | 2.321 | 1.313 | 0.186 | 0.249 |
 | both switches' capacitance on INN, GAIN low (fF) | 30 a switch | 29.2 | 24.9 | 29.8 | 28.5 | 29.4 |
-| C(INN), GAIN low (fF) | | 489 | 500 | 481 | 504 | 480 |
-| input pole, GAIN low (MHz) | | 13.41 | 11.05 | 11.04 | 16.29 | 15.92 |
+| C(INN), GAIN low (fF) | | 490 | 501 | 482 | 504 | 481 |
+| input pole, GAIN low (MHz) | | 13.39 | 11.03 | 11.02 | 16.26 | 15.89 |
 | loop crossover, GAIN low (MHz) | | 1.017 | 1.058 | 0.823 | 1.319 | 1.026 |
 | input pole over the crossover, GAIN low | at least 10 | 13.2 | 10.4 | 13.4 | 12.3 | 15.5 |
-| input pole, GAIN high (MHz) | | 20.62 | 16.28 | 16.39 | 25.85 | 25.06 |
-| input pole over the crossover, GAIN high | | 40.5 | 30.7 | 39.8 | 39.1 | 48.8 |
+| input pole, GAIN high (MHz) | | 20.59 | 16.25 | 16.36 | 25.80 | 25.01 |
+| input pole over the crossover, GAIN high | | 40.4 | 30.7 | 39.7 | 39.0 | 48.7 |
 
 The closed-loop -3 dB bandwidth at a gain of 10 lies about 15 % above the crossover (1.23 MHz at
 ss_cold), so against it the input pole would sit only 9.0 times higher there. The budget is set
@@ -589,7 +611,7 @@ The figures below are from the run `signoff sim signoff/mautrim.toml logic flow 
 build/runs/logic_flow_3` of 2026-12-25, which took 84 s, almost all of it in the flow. The `logic`
 figures come from RTL simulation against the linear model of the amplifier in the testbench. The
 `flow` figures come from the routed layout, with the wiring extracted by OpenROAD. The sign-off run
-of Results (revision 4e25ad8), with the six start timing cases in the testbench, gave the same
+of Results (revision cdb800b), with the six start timing cases in the testbench, gave the same
 five figures.
 
 | row | limit | figure |
@@ -643,10 +665,10 @@ lowest degree that follows its sweep within 20 nV at A, and the model refuses an
 its fit's swing (1.6 Vpp at tt) with an error (design note "Model THD beyond its fitted swing").
 
 The figures below come from the model bench of the datasheet run (`make datasheet-plots` on revision
-76e27eb, `signoff sim signoff/mautrim.toml model --corner tt`), on the extracted leaves. The sign-off
-run of Results printed the same figures. The bench used 381 s of CPU in the block fits and 857 s in
-the two THD transients beside them, while the other datasheet runs and `make crossings` shared the
-machine.
+cdb800b, `signoff sim signoff/mautrim.toml model --corner tt`), on the extracted leaves with the drawn
+routing. The sign-off run of Results printed the same figures. The bench used 286 s of CPU in the
+block fits and 450 s in the two THD transients beside them, while the other datasheet runs and the
+sign-off run shared the machine.
 
 | figure | model, gain 10 | transistors, gain 10 | model, gain 20 | transistors, gain 20 |
 |---|---|---|---|---|
@@ -699,9 +721,10 @@ note "Trim DAC unit four times too large").
 
 `make drift` (outside CI) trims fixed-seed transistor samples at 27 C with the production search and
 reads their offset at -40 C and 85 C at the same code. Twelve of them ran as `signoff sim
-signoff/mautrim.toml drift --corner tt --samples 12` on revision 76e27eb, on the extracted leaves. The
-model never reads them. `python3 -m mautrim.drift --against-model RUN FIT` compares them with the
-datasheet run's model: their slopes differ from the model's drift at their codes without the
+signoff/mautrim.toml drift --corner tt --samples 12` on revision 76e27eb, on the extracted leaves with
+the top level's estimated wire loads, before the top cell was drawn. The model never reads them.
+`python3 -m mautrim.drift --against-model RUN FIT` compares them with the model of the datasheet run
+on that revision, whose figures the run on cdb800b repeated: their slopes differ from the model's drift at their codes without the
 mismatch term by a sigma of 0.38 uV/C on the cold side and 0.14 uV/C on the hot side, against the
 model's 0.44 and 0.11 uV/C, and every sample's worse slope lies within the model's figure at its
 code.

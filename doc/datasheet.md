@@ -89,8 +89,8 @@ the sensor's source impedance is 1 kOhm and the trim code is 0. Minimum and maxi
 five sign-off corners, which pair the process with the supply and temperature extremes (tt at 1.8 V
 and 27 C; ss at 1.62 V with high resistors and capacitors, and ff at 1.98 V with low ones, each at
 -40 C and 85 C). Typical is tt. The source column says whether a figure comes from the drawn and
-extracted leaves (the core, the trim DAC and the divider, each extracted by Magic, with the top
-level's estimated wire loads between them), from the schematic alone, or from the model. The run column names one of the runs listed under "Runs" below.
+extracted leaves (the core, the trim DAC and the divider, each extracted by Magic, with the drawn top
+cell's extracted routing between them), from the schematic alone, or from the model. The run column names one of the runs listed under "Runs" below.
 
 | parameter | conditions | min | typ | max | unit | source | run |
 |---|---|---|---|---|---|---|---|
@@ -102,9 +102,9 @@ level's estimated wire loads between them), from the schematic alone, or from th
 | total harmonic distortion | 1.6 Vpp output at 10 kHz, tt process, 27 C, 1.8 V |  | -60.4 |  | dB | extracted leaves | datasheet |
 | output swing for THD of -60 dB | 10 kHz, centred at 0.9 V, VDD 1.62 V, tt, ss_cold and ss_hot | 1.21 | 1.24 | 1.29 | Vpp | extracted leaves | datasheet |
 | open-loop DC gain | divider and 2 pF as load | 70.5 | 73.0 | 73.5 | dB | extracted leaves | sign-off |
-| unity-gain bandwidth | unity-gain loop, 2 pF | 8.46 | 10.24 | 13.08 | MHz | extracted leaves | sign-off |
-| phase margin | unity-gain loop, 2 pF | 61.5 | 70.7 | 82.0 | deg | extracted leaves | sign-off |
-| gain margin | unity-gain loop, 2 pF | 12.0 | 13.8 | 13.8 | dB | extracted leaves | sign-off |
+| unity-gain bandwidth | unity-gain loop, 2 pF | 8.47 | 10.26 | 13.11 | MHz | extracted leaves | sign-off |
+| phase margin | unity-gain loop, 2 pF | 61.8 | 71.1 | 82.4 | deg | extracted leaves | sign-off |
+| gain margin | unity-gain loop, 2 pF | 11.9 | 13.7 | 13.7 | dB | extracted leaves | sign-off |
 | input noise | 10 Hz to 100 kHz, 1 kOhm source included | 8.0 | 9.8 | 11.4 | uVrms | extracted leaves, .noise | sign-off |
 | input noise density, white floor | tt | | 26.4 | | nV/rtHz | model | datasheet |
 | flicker noise corner | tt | | 3.7 | | kHz | model | datasheet |
@@ -178,12 +178,12 @@ in the feedback path. It is compared with the crossover of the closed loop at th
 | settling after GAIN falls, to within 1 mV | OUT from 1.3 V to 1.1 V | 0.55 | 0.73 | 0.91 | us | extracted leaves | sign-off |
 | tap switch on-resistance | either switch, both sides at 0.9 V | 0.19 | 0.44 | 2.32 | kOhm | extracted leaves | divider |
 | capacitance of both switches on INN | GAIN low | 24.9 | 29.2 | 29.8 | fF | extracted leaves | divider |
-| capacitance of INN | GAIN low, input pair, both switches and wiring | 480 | 489 | 504 | fF | extracted leaves | divider |
+| capacitance of INN | GAIN low, input pair, both switches and wiring | 481 | 490 | 504 | fF | extracted leaves | divider |
 | input pole | GAIN low | 11.0 | 13.4 | 16.3 | MHz | extracted leaves | divider |
 | loop crossover | GAIN low | 0.82 | 1.02 | 1.32 | MHz | extracted leaves | divider |
 | input pole over the loop crossover | GAIN low | 10.4 | 13.2 | | | extracted leaves | divider |
-| input pole | GAIN high | 16.3 | 20.6 | 25.8 | MHz | extracted leaves | divider |
-| input pole over the loop crossover | GAIN high | 30.7 | 40.5 | | | extracted leaves | divider |
+| input pole | GAIN high | 16.2 | 20.6 | 25.8 | MHz | extracted leaves | divider |
+| input pole over the loop crossover | GAIN high | 30.7 | 40.4 | | | extracted leaves | divider |
 
 ### Driving an ADC
 
@@ -344,18 +344,16 @@ below.
 
 | run | command | revision | what it gives |
 |---|---|---|---|
-| sign-off | `signoff run signoff/mautrim.toml`, SIGNOFF PASS | 4e25ad8 | every row at every corner at both gains, the switch and kick benches, the 50 trim samples, the model bench at tt, the trim logic's benches and flow |
-| sign-off of the leaves | `signoff run` of `signoff/mautrim_core.toml`, `mautrim_trimdac.toml` and `mautrim_divider.toml`, each SIGNOFF PASS | 4e25ad8 | DRC, LVS, area and each leaf's own row |
-| divider | `signoff sim signoff/mautrim.toml divider --at gain=0,1` | 76e27eb | the tap switch's on-resistance, the switches' capacitance, C(INN), the input pole and the loop's crossover at both gains |
-| datasheet | `make datasheet-plots` | 76e27eb | the curves, the trim code sweep, the model bench at tt at both gains, the THD points against amplitude, the `kick`, `slew`, `rejection` and `common_mode` benches at every corner at both gains, and the `thd` bench at 1.62 V about the -60 dB crossing of each gain at tt, ss_cold and ss_hot |
-| drift | `make drift` | 76e27eb | twelve trimmed transistor samples at -40 C, 27 C and 85 C |
+| sign-off | `signoff run signoff/mautrim.toml`, SIGNOFF PASS | cdb800b | every row at every corner at both gains, the switch and kick benches, the 50 trim samples, the model bench at tt, the trim logic's benches and flow |
+| sign-off of the drawn cells | `signoff run` of `signoff/mautrim_core.toml`, `mautrim_trimdac.toml` and `mautrim_divider.toml`, each SIGNOFF PASS, and of `signoff/mautrim_macro.toml`, SIGNOFF OPEN with its area row open | cdb800b | DRC, LVS, area and each cell's own row, the macro's LEF and its THD on the flat extraction |
+| divider | `signoff sim signoff/mautrim.toml divider --at gain=0,1` | cdb800b | the tap switch's on-resistance, the switches' capacitance, C(INN), the input pole and the loop's crossover at both gains |
+| datasheet | `make datasheet-plots` | cdb800b | the curves, the trim code sweep, the model bench at tt at both gains, the THD points against amplitude, the `kick`, `slew`, `rejection` and `common_mode` benches at every corner at both gains, and the `thd` bench at 1.62 V about the -60 dB crossing of each gain at tt, ss_cold and ss_hot |
+| drift | `make drift` | 76e27eb | twelve trimmed transistor samples at -40 C, 27 C and 85 C, on the extracted leaves with the top level's estimated wire loads between them, before the top cell was drawn |
 | trim logic guide | the trim search guide, section "Trim logic" | | the controller's timing, from its RTL |
 
-The datasheet run on revision 76e27eb finished every simulation but stopped before its plots,
-because its check of each run's rows read a wording that the sign-off uses only while a leaf is
-schematic. The check was mended (revision 5164bc4), and the curves and figures were drawn from the
-same runs with `python3 doc/datasheet_plots.py --plots-only`.
-
 The figures were read from each run's own output (`build/signoff/mautrim/spec/values.csv` and the
-benches' logs). Every transistor figure uses the extracted leaves, with the top level's estimated
-wire loads standing in for the wiring between them until the top cell is drawn.
+benches' logs). Every transistor figure but the drift run's uses the extracted leaves with the drawn
+top's routing between them. The datasheet run on revision cdb800b gave the same settling, slew,
+rejection, common-mode, swing, THD-against-amplitude, trim step and model figures, to the digits
+shown, as the one on revision 76e27eb before it, which had the top level's estimated wire loads in
+place of the routing.

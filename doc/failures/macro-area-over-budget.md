@@ -34,11 +34,14 @@ heights together (49.2 um and 103.3 um), plus the two ring sides (7.2 um each wa
 as the chip's straps), the channels and the gap: about 29,100 um^2 in any floorplan that keeps the
 DAC under the mirror, and still about 27,400 um^2 with ring sides at met4's least width. Turning the DAC on
 its side (103.3 um wide, 92.65 um tall) would still give about 27,300 um^2, and would turn its
-devices against the core's. The budget needs a DAC no taller than about 80 um under the core, which
-means strings folded into two rows of gates with a jumper at the fold, a new drawing of the array and
-new unit and step runs.
+devices against the core's. Folding the strings into two rows of gates, with a jumper at each fold,
+would let the DAC take any shape, but a DAC of the same 9,574 um^2 that fits beside the divider under
+the core (about 114 um wide) is about 84 um tall, and the macro would still be about 177 um x 149 um,
+26,400 um^2. The budget therefore needs a smaller DAC (its dummies and switch row) or a narrower core
+as well as a new drawing of the array, with new unit and step runs.
 
 ## Status
 
-The row stays in `signoff/pending` with its figure. Every other check of the macro's configuration
+The row stays in `signoff/pending` with its figure (`signoff run signoff/mautrim_macro.toml` on
+revision cdb800b). Every other check of the macro's configuration
 passes. The DAC's own budget (10,000 um^2, 9,574.0 um^2 drawn) holds.
