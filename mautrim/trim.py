@@ -16,6 +16,10 @@ CODE_MAX = (1 << (BITS - 1)) - 1
 STEP_OUT = DIVIDER_GAIN * 250e-6
 THRESHOLD_OUT = -DIVIDER_GAIN * 125e-6
 
+# INP stepped either way of VREF for the DC gain, as the switch bench steps it, so that OUT stays
+# within 0.5 V to 1.3 V at a gain of 20
+GAIN_STEP = 20e-3
+
 CORE_LEVEL = "spice/mautrim_core.spice"
 TOP_LEVEL = "spice/mautrim_routed.spice"
 SUPPLIES = "benches/supplies_dc.spice"
@@ -124,8 +128,9 @@ def bench_deck(title, header, netlist, levels, supplies):
         f'.include "{supplies}"',
         "vvss vss 0 dc 0",
         "",
-        "* inputs shorted through the source impedance",
-        "rinp inp vref 1k",
+        "* inputs shorted through the source impedance, INP stepped from VREF for the gain",
+        "vinp inp_source vref dc 0",
+        "rinp inp_source inp 1k",
         "",
         "* trim pins",
     ]
@@ -179,6 +184,24 @@ class TrimBench:
     def difference(self, code):
         out, vref = self.run(code)
         return out - vref
+
+    def dc_gain(self, code, gain_high=False):
+        """DC closed-loop gain at a code from INP stepped either way of VREF, so the offset drops out."""
+        self.run(code)
+        self.set_code(code)
+        if gain_high:
+            self.spice.command(f"alter vgain dc = {self.supply!r}")
+        outputs = []
+        try:
+            for step in (-GAIN_STEP, GAIN_STEP):
+                self.spice.command(f"alter vinp dc = {step!r}")
+                outputs.append(self.spice.operating_point("out")["out"])
+        finally:
+            self.spice.command("alter vinp dc = 0")
+            self.spice.command("alter vgain dc = 0")
+        gain = (outputs[1] - outputs[0]) / (2 * GAIN_STEP)
+        self.report(f"code {code:+3d} at a gain of {20 if gain_high else 10}: DC gain {gain:.5f} V/V")
+        return gain
 
     def run_gain_high(self, code):
         """V(OUT) and V(VREF) at a code with GAIN high, then GAIN back low."""
@@ -283,6 +306,10 @@ def run_bench(core, top, supplies=SUPPLIES):
         # same code at a gain of 20
         trimmed_high = offset_uv(*bench.run_gain_high(result.code), gain=DIVIDER_GAIN_HIGH)
 
+        # DC gain at both levels of GAIN, at the same code
+        gain_low = bench.dc_gain(result.code)
+        gain_high = bench.dc_gain(result.code, gain_high=True)
+
         # check the range at both ends
         covered = covers(bench.difference(CODE_MIN), bench.difference(CODE_MAX))
         if spice.fallbacks:
@@ -295,6 +322,8 @@ def run_bench(core, top, supplies=SUPPLIES):
     print(f"vos_untrimmed_uv = {untrimmed:.3f}")
     print(f"vos_trimmed_uv = {abs(trimmed):.3f}")
     print(f"vos_trimmed_gain20_uv = {abs(trimmed_high):.3f}")
+    print(f"gain_vv = {gain_low:.5f}")
+    print(f"gain20_vv = {gain_high:.5f}")
     print(f"covers = {int(covered)}")
     print(f"code = {result.code}")
 

@@ -244,7 +244,8 @@ def test_bench_on_stub(tmp_path, vos_uv, vdd):
     done = run_bench(tmp_path, vos_uv, vdd=vdd)
     assert done.returncode == 0, done.stdout + done.stderr
     values = figures(done.stdout)
-    assert sorted(values) == ["code", "covers", "vos_trimmed_gain20_uv", "vos_trimmed_uv", "vos_untrimmed_uv"]
+    assert sorted(values) == ["code", "covers", "gain20_vv", "gain_vv", "vos_trimmed_gain20_uv", "vos_trimmed_uv",
+                              "vos_untrimmed_uv"]
     code = expected_code(vos_uv, 243.0)
     assert values["code"] == code
     assert values["vos_untrimmed_uv"] == pytest.approx(vos_uv, abs=0.5)
@@ -252,6 +253,9 @@ def test_bench_on_stub(tmp_path, vos_uv, vdd):
     # the stub's offset is at its input, so the code found at 10 leaves the same residual at 20
     assert values["vos_trimmed_gain20_uv"] == pytest.approx(values["vos_trimmed_uv"], abs=0.5)
     assert "at a gain of 20" in done.stdout
+    # the stub's divider taps one tenth and one twentieth of OUT, under an open-loop gain of 1e6
+    assert values["gain_vv"] == pytest.approx(10.0, rel=1e-4)
+    assert values["gain20_vv"] == pytest.approx(20.0, rel=1e-4)
     assert values["vos_trimmed_uv"] < STEP_UV / 2
     assert values["covers"] == 1
     assert (tmp_path / "trim.sp").read_text().startswith("* ")
