@@ -422,8 +422,8 @@ PATH for the sign-off's command benches. `make test` also draws the top cell and
 | ngspice 45 with libngspice | every simulation; the trim bench drives the library through ctypes |
 | sky130A under `$PDK_ROOT` | device models, from `libs.tech/combined` |
 | Python 3.11 or newer with venv and pip | gm/ID tables, measurement, trim search, model, layout script, reports, datasheet curves |
-| Icarus Verilog 13 | the trim logic's testbench and reset test, and the RTL inside ngspice through `d_cosim` |
-| Verilator 5 | the lint of the trim logic (`verilator --lint-only -Wall`), run by the tests |
+| Icarus Verilog 13 | the trim logic's testbench and reset test, the view's testbench, and the RTL inside ngspice through `d_cosim` |
+| Verilator 5 | the lint of the trim logic (`verilator --lint-only -Wall`), run by the tests, and of the Verilog view, run by the `view` bench |
 | OpenROAD flow scripts at `$FLOW_HOME`, with Yosys and OpenROAD | the trim logic's stock flow on sky130hd |
 | Magic, with the kit's `sky130A.magicrc` | the macro's LEF abstract (`make lef`); the sign-off runs it too, with netgen and KLayout, for DRC, LVS and extraction |
 
@@ -600,12 +600,13 @@ pair and mirror), both in Chinese.
 ## Trim logic
 
 The production search is also the synthesisable block `mautrim_trim_sar` in `logic/`, which the
-trim search guide describes (section "Trim logic"). Two command benches of `signoff/mautrim.toml`
+trim search guide describes (section "Trim logic"). Three command benches of `signoff/mautrim.toml`
 judge it. The `logic` bench compiles the self-checking testbench and the reset test with Icarus
 Verilog 13 (`iverilog -g2012`) and runs them. The `flow` bench runs `logic/flow.py`, which takes the
 block through the stock OpenROAD flow at `$FLOW_HOME` on sky130hd with 2 cores and then times the
 routed block in OpenSTA, once with the slow Liberty (ss, 100 C, 1.60 V) and once with the fast one
-(ff, -40 C, 1.95 V), under a 100 ns clock and a 5 % derate.
+(ff, -40 C, 1.95 V), under a 100 ns clock and a 5 % derate. The `view` bench runs the search against
+the macro's Verilog view (below).
 
 The figures below are from the run `signoff sim signoff/mautrim.toml logic flow --out
 build/runs/logic_flow_3` of 2026-12-25, which took 84 s, almost all of it in the flow. The `logic`
@@ -628,6 +629,31 @@ in a die of 3981 um^2. The fault `start_as_level` takes start as a level while t
 must fail the `logic_bench` row. The sign-off run of Results caught it with 22 failures of the 28
 cases. The shortest delay from rst_n to start and the shortest levels of start are in the trim
 search guide, each with its testbench cases.
+
+### Verilog view
+
+`logic/mautrim.v` is the macro's Verilog view for the chip's netlist. Its ports follow the order of
+the pin table, with VDD and VSS only under `USE_POWER_PINS`. INP, VREF, IREF and OUT are real
+ports, and the body gives OUT = VREF + G (INP - VREF + Vos - code x step) at DC, clipped to the
+output swing, with the datasheet's typical figures as its parameters (the datasheet's section
+"Verilog view"). The `view` bench (`python3 logic/bench.py view`) lints the view with Verilator
+(`--lint-only -Wall`, with and without `USE_POWER_PINS`), compiles it with its power pins in Icarus,
+and runs `logic/mautrim_view_tb.sv`, which searches with the trim logic against the view at a gain of
+10 and then reads OUT at 20 (trim search guide, section "Trim logic"). A lint warning fails the
+bench, as does a missing tool, a compile error, a run that ends early or any unknown value in its
+output, and the bench then prints no figure.
+
+| row | limit | figure |
+|---|---|---|
+| Trim SAR testbench failures against the view, 15 cases (own row `view_search`) | at most 0 | 0 |
+
+The figure is from the run `signoff sim signoff/mautrim.toml view` on revision 5492839, an RTL
+simulation in Icarus of the view's model, whose parameters come from the extracted leaves. The lint
+gave no warning either way. The patch `tests/faults/view_sign_bit_positive.patch` reads the trim pins
+as an unsigned code, so TRIM5 weighs +32. `tests/test_view.py` applies it to a copy of the view, and
+in `build/venv/bin/python -m pytest tests/test_view.py` on the same revision the testbench reported
+18 failures, in the 7 cases that end on a negative code. It is a test of the bench, not a fault of
+the sign-off.
 
 ## Model
 
@@ -761,7 +787,7 @@ carries the fault and its own LVS still matches.
 |---|---|
 | `spice/` | one subcircuit a block, the levels `mautrim_core` and `mautrim` (the schematic that LVS compares), the generated routed top `mautrim_routed.spice` that the benches include, and the trim DAC's netlist writer |
 | `layout/` | one gdstk script a drawn cell (core, trim DAC, divider and the top cell `mautrim`), their shared shapes, and the Magic script that writes the macro's LEF |
-| `logic/` | the trim logic `mautrim_trim_sar`, its testbench and reset test, the `logic` bench's runner, and the flow script with its configuration and SDC |
+| `logic/` | the trim logic `mautrim_trim_sar`, its testbench and reset test, the macro's Verilog view `mautrim.v` and the testbench of the logic against it, the runner of the `logic` and `view` benches, and the flow script with its configuration and SDC |
 | `benches/` | ngspice decks `loop`, `core_loop`, `mirror`, `thd`, `noise`, `supply`, `switch`, `kick`, `divider`, `slew`, `rejection`, `common_mode`, `trimdac_step`, `divider_ratio` and the generated `op`, the fixtures they share (supplies, trim pins, the GAIN pin, the amplifier opened at INN, the loop measurement), and the `d_cosim` wrapper of the trim logic |
 | `mautrim/` | gm/ID tables, THD, offset, switching and kick measurement, the trim search and code sweep, the model and its fitting bench, the datasheet's common-mode range and output swing, the drift run, the co-simulation bench, the trim DAC's code sweep and unit sweep, the crossing runs, the routed top's generator, the operating-point and results reports |
 | `signoff/` | the configurations of the amplifier, of the drawn core, trim DAC and divider, and of the drawn macro, the locked copies of the amplifier's and the core's limits, the corners of the other drawn cells, and `pending` |

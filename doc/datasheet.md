@@ -260,6 +260,41 @@ edges, and a comparator outside the macro feeds cmp. In the sign-off run done ro
 corners, and the three mismatch samples at tt ended on the same codes as the production search
 (+3, +1 and +1), with 81.7 uV, 119.9 uV and 18.8 uV left.
 
+## Verilog view
+
+The Verilog view `mautrim.v` gives your chip's netlist the macro's ports in the order of the pin table,
+with VDD and VSS only when `USE_POWER_PINS` is defined. INP, VREF and IREF are `input real` ports (V,
+V and A), OUT is an `output real` in volts, and TRIM0 to TRIM5 and GAIN are logic inputs. The body is
+the amplifier at DC:
+
+```
+OUT = VREF + G (INP - VREF + Vos - code x step)
+```
+
+where code is the two's complement code on TRIM5 to TRIM0 and G is the DC gain that GAIN selects.
+OUT is clipped to the typical output swing for THD of -60 dB, centred at 0.9 V, which is the widest
+output that this datasheet gives a figure for. The view has no dynamics, so OUT follows its inputs at
+once.
+
+| parameter | default | figure | run |
+|---|---|---|---|
+| `OFFSET_V` | -158.0e-6 | untrimmed input offset, mean of the 50 mismatch samples at tt (V) | sign-off |
+| `STEP_V` | 266.1e-6 | trim step at tt, input-referred (V) | datasheet |
+| `GAIN_LOW` | 9.974 | closed-loop gain, DC, GAIN low, tt (V/V) | sign-off |
+| `GAIN_HIGH` | 19.892 | closed-loop gain, DC, GAIN high, tt (V/V) | sign-off |
+| `SWING_CENTRE_V` | 0.9 | centre of the output swing (V) | datasheet |
+| `SWING_LOW_VPP` | 1.24 | output swing for THD of -60 dB, GAIN low, tt at 1.62 V (Vpp) | datasheet |
+| `SWING_HIGH_VPP` | 1.17 | output swing for THD of -60 dB, GAIN high, tt at 1.62 V (Vpp) | datasheet |
+
+A real cannot be x, so OUT is not a number (a quiet NaN) while any TRIM or GAIN input is x or z, while
+IREF is not above 0 A, or while INP or VREF is not a number. You detect it with `OUT != OUT`, which
+holds only for a NaN. A comparator that reads such an OUT with `>` sees false. The instance's real
+variable `offset` starts at `OFFSET_V`, and a testbench can set it to model another part.
+
+The trim logic has been run against the view on shorted inputs, with the threshold of Trimming
+above, and it ends on the nearest code at a gain of 10 and leaves the same input-referred residual at
+20 (the trim search guide, section "Trim logic").
+
 ## Curves
 
 Each curve is drawn by `doc/datasheet_plots.py` (`make datasheet-plots`) from its own `signoff

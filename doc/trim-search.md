@@ -113,6 +113,24 @@ reset with unknown inputs and counts every sample with an x or z on an output, t
 pseudo-random cmp and a second reset. The `logic` bench (`python3 logic/bench.py`) compiles both
 with Icarus and prints `failures` and `unknown_outputs`.
 
+`logic/mautrim_view_tb.sv` runs the logic against the macro's Verilog view (`logic/mautrim.v`, the
+datasheet's section "Verilog view") with INP and VREF at 0.9 V, IREF at 10 uA and the comparator
+above on the view's OUT. Each case sets the view's offset, searches with GAIN low and checks that the
+search ends on the case's code, that OUT gives the residual offset - code x step, and that the
+residual lies within half a step, or beyond half a step on the offset's side for the cases beyond the
+range. GAIN is then raised at the code found, and the residual read through the view's gain of 20
+must equal the one at 10 within 1 nV. The cases hold the view's own offset (-158 uV), 1300 uV and
+-2100 uV, offsets 0.4 and 0.6 of a step above codes 0 and 17 and below codes 0 and -23, exactly
+codes +31 and -32, and 9000 uV and -9500 uV beyond the range. From reset on, an x or z on trim, busy
+or done, or an OUT that is not a number, is a failure. The `view` bench (`python3 logic/bench.py
+view`) lints the view with Verilator before it runs the testbench, and it prints no figure when the
+testbench prints an unknown value.
+
+Through the view's gain of 9.974 the threshold is 125.3 uV below zero at the input, 7.7 uV short of
+half the view's step of 266.1 uV. An offset whose residual at the nearest code falls in that gap
+ends one code lower, with a residual of up to 140.8 uV, so the testbench keeps its cases at 0.4 and
+0.6 of a step, clear of it.
+
 `logic/flow.py` runs the stock OpenROAD flow on the block (sky130hd, slow and fast Liberty, a
 100 ns clock with a 5 % derate in `logic/mautrim_trim_sar.sdc`), then times the routed block in
 OpenSTA once for each corner with that corner's Liberty alone. It prints `violations` (routing and
