@@ -56,8 +56,6 @@ class Switching:
     settle_down_us: float
     gain10_vv: float
     gain20_vv: float
-    up_settled: bool = True
-    down_settled: bool = True
 
     @property
     def settle_us(self):
@@ -237,12 +235,11 @@ def switch_events(wave):
     return [moment for moment, _ in events]
 
 
-def settling(wave, edge, end, guard=EVENT_GUARD, band=SETTLE_BAND, window=FINAL_WINDOW):
-    """Time in s from edge to the last instant at which OUT is more than band from its final value.
+def settling(wave, edge, end, guard=EVENT_GUARD, band=SETTLE_BAND, window=FINAL_WINDOW, signal="OUT"):
+    """Time in s from edge to the last instant at which the out column is more than band from its final value.
 
-    The phase is taken to stop guard before end, and the final value is OUT's mean over the window
-    before that. The second result is False when OUT is still outside the band there, and the time
-    is then the whole phase.
+    The phase is taken to stop guard before end, and the final value is the mean over the window
+    before that. A phase whose last sample is still outside the band never settled and fails.
     """
     stop = end - guard
     if stop - window <= edge:
@@ -254,17 +251,19 @@ def settling(wave, edge, end, guard=EVENT_GUARD, band=SETTLE_BAND, window=FINAL_
     phase = np.flatnonzero((wave.time > edge) & (wave.time <= stop))
     outside = np.abs(wave.out[phase] - final) > band
     if not outside.any():
-        return 0.0, True
+        return 0.0
     last = phase[np.flatnonzero(outside)[-1]]
     if last == phase[-1]:
-        return end - edge, False
+        raise MeasurementError(f"{signal} is still more than {band * 1e3:g} mV from its final value {final:.6f} V "
+                               f"at the end of the phase from {edge * 1e6:.4f} us to {end * 1e6:.4f} us, "
+                               f"so it never settles")
 
     # interpolate the entry into the band
     before, after = wave.out[last], wave.out[last + 1]
     target = final + math.copysign(band, before - final)
     fraction = min(max((target - before) / (after - before), 0.0), 1.0)
     entry = wave.time[last] + fraction * (wave.time[last + 1] - wave.time[last])
-    return entry - edge, True
+    return entry - edge
 
 
 def dc_gain(wave, low_end, high_end, window=FINAL_WINDOW):
@@ -283,14 +282,20 @@ def dc_gain(wave, low_end, high_end, window=FINAL_WINDOW):
 def switching(wave):
     """Settling after each GAIN edge and the DC gain at each GAIN level."""
     inp_up, gain_up, inp_down, inp_back, gain_down = switch_events(wave)
-    settle_up, up_settled = settling(wave, gain_up, inp_down)
-    settle_down, down_settled = settling(wave, gain_down, wave.time[-1], guard=0.0)
+    settle_up = toggle_settling(wave, "rises", gain_up, inp_down, EVENT_GUARD)
+    settle_down = toggle_settling(wave, "falls", gain_down, wave.time[-1], 0.0)
     return Switching(settle_up_us=settle_up * 1e6,
                      settle_down_us=settle_down * 1e6,
                      gain10_vv=dc_gain(wave, inp_up, gain_up),
-                     gain20_vv=dc_gain(wave, inp_back, gain_down),
-                     up_settled=up_settled,
-                     down_settled=down_settled)
+                     gain20_vv=dc_gain(wave, inp_back, gain_down))
+
+
+def toggle_settling(wave, way, edge, end, guard):
+    """Settling after one GAIN edge, with the edge named in the error of a phase that fails."""
+    try:
+        return settling(wave, edge, end, guard=guard)
+    except MeasurementError as error:
+        raise MeasurementError(f"after GAIN {way} at {edge * 1e6:.4f} us: {error}") from None
 
 
 KICK_COLUMNS = ("time", "v(join)", "v(vref)", "v(out)", "v(sample)")
@@ -358,8 +363,8 @@ def kick(wave, join, end, band=KICK_BAND, window=FINAL_WINDOW):
     guard = EVENT_GUARD if end < wave.time[-1] else 0.0
 
     # settling reads the out column, so v(sample) is passed as the out of a Waveform
-    settle, settled = settling(Waveform(wave.time, wave.out, wave.sample), join, end, guard=guard, band=band,
-                               window=window)
+    settle = settling(Waveform(wave.time, wave.out, wave.sample), join, end, guard=guard, band=band, window=window,
+                      signal="v(sample)")
     stop = end - guard
     final = window_mean(wave.time, wave.sample, stop - window, stop)
     vref = window_mean(wave.time, wave.vref, stop - window, stop)
@@ -370,9 +375,6 @@ def kick(wave, join, end, band=KICK_BAND, window=FINAL_WINDOW):
     if size < LEAST_KICK:
         raise MeasurementError(f"no kick at the join at {join * 1e6:.4f} us: v(sample) stays within "
                                f"{size * 1e3:.4f} mV of its final value {final:.4f} V")
-    if not settled:
-        raise MeasurementError(f"v(sample) is still more than {band * 1e3:g} mV from its final value {final:.6f} V "
-                               f"at the end of the phase from {join * 1e6:.4f} us to {end * 1e6:.4f} us")
     return Kick(join=join, end=end, final=final, above_vref=final > vref, settle_us=settle * 1e6)
 
 
@@ -412,13 +414,6 @@ def _switch_command(arguments):
     path = run_path(arguments.wave)
     print(f"measuring the GAIN toggles in {path}", file=sys.stderr)
     result = switching(read_switch_wave(path))
-
-    # report a phase that never settled with its length, so that the row fails on a number
-    for settled, edge, name in ((result.up_settled, "rising", "settle_up_us"),
-                                (result.down_settled, "falling", "settle_down_us")):
-        if not settled:
-            print(f"note: OUT is still more than {SETTLE_BAND * 1e3:g} mV from its final value at the end of "
-                  f"the phase after the {edge} edge of GAIN, so {name} is the length of that phase")
     print(f"settle_up_us = {result.settle_up_us:.4f}")
     print(f"settle_down_us = {result.settle_down_us:.4f}")
     print(f"settle_us = {result.settle_us:.4f}")

@@ -18,6 +18,11 @@ BAND = 1e-3
 EVENTS = {"inp_up": 40e-6, "gain_up": 50e-6, "inp_down": 60e-6, "inp_back": 70e-6, "gain_down": 80e-6}
 END = 90e-6
 
+# A fall with a 0.8 us time constant takes 4.3 us to come within 1 mV, so a record cut at 84 us
+# ends while OUT is still 5 mV off the mean of its last 2 us.
+SLOW_FALL = 0.8e-6
+CUT = 84e-6
+
 
 def switch_record(tau_up=0.4e-6, tau_down=0.25e-6, tau_inp=0.3e-6, gain10=9.97, gain20=19.89,
                   offset=3e-3, seed=1):
@@ -64,7 +69,6 @@ def test_settling_reads_tau_log_step():
           f"against {down:.4f} us")
     assert abs(result.settle_up_us - up) < 0.005
     assert abs(result.settle_down_us - down) < 0.005
-    assert result.up_settled and result.down_settled
 
 
 @pytest.mark.parametrize("tau_up, tau_down", [(0.6e-6, 0.2e-6), (0.2e-6, 0.6e-6)],
@@ -89,15 +93,6 @@ def test_inp_steps_do_not_count_as_toggles():
     assert abs(result.settle_down_us - expected_settle_us(0.25e-6, step)) < 0.005
 
 
-def test_unsettled_phase_reads_its_length():
-    result = switching(switch_record(tau_up=8e-6, seed=4))
-    phase_us = (EVENTS["inp_down"] - EVENTS["gain_up"]) * 1e6
-    print(f"tau up 8 us: settle_up {result.settle_up_us:.4f} us, settled {result.up_settled}")
-    assert not result.up_settled
-    assert result.settle_up_us == pytest.approx(phase_us)
-    assert result.settle_us == pytest.approx(phase_us)
-
-
 # DC gains
 
 @pytest.mark.parametrize("offset", [3e-3, -5e-3, 0.0])
@@ -116,6 +111,13 @@ def test_swapped_decode_reads_swapped_gains():
 
 
 # records that cannot be measured
+
+def test_unsettled_phase_fails():
+    with pytest.raises(MeasurementError, match=r"after GAIN rises at 50\.0000 us: OUT is still more than 1 mV .* "
+                                               r"from 50\.0000 us to 60\.0000 us, so it never settles") as failure:
+        switching(switch_record(tau_up=8e-6, seed=4))
+    print(f"tau up 8 us: {failure.value}")
+
 
 def test_gain_that_never_toggles_fails():
     wave = switch_record(seed=7)
@@ -202,15 +204,57 @@ def test_command_prints_the_five_figures(tmp_path):
     assert abs(values["gain20_vv"] - 19.89) < 1e-5
 
 
-def test_command_notes_an_unsettled_phase(tmp_path):
+def test_command_fails_on_an_unsettled_phase(tmp_path):
     write_switch_wave(tmp_path / "switch_wave.txt", switch_record(tau_down=8e-6, seed=14))
     result = run_measure(tmp_path, "switch")
     print(result.stdout.strip())
+    assert result.returncode != 0
+    assert re.fullmatch(r"Error: after GAIN falls at 80\.0000 us: OUT is still more than 1 mV .* "
+                        r"from 80\.0000 us to 90\.0000 us, so it never settles", result.stdout.strip())
+    assert " = " not in result.stdout
+
+
+# records cut short of the bench's end
+
+def cut_record(wave, end):
+    """The record up to end, with a last row at end interpolated as the simulator's last step would land."""
+    kept = wave.time < end
+    columns = [np.append(values[kept], np.interp(end, wave.time, values))
+               for values in (wave.time, wave.gain, wave.inp, wave.vref, wave.out)]
+    return SwitchWave(*columns)
+
+
+def test_slow_fall_measures_on_the_full_record(tmp_path):
+    write_switch_wave(tmp_path / "switch_wave.txt", switch_record(tau_down=SLOW_FALL, seed=15))
+    result = run_measure(tmp_path, "switch")
+    print(result.stdout.strip())
     assert result.returncode == 0, result.stdout + result.stderr
-    assert re.search(r"(?m)^note: .*falling edge of GAIN", result.stdout)
     values = figures(result.stdout)
-    assert values["settle_down_us"] == pytest.approx((END - EVENTS["gain_down"]) * 1e6)
+    step = (19.89 - 9.97) * (STEP + 3e-3)
+    assert abs(values["settle_down_us"] - expected_settle_us(SLOW_FALL, step)) < 0.01
     assert values["settle_us"] == values["settle_down_us"]
+
+
+def test_slow_fall_cut_at_84us_fails(tmp_path):
+    wave = cut_record(switch_record(tau_down=SLOW_FALL, seed=15), CUT)
+    write_switch_wave(tmp_path / "switch_wave.txt", wave)
+    print(f"record cut at {wave.time[-1] * 1e6:.4f} us")
+    result = run_measure(tmp_path, "switch")
+    print(result.stdout.strip())
+    assert result.returncode != 0
+    assert re.fullmatch(r"Error: after GAIN falls at 80\.0000 us: OUT is still more than 1 mV .* "
+                        r"from 80\.0000 us to 84\.0000 us, so it never settles", result.stdout.strip())
+    assert " = " not in result.stdout
+
+
+def test_settled_fall_cut_at_84us_measures(tmp_path):
+    """A fall that has settled by 82 us leaves the cut record a settled window."""
+    write_switch_wave(tmp_path / "switch_wave.txt", cut_record(switch_record(seed=16), CUT))
+    result = run_measure(tmp_path, "switch")
+    print(result.stdout.strip())
+    assert result.returncode == 0, result.stdout + result.stderr
+    step = (19.89 - 9.97) * (STEP + 3e-3)
+    assert abs(figures(result.stdout)["settle_down_us"] - expected_settle_us(0.25e-6, step)) < 0.005
 
 
 def test_command_fails_on_a_missing_file(tmp_path):

@@ -105,8 +105,10 @@ The rows of the gain of 20 are the project's own. The first three run the `thd` 
 with the deck parameter `gain` at 1, which raises the GAIN pin and halves the `thd` bench's input
 amplitude so that OUT still swings 1.0 Vpp. The `switch` bench holds INP at VREF + 20 mV, raises GAIN
 and lowers it again, and gives the time that OUT takes to come within 1 mV of its final value after
-each edge (the row takes the slower edge). It also steps INP between VREF - 20 mV and VREF + 20 mV at
-each level of GAIN and gives the DC gain from the difference, so that the offset drops out.
+each edge (the row takes the slower edge). The final value is the mean of OUT over the last 2 us of
+the phase. If OUT is still outside the 1 mV band at the end of a phase, the measurement fails and
+the row has no figure. The bench also steps INP between VREF - 20 mV and VREF + 20 mV at each level
+of GAIN and gives the DC gain from the difference, so that the offset drops out.
 
 | row | limit | unit | netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
