@@ -18,8 +18,8 @@ BAND = 1e-3
 EVENTS = {"inp_up": 40e-6, "gain_up": 50e-6, "inp_down": 60e-6, "inp_back": 70e-6, "gain_down": 80e-6}
 END = 90e-6
 
-# A fall with a 0.8 us time constant takes 4.3 us to come within 1 mV, so a record cut at 84 us
-# ends while OUT is still 5 mV off the mean of its last 2 us.
+# A fall with a time constant of 0.8 us comes within 1 mV after 4.3 us (by hand), so a record cut
+# at 84 us ends with OUT still about 5 mV off the mean of its last 2 us.
 SLOW_FALL = 0.8e-6
 CUT = 84e-6
 

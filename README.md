@@ -576,7 +576,9 @@ DC current of 100 nA either way into INN. The same divider, driven by an AC curr
 channel does not carry. The input pole is the -3 dB point of V(INN)/V(OUT) with OUT
 driven by a current and INP at rest. The crossover is that of a copy of the amplifier whose loop is
 opened at INN, where the divider's output reaches INN through a large inductor and the AC drive
-enters through a large capacitor.
+enters through a large capacitor. The bench's arithmetic is checked by a unit test that runs it on a
+lumped copy, in which linear stand-ins with a known Ron and known capacitances replace the levels,
+and compares every printed figure with its hand value at both gains.
 
 | figure | budget | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -767,7 +769,7 @@ carries the fault and its own LVS still matches.
 | `benches/` | ngspice decks `loop`, `core_loop`, `mirror`, `thd`, `noise`, `supply`, `switch`, `kick`, `divider`, `slew`, `rejection`, `common_mode`, `trimdac_step`, `divider_ratio` and the generated `op`, the fixtures they share (supplies, trim pins, the GAIN pin, the amplifier opened at INN, the loop measurement), and the `d_cosim` wrapper of the trim logic |
 | `mautrim/` | gm/ID tables, THD, offset, switching and kick measurement, the trim search and code sweep, the model and its fitting bench, the datasheet's common-mode range and output swing, the drift run, the co-simulation bench, the trim DAC's code sweep and unit sweep, the crossing runs, the routed top's generator, the operating-point and results reports |
 | `signoff/` | the configurations of the amplifier, of the drawn core, trim DAC and divider, and of the drawn macro, the locked copies of the amplifier's and the core's limits, the corners of the other drawn cells, and `pending` |
-| `tests/` | unit tests, own inputs in `cases/` (with the generator of the trim logic's cases), deliberate-bug patches in `faults/` |
+| `tests/` | unit tests, own inputs in `cases/` (with the generator of the trim logic's cases), deliberate-bug patches in `faults/` (those that a unit test plants in the `divider` bench's measurement lines in `faults/divider_bench/`) |
 | `doc/` | the datasheet with its curves in `plots/` and their script, design review, trim search, operating point, crossings, design-failure notes, the trim DAC's unit sweep, the drawn cells' pictures with their script, and the script that reads the pin table from the LEF |
 
 The locked limits in `signoff/mautrim.limits.toml` and `signoff/mautrim_core.limits.toml` are exact
