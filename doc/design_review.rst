@@ -436,5 +436,7 @@ and of the open list and the sign-off's time.
      - The ``thd`` deck's largest step is a 2000th of a period (see T3), which cut a THD run by about
        40 % with the same figures; no corner, sample or row was dropped.
      - The README's times of each configuration and of ``.ci/run`` on a clean clone, with its
-       revision.
+       revision: 1301 s in all on revision db4cb6d, of which the spec check of
+       ``signoff/mautrim.toml`` took 847 s (1006 s on revision 8c8d4ab, with the 4000th step) and
+       the macro's 178 s.
 

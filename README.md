@@ -434,9 +434,10 @@ make          # the whole amplifier at typical: loop, thd, noise, supply, switch
 make test     # unit tests, signoff run on each configuration, then signoff/pending
 ```
 
-On a fresh clone with an empty HOME, `make` took 6 minutes 53 seconds on this 8-core machine on
-revision 8c8d4ab, with the environment and the GDS of the three leaves made on the way, and every row
-that it ran was met, on the extracted leaves.
+On a fresh clone with an empty HOME, `make` took 3 minutes 47 seconds on this 8-core machine on
+revision db4cb6d, with nothing else running, with the environment and the GDS of the three leaves
+made on the way, and every row that it ran was met, on the extracted leaves with the drawn routing
+(22 rows at tt).
 
 `make test` ends with the sign-off's own verdict and the open list. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`, which `make test` prints. Other targets are
@@ -467,13 +468,18 @@ LVS still matches and the row must see them; the slips of drawing leave the sche
 
 All eight were caught in the sign-off runs of Results.
 
-A whole CI run (`.ci/run` in a clean clone, with an empty HOME) took 21 minutes 34 seconds (1294 s)
-on this 8-core machine, measured once on 2026-12-26 on revision 8c8d4ab, with nothing else running.
-It built the three drawn leaves, checked and extracted them, took the trim logic through the stock
-flow, ran the 458 unit tests (56 s), and ran the four sign-off configurations: the spec check of
-`signoff/mautrim.toml` took 1006 s, with the trim samples and corners side by side, and its four
-planted faults 176 s; the core's, the divider's and the trim DAC's own configurations took under
-10 s each. Every configuration ended in SIGNOFF PASS.
+A whole CI run (`.ci/run` in a clean clone, with an empty HOME) took 21 minutes 41 seconds (1301 s)
+on this 8-core machine, measured once on 2026-12-26 on revision db4cb6d, with nothing else running.
+It built the three drawn leaves and the top cell, checked and extracted them, wrote the routed top
+and the LEF, took the trim logic through the stock flow, ran the 476 unit tests (59 s), and ran the
+five sign-off configurations: the spec check of `signoff/mautrim.toml` took 847 s, with the trim
+samples and corners side by side, and its four planted faults 149 s; the spec check of
+`signoff/mautrim_macro.toml`, with THD on the flat extraction at every corner, took 178 s; the
+core's, the divider's and the trim DAC's own configurations took under 10 s each. The spec check of
+`signoff/mautrim.toml` had taken 1006 s on revision 8c8d4ab, before the `thd` deck's largest step
+went to a 2000th of a period (design review, T3 and F7); no corner, sample or row was dropped.
+Four configurations ended in SIGNOFF PASS; `signoff/mautrim_macro.toml` ended in SIGNOFF OPEN on its
+area row alone, which `signoff/pending` lists with its figure.
 
 ## Operating point
 
