@@ -10,8 +10,9 @@ reran the benches on the extracted core. Cases G1 to G4 come from the review of 
 second gain and the drawn macro, and W1 to W6 from the review of the drawn core, the model and the
 logic. W2 and W3 were mended with the model at both gains, and W4 when the leaves were drawn. Cases
 T6 to T8 come from the review of the second gain's plan for the DAC's unit and drawn area, by a
-reader who had no part in that change, and T1 to T5, F2 and F7 from the review of the top cell's plan
-and of the open list and the sign-off's time.
+reader who had no part in that change. T1 to T5 come from the review of the top cell's plan, and F1
+to F7 from the review of the second gain, which checked it by methods other than the project's
+benches and also read the open list and the sign-off's time.
 
 .. list-table::
    :header-rows: 1
@@ -238,8 +239,9 @@ and of the open list and the sign-off's time.
        +192 uV. The ``thd`` deck's input amplitude at a gain of 20 would ask for 2.0 Vpp and clip.
      - Blocks the gain-20 offset and THD rows
      - The trim bench searches with GAIN low and then measures the offset with GAIN high at the same
-       code in the same ngspice run. The ``thd`` deck takes its amplitude as 0.05 V / (1 + gain),
-       so OUT swings 1.0 Vpp at either gain.
+       code in the same ngspice run. The ``thd`` deck takes its input amplitude as
+       output_vpp / 2 / (10 (1 + gain)), with gain 0 or 1 for GAIN low or high: 50 mV peak at a
+       gain of 10 and 25 mV at 20 for the row's 1.0 Vpp, so OUT swings 1.0 Vpp at either gain.
      - Own rows ``offset_trimmed_gain20`` (at most 130.1 uV on the 50 samples, against 130.5 uV at
        10), ``thd_gain20`` (-83.8 dB at tt, -69.8 dB at ``ss_hot``) and ``gain20``, in the sign-off
        run on revision 0e00161, on the extracted core.
@@ -439,4 +441,55 @@ and of the open list and the sign-off's time.
        revision: 1301 s in all on revision db4cb6d, of which the spec check of
        ``signoff/mautrim.toml`` took 847 s (1006 s on revision 8c8d4ab, with the 4000th step) and
        the macro's 178 s.
-
+   * - F1
+     - ``settling`` returned the phase's length when OUT never entered the 1 mV band, so a ``switch``
+       record whose last phase was cut off gave a figure (4.0 us cut at 84 us, 4.99 us at 85 us)
+       under the 5 us row.
+     - Risks the ``switch`` row
+     - A phase that never settles raises, so the bench prints no figure and the row fails. The final
+       value is the mean of OUT over the phase's last 2 us.
+     - ``tests/test_switch.py``: a slow fall cut at 84 us fails, a settled fall cut at 84 us still
+       measures, and an unsettled phase fails in the function and in the command.
+   * - F3
+     - The ``divider`` bench's arithmetic (Ron, the source resistance, C(INN), the switches'
+       capacitance, the input pole and its ratio to the crossover) had no known answer in a test.
+     - Minor, measurement rule
+     - None needed in the bench: its arithmetic read the hand values.
+     - ``tests/test_divider_bench.py`` runs the bench's own deck on a lumped copy, linear stand-ins
+       with a known Ron, gate, switch and routing capacitance, and compares every printed figure
+       with its hand value at both gains; ten planted patches of its measurement lines
+       (``tests/faults/divider_bench/``: a factor of 2 or a sign in Ron, the source resistance,
+       C(INN) and the switches' capacitance, the loop gain doubled, the pole ratio inverted, the tap
+       sign flipped) are each caught.
+   * - F4
+     - The co-simulation's bench tied ``vgain`` straight to GAIN, where every other bench feeds GAIN
+       and the trim pins through 1 kOhm.
+     - Minor, bench rule
+     - GAIN through 1 kOhm in the co-simulation, as in ``benches/gain_pin.spice``. The model's bench
+       rewrites the project's benches, which already include that file.
+     - ``tests/test_cosim.py`` (no source on the GAIN pin, one 1 kOhm from ``vgain``'s node), and the
+       ``cosim_done`` and ``cosim_offset_trimmed`` rows in the sign-off.
+   * - F5
+     - The gain at 20 moves with the divider's mismatch, one unit against nineteen, and the gain rows
+       ran without mismatch; the divider's comment claimed 0.2 % unit matching.
+     - Risks the gain-20 rows
+     - The trim bench steps INP 20 mV either way of VREF at the code found, at both levels of GAIN,
+       on each of its 50 samples. The divider's comment gives the matching read from that spread.
+     - Own rows ``trim_sample_gain`` (9.8 to 10.2) and ``trim_sample_gain20`` (19.6 to 20.4) on the
+       50 samples: 9.9248 to 10.0199, sigma 0.0198, and 19.7960 to 20.0193, sigma 0.0544 V/V, from
+       ``make trim`` on revision 3ead90f on the extracted leaves with the drawn routing, which puts
+       one unit's sigma at about 0.28 % to 0.30 %. The datasheet gives the spread;
+       ``tests/test_trim.py`` reads both gains on the stub macro.
+   * - F6
+     - Figures and terms in the documents that their runs did not give: the crossings guide's noise
+       range, the datasheet's "crossover of the closed loop" where the bench opens the loop at INN,
+       both switches' capacitance against a budget for one switch, the THD amplitude's expression in
+       this table, and a CI time from before the gain of 20.
+     - Minor
+     - The crossings guide gives 8.44 to 10.90 uVrms from its table (revision 4677e75). The datasheet
+       names the loop opened at INN and gives the closed loop's -3 dB point beside it. The README
+       says that the bench reads both switches together against the plan's 30 fF for one. G3 gives
+       the ``thd`` deck's expression. The README's CI time is from a clean-clone run with its
+       revision.
+     - Read against each run's output: the crossings report, the ``divider`` bench on revision
+       cdb800b, the ``thd`` deck, and the README's times of ``make`` and ``.ci/run``.

@@ -4,9 +4,9 @@
 * twenty equal units of 30.1 squares (about 9.65 kOhm by the sheet, 10.07 kOhm with the heads at tt),
 * so either gain is a count of units and not a ratio of sizes
 * 193 kOhm by the sheet keeps stage 2 unloaded
-* 1.41 um wide: the kit's mismatch gives a unit about 0.27 % in its body and 0.05 % in its heads, so
-* one unit against nineteen spreads the gain at 20 by about 0.29 %, which the trim rows' DC gains
-* read on every mismatch sample
+* 1.41 um wide: one unit matches to a sigma of about 0.28 % to 0.30 %, read from the DC gain on the
+* 50 trim samples (make trim on revision 3ead90f), which spread by 0.27 % at 20, one unit against
+* nineteen (0.975 of a unit's sigma), and by 0.20 % at 10, two units against eighteen (0.671 of it)
 * eighteen units from OUT to T2
 xr1 out n1 vss sky130_fd_pr__res_high_po w=1.41 l=42.5
 xr2 n1 n2 vss sky130_fd_pr__res_high_po w=1.41 l=42.5

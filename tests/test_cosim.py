@@ -258,6 +258,17 @@ def test_deck_orders_the_vectors_msb_first():
     assert not re.search(r"\b1\.8\b|\b0\.9\b", deck)
 
 
+def test_deck_feeds_gain_through_its_source_resistance():
+    deck = cosim_deck("cosim", BenchFiles("/h.spice", "/n.spice", "/l.spice", "/s.spice", "/run"), "/run/cosim.vvp")
+    elements = [line.split() for line in deck.splitlines() if line and line[0] in "vVrR"]
+    # no source ties the pin itself, and one 1 kOhm resistor joins the pin to the source's node
+    assert not [e for e in elements if e[0].lower().startswith("v") and "gain" in (e[1], e[2])]
+    feeds = [e for e in elements if e[0].lower().startswith("r") and "gain" in (e[1], e[2])]
+    assert len(feeds) == 1 and feeds[0][3] == "1k"
+    source_node = feeds[0][1] if feeds[0][2] == "gain" else feeds[0][2]
+    assert [e for e in elements if e[0].lower() == "vgain" and source_node in (e[1], e[2])]
+
+
 # end to end on the stub macro, without the kit
 
 def run_cosim(folder, vos_uv, *options):

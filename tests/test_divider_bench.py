@@ -8,6 +8,7 @@ import subprocess
 
 import numpy as np
 import pytest
+from bench_copy import without_levels
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "divider.sp"
@@ -95,14 +96,7 @@ xrouting vdd vss inp vref out iref {trim} gain inn x a nb mautrim_routing
 
 def lumped_copy(text, gain_level):
     """The deck with the levels taken out, its own fixtures found, the stand-ins put in and GAIN at gain_level."""
-    lines = []
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".include":
-            if words[1].startswith("../spice/"):
-                continue
-            line = f".include {(DECK.parent / words[1]).resolve()}"
-        lines.append(line)
+    lines = without_levels(DECK, text)
     assert len(lines) == len(text.splitlines()) - 2, "the divider deck no longer includes the core and the routed top"
 
     # set the gain after gain_pin.spice, whose own .param it overrides

@@ -6,6 +6,8 @@ import re
 import subprocess
 import sys
 
+from bench_copy import without_levels
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "thd.sp"
 
@@ -25,14 +27,7 @@ rgain gain vss 1meg
 
 def linear_copy(text):
     """The thd deck with the levels taken out, its own fixtures found, and the linear macro put in."""
-    lines = []
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".include":
-            if words[1].startswith("../spice/"):
-                continue
-            line = f".include {(DECK.parent / words[1]).resolve()}"
-        lines.append(line)
+    lines = without_levels(DECK, text)
     assert len(lines) < len(text.splitlines()), "the thd deck no longer includes the levels"
     return "\n".join(lines[:1] + [LINEAR_MACRO] + lines[1:] + [".end", ""])
 

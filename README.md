@@ -252,6 +252,21 @@ at code 0, with no mismatch, is +130 uV at tt in the model bench of the same run
 mean of -158 uV lies 1.6 standard errors (182 uV) below it. The worst trimmed offset is half a step
 (135 uV) and a little of the DAC's error at the code that the search ended on.
 
+At the code that each search found, the trim bench also steps INP 20 mV either way of VREF at both
+levels of GAIN and reads the DC gain from the difference, so that the sample's offset drops out. The
+gain moves with the divider's mismatch, and more at 20, where one unit of the string sets it against
+nineteen, than at 10, where two units set it against eighteen. Two own rows hold every sample. The
+figures come from `make trim` on revision 3ead90f, on the extracted leaves with the drawn routing,
+whose offsets were those of the table to the digits shown.
+
+| row | limit | unit | lowest | mean | highest | sigma |
+|---|---|---|---|---|---|---|
+| DC closed-loop gain, GAIN low, every trim sample (`trim_sample_gain`) | 9.8 to 10.2 | V/V | 9.9248 | 9.9706 | 10.0199 | 0.0198 |
+| DC closed-loop gain, GAIN high, every trim sample (`trim_sample_gain20`) | 19.6 to 20.4 | V/V | 19.7960 | 19.8888 | 20.0193 | 0.0544 |
+
+The lowest sample at 20 lies 3.6 sigma above 19.6 V/V. The spreads, 0.27 % at 20 and 0.20 % at 10,
+put the matching of one unit at about 0.28 % to 0.30 %.
+
 ### Trim logic on the amplifier
 
 The `cosim` bench runs the trim logic `mautrim_trim_sar` on the transistors. Icarus runs the RTL
@@ -584,12 +599,15 @@ driven by a current and INP at rest. The crossover is that of a copy of the ampl
 opened at INN, where the divider's output reaches INN through a large inductor and the AC drive
 enters through a large capacitor. The bench's arithmetic is checked by a unit test that runs it on a
 lumped copy, in which linear stand-ins with a known Ron and known capacitances replace the levels,
-and compares every printed figure with its hand value at both gains.
+and compares every printed figure with its hand value at both gains. The plan budgets 30 fF for the
+capacitance that one switch adds to INN; the bench reads the two switches together, on and off with
+their wiring, so their sum of at most 29.8 fF holds each one within that budget but is not a figure
+of one switch.
 
 | figure | budget | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | tap switch on-resistance at 0.9 V (kOhm) | 1 at tt, 5 at worst | 0.444 | 2.321 | 1.313 | 0.186 | 0.249 |
-| both switches' capacitance on INN, GAIN low (fF) | 30 a switch | 29.2 | 24.9 | 29.8 | 28.5 | 29.4 |
+| both switches' capacitance on INN together, GAIN low (fF) | 30 for one switch (plan) | 29.2 | 24.9 | 29.8 | 28.5 | 29.4 |
 | C(INN), GAIN low (fF) | | 490 | 501 | 482 | 504 | 481 |
 | input pole, GAIN low (MHz) | | 13.39 | 11.03 | 11.02 | 16.26 | 15.89 |
 | loop crossover, GAIN low (MHz) | | 1.017 | 1.058 | 0.823 | 1.319 | 1.026 |

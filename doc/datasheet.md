@@ -96,6 +96,7 @@ cell's extracted routing between them), from the schematic alone, or from the mo
 |---|---|---|---|---|---|---|---|
 | closed-loop gain | 10 kHz, 1.0 Vpp output | 9.960 | 9.969 | 9.969 | V/V | extracted leaves | sign-off |
 | closed-loop gain, DC | GAIN low, INP stepped by 40 mV | 9.966 | 9.974 | 9.974 | V/V | extracted leaves | sign-off |
+| closed-loop gain, DC, over mismatch | tt, 50 mismatch samples at the code found, INP stepped by 40 mV; typical is the mean, sigma 0.020 | 9.925 | 9.971 | 10.020 | V/V | extracted leaves | trim |
 | total harmonic distortion | 1.0 Vpp output at 10 kHz, centred at 0.9 V | | -87.7 | -75.7 | dB | extracted leaves | sign-off |
 | total harmonic distortion | as above, ff at 85 C and 1.62 V | | | -73.3 | dB | extracted leaves | sign-off |
 | total harmonic distortion | 1.2 Vpp output at 10 kHz, tt process, 27 C, 1.8 V and 1.62 V |  | -84.0 | -63.5 | dB | extracted leaves | datasheet |
@@ -140,10 +141,18 @@ With GAIN high the same conditions hold, and the input amplitude of the distorti
 that OUT still swings 1.0 Vpp. The trimmed offset is measured at the code that the search found with
 GAIN low, in the same run.
 
+The gain spreads with the divider's mismatch: at 20 one unit of the string sets it against the other
+nineteen, at 10 two units against eighteen. Over the 50 mismatch samples of the trim run the DC gain
+spread with sigma 0.27 % at 20 and 0.20 % at 10, which puts the matching of one unit at about 0.28 %
+to 0.30 % (the divider's netlist gives the arithmetic). The mean at 20 lies 5.3 sigma above 19.6 V/V
+and the lowest sample 3.6 sigma. The rows over mismatch in this table and the gain-10 table give the
+range.
+
 | parameter | conditions | min | typ | max | unit | source | run |
 |---|---|---|---|---|---|---|---|
 | closed-loop gain | 10 kHz, 1.0 Vpp output | 19.835 | 19.869 | 19.870 | V/V | extracted leaves | sign-off |
 | closed-loop gain, DC | GAIN high, INP stepped by 40 mV | 19.860 | 19.892 | 19.893 | V/V | extracted leaves | sign-off |
+| closed-loop gain, DC, over mismatch | tt, 50 mismatch samples at the code found with GAIN low, INP stepped by 40 mV; typical is the mean, sigma 0.054 | 19.796 | 19.889 | 20.019 | V/V | extracted leaves | trim |
 | total harmonic distortion | 1.0 Vpp output at 10 kHz, centred at 0.9 V | | -83.8 | -69.8 | dB | extracted leaves | sign-off |
 | total harmonic distortion | 1.2 Vpp output at 10 kHz, tt process, 27 C, 1.8 V |  | -79.2 |  | dB | extracted leaves | datasheet |
 | total harmonic distortion | 1.6 Vpp output at 10 kHz, tt process, 27 C, 1.8 V |  | -55.2 |  | dB | extracted leaves | datasheet |
@@ -170,7 +179,9 @@ GAIN is a static level, but you may change it while the amplifier runs. OUT then
 gain's level and settles within the times below, which come from the `switch` bench with INP at
 VREF + 20 mV, so that OUT moves between 1.1 V and 1.3 V. The tap switch's on-resistance is measured with both its sides at 0.9 V, and the input pole
 is the pole that the divider's resistance seen from INN, the switch and the capacitance of INN make
-in the feedback path. It is compared with the crossover of the closed loop at the same gain.
+in the feedback path. It is compared with the crossover of the loop gain at the same gain, read on a
+copy of the amplifier whose loop is opened at INN (the `divider` bench), not with the closed loop's
+-3 dB bandwidth, which lies higher (1.23 MHz against a crossover of 1.06 MHz at ss_cold).
 
 | parameter | conditions | min | typ | max | unit | source | run |
 |---|---|---|---|---|---|---|---|
@@ -383,6 +394,7 @@ below.
 | sign-off of the drawn cells | `signoff run` of `signoff/mautrim_core.toml`, `mautrim_trimdac.toml` and `mautrim_divider.toml`, each SIGNOFF PASS, and of `signoff/mautrim_macro.toml`, SIGNOFF OPEN with its area row open | cdb800b | DRC, LVS, area and each cell's own row, the macro's LEF and its THD on the flat extraction |
 | divider | `signoff sim signoff/mautrim.toml divider --at gain=0,1` | cdb800b | the tap switch's on-resistance, the switches' capacitance, C(INN), the input pole and the loop's crossover at both gains |
 | datasheet | `make datasheet-plots` | cdb800b | the curves, the trim code sweep, the model bench at tt at both gains, the THD points against amplitude, the `kick`, `slew`, `rejection` and `common_mode` benches at every corner at both gains, and the `thd` bench at 1.62 V about the -60 dB crossing of each gain at tt, ss_cold and ss_hot |
+| trim | `make trim` (`signoff sim signoff/mautrim.toml trim --corner tt`) | 3ead90f | the 50 trim samples' DC gain at both gains, at the code that each one's search found |
 | drift | `make drift` | 76e27eb | twelve trimmed transistor samples at -40 C, 27 C and 85 C, on the extracted leaves with the top level's estimated wire loads between them, before the top cell was drawn |
 | trim logic guide | the trim search guide, section "Trim logic" | | the controller's timing, from its RTL |
 
