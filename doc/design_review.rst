@@ -457,10 +457,12 @@ benches and also read the open list and the sign-off's time.
      - None needed in the bench: its arithmetic read the hand values.
      - ``tests/test_divider_bench.py`` runs the bench's own deck on a lumped copy, linear stand-ins
        with a known Ron, gate, switch and routing capacitance, and compares every printed figure
-       with its hand value at both gains; ten planted patches of its measurement lines
-       (``tests/faults/divider_bench/``: a factor of 2 or a sign in Ron, the source resistance,
-       C(INN) and the switches' capacitance, the loop gain doubled, the pole ratio inverted, the tap
-       sign flipped) are each caught.
+       with its hand value at both gains; nineteen planted patches of its measurement lines
+       (``tests/faults/divider_bench/``: a factor of 2 and a sign in each printed figure, Ron, the
+       source resistance, C(INN), the switches' capacitance, the closed loop's -3 dB point, the
+       input pole, the crossover and the pole ratio, and the loop gain doubled, the pole ratio
+       inverted and the tap's sign flipped) are each caught, each missing only the figures that it
+       should.
    * - F4
      - The co-simulation's bench tied ``vgain`` straight to GAIN, where every other bench feeds GAIN
        and the trim pins through 1 kOhm.

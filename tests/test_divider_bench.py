@@ -239,6 +239,15 @@ FAULT_CASES = [
     ("tap_sign_flipped", 1, {"ron_kohm", "c_inn_ff", "c_switches_ff"}),
     ("pole_ratio_inverted", 0, {"pole_ratio"}),
     ("loop_gain_doubled", 0, {"crossover_hz", "crossover_mhz", "pole_ratio"}),
+    ("source_kohm_negated", 0, {"source_kohm"}),
+    ("closed_loop_mhz_doubled", 0, {"closed_loop_mhz"}),
+    ("closed_loop_mhz_negated", 0, {"closed_loop_mhz"}),
+    ("input_pole_mhz_doubled", 1, {"input_pole_mhz"}),
+    ("input_pole_mhz_negated", 1, {"input_pole_mhz"}),
+    ("crossover_mhz_doubled", 0, {"crossover_mhz"}),
+    ("crossover_mhz_negated", 0, {"crossover_mhz"}),
+    ("pole_ratio_doubled", 0, {"pole_ratio"}),
+    ("pole_ratio_negated", 1, {"pole_ratio"}),
 ]
 
 
