@@ -485,13 +485,13 @@ LVS still matches and the row must see them; the slips of drawing leave the sche
 
 All eight were caught in the sign-off runs of Results.
 
-A whole CI run (`.ci/run` in a clean clone, with an empty HOME) took 19 minutes 49 seconds (1189 s)
-on this 8-core machine, measured once on 2026-12-26 on revision 50b9ec3, with nothing else running.
+A whole CI run (`.ci/run` in a clean clone, with an empty HOME) took 19 minutes 24 seconds (1164 s)
+on this 8-core machine, measured once on 2026-12-26 on revision 7b93832, with nothing else running.
 It built the three drawn leaves and the top cell, checked and extracted them, wrote the routed top
-and the LEF, took the trim logic through the stock flow, ran the 517 unit tests (61 s), and ran the
-five sign-off configurations: the spec check of `signoff/mautrim.toml` took 744 s, with the trim
-samples and corners side by side, and its four planted faults 162 s; the spec check of
-`signoff/mautrim_macro.toml`, with THD on the flat extraction at every corner, took 141 s; the
+and the LEF, took the trim logic through the stock flow, ran the 526 unit tests (70 s), and ran the
+five sign-off configurations: the spec check of `signoff/mautrim.toml` took 683 s, with the trim
+samples and corners side by side, and its four planted faults 188 s; the spec check of
+`signoff/mautrim_macro.toml`, with THD on the flat extraction at every corner, took 143 s; the
 core's, the divider's and the trim DAC's own configurations took under 10 s each. The spec check of
 `signoff/mautrim.toml` had taken 1006 s on revision 8c8d4ab, before the `thd` deck's largest step
 went to a 2000th of a period (design review, T3 and F7), and 847 s on revision db4cb6d, in a whole
