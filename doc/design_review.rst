@@ -428,15 +428,17 @@ benches and also read the open list and the sign-off's time.
      - Minor, honesty of the list
      - The header says what is true, and every missed budget of the plan stands in the list with its
        figure and run: the bandwidth and DC gain against the typical and slow-corner budgets, the
-       mirror pole against 5 times the bandwidth, the input pole against 10 times the crossover, and
-       the macro's area.
+       mirror pole against 5 times the bandwidth, the input pole against 10 times the crossover, the
+       macro's area, and INN's route against the plan's aim of the shortest net. Each was checked
+       again on the present circuit (revisions 7b93832 and afd5f5b).
      - ``signoff/pending``, which ``make test`` prints and the verdict reads.
    * - F7
      - The ``thd`` runs dominate the sign-off, and the drawn leaves and the macro's own THD runs push
        ``.ci/run`` towards 30 minutes.
      - Risks CI
      - The ``thd`` deck's largest step is a 2000th of a period (see T3), which cut a THD run by about
-       40 % with the same figures; no corner, sample or row was dropped.
+       30 % (2 min 52 s against 4 min 05 s on one core, T3) with the same figures; no corner, sample
+       or row was dropped.
      - The README's times of each configuration and of ``.ci/run`` on a clean clone, with its
        revision: 1301 s in all on revision db4cb6d, of which the spec check of
        ``signoff/mautrim.toml`` took 847 s (1006 s on revision 8c8d4ab, with the 4000th step) and

@@ -100,8 +100,8 @@ def to_ring(x, y, low):
     stack(x, y, low, "met4")
 
 
-# VSS: the core's bottom strip, the DAC's left column and the divider's bottom strip, each on met1
-# to the outer ring, under the inner one
+# VSS: the core's bottom strip, the DAC's left column at three heights along it, and the divider's
+# bottom strip, each on met1 to the outer ring, under the inner one
 print("joining the leaves' supplies to the ring")
 core_vss_x, core_vss_y = port(core, "VSS", core_at)
 box("met1", outer[0] + 0.5, core_vss_y - 0.205, core_x + 1.0, core_vss_y + 0.205)
@@ -114,8 +114,9 @@ divider_vss_x, divider_vss_y = port(divider, "VSS", divider_at)
 box("met1", divider_vss_x - 0.205, outer_mid, divider_vss_x + 0.205, divider_vss_y)
 to_ring(divider_vss_x, outer_mid, "met1")
 
-# VDD: straps up from the core's rail to the top side, and a met2 trunk in the channel between the
-# DAC and the divider, which takes both their VDD down to the bottom side
+# VDD: three straps up from the core's rail to the top side, 70 um apart across its 170 um, and a
+# met2 trunk in the channel between the DAC and the divider, which takes both their VDD down to the
+# bottom side
 core_vdd_x, core_vdd_y = port(core, "VDD", core_at)
 for offset in (20.0, 90.0, 160.0):
     x = snap(core_x + offset)

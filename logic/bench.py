@@ -88,8 +88,8 @@ def simulate(folder, top, sources=(RTL,)):
 
     # compile
     print(f"compiling {top}")
-    result = run(["iverilog", "-g2012", "-I", str(CASES), "-s", top, "-o", str(compiled), str(source),
-                  *map(str, sources)], folder / f"{top}_compile.log")
+    result = run(["iverilog", "-g2012", "-I", str(CASES), "-I", str(source.parent), "-s", top, "-o", str(compiled),
+                  str(source), *map(str, sources)], folder / f"{top}_compile.log")
     if result.returncode != 0 or not compiled.is_file():
         raise LogicError(f"iverilog failed on {top}: {(result.stderr or result.stdout).strip()[:400]}")
 

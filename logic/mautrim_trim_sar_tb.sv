@@ -52,41 +52,22 @@ module mautrim_trim_sar_tb;
         return $signed(pins);
     endfunction
 
-    task automatic fail(input string name, input string message);
-        failures++;
-        $display("FAIL %s: %s", name, message);
-    endtask
-
-    // raise start between clock edges
-    task automatic raise_start;
-        @(negedge clk);
-        #13 start = 1'b1;
-    endtask
-
-    task automatic drop_start;
-        @(negedge clk);
-        #29 start = 1'b0;
-    endtask
+    `include "testbench_tasks.svh"
 
     // follow one search from the rising edge of start to done
     task automatic follow_search(input int index);
         string name;
         int cycles;
+        bit started;
         int held;
         int trials;
         logic was_busy;
         logic [5:0] last;
         name = case_name[index];
 
-        cycles = 0;
-        while (!busy && cycles <= START_LATENCY_MAX) begin
-            @(posedge clk);
-            #1 cycles++;
-        end
-        if (!busy) begin
-            fail(name, $sformatf("busy not asserted within %0d cycles of start", START_LATENCY_MAX));
+        wait_for_busy(name, started);
+        if (!started)
             return;
-        end
         if (done)
             fail(name, "done still high after busy was asserted");
 

@@ -73,10 +73,7 @@ module mautrim_view_tb;
         end
     end
 
-    task automatic fail(input string name, input string message);
-        failures++;
-        $display("FAIL %s: %s", name, message);
-    endtask
+    `include "testbench_tasks.svh"
 
     task automatic add_case(input string name, input real offset, input int code);
         case_name[case_total] = name;
@@ -108,22 +105,12 @@ module mautrim_view_tb;
         return value < 0.0 ? -value : value;
     endfunction
 
-    // raise start between clock edges
-    task automatic raise_start;
-        @(negedge clk);
-        #13 start = 1'b1;
-    endtask
-
-    task automatic drop_start;
-        @(negedge clk);
-        #29 start = 1'b0;
-    endtask
-
     // search with GAIN low, then raise GAIN at the code found
     task automatic run_case(input int index);
         string name;
         real offset;
         int cycles;
+        bit started;
         int code;
         real expected;
         real residual_low;
@@ -141,15 +128,9 @@ module mautrim_view_tb;
         raise_start();
 
         // wait for busy, then for done
-        cycles = 0;
-        while (!busy && cycles <= START_LATENCY_MAX) begin
-            @(posedge clk);
-            #1 cycles++;
-        end
-        if (!busy) begin
-            fail(name, $sformatf("busy not asserted within %0d cycles of start", START_LATENCY_MAX));
+        wait_for_busy(name, started);
+        if (!started)
             return;
-        end
         cycles = 0;
         while (busy && cycles <= SEARCH_CYCLES_MAX) begin
             @(posedge clk);

@@ -1,6 +1,7 @@
 """Production trim search"""
 
 import argparse
+import contextlib
 import math
 import os
 import re
@@ -185,33 +186,34 @@ class TrimBench:
         out, vref = self.run(code)
         return out - vref
 
-    def dc_gain(self, code, gain_high=False):
-        """DC closed-loop gain at a code from INP stepped either way of VREF, so the offset drops out."""
+    @contextlib.contextmanager
+    def held_at(self, code, gain_high):
+        """The pins at code and GAIN at its level for the operating points inside, then GAIN low and INP at VREF."""
         self.run(code)
         self.set_code(code)
         if gain_high:
             self.spice.command(f"alter vgain dc = {self.supply!r}")
-        outputs = []
         try:
-            for step in (-GAIN_STEP, GAIN_STEP):
-                self.spice.command(f"alter vinp dc = {step!r}")
-                outputs.append(self.spice.operating_point("out")["out"])
+            yield
         finally:
             self.spice.command("alter vinp dc = 0")
             self.spice.command("alter vgain dc = 0")
+
+    def dc_gain(self, code, gain_high=False):
+        """DC closed-loop gain at a code from INP stepped either way of VREF, so the offset drops out."""
+        outputs = []
+        with self.held_at(code, gain_high):
+            for step in (-GAIN_STEP, GAIN_STEP):
+                self.spice.command(f"alter vinp dc = {step!r}")
+                outputs.append(self.spice.operating_point("out")["out"])
         gain = (outputs[1] - outputs[0]) / (2 * GAIN_STEP)
         self.report(f"code {code:+3d} at a gain of {20 if gain_high else 10}: DC gain {gain:.5f} V/V")
         return gain
 
     def run_gain_high(self, code):
         """V(OUT) and V(VREF) at a code with GAIN high, then GAIN back low."""
-        self.run(code)
-        self.set_code(code)
-        self.spice.command(f"alter vgain dc = {self.supply!r}")
-        try:
+        with self.held_at(code, gain_high=True):
             voltages = self.spice.operating_point("out", "vref")
-        finally:
-            self.spice.command("alter vgain dc = 0")
         difference_mv = (voltages["out"] - voltages["vref"]) * 1e3
         self.report(f"code {code:+3d} (TRIM5..0 {pin_string(code)}) at a gain of 20: V(OUT) - V(VREF) {difference_mv:+.4f} mV")
         return voltages["out"], voltages["vref"]

@@ -204,14 +204,19 @@ def test_command_prints_the_five_figures(tmp_path):
     assert abs(values["gain20_vv"] - 19.89) < 1e-5
 
 
-def test_command_fails_on_an_unsettled_phase(tmp_path):
-    write_switch_wave(tmp_path / "switch_wave.txt", switch_record(tau_down=8e-6, seed=14))
-    result = run_measure(tmp_path, "switch")
+def assert_fall_never_settles(folder, phase_end):
+    """The command on the record in folder fails on the fall's phase, which ends at phase_end, and prints no figure."""
+    result = run_measure(folder, "switch")
     print(result.stdout.strip())
     assert result.returncode != 0
     assert re.fullmatch(r"Error: after GAIN falls at 80\.0000 us: OUT is still more than 1 mV .* "
-                        r"from 80\.0000 us to 90\.0000 us, so it never settles", result.stdout.strip())
+                        rf"from 80\.0000 us to {re.escape(phase_end)} us, so it never settles", result.stdout.strip())
     assert " = " not in result.stdout
+
+
+def test_command_fails_on_an_unsettled_phase(tmp_path):
+    write_switch_wave(tmp_path / "switch_wave.txt", switch_record(tau_down=8e-6, seed=14))
+    assert_fall_never_settles(tmp_path, "90.0000")
 
 
 # records cut short of the bench's end
@@ -239,12 +244,7 @@ def test_slow_fall_cut_at_84us_fails(tmp_path):
     wave = cut_record(switch_record(tau_down=SLOW_FALL, seed=15), CUT)
     write_switch_wave(tmp_path / "switch_wave.txt", wave)
     print(f"record cut at {wave.time[-1] * 1e6:.4f} us")
-    result = run_measure(tmp_path, "switch")
-    print(result.stdout.strip())
-    assert result.returncode != 0
-    assert re.fullmatch(r"Error: after GAIN falls at 80\.0000 us: OUT is still more than 1 mV .* "
-                        r"from 80\.0000 us to 84\.0000 us, so it never settles", result.stdout.strip())
-    assert " = " not in result.stdout
+    assert_fall_never_settles(tmp_path, "84.0000")
 
 
 def test_settled_fall_cut_at_84us_measures(tmp_path):

@@ -110,48 +110,44 @@ def test_view_bench_catches_the_planted_sign_bug(tmp_path):
     assert int(figures[0].split(" = ")[1]) > 0
 
 
-def test_view_bench_fails_on_compile_error(tmp_path):
+def failed_run_on_a_changed_copy(tmp_path, change):
+    """The view bench on a copy of the project that change(project) altered, which must fail without a figure."""
     project = tmp_path / "project"
     copy_project(project)
-    view = project / "logic" / "mautrim.v"
-    view.write_text(view.read_text().replace("endmodule", ""))
+    change(project)
     result = run_view_bench(project, tmp_path / "out")
     assert result.returncode != 0
     assert figure_lines(result.stdout) == []
+    return result
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert old in text, f"{path.name} no longer holds {old!r}"
+    path.write_text(text.replace(old, new))
+
+
+def test_view_bench_fails_on_compile_error(tmp_path):
+    failed_run_on_a_changed_copy(tmp_path, lambda project: edit(project / "logic" / "mautrim.v", "endmodule", ""))
 
 
 def test_view_bench_fails_on_lint_warning(tmp_path):
-    project = tmp_path / "project"
-    copy_project(project)
-    view = project / "logic" / "mautrim.v"
     # a wire that nothing drives or reads
-    view.write_text(view.read_text().replace("    real gain;\n", "    real gain;\n    wire spare;\n"))
-    result = run_view_bench(project, tmp_path / "out")
-    assert result.returncode != 0
+    def add_spare_wire(project):
+        edit(project / "logic" / "mautrim.v", "    real gain;\n", "    real gain;\n    wire spare;\n")
+
+    result = failed_run_on_a_changed_copy(tmp_path, add_spare_wire)
     assert "verilator lint" in result.stdout
-    assert figure_lines(result.stdout) == []
 
 
 def test_view_bench_fails_on_missing_view(tmp_path):
-    project = tmp_path / "project"
-    copy_project(project)
-    (project / "logic" / "mautrim.v").unlink()
-    result = run_view_bench(project, tmp_path / "out")
-    assert result.returncode != 0
+    result = failed_run_on_a_changed_copy(tmp_path, lambda project: (project / "logic" / "mautrim.v").unlink())
     assert "missing logic/mautrim.v" in result.stdout
-    assert figure_lines(result.stdout) == []
 
 
 def test_view_bench_fails_on_a_run_without_its_end(tmp_path):
-    project = tmp_path / "project"
-    copy_project(project)
-    testbench = project / "logic" / "mautrim_view_tb.sv"
-    text = testbench.read_text()
-    assert f'$display("{END}");' in text
-    testbench.write_text(text.replace(f'$display("{END}");', ""))
-    result = run_view_bench(project, tmp_path / "out")
-    assert result.returncode != 0
-    assert figure_lines(result.stdout) == []
+    failed_run_on_a_changed_copy(
+        tmp_path, lambda project: edit(project / "logic" / "mautrim_view_tb.sv", f'$display("{END}");', ""))
 
 
 def test_view_bench_fails_without_verilator(tmp_path):

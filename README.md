@@ -409,8 +409,9 @@ more that split the resistors from the capacitors (ss at 85 C with low resistors
 capacitors, ff at -40 C with high resistors and low capacitors). The crossings guide
 (`doc/crossings.md`) gives the method and the figures, and `make crossings` runs them again (29
 minutes on revision 4677e75, three crossings side by side, with other runs sharing the machine). On
-that revision, with the drawn core, trim DAC and divider extracted and the op and trim DAC benches on
-the schematic, every crossing met every row, at both gains. The worst THD was -73.3 dB with GAIN low
+that revision, with the drawn core, trim DAC and divider extracted, the top level's estimated wire
+loads between them (the top cell was not drawn yet), and the op and trim DAC benches on the
+schematic, every crossing met every row, at both gains. The worst THD was -73.3 dB with GAIN low
 and -67.3 dB with GAIN high, and the least phase margin 61.3 degrees, all at ff, 85 C and 1.62 V,
 where the first cut had read -69.5 dB (the change to M6 under Design mended it). The least gain
 margin was 11.5 dB (ff, -40 C, high resistors, low capacitors) and the least bandwidth 8.15 MHz (ss,
@@ -561,7 +562,7 @@ then sits at 4.01 to 5.95 times the unity-gain bandwidth of the sign-off run in 
 | corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | mirror pole (MHz) | 50.4 | 68.1 | 44.7 | 60.9 | 39.6 |
-| over the bandwidth | 4.92 | 5.95 | 5.28 | 4.64 | 4.01 |
+| over the bandwidth | 4.91 | 5.95 | 5.28 | 4.64 | 4.01 |
 
 That is below the plan's 5 times at tt, ff_cold and ff_hot, and the phase margin, which the low
 ratio costs, holds its row at every corner.

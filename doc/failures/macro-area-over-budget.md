@@ -29,7 +29,7 @@ configuration passing (`signoff run signoff/mautrim_macro.toml --only drc,lvs`):
 
 ## Cause
 
-With the leaves as drawn the outline is the core's width (165.5 um) by the core's and the DAC's
+Worked by hand from the drawn outlines: with the leaves as drawn the outline is the core's width (165.5 um) by the core's and the DAC's
 heights together (49.2 um and 103.3 um), plus the two ring sides (7.2 um each way with sides as wide
 as the chip's straps), the channels and the gap: about 29,100 um^2 in any floorplan that keeps the
 DAC under the mirror, and still about 27,400 um^2 with ring sides at met4's least width. Turning the DAC on
