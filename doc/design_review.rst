@@ -442,7 +442,7 @@ benches and also read the open list and the sign-off's time.
      - The README's times of each configuration and of ``.ci/run`` on a clean clone, with its
        revision: 1301 s in all on revision db4cb6d, of which the spec check of
        ``signoff/mautrim.toml`` took 847 s (1006 s on revision 8c8d4ab, with the 4000th step) and
-       the macro's 178 s; 1164 s on revision 7b93832, with 683 s and 143 s.
+       the macro's 178 s; 1033 s on revision 7bd83ce, with 614 s and 142 s.
    * - F1
      - ``settling`` returned the phase's length when OUT never entered the 1 mV band, so a ``switch``
        record whose last phase was cut off gave a figure (4.0 us cut at 84 us, 4.99 us at 85 us)

@@ -452,10 +452,10 @@ make          # the whole amplifier at typical: loop, thd, noise, supply, switch
 make test     # unit tests, signoff run on each configuration, then signoff/pending
 ```
 
-On a fresh clone with an empty HOME, `make` took 3 minutes 47 seconds on this 8-core machine on
-revision db4cb6d, with nothing else running, with the environment and the GDS of the three leaves
-made on the way, and every row that it ran was met, on the extracted leaves with the drawn routing
-(22 rows at tt).
+On a fresh clone with an empty HOME and nothing made beforehand, `make` took 4 minutes 42 seconds
+on this 8-core machine on revision 7bd83ce, with nothing else running, with the environment and the
+GDS of the three leaves made on the way, and every row that it ran was met, on the extracted leaves
+with the drawn routing (24 rows at tt).
 
 `make test` ends with the sign-off's own verdict and the open list. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`, which `make test` prints. Other targets are
@@ -486,20 +486,21 @@ LVS still matches and the row must see them; the slips of drawing leave the sche
 
 All eight were caught in the sign-off runs of Results.
 
-A whole CI run (`.ci/run` in a clean clone, with an empty HOME) took 19 minutes 24 seconds (1164 s)
-on this 8-core machine, measured once on 2026-12-26 on revision 7b93832, with nothing else running.
-It built the three drawn leaves and the top cell, checked and extracted them, wrote the routed top
-and the LEF, took the trim logic through the stock flow, ran the 526 unit tests (70 s), and ran the
-five sign-off configurations: the spec check of `signoff/mautrim.toml` took 683 s, with the trim
-samples and corners side by side, and its four planted faults 188 s; the spec check of
-`signoff/mautrim_macro.toml`, with THD on the flat extraction at every corner, took 143 s; the
-core's, the divider's and the trim DAC's own configurations took under 10 s each. The spec check of
+A whole CI run took 17 minutes 13 seconds (1033 s) on this 8-core machine, measured once on
+2026-12-26 on revision 7bd83ce, with nothing else running: `.ci/run` in a clean clone with an empty
+HOME and `CI=true`, with a copy of the locked limits beside the clone, as CI has them. It built the
+three drawn leaves and the top cell, checked and extracted them, wrote the routed top and the LEF,
+took the trim logic through the stock flow, ran the 526 unit tests (63 s), and ran the five sign-off
+configurations: the spec check of `signoff/mautrim.toml` took 614 s, with the trim samples and
+corners side by side, and its four planted faults 138 s; the spec check of
+`signoff/mautrim_macro.toml`, with THD on the flat extraction at every corner, took 142 s; the
+core's, the divider's and the trim DAC's own configurations took under 10 s each, and every
+configuration's lock check passed against the locked limits. The spec check of
 `signoff/mautrim.toml` had taken 1006 s on revision 8c8d4ab, before the `thd` deck's largest step
-went to a 2000th of a period (design review, T3 and F7), and 847 s on revision db4cb6d, in a whole
-run of 1301 s; no corner, sample or row was dropped. Four configurations ended in SIGNOFF PASS;
-`signoff/mautrim_macro.toml` ended in SIGNOFF OPEN on its area row alone, which `signoff/pending`
-lists with its figure. The trim rows' gains in that run were those of Trim above, to the digits
-shown, and `view_search` read 0.
+went to a 2000th of a period (design review, T3 and F7); no corner, sample or row was dropped. Four
+configurations ended in SIGNOFF PASS; `signoff/mautrim_macro.toml` ended in SIGNOFF OPEN on its area
+row alone, which `signoff/pending` lists with its figure. The trim rows' gains in that run were those
+of Trim above, to the digits shown, and `view_search` read 0.
 
 ## Operating point
 
