@@ -12,7 +12,7 @@ lbreak out inn 1g
 cbreak inn drive 1
 vdrive drive 0 dc 0 ac 1
 
-* VREF sweep, with INP on VREF through 1 kOhm and OUT resting at VREF
+* VREF sweep, with INP on the reference source through 1 kOhm and OUT resting at VREF
 * The post script takes the range over which the loop bench's rows hold: DC gain, bandwidth and
 * phase margin. The bandwidth is held as well because at the low end the tail device leaves
 * saturation and starves the pair, which costs bandwidth long before it costs DC gain.

@@ -2,8 +2,11 @@
 * The top level is built from its blocks here so that INN can be broken from OUT. The benches
 * that include this add the break.
 
-* input tied to the reference through the source impedance
-rinp vref inp 1k
+* input tied to the reference source through the source impedance
+* INP returns ahead of VREF's 10 Ohm, as the sensor holds it at its own common mode. From the
+* VREF pin, the divider's current through that 10 Ohm would feed OUT back to INP and add positive
+* feedback to the opened loop.
+rinp vrefsrc inp 1k
 
 * amplifier, trim at code 0, divider as load
 xcore inp inn out x a nb iref vdd 0 mautrim_core
