@@ -497,3 +497,9 @@ benches and also read the open list and the sign-off's time.
        revision.
      - Read against each run's output: the crossings report, the ``divider`` bench on revision
        cdb800b, the ``thd`` deck, and the README's times of ``make`` and ``.ci/run``.
+   * - B1
+     - The opened-loop benches returned INP behind VREF's 10 Ohm, so OUT fed INP positively and the
+       DC gain read up to 2.2 dB high.
+     - Minor
+     - INP returns to the reference source, ahead of the 10 Ohm.
+     - ``loop`` run on revision 761486e.

@@ -37,7 +37,7 @@ The port order of the top cell `mautrim` is the order of this table.
 |---|---|---|
 | VDD, VSS | supply | 1.62 V to 1.98 V |
 | INP | input | sensor at a 0.9 V common mode, through its own source impedance (1 kOhm in every bench) |
-| VREF | input | 0.9 V mid-rail reference that the divider returns to |
+| VREF | input | 0.9 V mid-rail reference that the divider returns to. Drive it from a source of at most 10 Ohm, as every run here does. A higher resistance adds to the divider's lower leg and lowers the gain. |
 | OUT | output | 0.4 V to 1.4 V into 2 pF |
 | IREF | input | 10 uA bias current, fed from VDD |
 | TRIM0 to TRIM5 | input | static CMOS levels, two's complement trim code from -32 to +31 |
@@ -78,12 +78,14 @@ switches are each a drawn layout, extracted by Magic with its wiring capacitance
 between them carries the routing capacitance of the drawn top cell, taken from its own extraction
 (`spice/mautrim_routed.spice`, see Layout). In the netlist column, "extracted leaves, drawn routing"
 names that netlist. Each row is the specification's unless it says otherwise. The verdict of that
-run was SIGNOFF PASS, with every row met and the four planted faults of that configuration caught. The datasheet (`doc/datasheet.md`) gathers these figures for the user of the
-macro, with its curves.
+run was SIGNOFF PASS, with every row met and the four planted faults of that configuration caught.
+The open-loop DC gain row is the exception, from `signoff sim signoff/mautrim.toml loop common_mode
+--corner tt,ss_cold,ss_hot,ff_cold,ff_hot` on revision 761486e. The datasheet (`doc/datasheet.md`)
+gathers these figures for the user of the macro, with its curves.
 
 | row | limit | unit | netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
-| Open-loop DC gain | at least 62 | dB | extracted leaves, drawn routing | 73.0 | 72.9 | 72.8 | 73.5 | 70.5 |
+| Open-loop DC gain | at least 62 | dB | extracted leaves, drawn routing | 71.2 | 71.3 | 71.3 | 71.3 | 69.0 |
 | Unity-gain bandwidth, 2 pF | at least 7 | MHz | extracted leaves, drawn routing | 10.26 | 11.45 | 8.47 | 13.11 | 9.88 |
 | Phase margin, unity gain, 2 pF | at least 55 | deg | extracted leaves, drawn routing | 71.1 | 82.4 | 76.2 | 66.5 | 61.8 |
 | Gain margin, unity gain, 2 pF (own row) | at least 10 | dB | extracted leaves, drawn routing | 13.7 | 11.9 | 13.7 | 13.2 | 13.7 |

@@ -38,7 +38,7 @@ first stage.
 | VDD | supply | 1.62 V to 1.98 V |
 | VSS | supply | ground, also the substrate tie |
 | INP | input | non-inverting input, from the sensor at 0.9 V common mode |
-| VREF | input | 0.9 V mid-rail reference. The feedback divider returns here and draws up to 2.5 uA of signal current. |
+| VREF | input | 0.9 V mid-rail reference. The feedback divider returns here and draws up to 2.5 uA of signal current. Drive it from a source of at most 10 Ohm, as every run here does. A higher resistance adds to the divider's lower leg and lowers the gain. |
 | OUT | output | amplifier output, for a 2 pF load |
 | IREF | input | 10 uA bias current, fed from VDD. It flows to VSS through the bias diode. |
 | TRIM0 to TRIM5 | input | trim code in two's complement, TRIM5 the sign. CMOS levels to VDD and VSS, static once trimmed. |
@@ -77,6 +77,7 @@ Macro 177.22 um by 164.46 um.
 | supply VDD | 1.62 | 1.8 | 1.98 | V |
 | temperature | -40 | 27 | 85 | C |
 | reference VREF | | 0.9 | | V |
+| VREF source resistance | | | 10 | Ohm |
 | bias current IREF | | 10 | | uA |
 | load capacitance on OUT | | 2 | | pF |
 | sensor source impedance | | 1 | | kOhm |
@@ -102,7 +103,7 @@ cell's extracted routing between them), from the schematic alone, or from the mo
 | total harmonic distortion | 1.2 Vpp output at 10 kHz, tt process, 27 C, 1.8 V and 1.62 V |  | -84.0 | -63.5 | dB | extracted leaves | datasheet |
 | total harmonic distortion | 1.6 Vpp output at 10 kHz, tt process, 27 C, 1.8 V |  | -60.4 |  | dB | extracted leaves | datasheet |
 | output swing for THD of -60 dB | 10 kHz, centred at 0.9 V, VDD 1.62 V, tt, ss_cold and ss_hot | 1.21 | 1.24 | 1.29 | Vpp | extracted leaves | datasheet |
-| open-loop DC gain | divider and 2 pF as load | 70.5 | 73.0 | 73.5 | dB | extracted leaves | sign-off |
+| open-loop DC gain | divider and 2 pF as load | 69.0 | 71.2 | 71.3 | dB | extracted leaves | loop |
 | unity-gain bandwidth | unity-gain loop, 2 pF | 8.47 | 10.26 | 13.11 | MHz | extracted leaves | sign-off |
 | phase margin | unity-gain loop, 2 pF | 61.8 | 71.1 | 82.4 | deg | extracted leaves | sign-off |
 | gain margin | unity-gain loop, 2 pF | 11.9 | 13.7 | 13.7 | dB | extracted leaves | sign-off |
@@ -122,8 +123,8 @@ cell's extracted routing between them), from the schematic alone, or from the mo
 | PSRR from VSS | 100 kHz, referred to the input | 47.5 | 49.4 | 51.4 | dB | extracted leaves | datasheet |
 | CMRR | 1 kHz, INP and VREF moved together | 76.1 | 78.2 | 78.7 | dB | extracted leaves | datasheet |
 | CMRR | 100 kHz, INP and VREF moved together | 42.9 | 44.7 | 47.1 | dB | extracted leaves | datasheet |
-| input common-mode range, lower end | VREF with INP at VREF, the loop's rows held | 0.50 | 0.54 | 0.59 | V | extracted leaves | datasheet |
-| input common-mode range, upper end | as above | 1.41 | 1.60 | 1.80 | V | extracted leaves | datasheet |
+| input common-mode range, lower end | VREF with INP at VREF, the loop's rows held | 0.50 | 0.54 | 0.59 | V | extracted leaves | loop |
+| input common-mode range, upper end | as above | 1.40 | 1.60 | 1.79 | V | extracted leaves | loop |
 | untrimmed input offset | tt, 50 mismatch samples, code 0 | -2576 | -158 (mean), 1288 (sigma) | 2574 | uV | extracted leaves | sign-off |
 | trimmed input offset, magnitude | tt, 50 mismatch samples, production search | | | 143.9 | uV | extracted leaves | sign-off |
 | trimmed input offset, magnitude | tt, 3 mismatch samples, trim logic on the transistors | | | 119.9 | uV | extracted leaves, RTL in Icarus | sign-off |
@@ -223,7 +224,7 @@ The input common-mode range is the range of VREF, with INP at VREF and OUT resti
 the specification's open-loop DC gain (62 dB), unity-gain bandwidth (7 MHz) and phase margin
 (55 degrees) still hold. The bandwidth sets the lower end, where the tail device leaves saturation,
 and the DC gain sets the upper end, where OUT nears VDD. Over every corner the range is 0.59 V to
-1.41 V, narrowest at 1.62 V.
+1.40 V, narrowest at 1.62 V.
 
 The output swing is the largest output amplitude at 10 kHz, centred at 0.9 V, at which THD is still
 at most -60 dB with VDD at 1.62 V, interpolated in dB between `thd` runs 0.05 Vpp apart. It is
@@ -392,8 +393,9 @@ below.
 |---|---|---|---|
 | sign-off | `signoff run signoff/mautrim.toml`, SIGNOFF PASS | cdb800b | every row at every corner at both gains, the switch and kick benches, the 50 trim samples, the model bench at tt, the trim logic's benches and flow |
 | sign-off of the drawn cells | `signoff run` of `signoff/mautrim_core.toml`, `mautrim_trimdac.toml` and `mautrim_divider.toml`, each SIGNOFF PASS, and of `signoff/mautrim_macro.toml`, SIGNOFF OPEN with its area row open | cdb800b | DRC, LVS, area and each cell's own row, the macro's LEF and its THD on the flat extraction |
+| loop | `signoff sim signoff/mautrim.toml loop common_mode --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` | 761486e | the open-loop DC gain and the input common-mode range at every corner, GAIN low, with INP returned through its 1 kOhm to the reference source ahead of VREF's 10 Ohm |
 | divider | `signoff sim signoff/mautrim.toml divider --at gain=0,1` | cdb800b | the tap switch's on-resistance, the switches' capacitance, C(INN), the input pole and the loop's crossover at both gains |
-| datasheet | `make datasheet-plots` | cdb800b | the curves, the trim code sweep, the model bench at tt at both gains, the THD points against amplitude, the `kick`, `slew`, `rejection` and `common_mode` benches at every corner at both gains, and the `thd` bench at 1.62 V about the -60 dB crossing of each gain at tt, ss_cold and ss_hot |
+| datasheet | `make datasheet-plots` | cdb800b | the curves, the trim code sweep, the model bench at tt at both gains, the THD points against amplitude, the `kick`, `slew` and `rejection` benches at every corner at both gains, and the `thd` bench at 1.62 V about the -60 dB crossing of each gain at tt, ss_cold and ss_hot |
 | trim | `make trim` (`signoff sim signoff/mautrim.toml trim --corner tt`) | 3ead90f | the 50 trim samples' DC gain at both gains, at the code that each one's search found |
 | drift | `make drift` | 76e27eb | twelve trimmed transistor samples at -40 C, 27 C and 85 C, on the extracted leaves with the top level's estimated wire loads between them, before the top cell was drawn |
 | trim logic guide | the trim search guide, section "Trim logic" | | the controller's timing, from its RTL |
@@ -401,6 +403,6 @@ below.
 The figures were read from each run's own output (`build/signoff/mautrim/spec/values.csv` and the
 benches' logs). Every transistor figure but the drift run's uses the extracted leaves with the drawn
 top's routing between them. The datasheet run on revision cdb800b gave the same settling, slew,
-rejection, common-mode, swing, THD-against-amplitude, trim step and model figures, to the digits
+rejection, swing, THD-against-amplitude, trim step and model figures, to the digits
 shown, as the one on revision 76e27eb before it, which had the top level's estimated wire loads in
 place of the routing.
