@@ -498,8 +498,8 @@ benches and also read the open list and the sign-off's time.
      - Read against each run's output: the crossings report, the ``divider`` bench on revision
        cdb800b, the ``thd`` deck, and the README's times of ``make`` and ``.ci/run``.
    * - B1
-     - The opened-loop benches returned INP behind VREF's 10 Ohm, so OUT fed INP positively and the
-       DC gain read up to 2.2 dB high.
+     - Opened-loop benches returned INP behind VREF's 10 Ohm, a positive feedback path, so the DC
+       gain read up to 2.2 dB high and the mirror pole 13 % low.
      - Minor
-     - INP returns to the reference source, ahead of the 10 Ohm.
-     - ``loop`` run on revision 761486e.
+     - INP returns ahead of the 10 Ohm.
+     - ``loop`` and ``mirror``, revision 6a88b51.

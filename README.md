@@ -559,16 +559,17 @@ read at. The main choices:
 
 The first-stage lengths were raised for DC gain (design note "Open-loop gain 4 dB short with short
 channels"). The mirror pole, read from the impedance of X with the loop open (`signoff sim
-signoff/mautrim.toml mirror` on revision cdb800b, on the extracted leaves with the drawn routing),
-then sits at 4.01 to 5.95 times the unity-gain bandwidth of the sign-off run in Results:
+signoff/mautrim.toml loop mirror --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` on revision 6a88b51, on
+the extracted leaves with the drawn routing), then sits at 4.49 to 6.57 times the unity-gain
+bandwidth of the same run, whose bandwidths are those of Results:
 
 | corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| mirror pole (MHz) | 50.4 | 68.1 | 44.7 | 60.9 | 39.6 |
-| over the bandwidth | 4.91 | 5.95 | 5.28 | 4.64 | 4.01 |
+| mirror pole (MHz) | 56.5 | 75.2 | 49.2 | 70.0 | 44.3 |
+| over the bandwidth | 5.50 | 6.57 | 5.80 | 5.34 | 4.49 |
 
-That is below the plan's 5 times at tt, ff_cold and ff_hot, and the phase margin, which the low
-ratio costs, holds its row at every corner.
+That is below the plan's 5 times at ff_hot alone, and the phase margin, which the low ratio costs,
+holds its row at every corner.
 
 M6 has the mirror's length of 1.5 um. At the top of the swing, with 1.62 V, only 0.22 V is left across
 it, and its output conductance there set the worst THD of the first cut (-69.5 dB at ff, 85 C and
