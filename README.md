@@ -454,8 +454,8 @@ make          # the whole amplifier at typical: loop, thd, noise, supply, switch
 make test     # unit tests, signoff run on each configuration, then signoff/pending
 ```
 
-On a fresh clone with an empty HOME and nothing made beforehand, `make` took 4 minutes 42 seconds
-on this 8-core machine on revision 7bd83ce, with nothing else running, with the environment and the
+On a fresh clone with an empty HOME and nothing made beforehand, `make` took 6 minutes 46 seconds
+on this 8-core machine on revision a6f2a29, with nothing else running, with the environment and the
 GDS of the three leaves made on the way, and every row that it ran was met, on the extracted leaves
 with the drawn routing (24 rows at tt).
 
@@ -488,21 +488,24 @@ LVS still matches and the row must see them; the slips of drawing leave the sche
 
 All eight were caught in the sign-off runs of Results.
 
-A whole CI run took 17 minutes 13 seconds (1033 s) on this 8-core machine, measured once on
-2026-12-26 on revision 7bd83ce, with nothing else running: `.ci/run` in a clean clone with an empty
-HOME and `CI=true`, with a copy of the locked limits beside the clone, as CI has them. It built the
-three drawn leaves and the top cell, checked and extracted them, wrote the routed top and the LEF,
-took the trim logic through the stock flow, ran the 526 unit tests (63 s), and ran the five sign-off
-configurations: the spec check of `signoff/mautrim.toml` took 614 s, with the trim samples and
-corners side by side, and its four planted faults 138 s; the spec check of
-`signoff/mautrim_macro.toml`, with THD on the flat extraction at every corner, took 142 s; the
-core's, the divider's and the trim DAC's own configurations took under 10 s each, and every
-configuration's lock check passed against the locked limits. The spec check of
-`signoff/mautrim.toml` had taken 1006 s on revision 8c8d4ab, before the `thd` deck's largest step
-went to a 2000th of a period (design review, T3 and F7); no corner, sample or row was dropped. Four
-configurations ended in SIGNOFF PASS; `signoff/mautrim_macro.toml` ended in SIGNOFF OPEN on its area
-row alone, which `signoff/pending` lists with its figure. The trim rows' gains in that run were those
-of Trim above, to the digits shown, and `view_search` read 0.
+A whole CI run took 36 minutes 6 seconds (2166 s) on this 8-core machine, measured once on
+2026-12-26 on revision a6f2a29, with nothing else running: `.ci/run` in a clean clone with an empty
+HOME and `CI=true`, with a copy of the locked limits beside the clone, as CI has them. That is over
+the aim of 30 minutes. It built the three drawn leaves and the top cell, checked and extracted them,
+wrote the routed top and the LEF, took the trim logic through the stock flow, ran the 526 unit tests
+(98 s), and ran the five sign-off configurations: the spec check of `signoff/mautrim.toml` took
+1309 s, with the trim samples and corners side by side, and its four planted faults 367 s; the spec
+check of `signoff/mautrim_macro.toml`, with THD on the flat extraction at every corner, took 289 s;
+the core's, the divider's and the trim DAC's own configurations took under 10 s each, and every
+configuration's lock check passed against the locked limits. The same checks had taken 1033 s in
+all on revision 7bd83ce (614 s, 138 s and 142 s, and 63 s for the unit tests). Each part took 1.6
+to 2.7 times as long with the same benches, runs and steps, which points at the machine rather than
+the design. Summed over its run folders by their file times, the spec check's simulations took about
+9,200 s of one core, most of it in the `thd` (3,080 s), `cosim` (2,400 s), `supply` (1,100 s) and
+`trim` (970 s) benches. Four configurations ended in SIGNOFF PASS;
+`signoff/mautrim_macro.toml` ended in SIGNOFF OPEN on its area row alone, which `signoff/pending`
+lists with its figure. The trim rows' gains in that run were those of Trim above, to the digits
+shown, and `view_search` read 0.
 
 ## Operating point
 
